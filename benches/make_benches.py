@@ -1,0 +1,548 @@
+#!/usr/bin/env python3
+# Bench writer for the simulated macro
+
+import argparse
+import pathlib
+import sys
+
+WORDS = 16
+BITS = 16
+FULL = (1 << BITS) - 1
+REAL_WORDS = (0, 15)
+REAL_COLUMN = 15
+KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+EDGE = "50p"
+HERE = pathlib.Path(__file__).resolve().parent
+
+
+def real_bits(word):
+    return list(range(BITS)) if word in REAL_WORDS else [REAL_COLUMN]
+
+
+def checkerboard(word):
+    return sum(1 << bit for bit in range(BITS) if (word + bit) % 2 == 0)
+
+
+def column_word(step):
+    return 1 + step % 14
+
+
+class Port:
+    """One port's activity in one cycle."""
+
+    def __init__(self, addr, data=0, enable=True):
+        self.addr = addr
+        self.data = data
+        self.enable = enable
+
+
+class Cycle:
+    def __init__(self, w0=None, w1=None, r0=None, r1=None, skew0="0", skew1="0",
+                 clock=True, watch_wwl1=None, note=""):
+        self.write = [w0, w1]
+        self.read = [r0, r1]
+        self.skew = [skew0, skew1]
+        self.clock = clock
+        self.watch_wwl1 = watch_wwl1
+        self.note = note
+
+
+class Bench:
+    def __init__(self, name, title, cycles, preload=None, params=None, lead="3n",
+                 ramp=None):
+        self.name = name
+        self.title = title
+        self.cycles = cycles
+        self.preload = preload
+        self.params = {"tcyc": "5n", "tckh": "1n", "twe": "1n", "tlead": lead}
+        self.params.update(params or {})
+        self.ramp = ramp
+        self.figures = []
+
+    # expected contents
+
+    def reads(self):
+        """Yield (cycle, port, word, expected value) and check the schedule."""
+        memory = dict(self.preload) if self.preload else {}
+        for index, cycle in enumerate(self.cycles):
+            written = [p.addr for p in cycle.write if p is not None and p.enable]
+            for port, word in enumerate(cycle.read):
+                if word is None or not cycle.clock:
+                    continue
+                if word in written:
+                    sys.exit(f"{self.name}: cycle {index} reads word {word} while writing it")
+                yield index, port, word, memory.get(word)
+            # port 1 first, so port 0 wins a collision
+            for port in (1, 0):
+                op = cycle.write[port]
+                if op is not None and op.enable:
+                    memory[op.addr] = op.data
+
+    # stimulus
+
+    def time(self, cycle, offset):
+        return f"{{tlead+{cycle}*tcyc+{offset}}}"
+
+    def pin_events(self):
+        """Map every macro input to its initial level and timed changes."""
+        pins = {}
+        count = len(self.cycles)
+        clock = []
+        for k, cycle in enumerate(self.cycles):
+            if cycle.clock:
+                clock += [(self.time(k, "0"), 1), (self.time(k, "tckh"), 0)]
+        pins["clk"] = (0, clock)
+        for port in (0, 1):
+            events = []
+            for k, cycle in enumerate(self.cycles):
+                op = cycle.write[port]
+                if op is not None and op.enable:
+                    skew = cycle.skew[port]
+                    events += [(self.time(k, skew), 1), (self.time(k, f"twe+{skew}"), 0)]
+            pins[f"we{port}"] = (0, events)
+
+        # static inputs take a decoy 0.3 ns after each edge and their value 0.3 ns before it
+        def static(name, width, value_of, port, write):
+            values = [value_of(k) for k in range(count)]
+            for bit in range(width):
+                events = []
+                initial = None
+                for k in range(count):
+                    if values[k] is None:
+                        continue
+                    final = (values[k] >> bit) & 1
+                    decoy = 1 - final
+                    edge = self.cycles[k].skew[port] if write else "0"
+                    if initial is None:
+                        initial = decoy
+                    else:
+                        previous = self.cycles[k - 1].skew[port] if write else "0"
+                        events.append((self.time(k - 1, f"0.3n+{previous}"), decoy))
+                    events.append((self.time(k, f"-0.3n+{edge}"), final))
+                pins[f"{name}{bit}"] = (initial or 0, events)
+
+        def address(port, write):
+            def value(k):
+                op = (self.cycles[k].write if write else self.cycles[k].read)[port]
+                if op is None:
+                    return None
+                return op.addr if write else op
+            return value
+
+        def data(port):
+            def value(k):
+                op = self.cycles[k].write[port]
+                return None if op is None else op.data
+            return value
+
+        for port in (0, 1):
+            static(f"ra{port}", 4, address(port, False), port, False)
+            static(f"wa{port}", 4, address(port, True), port, True)
+            static(f"wd{port}_", BITS, data(port), port, True)
+        return pins
+
+    def pwl(self, initial, events):
+        low, high = "0", "{vdd}"
+        # the kit inverter inverts, so the source carries the complement
+        level = lambda bit: low if bit else high
+        points = [f"0 {level(initial)}"]
+        current = initial
+        for time, bit in events:
+            if bit == current:
+                continue
+            points.append(f"{time} {level(current)}")
+            points.append(f"{time[:-1]}+{EDGE}}} {level(bit)}")
+            current = bit
+        return " ".join(points)
+
+    # deck
+
+    def deck(self):
+        lines = [f"{self.title}", "", "* defaults, overridden by the sign-off parameters"]
+        lines.append(".param " + " ".join(f"{k}={v}" for k, v in self.params.items()))
+        lines += ["", f"* Written by benches/make_benches.py. Edit that script, not this file.",
+                  ".include cells/rf_sim.spice", f".include {KIT_CELLS}", ""]
+
+        lines.append("* supplies")
+        if self.ramp:
+            ramp = f"pwl(0 0 {self.ramp} {{vdd}})"
+            lines += [f"vdd vdd 0 {ramp}", f"vbench vbench 0 {ramp}"]
+        else:
+            lines += ["vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}"]
+        lines += ["vtcyc ptcyc 0 {tcyc}", "vtlead ptlead 0 {tlead}", ""]
+
+        ports = (["clk", "we0", "we1"] + [f"ra{p}{b}" for p in (0, 1) for b in range(4)]
+                 + [f"wa{p}{b}" for p in (0, 1) for b in range(4)]
+                 + [f"wd{p}_{b}" for p in (0, 1) for b in range(BITS)]
+                 + [f"dout{p}_{b}" for p in (0, 1) for b in range(BITS)])
+        lines.append("* macro and its data-out loads")
+        lines.append("xrf " + " ".join(ports[:19]))
+        for start in range(19, len(ports), 16):
+            lines.append("+ " + " ".join(ports[start:start + 16]))
+        lines.append("+ vdd 0 rf_sim")
+        for p in (0, 1):
+            for b in range(BITS):
+                lines.append(f"cload{p}_{b} dout{p}_{b} 0 20f")
+        lines.append("")
+
+        lines.append("* inputs through kit inverters")
+        for pin, (initial, events) in self.pin_events().items():
+            cell = "sky130_fd_sc_hd__inv_2" if pin in ("clk", "we0", "we1") else "sky130_fd_sc_hd__inv_1"
+            lines.append(f"xdrv_{pin} src_{pin} 0 0 vbench vbench {pin} {cell}")
+            lines.append(f"vsrc_{pin} src_{pin} 0 pwl({self.pwl(initial, events)})")
+        lines.append("")
+
+        if not self.ramp:
+            lines.append("* idle chopper latches, which an operating point can leave midway")
+            for column in range(BITS):
+                for port in (0, 1):
+                    sense = f"xrf.xcol{column}.xperiphery.xsense{port}"
+                    lines.append(f".ic v({sense}.p)=0 v({sense}.c)={{vdd}}")
+            lines.append("")
+
+        if self.preload:
+            lines.append("* preloaded cells")
+            for word, value in sorted(self.preload.items()):
+                for bit in real_bits(word):
+                    one = (value >> bit) & 1
+                    node = f"xrf.xcol{bit}.xw{word}"
+                    q, qb = ("{vdd}", "0") if one else ("0", "{vdd}")
+                    lines.append(f".ic v({node}.q)={q} v({node}.qb)={qb}")
+            lines.append("")
+
+        stop = f"{{tlead+{len(self.cycles)}*tcyc+0.5n}}"
+        tmax = "1n" if self.ramp else "100p"
+        lines += [f".tran 20p {stop} 0 {tmax}", "", ".control", "set num_threads=1"]
+        lines.append("save " + " ".join(self.saves()))
+        lines += ["run", "", "* bench timing and levels",
+                  "meas tran tc find v(ptcyc) at=1n",
+                  "meas tran tl find v(ptlead) at=1n",
+                  f"let tend = tl + {len(self.cycles)}*tc",
+                  "meas tran vsup find v(vdd) at=$&tend",
+                  "let vone = 0.8*vsup", "let vzero = 0.2*vsup", "let vhalf = 0.5*vsup",
+                  "let errors = 0", ""]
+        lines += self.read_checks()
+        lines += self.extra()
+        lines += [".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def saves(self):
+        nodes = ["clk", "vdd", "ptcyc", "ptlead", f"dout0_{REAL_COLUMN}", f"dout1_{REAL_COLUMN}"]
+        for index, port, word, _ in self.reads():
+            if word in REAL_WORDS:
+                nodes += [f"dout{port}_{b}" for b in range(BITS)]
+        nodes += self.extra_saves()
+        return sorted(set(nodes), key=nodes.index)
+
+    def extra_saves(self):
+        return []
+
+    def read_checks(self):
+        lines = ["* one measure per read bit"]
+        for index, port, word, value in self.reads():
+            lines.append(f"* cycle {index}, read port {port}, word {word}")
+            lines.append(f"let ta = tl + {index}*tc + 0.05n")
+            lines.append(f"let tb = tl + {index + 1}*tc - 0.05n")
+            for bit in real_bits(word):
+                if value is None:
+                    sys.exit(f"{self.name}: cycle {index} reads word {word}, which holds no known data")
+                name = f"r{index}_{port}_{bit}"
+                lines.append(f"meas tran {name} max v(dout{port}_{bit}) from=$&ta to=$&tb")
+                if (value >> bit) & 1:
+                    lines.append(f"let errors = errors + ({name} lt vone)")
+                else:
+                    lines.append(f"let errors = errors + ({name} gt vzero)")
+        lines.append("")
+        return lines
+
+    def extra(self):
+        return ["print errors"]
+
+
+# benches
+
+def access():
+    cycles = [
+        Cycle(w0=Port(15, FULL), r0=0, r1=0),
+        Cycle(r0=15, r1=15),
+        Cycle(w1=Port(0, FULL), r0=15, r1=15),
+        Cycle(r0=0, r1=15),
+    ]
+    bench = Bench("access", "access: read access from clk to data out",
+                  cycles, preload={0: 0, 15: 0})
+
+    def extra():
+        lines = ["* clock edge to data out at 50%"]
+        for index in (1, 2):
+            lines.append(f"let te = tl + {index}*tc - 0.1n")
+            for port in (0, 1):
+                name = f"ta{index}_{port}"
+                lines.append(f"meas tran {name} trig v(clk) val=$&vhalf rise=1 td=$&te "
+                             f"targ v(dout{port}_{REAL_COLUMN}) val=$&vhalf rise=1 td=$&te")
+                lines.append(f"let t_access_ns = {name}*1e9")
+                lines.append("print t_access_ns")
+        lines.append("print errors")
+        return lines
+
+    bench.extra = extra
+    return bench
+
+
+def column_preload(pattern):
+    preload = {w: pattern(w) for w in range(1, 15)}
+    return preload
+
+
+def b2b():
+    ones_zeros = []
+    for k in range(6):
+        ones_zeros.append(Cycle(r0=15 if k % 2 == 0 else 0, r1=0 if k % 2 == 0 else 15))
+    cycles = ones_zeros + [
+        Cycle(w0=Port(0, checkerboard(1)), w1=Port(15, checkerboard(0)), r0=5, r1=10),
+        Cycle(r0=15, r1=0),
+        Cycle(r0=0, r1=15),
+        Cycle(r0=15, r1=0),
+    ]
+    preload = {0: 0, 15: FULL}
+    preload.update(column_preload(lambda w: FULL if w % 2 else 0))
+    bench = Bench("b2b", "b2b: back-to-back reads on both ports", cycles, preload=preload)
+    count = len(cycles)
+
+    def rbl_nets():
+        return [f"xrf.xcol{c}.rbl{p}" for c in range(BITS) for p in (0, 1)]
+
+    bench.extra_saves = rbl_nets
+
+    def extra():
+        lines = ["* lowest read bitline at each edge"]
+        lines.append("let rbl_min = vsup")
+        for k in range(1, count + 1):
+            lines.append(f"let te = tl + {k}*tc")
+            for net in rbl_nets():
+                name = "e{}_{}".format(k, net.replace("xrf.xcol", "c").replace(".", "_"))
+                lines.append(f"meas tran {name} find v({net}) at=$&te")
+                lines.append(f"let rbl_min = rbl_min - (rbl_min - {name})*({name} lt rbl_min)")
+        lines += ["let rbl_min_pct = 100*rbl_min/vsup", "print errors", "print rbl_min_pct"]
+        return lines
+
+    bench.extra = extra
+    return bench
+
+
+def pulse():
+    cycles = [Cycle(r0=15, r1=0) for _ in range(4)]
+    bench = Bench("pulse", "pulse: data-out pulse width against clock high time",
+                  cycles, preload={0: FULL, 15: FULL})
+    count = len(cycles)
+    outs = [f"dout{p}_{b}" for p in (0, 1) for b in (0, REAL_COLUMN)]
+    selected = ["xrf.rwl0_15", "xrf.rwl1_0"]
+    idle = ["xrf.rwl0_0", "xrf.rwl1_15", "xrf.rwl0_14", "xrf.rwl1_1"]
+    bench.extra_saves = lambda: outs + selected + idle
+
+    def extra():
+        lines = ["* width of each data-out pulse at 50%"]
+        for k in range(count):
+            lines.append(f"let te = tl + {k}*tc")
+            for port in (0, 1):
+                name = f"pw{k}_{port}"
+                lines.append(f"meas tran {name} trig v(dout{port}_{REAL_COLUMN}) val=$&vhalf rise=1 td=$&te "
+                             f"targ v(dout{port}_{REAL_COLUMN}) val=$&vhalf fall=1 td=$&te")
+                lines.append(f"let pw_ns = {name}*1e9")
+                lines.append("print pw_ns")
+        lines += ["", "* rising crossings after each edge, one expected where a pulse belongs",
+                  "let extra_pulses = 0", "let ntime = length(time)",
+                  "let tm = time[1,ntime-1]"]
+        for net in outs + selected + idle:
+            expected = 0 if net in idle else 1
+            label = net.replace("xrf.", "")
+            lines.append(f"let above = v({net}) gt vhalf")
+            lines.append("let up = above[1,ntime-1] gt above[0,ntime-2]")
+            for k in range(count):
+                lines.append(f"let inside = (tm ge (tl + {k}*tc)) and (tm lt (tl + {k + 1}*tc))")
+                lines.append(f"let n_{label}_{k} = mean(up*inside)*length(up)")
+                if expected:
+                    lines.append(f"let extra_pulses = extra_pulses + (n_{label}_{k} - 1)*(n_{label}_{k} gt 1)")
+                else:
+                    lines.append(f"let extra_pulses = extra_pulses + n_{label}_{k}")
+        lines += ["print errors", "print extra_pulses"]
+        return lines
+
+    bench.extra = extra
+    return bench
+
+
+def write():
+    cycles = [
+        Cycle(w0=Port(0, FULL), w1=Port(15, 0), r0=5, r1=10),
+        Cycle(w0=Port(5, 1 << 15), w1=Port(10, 1 << 15), r0=0, r1=15),
+        Cycle(w0=Port(15, FULL), w1=Port(0, 0), r0=5, r1=10),
+        Cycle(w0=Port(10, 0), w1=Port(5, 0), r0=15, r1=0),
+        Cycle(w0=Port(15, 0), w1=Port(0, FULL), r0=5, r1=10),
+        Cycle(w0=Port(5, 1 << 15), w1=Port(10, 1 << 15), r0=15, r1=0),
+        Cycle(w0=Port(0, 0), w1=Port(15, FULL), r0=5, r1=10),
+        Cycle(w0=Port(10, 0), w1=Port(5, 0), r0=15, r1=0),
+        Cycle(w0=Port(0, checkerboard(0)), w1=Port(15, checkerboard(1)), r0=5, r1=10),
+        Cycle(r0=0, r1=15),
+    ]
+    preload = {0: 0, 15: FULL}
+    preload.update(column_preload(lambda w: 0))
+    return Bench("write", "write: both ports, both values, enable width twe", cycles,
+                 preload=preload)
+
+
+def collide():
+    port1_data = 0x5A5A
+    port0_data = FULL ^ port1_data
+    early, late = "-0.1n", "0.1n"
+    cycles = [
+        Cycle(w0=Port(15, port0_data), w1=Port(15, port1_data), r0=5, r1=10,
+              skew0=late, skew1=early, watch_wwl1=15),
+        Cycle(w0=Port(0, FULL), w1=Port(0, 0, enable=False), r0=15, r1=15),
+        Cycle(w0=Port(0, 0, enable=False), w1=Port(5, 1 << 15), r0=0, r1=10),
+        Cycle(w0=Port(15, port1_data), w1=Port(10, 1 << 15), r0=5, r1=0),
+        Cycle(w0=Port(15, port0_data), w1=Port(15, port1_data), r0=10, r1=5,
+              skew0=early, skew1=late, watch_wwl1=15),
+        Cycle(w0=Port(0, 0, enable=False), w1=Port(0, 0), r0=15, r1=15),
+        Cycle(w0=Port(5, 0), w1=Port(10, 0), r0=0, r1=15),
+        Cycle(r0=5, r1=10),
+    ]
+    preload = {0: 0, 15: port1_data}
+    preload.update(column_preload(lambda w: 0))
+    bench = Bench("collide", "collide: same-word write collision, port 0 wins", cycles,
+                  preload=preload)
+    watched = [(k, c.watch_wwl1) for k, c in enumerate(cycles) if c.watch_wwl1 is not None]
+    bench.extra_saves = lambda: [f"xrf.wwl1_{w}" for _, w in watched]
+
+    def extra():
+        lines = ["* port 1 wordline of the shared word must stay below 10%"]
+        for k, word in watched:
+            name = f"wwl1max{k}"
+            lines.append(f"let ta = tl + {k}*tc - 0.5n")
+            lines.append(f"let tb = tl + {k + 1}*tc")
+            lines.append(f"meas tran {name} max v(xrf.wwl1_{word}) from=$&ta to=$&tb")
+            lines.append(f"let errors = errors + ({name} gt 0.1*vsup)")
+            lines.append(f"let wwl1_peak_pct = 100*{name}/vsup")
+            lines.append("print wwl1_peak_pct")
+        lines.append("print errors")
+        return lines
+
+    bench.extra = extra
+    return bench
+
+
+def power():
+    cycles = []
+    for k in range(12):
+        word = 0 if k % 2 == 0 else 15
+        value = FULL if (k // 2) % 2 == 0 else 0
+        other = 15 - word
+        cycles.append(Cycle(w0=Port(word, value), r0=other, r1=other))
+    bench = Bench("power", "power: two reads and one write every cycle at tcyc", cycles,
+                  preload={0: 0, 15: 0})
+    bench.extra_saves = lambda: ["i(vdd)"]
+
+    def extra():
+        return ["* macro supply only, cycles 2 to 11",
+                "let ta = tl + 2*tc", "let tb = tl + 12*tc",
+                "meas tran iavg avg i(vdd) from=$&ta to=$&tb",
+                "let p_mw = -iavg*vsup*1000",
+                "let read_errors = errors",
+                "print read_errors", "print p_mw"]
+
+    bench.extra = extra
+    return bench
+
+
+def pattern():
+    cycles = []
+    inverse = lambda w: FULL ^ checkerboard(w)
+
+    # checkerboard, each pair read back in the next cycle
+    for k in range(8):
+        reads = (14, 15) if k == 0 else (2 * k - 2, 2 * k - 1)
+        cycles.append(Cycle(w0=Port(2 * k, checkerboard(2 * k)),
+                            w1=Port(2 * k + 1, checkerboard(2 * k + 1)),
+                            r0=reads[0], r1=reads[1]))
+
+    # inverse checkerboard with the ports swapped
+    for j in range(8):
+        reads = (15, 14) if j == 0 else (2 * j - 1, 2 * j - 2)
+        cycles.append(Cycle(w0=Port(2 * j + 1, inverse(2 * j + 1)),
+                            w1=Port(2 * j, inverse(2 * j)),
+                            r0=reads[0], r1=reads[1]))
+
+    # walking one through words 0 and 15 and down column 15
+    for step in range(16):
+        cycles.append(Cycle(w0=Port(0, 1 << step), w1=Port(15, 1 << (15 - step)),
+                            r0=column_word(step - 1), r1=column_word(step - 2)))
+        cycles.append(Cycle(w0=Port(column_word(step), 1 << 15),
+                            w1=Port(column_word(step - 1), 0), r0=0, r1=15))
+
+    # checkerboard and its inverse again, ports swapped once more
+    for j in range(8):
+        reads = (15, 14) if j == 0 else (2 * j - 1, 2 * j - 2)
+        cycles.append(Cycle(w0=Port(2 * j + 1, checkerboard(2 * j + 1)),
+                            w1=Port(2 * j, checkerboard(2 * j)), r0=reads[0], r1=reads[1]))
+    for j in range(8):
+        reads = (14, 15) if j == 0 else (2 * j - 2, 2 * j - 1)
+        cycles.append(Cycle(w0=Port(2 * j, inverse(2 * j)),
+                            w1=Port(2 * j + 1, inverse(2 * j + 1)), r0=reads[0], r1=reads[1]))
+    preload = {w: 0 for w in range(WORDS)}
+    return Bench("pattern", "pattern: checkerboard, inverse and walking one on both ports",
+                 cycles, preload=preload)
+
+
+def startup():
+    cycles = [
+        Cycle(w0=Port(15, FULL), w1=Port(0, FULL), clock=False),
+        Cycle(r0=15, r1=0),
+        Cycle(r0=0, r1=15),
+        Cycle(w0=Port(15, 0), w1=Port(0, 0), r0=5, r1=10, clock=False),
+    ]
+    bench = Bench("startup", "startup: supply ramp, idle levels, first write and read",
+                  cycles, lead="1.02u", ramp="1u")
+    bench.extra_saves = lambda: [f"xrf.xcol{c}.rbl{p}" for c in range(BITS) for p in (0, 1)]
+
+    def extra():
+        lines = ["* every read bitline high before the first edge", "let te = tl - 1n",
+                 "let rbl_low = 0"]
+        for c in range(BITS):
+            for p in (0, 1):
+                name = f"idle{c}_{p}"
+                lines.append(f"meas tran {name} find v(xrf.xcol{c}.rbl{p}) at=$&te")
+                lines.append(f"let rbl_low = rbl_low + ({name} lt 0.9*vsup)")
+        lines += ["let errors = errors + rbl_low", "print rbl_low", "print errors"]
+        return lines
+
+    bench.extra = extra
+    return bench
+
+
+BENCHES = [access, b2b, pulse, write, collide, power, pattern, startup]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="write the macro benches")
+    parser.add_argument("--out", default=str(HERE), help="folder for the decks")
+    parser.add_argument("--check", action="store_true",
+                        help="fail if a committed deck differs from a fresh one")
+    args = parser.parse_args()
+    out = pathlib.Path(args.out)
+    stale = []
+    for make in BENCHES:
+        bench = make()
+        text = bench.deck()
+        path = out / f"{bench.name}.sp"
+        if args.check:
+            if not path.exists() or path.read_text() != text:
+                stale.append(path.name)
+            print(f"checked {path.name}")
+        else:
+            path.write_text(text)
+            print(f"wrote {path.name}")
+    if stale:
+        sys.exit("stale decks: " + " ".join(stale))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,390 @@
+startup: supply ramp, idle levels, first write and read
+
+* defaults, overridden by the sign-off parameters
+.param tcyc=5n tckh=1n twe=1n tlead=1.02u
+
+* Written by benches/make_benches.py. Edit that script, not this file.
+.include cells/rf_sim.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supplies
+vdd vdd 0 pwl(0 0 1u {vdd})
+vbench vbench 0 pwl(0 0 1u {vdd})
+vtcyc ptcyc 0 {tcyc}
+vtlead ptlead 0 {tlead}
+
+* macro and its data-out loads
+xrf clk we0 we1 ra00 ra01 ra02 ra03 ra10 ra11 ra12 ra13 wa00 wa01 wa02 wa03 wa10 wa11 wa12 wa13
++ wd0_0 wd0_1 wd0_2 wd0_3 wd0_4 wd0_5 wd0_6 wd0_7 wd0_8 wd0_9 wd0_10 wd0_11 wd0_12 wd0_13 wd0_14 wd0_15
++ wd1_0 wd1_1 wd1_2 wd1_3 wd1_4 wd1_5 wd1_6 wd1_7 wd1_8 wd1_9 wd1_10 wd1_11 wd1_12 wd1_13 wd1_14 wd1_15
++ dout0_0 dout0_1 dout0_2 dout0_3 dout0_4 dout0_5 dout0_6 dout0_7 dout0_8 dout0_9 dout0_10 dout0_11 dout0_12 dout0_13 dout0_14 dout0_15
++ dout1_0 dout1_1 dout1_2 dout1_3 dout1_4 dout1_5 dout1_6 dout1_7 dout1_8 dout1_9 dout1_10 dout1_11 dout1_12 dout1_13 dout1_14 dout1_15
++ vdd 0 rf_sim
+cload0_0 dout0_0 0 20f
+cload0_1 dout0_1 0 20f
+cload0_2 dout0_2 0 20f
+cload0_3 dout0_3 0 20f
+cload0_4 dout0_4 0 20f
+cload0_5 dout0_5 0 20f
+cload0_6 dout0_6 0 20f
+cload0_7 dout0_7 0 20f
+cload0_8 dout0_8 0 20f
+cload0_9 dout0_9 0 20f
+cload0_10 dout0_10 0 20f
+cload0_11 dout0_11 0 20f
+cload0_12 dout0_12 0 20f
+cload0_13 dout0_13 0 20f
+cload0_14 dout0_14 0 20f
+cload0_15 dout0_15 0 20f
+cload1_0 dout1_0 0 20f
+cload1_1 dout1_1 0 20f
+cload1_2 dout1_2 0 20f
+cload1_3 dout1_3 0 20f
+cload1_4 dout1_4 0 20f
+cload1_5 dout1_5 0 20f
+cload1_6 dout1_6 0 20f
+cload1_7 dout1_7 0 20f
+cload1_8 dout1_8 0 20f
+cload1_9 dout1_9 0 20f
+cload1_10 dout1_10 0 20f
+cload1_11 dout1_11 0 20f
+cload1_12 dout1_12 0 20f
+cload1_13 dout1_13 0 20f
+cload1_14 dout1_14 0 20f
+cload1_15 dout1_15 0 20f
+
+* inputs through kit inverters
+xdrv_clk src_clk 0 0 vbench vbench clk sky130_fd_sc_hd__inv_2
+vsrc_clk src_clk 0 pwl(0 {vdd} {tlead+1*tcyc+0} {vdd} {tlead+1*tcyc+0+50p} 0 {tlead+1*tcyc+tckh} 0 {tlead+1*tcyc+tckh+50p} {vdd} {tlead+2*tcyc+0} {vdd} {tlead+2*tcyc+0+50p} 0 {tlead+2*tcyc+tckh} 0 {tlead+2*tcyc+tckh+50p} {vdd})
+xdrv_we0 src_we0 0 0 vbench vbench we0 sky130_fd_sc_hd__inv_2
+vsrc_we0 src_we0 0 pwl(0 {vdd} {tlead+0*tcyc+0} {vdd} {tlead+0*tcyc+0+50p} 0 {tlead+0*tcyc+twe+0} 0 {tlead+0*tcyc+twe+0+50p} {vdd} {tlead+3*tcyc+0} {vdd} {tlead+3*tcyc+0+50p} 0 {tlead+3*tcyc+twe+0} 0 {tlead+3*tcyc+twe+0+50p} {vdd})
+xdrv_we1 src_we1 0 0 vbench vbench we1 sky130_fd_sc_hd__inv_2
+vsrc_we1 src_we1 0 pwl(0 {vdd} {tlead+0*tcyc+0} {vdd} {tlead+0*tcyc+0+50p} 0 {tlead+0*tcyc+twe+0} 0 {tlead+0*tcyc+twe+0+50p} {vdd} {tlead+3*tcyc+0} {vdd} {tlead+3*tcyc+0+50p} 0 {tlead+3*tcyc+twe+0} 0 {tlead+3*tcyc+twe+0+50p} {vdd})
+xdrv_ra00 src_ra00 0 0 vbench vbench ra00 sky130_fd_sc_hd__inv_1
+vsrc_ra00 src_ra00 0 pwl(0 {vdd} {tlead+1*tcyc+-0.3n+0} {vdd} {tlead+1*tcyc+-0.3n+0+50p} 0 {tlead+2*tcyc+-0.3n+0} 0 {tlead+2*tcyc+-0.3n+0+50p} {vdd} {tlead+3*tcyc+-0.3n+0} {vdd} {tlead+3*tcyc+-0.3n+0+50p} 0)
+xdrv_ra01 src_ra01 0 0 vbench vbench ra01 sky130_fd_sc_hd__inv_1
+vsrc_ra01 src_ra01 0 pwl(0 {vdd} {tlead+1*tcyc+-0.3n+0} {vdd} {tlead+1*tcyc+-0.3n+0+50p} 0 {tlead+2*tcyc+-0.3n+0} 0 {tlead+2*tcyc+-0.3n+0+50p} {vdd} {tlead+2*tcyc+0.3n+0} {vdd} {tlead+2*tcyc+0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_ra02 src_ra02 0 0 vbench vbench ra02 sky130_fd_sc_hd__inv_1
+vsrc_ra02 src_ra02 0 pwl(0 {vdd} {tlead+1*tcyc+-0.3n+0} {vdd} {tlead+1*tcyc+-0.3n+0+50p} 0 {tlead+2*tcyc+-0.3n+0} 0 {tlead+2*tcyc+-0.3n+0+50p} {vdd} {tlead+3*tcyc+-0.3n+0} {vdd} {tlead+3*tcyc+-0.3n+0+50p} 0)
+xdrv_ra03 src_ra03 0 0 vbench vbench ra03 sky130_fd_sc_hd__inv_1
+vsrc_ra03 src_ra03 0 pwl(0 {vdd} {tlead+1*tcyc+-0.3n+0} {vdd} {tlead+1*tcyc+-0.3n+0+50p} 0 {tlead+2*tcyc+-0.3n+0} 0 {tlead+2*tcyc+-0.3n+0+50p} {vdd} {tlead+2*tcyc+0.3n+0} {vdd} {tlead+2*tcyc+0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wa00 src_wa00 0 0 vbench vbench wa00 sky130_fd_sc_hd__inv_1
+vsrc_wa00 src_wa00 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+2*tcyc+0.3n+0} 0 {tlead+2*tcyc+0.3n+0+50p} {vdd} {tlead+3*tcyc+-0.3n+0} {vdd} {tlead+3*tcyc+-0.3n+0+50p} 0)
+xdrv_wa01 src_wa01 0 0 vbench vbench wa01 sky130_fd_sc_hd__inv_1
+vsrc_wa01 src_wa01 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+2*tcyc+0.3n+0} 0 {tlead+2*tcyc+0.3n+0+50p} {vdd} {tlead+3*tcyc+-0.3n+0} {vdd} {tlead+3*tcyc+-0.3n+0+50p} 0)
+xdrv_wa02 src_wa02 0 0 vbench vbench wa02 sky130_fd_sc_hd__inv_1
+vsrc_wa02 src_wa02 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+2*tcyc+0.3n+0} 0 {tlead+2*tcyc+0.3n+0+50p} {vdd} {tlead+3*tcyc+-0.3n+0} {vdd} {tlead+3*tcyc+-0.3n+0+50p} 0)
+xdrv_wa03 src_wa03 0 0 vbench vbench wa03 sky130_fd_sc_hd__inv_1
+vsrc_wa03 src_wa03 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+2*tcyc+0.3n+0} 0 {tlead+2*tcyc+0.3n+0+50p} {vdd} {tlead+3*tcyc+-0.3n+0} {vdd} {tlead+3*tcyc+-0.3n+0+50p} 0)
+xdrv_wd0_0 src_wd0_0 0 0 vbench vbench wd0_0 sky130_fd_sc_hd__inv_1
+vsrc_wd0_0 src_wd0_0 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd0_1 src_wd0_1 0 0 vbench vbench wd0_1 sky130_fd_sc_hd__inv_1
+vsrc_wd0_1 src_wd0_1 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd0_2 src_wd0_2 0 0 vbench vbench wd0_2 sky130_fd_sc_hd__inv_1
+vsrc_wd0_2 src_wd0_2 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd0_3 src_wd0_3 0 0 vbench vbench wd0_3 sky130_fd_sc_hd__inv_1
+vsrc_wd0_3 src_wd0_3 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd0_4 src_wd0_4 0 0 vbench vbench wd0_4 sky130_fd_sc_hd__inv_1
+vsrc_wd0_4 src_wd0_4 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd0_5 src_wd0_5 0 0 vbench vbench wd0_5 sky130_fd_sc_hd__inv_1
+vsrc_wd0_5 src_wd0_5 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd0_6 src_wd0_6 0 0 vbench vbench wd0_6 sky130_fd_sc_hd__inv_1
+vsrc_wd0_6 src_wd0_6 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd0_7 src_wd0_7 0 0 vbench vbench wd0_7 sky130_fd_sc_hd__inv_1
+vsrc_wd0_7 src_wd0_7 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd0_8 src_wd0_8 0 0 vbench vbench wd0_8 sky130_fd_sc_hd__inv_1
+vsrc_wd0_8 src_wd0_8 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd0_9 src_wd0_9 0 0 vbench vbench wd0_9 sky130_fd_sc_hd__inv_1
+vsrc_wd0_9 src_wd0_9 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd0_10 src_wd0_10 0 0 vbench vbench wd0_10 sky130_fd_sc_hd__inv_1
+vsrc_wd0_10 src_wd0_10 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd0_11 src_wd0_11 0 0 vbench vbench wd0_11 sky130_fd_sc_hd__inv_1
+vsrc_wd0_11 src_wd0_11 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd0_12 src_wd0_12 0 0 vbench vbench wd0_12 sky130_fd_sc_hd__inv_1
+vsrc_wd0_12 src_wd0_12 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd0_13 src_wd0_13 0 0 vbench vbench wd0_13 sky130_fd_sc_hd__inv_1
+vsrc_wd0_13 src_wd0_13 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd0_14 src_wd0_14 0 0 vbench vbench wd0_14 sky130_fd_sc_hd__inv_1
+vsrc_wd0_14 src_wd0_14 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd0_15 src_wd0_15 0 0 vbench vbench wd0_15 sky130_fd_sc_hd__inv_1
+vsrc_wd0_15 src_wd0_15 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_ra10 src_ra10 0 0 vbench vbench ra10 sky130_fd_sc_hd__inv_1
+vsrc_ra10 src_ra10 0 pwl(0 0 {tlead+1*tcyc+-0.3n+0} 0 {tlead+1*tcyc+-0.3n+0+50p} {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_ra11 src_ra11 0 0 vbench vbench ra11 sky130_fd_sc_hd__inv_1
+vsrc_ra11 src_ra11 0 pwl(0 0 {tlead+1*tcyc+-0.3n+0} 0 {tlead+1*tcyc+-0.3n+0+50p} {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+-0.3n+0+50p} 0 {tlead+2*tcyc+0.3n+0} 0 {tlead+2*tcyc+0.3n+0+50p} {vdd} {tlead+3*tcyc+-0.3n+0} {vdd} {tlead+3*tcyc+-0.3n+0+50p} 0)
+xdrv_ra12 src_ra12 0 0 vbench vbench ra12 sky130_fd_sc_hd__inv_1
+vsrc_ra12 src_ra12 0 pwl(0 0 {tlead+1*tcyc+-0.3n+0} 0 {tlead+1*tcyc+-0.3n+0+50p} {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_ra13 src_ra13 0 0 vbench vbench ra13 sky130_fd_sc_hd__inv_1
+vsrc_ra13 src_ra13 0 pwl(0 0 {tlead+1*tcyc+-0.3n+0} 0 {tlead+1*tcyc+-0.3n+0+50p} {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+-0.3n+0+50p} 0 {tlead+2*tcyc+0.3n+0} 0 {tlead+2*tcyc+0.3n+0+50p} {vdd} {tlead+3*tcyc+-0.3n+0} {vdd} {tlead+3*tcyc+-0.3n+0+50p} 0)
+xdrv_wa10 src_wa10 0 0 vbench vbench wa10 sky130_fd_sc_hd__inv_1
+vsrc_wa10 src_wa10 0 pwl(0 0 {tlead+0*tcyc+-0.3n+0} 0 {tlead+0*tcyc+-0.3n+0+50p} {vdd} {tlead+2*tcyc+0.3n+0} {vdd} {tlead+2*tcyc+0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wa11 src_wa11 0 0 vbench vbench wa11 sky130_fd_sc_hd__inv_1
+vsrc_wa11 src_wa11 0 pwl(0 0 {tlead+0*tcyc+-0.3n+0} 0 {tlead+0*tcyc+-0.3n+0+50p} {vdd} {tlead+2*tcyc+0.3n+0} {vdd} {tlead+2*tcyc+0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wa12 src_wa12 0 0 vbench vbench wa12 sky130_fd_sc_hd__inv_1
+vsrc_wa12 src_wa12 0 pwl(0 0 {tlead+0*tcyc+-0.3n+0} 0 {tlead+0*tcyc+-0.3n+0+50p} {vdd} {tlead+2*tcyc+0.3n+0} {vdd} {tlead+2*tcyc+0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wa13 src_wa13 0 0 vbench vbench wa13 sky130_fd_sc_hd__inv_1
+vsrc_wa13 src_wa13 0 pwl(0 0 {tlead+0*tcyc+-0.3n+0} 0 {tlead+0*tcyc+-0.3n+0+50p} {vdd} {tlead+2*tcyc+0.3n+0} {vdd} {tlead+2*tcyc+0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd1_0 src_wd1_0 0 0 vbench vbench wd1_0 sky130_fd_sc_hd__inv_1
+vsrc_wd1_0 src_wd1_0 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd1_1 src_wd1_1 0 0 vbench vbench wd1_1 sky130_fd_sc_hd__inv_1
+vsrc_wd1_1 src_wd1_1 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd1_2 src_wd1_2 0 0 vbench vbench wd1_2 sky130_fd_sc_hd__inv_1
+vsrc_wd1_2 src_wd1_2 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd1_3 src_wd1_3 0 0 vbench vbench wd1_3 sky130_fd_sc_hd__inv_1
+vsrc_wd1_3 src_wd1_3 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd1_4 src_wd1_4 0 0 vbench vbench wd1_4 sky130_fd_sc_hd__inv_1
+vsrc_wd1_4 src_wd1_4 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd1_5 src_wd1_5 0 0 vbench vbench wd1_5 sky130_fd_sc_hd__inv_1
+vsrc_wd1_5 src_wd1_5 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd1_6 src_wd1_6 0 0 vbench vbench wd1_6 sky130_fd_sc_hd__inv_1
+vsrc_wd1_6 src_wd1_6 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd1_7 src_wd1_7 0 0 vbench vbench wd1_7 sky130_fd_sc_hd__inv_1
+vsrc_wd1_7 src_wd1_7 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd1_8 src_wd1_8 0 0 vbench vbench wd1_8 sky130_fd_sc_hd__inv_1
+vsrc_wd1_8 src_wd1_8 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd1_9 src_wd1_9 0 0 vbench vbench wd1_9 sky130_fd_sc_hd__inv_1
+vsrc_wd1_9 src_wd1_9 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd1_10 src_wd1_10 0 0 vbench vbench wd1_10 sky130_fd_sc_hd__inv_1
+vsrc_wd1_10 src_wd1_10 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd1_11 src_wd1_11 0 0 vbench vbench wd1_11 sky130_fd_sc_hd__inv_1
+vsrc_wd1_11 src_wd1_11 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd1_12 src_wd1_12 0 0 vbench vbench wd1_12 sky130_fd_sc_hd__inv_1
+vsrc_wd1_12 src_wd1_12 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd1_13 src_wd1_13 0 0 vbench vbench wd1_13 sky130_fd_sc_hd__inv_1
+vsrc_wd1_13 src_wd1_13 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd1_14 src_wd1_14 0 0 vbench vbench wd1_14 sky130_fd_sc_hd__inv_1
+vsrc_wd1_14 src_wd1_14 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_wd1_15 src_wd1_15 0 0 vbench vbench wd1_15 sky130_fd_sc_hd__inv_1
+vsrc_wd1_15 src_wd1_15 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+
+.tran 20p {tlead+4*tcyc+0.5n} 0 1n
+
+.control
+set num_threads=1
+save clk vdd ptcyc ptlead dout0_15 dout1_15 dout0_0 dout0_1 dout0_2 dout0_3 dout0_4 dout0_5 dout0_6 dout0_7 dout0_8 dout0_9 dout0_10 dout0_11 dout0_12 dout0_13 dout0_14 dout1_0 dout1_1 dout1_2 dout1_3 dout1_4 dout1_5 dout1_6 dout1_7 dout1_8 dout1_9 dout1_10 dout1_11 dout1_12 dout1_13 dout1_14 xrf.xcol0.rbl0 xrf.xcol0.rbl1 xrf.xcol1.rbl0 xrf.xcol1.rbl1 xrf.xcol2.rbl0 xrf.xcol2.rbl1 xrf.xcol3.rbl0 xrf.xcol3.rbl1 xrf.xcol4.rbl0 xrf.xcol4.rbl1 xrf.xcol5.rbl0 xrf.xcol5.rbl1 xrf.xcol6.rbl0 xrf.xcol6.rbl1 xrf.xcol7.rbl0 xrf.xcol7.rbl1 xrf.xcol8.rbl0 xrf.xcol8.rbl1 xrf.xcol9.rbl0 xrf.xcol9.rbl1 xrf.xcol10.rbl0 xrf.xcol10.rbl1 xrf.xcol11.rbl0 xrf.xcol11.rbl1 xrf.xcol12.rbl0 xrf.xcol12.rbl1 xrf.xcol13.rbl0 xrf.xcol13.rbl1 xrf.xcol14.rbl0 xrf.xcol14.rbl1 xrf.xcol15.rbl0 xrf.xcol15.rbl1
+run
+
+* bench timing and levels
+meas tran tc find v(ptcyc) at=1n
+meas tran tl find v(ptlead) at=1n
+let tend = tl + 4*tc
+meas tran vsup find v(vdd) at=$&tend
+let vone = 0.8*vsup
+let vzero = 0.2*vsup
+let vhalf = 0.5*vsup
+let errors = 0
+
+* one measure per read bit
+* cycle 1, read port 0, word 15
+let ta = tl + 1*tc + 0.05n
+let tb = tl + 2*tc - 0.05n
+meas tran r1_0_0 max v(dout0_0) from=$&ta to=$&tb
+let errors = errors + (r1_0_0 lt vone)
+meas tran r1_0_1 max v(dout0_1) from=$&ta to=$&tb
+let errors = errors + (r1_0_1 lt vone)
+meas tran r1_0_2 max v(dout0_2) from=$&ta to=$&tb
+let errors = errors + (r1_0_2 lt vone)
+meas tran r1_0_3 max v(dout0_3) from=$&ta to=$&tb
+let errors = errors + (r1_0_3 lt vone)
+meas tran r1_0_4 max v(dout0_4) from=$&ta to=$&tb
+let errors = errors + (r1_0_4 lt vone)
+meas tran r1_0_5 max v(dout0_5) from=$&ta to=$&tb
+let errors = errors + (r1_0_5 lt vone)
+meas tran r1_0_6 max v(dout0_6) from=$&ta to=$&tb
+let errors = errors + (r1_0_6 lt vone)
+meas tran r1_0_7 max v(dout0_7) from=$&ta to=$&tb
+let errors = errors + (r1_0_7 lt vone)
+meas tran r1_0_8 max v(dout0_8) from=$&ta to=$&tb
+let errors = errors + (r1_0_8 lt vone)
+meas tran r1_0_9 max v(dout0_9) from=$&ta to=$&tb
+let errors = errors + (r1_0_9 lt vone)
+meas tran r1_0_10 max v(dout0_10) from=$&ta to=$&tb
+let errors = errors + (r1_0_10 lt vone)
+meas tran r1_0_11 max v(dout0_11) from=$&ta to=$&tb
+let errors = errors + (r1_0_11 lt vone)
+meas tran r1_0_12 max v(dout0_12) from=$&ta to=$&tb
+let errors = errors + (r1_0_12 lt vone)
+meas tran r1_0_13 max v(dout0_13) from=$&ta to=$&tb
+let errors = errors + (r1_0_13 lt vone)
+meas tran r1_0_14 max v(dout0_14) from=$&ta to=$&tb
+let errors = errors + (r1_0_14 lt vone)
+meas tran r1_0_15 max v(dout0_15) from=$&ta to=$&tb
+let errors = errors + (r1_0_15 lt vone)
+* cycle 1, read port 1, word 0
+let ta = tl + 1*tc + 0.05n
+let tb = tl + 2*tc - 0.05n
+meas tran r1_1_0 max v(dout1_0) from=$&ta to=$&tb
+let errors = errors + (r1_1_0 lt vone)
+meas tran r1_1_1 max v(dout1_1) from=$&ta to=$&tb
+let errors = errors + (r1_1_1 lt vone)
+meas tran r1_1_2 max v(dout1_2) from=$&ta to=$&tb
+let errors = errors + (r1_1_2 lt vone)
+meas tran r1_1_3 max v(dout1_3) from=$&ta to=$&tb
+let errors = errors + (r1_1_3 lt vone)
+meas tran r1_1_4 max v(dout1_4) from=$&ta to=$&tb
+let errors = errors + (r1_1_4 lt vone)
+meas tran r1_1_5 max v(dout1_5) from=$&ta to=$&tb
+let errors = errors + (r1_1_5 lt vone)
+meas tran r1_1_6 max v(dout1_6) from=$&ta to=$&tb
+let errors = errors + (r1_1_6 lt vone)
+meas tran r1_1_7 max v(dout1_7) from=$&ta to=$&tb
+let errors = errors + (r1_1_7 lt vone)
+meas tran r1_1_8 max v(dout1_8) from=$&ta to=$&tb
+let errors = errors + (r1_1_8 lt vone)
+meas tran r1_1_9 max v(dout1_9) from=$&ta to=$&tb
+let errors = errors + (r1_1_9 lt vone)
+meas tran r1_1_10 max v(dout1_10) from=$&ta to=$&tb
+let errors = errors + (r1_1_10 lt vone)
+meas tran r1_1_11 max v(dout1_11) from=$&ta to=$&tb
+let errors = errors + (r1_1_11 lt vone)
+meas tran r1_1_12 max v(dout1_12) from=$&ta to=$&tb
+let errors = errors + (r1_1_12 lt vone)
+meas tran r1_1_13 max v(dout1_13) from=$&ta to=$&tb
+let errors = errors + (r1_1_13 lt vone)
+meas tran r1_1_14 max v(dout1_14) from=$&ta to=$&tb
+let errors = errors + (r1_1_14 lt vone)
+meas tran r1_1_15 max v(dout1_15) from=$&ta to=$&tb
+let errors = errors + (r1_1_15 lt vone)
+* cycle 2, read port 0, word 0
+let ta = tl + 2*tc + 0.05n
+let tb = tl + 3*tc - 0.05n
+meas tran r2_0_0 max v(dout0_0) from=$&ta to=$&tb
+let errors = errors + (r2_0_0 lt vone)
+meas tran r2_0_1 max v(dout0_1) from=$&ta to=$&tb
+let errors = errors + (r2_0_1 lt vone)
+meas tran r2_0_2 max v(dout0_2) from=$&ta to=$&tb
+let errors = errors + (r2_0_2 lt vone)
+meas tran r2_0_3 max v(dout0_3) from=$&ta to=$&tb
+let errors = errors + (r2_0_3 lt vone)
+meas tran r2_0_4 max v(dout0_4) from=$&ta to=$&tb
+let errors = errors + (r2_0_4 lt vone)
+meas tran r2_0_5 max v(dout0_5) from=$&ta to=$&tb
+let errors = errors + (r2_0_5 lt vone)
+meas tran r2_0_6 max v(dout0_6) from=$&ta to=$&tb
+let errors = errors + (r2_0_6 lt vone)
+meas tran r2_0_7 max v(dout0_7) from=$&ta to=$&tb
+let errors = errors + (r2_0_7 lt vone)
+meas tran r2_0_8 max v(dout0_8) from=$&ta to=$&tb
+let errors = errors + (r2_0_8 lt vone)
+meas tran r2_0_9 max v(dout0_9) from=$&ta to=$&tb
+let errors = errors + (r2_0_9 lt vone)
+meas tran r2_0_10 max v(dout0_10) from=$&ta to=$&tb
+let errors = errors + (r2_0_10 lt vone)
+meas tran r2_0_11 max v(dout0_11) from=$&ta to=$&tb
+let errors = errors + (r2_0_11 lt vone)
+meas tran r2_0_12 max v(dout0_12) from=$&ta to=$&tb
+let errors = errors + (r2_0_12 lt vone)
+meas tran r2_0_13 max v(dout0_13) from=$&ta to=$&tb
+let errors = errors + (r2_0_13 lt vone)
+meas tran r2_0_14 max v(dout0_14) from=$&ta to=$&tb
+let errors = errors + (r2_0_14 lt vone)
+meas tran r2_0_15 max v(dout0_15) from=$&ta to=$&tb
+let errors = errors + (r2_0_15 lt vone)
+* cycle 2, read port 1, word 15
+let ta = tl + 2*tc + 0.05n
+let tb = tl + 3*tc - 0.05n
+meas tran r2_1_0 max v(dout1_0) from=$&ta to=$&tb
+let errors = errors + (r2_1_0 lt vone)
+meas tran r2_1_1 max v(dout1_1) from=$&ta to=$&tb
+let errors = errors + (r2_1_1 lt vone)
+meas tran r2_1_2 max v(dout1_2) from=$&ta to=$&tb
+let errors = errors + (r2_1_2 lt vone)
+meas tran r2_1_3 max v(dout1_3) from=$&ta to=$&tb
+let errors = errors + (r2_1_3 lt vone)
+meas tran r2_1_4 max v(dout1_4) from=$&ta to=$&tb
+let errors = errors + (r2_1_4 lt vone)
+meas tran r2_1_5 max v(dout1_5) from=$&ta to=$&tb
+let errors = errors + (r2_1_5 lt vone)
+meas tran r2_1_6 max v(dout1_6) from=$&ta to=$&tb
+let errors = errors + (r2_1_6 lt vone)
+meas tran r2_1_7 max v(dout1_7) from=$&ta to=$&tb
+let errors = errors + (r2_1_7 lt vone)
+meas tran r2_1_8 max v(dout1_8) from=$&ta to=$&tb
+let errors = errors + (r2_1_8 lt vone)
+meas tran r2_1_9 max v(dout1_9) from=$&ta to=$&tb
+let errors = errors + (r2_1_9 lt vone)
+meas tran r2_1_10 max v(dout1_10) from=$&ta to=$&tb
+let errors = errors + (r2_1_10 lt vone)
+meas tran r2_1_11 max v(dout1_11) from=$&ta to=$&tb
+let errors = errors + (r2_1_11 lt vone)
+meas tran r2_1_12 max v(dout1_12) from=$&ta to=$&tb
+let errors = errors + (r2_1_12 lt vone)
+meas tran r2_1_13 max v(dout1_13) from=$&ta to=$&tb
+let errors = errors + (r2_1_13 lt vone)
+meas tran r2_1_14 max v(dout1_14) from=$&ta to=$&tb
+let errors = errors + (r2_1_14 lt vone)
+meas tran r2_1_15 max v(dout1_15) from=$&ta to=$&tb
+let errors = errors + (r2_1_15 lt vone)
+
+* every read bitline high before the first edge
+let te = tl - 1n
+let rbl_low = 0
+meas tran idle0_0 find v(xrf.xcol0.rbl0) at=$&te
+let rbl_low = rbl_low + (idle0_0 lt 0.9*vsup)
+meas tran idle0_1 find v(xrf.xcol0.rbl1) at=$&te
+let rbl_low = rbl_low + (idle0_1 lt 0.9*vsup)
+meas tran idle1_0 find v(xrf.xcol1.rbl0) at=$&te
+let rbl_low = rbl_low + (idle1_0 lt 0.9*vsup)
+meas tran idle1_1 find v(xrf.xcol1.rbl1) at=$&te
+let rbl_low = rbl_low + (idle1_1 lt 0.9*vsup)
+meas tran idle2_0 find v(xrf.xcol2.rbl0) at=$&te
+let rbl_low = rbl_low + (idle2_0 lt 0.9*vsup)
+meas tran idle2_1 find v(xrf.xcol2.rbl1) at=$&te
+let rbl_low = rbl_low + (idle2_1 lt 0.9*vsup)
+meas tran idle3_0 find v(xrf.xcol3.rbl0) at=$&te
+let rbl_low = rbl_low + (idle3_0 lt 0.9*vsup)
+meas tran idle3_1 find v(xrf.xcol3.rbl1) at=$&te
+let rbl_low = rbl_low + (idle3_1 lt 0.9*vsup)
+meas tran idle4_0 find v(xrf.xcol4.rbl0) at=$&te
+let rbl_low = rbl_low + (idle4_0 lt 0.9*vsup)
+meas tran idle4_1 find v(xrf.xcol4.rbl1) at=$&te
+let rbl_low = rbl_low + (idle4_1 lt 0.9*vsup)
+meas tran idle5_0 find v(xrf.xcol5.rbl0) at=$&te
+let rbl_low = rbl_low + (idle5_0 lt 0.9*vsup)
+meas tran idle5_1 find v(xrf.xcol5.rbl1) at=$&te
+let rbl_low = rbl_low + (idle5_1 lt 0.9*vsup)
+meas tran idle6_0 find v(xrf.xcol6.rbl0) at=$&te
+let rbl_low = rbl_low + (idle6_0 lt 0.9*vsup)
+meas tran idle6_1 find v(xrf.xcol6.rbl1) at=$&te
+let rbl_low = rbl_low + (idle6_1 lt 0.9*vsup)
+meas tran idle7_0 find v(xrf.xcol7.rbl0) at=$&te
+let rbl_low = rbl_low + (idle7_0 lt 0.9*vsup)
+meas tran idle7_1 find v(xrf.xcol7.rbl1) at=$&te
+let rbl_low = rbl_low + (idle7_1 lt 0.9*vsup)
+meas tran idle8_0 find v(xrf.xcol8.rbl0) at=$&te
+let rbl_low = rbl_low + (idle8_0 lt 0.9*vsup)
+meas tran idle8_1 find v(xrf.xcol8.rbl1) at=$&te
+let rbl_low = rbl_low + (idle8_1 lt 0.9*vsup)
+meas tran idle9_0 find v(xrf.xcol9.rbl0) at=$&te
+let rbl_low = rbl_low + (idle9_0 lt 0.9*vsup)
+meas tran idle9_1 find v(xrf.xcol9.rbl1) at=$&te
+let rbl_low = rbl_low + (idle9_1 lt 0.9*vsup)
+meas tran idle10_0 find v(xrf.xcol10.rbl0) at=$&te
+let rbl_low = rbl_low + (idle10_0 lt 0.9*vsup)
+meas tran idle10_1 find v(xrf.xcol10.rbl1) at=$&te
+let rbl_low = rbl_low + (idle10_1 lt 0.9*vsup)
+meas tran idle11_0 find v(xrf.xcol11.rbl0) at=$&te
+let rbl_low = rbl_low + (idle11_0 lt 0.9*vsup)
+meas tran idle11_1 find v(xrf.xcol11.rbl1) at=$&te
+let rbl_low = rbl_low + (idle11_1 lt 0.9*vsup)
+meas tran idle12_0 find v(xrf.xcol12.rbl0) at=$&te
+let rbl_low = rbl_low + (idle12_0 lt 0.9*vsup)
+meas tran idle12_1 find v(xrf.xcol12.rbl1) at=$&te
+let rbl_low = rbl_low + (idle12_1 lt 0.9*vsup)
+meas tran idle13_0 find v(xrf.xcol13.rbl0) at=$&te
+let rbl_low = rbl_low + (idle13_0 lt 0.9*vsup)
+meas tran idle13_1 find v(xrf.xcol13.rbl1) at=$&te
+let rbl_low = rbl_low + (idle13_1 lt 0.9*vsup)
+meas tran idle14_0 find v(xrf.xcol14.rbl0) at=$&te
+let rbl_low = rbl_low + (idle14_0 lt 0.9*vsup)
+meas tran idle14_1 find v(xrf.xcol14.rbl1) at=$&te
+let rbl_low = rbl_low + (idle14_1 lt 0.9*vsup)
+meas tran idle15_0 find v(xrf.xcol15.rbl0) at=$&te
+let rbl_low = rbl_low + (idle15_0 lt 0.9*vsup)
+meas tran idle15_1 find v(xrf.xcol15.rbl1) at=$&te
+let rbl_low = rbl_low + (idle15_1 lt 0.9*vsup)
+let errors = errors + rbl_low
+print rbl_low
+print errors
+.endc
+.end

@@ -1,0 +1,27 @@
+* rf_cell 12T register-file bitcell
+.subckt rf_cell wwl0 wwl1 rwl0 rwl1 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss
+
+* storage pair
+* minimum pull-ups, so a 0.65 um access device overpowers them on a write
+xpu_q   q  qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu_qb  qb q  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pull-downs match the access width, so the high side cannot be dragged down through its access
+xpd_q   q  qb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xpd_qb  qb q  vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+
+* write access, port 0
+* 0.65 um keeps threshold sigma near 32 mV for the write margin
+xw0_q   wbl0  wwl0 q  vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xw0_qb  wblb0 wwl0 qb vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+
+* write access, port 1
+xw1_q   wbl1  wwl1 q  vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xw1_qb  wblb1 wwl1 qb vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+
+* read stacks, a stored 1 discharges rbl
+* 0.65 um pairs pull a 40 fF bitline to the sense trip in about 0.3 ns at typical
+xr0_a   rbl0 rwl0 r0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xr0_d   r0   q    vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xr1_a   rbl1 rwl1 r1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xr1_d   r1   q    vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+.ends

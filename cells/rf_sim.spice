@@ -1,0 +1,182 @@
+* rf_sim simulated macro
+
+* Words 0 and 15 and column 15 are real cells. Every other cell stands as a load on
+* its lines. Wire is 0.3 fF/um on a 5 x 5 um cell pitch, 24 fF a line, of which 9 fF
+* couples to each neighbouring track and 6 fF goes to ground. Wire resistance is under
+* 100 ohm a line and is left out.
+
+* column slice, words 0 and 15 real
+.subckt rf_sim_column wwl0_0 wwl1_0 rwl0_0 rwl1_0 wwl0_15 wwl1_15 rwl0_15 rwl1_15
++ rwin0 rwin1 wwin0 wwin1 wd0 wd1 dout0 dout1 rbl1_left rbl1 vdd vss
+xw0  wwl0_0  wwl1_0  rwl0_0  rwl1_0  wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw15 wwl0_15 wwl1_15 rwl0_15 rwl1_15 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+
+* words 1 to 14 as one off access device a line
+* every load leaks as a stored 1 would, the worst case for the keeper
+xload_rbl0   rbl0   vss vss vss sky130_fd_pr__nfet_01v8 w=9.1 l=0.15 ad=2.639 as=0.1885 pd=26.32 ps=1.88
+xload_rbl1   rbl1   vss vss vss sky130_fd_pr__nfet_01v8 w=9.1 l=0.15 ad=2.639 as=0.1885 pd=26.32 ps=1.88
+xload_wbl0   wbl0   vss vss vss sky130_fd_pr__nfet_01v8 w=9.1 l=0.15 ad=2.639 as=0.1885 pd=26.32 ps=1.88
+xload_wblb0  wblb0  vss vss vss sky130_fd_pr__nfet_01v8 w=9.1 l=0.15 ad=2.639 as=0.1885 pd=26.32 ps=1.88
+xload_wbl1   wbl1   vss vss vss sky130_fd_pr__nfet_01v8 w=9.1 l=0.15 ad=2.639 as=0.1885 pd=26.32 ps=1.88
+xload_wblb1  wblb1  vss vss vss sky130_fd_pr__nfet_01v8 w=9.1 l=0.15 ad=2.639 as=0.1885 pd=26.32 ps=1.88
+
+xperiphery rbl0 rbl1 wbl0 wblb0 wbl1 wblb1 rwin0 rwin1 wwin0 wwin1 wd0 wd1 dout0 dout1
++ rbl1_left vdd vss rf_sim_periphery
+.ends
+
+* column 15, every word real
+.subckt rf_sim_column15 wwl0_0 wwl0_1 wwl0_2 wwl0_3 wwl0_4 wwl0_5 wwl0_6 wwl0_7 wwl0_8 wwl0_9 wwl0_10 wwl0_11 wwl0_12 wwl0_13 wwl0_14 wwl0_15
++ wwl1_0 wwl1_1 wwl1_2 wwl1_3 wwl1_4 wwl1_5 wwl1_6 wwl1_7 wwl1_8 wwl1_9 wwl1_10 wwl1_11 wwl1_12 wwl1_13 wwl1_14 wwl1_15
++ rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15
++ rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15
++ rwin0 rwin1 wwin0 wwin1 wd0 wd1 dout0 dout1 rbl1_left vdd vss
+xw0  wwl0_0  wwl1_0  rwl0_0  rwl1_0  wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw1  wwl0_1  wwl1_1  rwl0_1  rwl1_1  wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw2  wwl0_2  wwl1_2  rwl0_2  rwl1_2  wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw3  wwl0_3  wwl1_3  rwl0_3  rwl1_3  wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw4  wwl0_4  wwl1_4  rwl0_4  rwl1_4  wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw5  wwl0_5  wwl1_5  rwl0_5  rwl1_5  wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw6  wwl0_6  wwl1_6  rwl0_6  rwl1_6  wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw7  wwl0_7  wwl1_7  rwl0_7  rwl1_7  wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw8  wwl0_8  wwl1_8  rwl0_8  rwl1_8  wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw9  wwl0_9  wwl1_9  rwl0_9  rwl1_9  wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw10 wwl0_10 wwl1_10 rwl0_10 rwl1_10 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw11 wwl0_11 wwl1_11 rwl0_11 rwl1_11 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw12 wwl0_12 wwl1_12 rwl0_12 rwl1_12 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw13 wwl0_13 wwl1_13 rwl0_13 rwl1_13 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw14 wwl0_14 wwl1_14 rwl0_14 rwl1_14 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw15 wwl0_15 wwl1_15 rwl0_15 rwl1_15 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+
+xperiphery rbl0 rbl1 wbl0 wblb0 wbl1 wblb1 rwin0 rwin1 wwin0 wwin1 wd0 wd1 dout0 dout1
++ rbl1_left vdd vss rf_sim_periphery
+
+* outer neighbour of the last read bitline is a grounded guard track
+crbl1_edge rbl1 vss 9f
+.ends
+
+* column periphery and bitline wire
+* tracks run rbl0 wbl0 wblb0 wblb1 wbl1 rbl1, so rbl0 faces rbl1 of the column to its left
+.subckt rf_sim_periphery rbl0 rbl1 wbl0 wblb0 wbl1 wblb1 rwin0 rwin1 wwin0 wwin1
++ wd0 wd1 dout0 dout1 rbl1_left vdd vss
+xpre0   rbl0 rwin0 kfb0 vdd vss rf_rbl
+xsense0 rbl0 kfb0 dout0 vdd vss rf_sense
+xpre1   rbl1 rwin1 kfb1 vdd vss rf_rbl
+xsense1 rbl1 kfb1 dout1 vdd vss rf_sense
+xdrv0   wd0 wwin0 wbl0 wblb0 vdd vss rf_wrdrv
+xdrv1   wd1 wwin1 wbl1 wblb1 vdd vss rf_wrdrv
+
+* wire to ground
+cg_rbl0   rbl0   vss 6f
+cg_wbl0   wbl0   vss 6f
+cg_wblb0  wblb0  vss 6f
+cg_wblb1  wblb1  vss 6f
+cg_wbl1   wbl1   vss 6f
+cg_rbl1   rbl1   vss 6f
+
+* wire to neighbouring tracks
+cc_rbl1_left_rbl0 rbl1_left rbl0 9f
+cc_rbl0_wbl0 rbl0 wbl0 9f
+cc_wbl0_wblb0 wbl0 wblb0 9f
+cc_wblb0_wblb1 wblb0 wblb1 9f
+cc_wblb1_wbl1 wblb1 wbl1 9f
+cc_wbl1_rbl1 wbl1 rbl1 9f
+
+* data-out route inside the macro
+cdout0 dout0 vss 10f
+cdout1 dout1 vss 10f
+.ends
+
+* wordline wire of one word
+* only the selected word moves and its four lines move together, so the wire goes to ground
+.subckt rf_sim_rowwire wwl0 wwl1 rwl0 rwl1 vss
+c_wwl0 wwl0 vss 24f
+c_wwl1 wwl1 vss 24f
+c_rwl0 rwl0 vss 24f
+c_rwl1 rwl1 vss 24f
+.ends
+
+* wordline load of 15 cells that are not simulated
+* an access gate of 0.65/0.15 um is about 1.15 fF with overlap, two a cell on a write wordline
+.subckt rf_sim_rowload wwl0 wwl1 rwl0 rwl1 vss
+xwire wwl0 wwl1 rwl0 rwl1 vss rf_sim_rowwire
+cgate_wwl0 wwl0 vss 34.5f
+cgate_wwl1 wwl1 vss 34.5f
+cgate_rwl0 rwl0 vss 17.3f
+cgate_rwl1 rwl1 vss 17.3f
+.ends
+
+* macro
+.subckt rf_sim clk we0 we1 ra00 ra01 ra02 ra03 ra10 ra11 ra12 ra13
++ wa00 wa01 wa02 wa03 wa10 wa11 wa12 wa13
++ wd0_0 wd0_1 wd0_2 wd0_3 wd0_4 wd0_5 wd0_6 wd0_7 wd0_8 wd0_9 wd0_10 wd0_11 wd0_12 wd0_13 wd0_14 wd0_15
++ wd1_0 wd1_1 wd1_2 wd1_3 wd1_4 wd1_5 wd1_6 wd1_7 wd1_8 wd1_9 wd1_10 wd1_11 wd1_12 wd1_13 wd1_14 wd1_15
++ dout0_0 dout0_1 dout0_2 dout0_3 dout0_4 dout0_5 dout0_6 dout0_7 dout0_8 dout0_9 dout0_10 dout0_11 dout0_12 dout0_13 dout0_14 dout0_15
++ dout1_0 dout1_1 dout1_2 dout1_3 dout1_4 dout1_5 dout1_6 dout1_7 dout1_8 dout1_9 dout1_10 dout1_11 dout1_12 dout1_13 dout1_14 dout1_15
++ vdd vss
+
+* read windows and decoders
+xrpgen0 clk rdone0 rwin0 vdd vss rf_pgen
+xrpgen1 clk rdone1 rwin1 vdd vss rf_pgen
+xrdec0 ra00 ra01 ra02 ra03 rwin0 rwin0 vss rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15 rdone0 vdd vss rf_rowdec
+xrdec1 ra10 ra11 ra12 ra13 rwin1 rwin1 vss rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15 rdone1 vdd vss rf_rowdec
+
+* write control and decoders
+xwctl we0 we1 wa00 wa01 wa02 wa03 wa10 wa11 wa12 wa13 wdone0 wdone1 wwin0 wwin1 go1 kill1 vdd vss rf_wrctl
+xwdec0 wa00 wa01 wa02 wa03 wwin0 wwin0 vss wwl0_0 wwl0_1 wwl0_2 wwl0_3 wwl0_4 wwl0_5 wwl0_6 wwl0_7 wwl0_8 wwl0_9 wwl0_10 wwl0_11 wwl0_12 wwl0_13 wwl0_14 wwl0_15 wdone0 vdd vss rf_rowdec
+xwdec1 wa10 wa11 wa12 wa13 wwin1 go1 kill1 wwl1_0 wwl1_1 wwl1_2 wwl1_3 wwl1_4 wwl1_5 wwl1_6 wwl1_7 wwl1_8 wwl1_9 wwl1_10 wwl1_11 wwl1_12 wwl1_13 wwl1_14 wwl1_15 wdone1 vdd vss rf_rowdec
+
+* wordline wire and loads
+xrow0  wwl0_0  wwl1_0  rwl0_0  rwl1_0  vss rf_sim_rowwire
+xrow1  wwl0_1  wwl1_1  rwl0_1  rwl1_1  vss rf_sim_rowload
+xrow2  wwl0_2  wwl1_2  rwl0_2  rwl1_2  vss rf_sim_rowload
+xrow3  wwl0_3  wwl1_3  rwl0_3  rwl1_3  vss rf_sim_rowload
+xrow4  wwl0_4  wwl1_4  rwl0_4  rwl1_4  vss rf_sim_rowload
+xrow5  wwl0_5  wwl1_5  rwl0_5  rwl1_5  vss rf_sim_rowload
+xrow6  wwl0_6  wwl1_6  rwl0_6  rwl1_6  vss rf_sim_rowload
+xrow7  wwl0_7  wwl1_7  rwl0_7  rwl1_7  vss rf_sim_rowload
+xrow8  wwl0_8  wwl1_8  rwl0_8  rwl1_8  vss rf_sim_rowload
+xrow9  wwl0_9  wwl1_9  rwl0_9  rwl1_9  vss rf_sim_rowload
+xrow10 wwl0_10 wwl1_10 rwl0_10 rwl1_10 vss rf_sim_rowload
+xrow11 wwl0_11 wwl1_11 rwl0_11 rwl1_11 vss rf_sim_rowload
+xrow12 wwl0_12 wwl1_12 rwl0_12 rwl1_12 vss rf_sim_rowload
+xrow13 wwl0_13 wwl1_13 rwl0_13 rwl1_13 vss rf_sim_rowload
+xrow14 wwl0_14 wwl1_14 rwl0_14 rwl1_14 vss rf_sim_rowload
+xrow15 wwl0_15 wwl1_15 rwl0_15 rwl1_15 vss rf_sim_rowwire
+
+* columns
+xcol0 wwl0_0 wwl1_0 rwl0_0 rwl1_0 wwl0_15 wwl1_15 rwl0_15 rwl1_15
++ rwin0 rwin1 wwin0 wwin1 wd0_0 wd1_0 dout0_0 dout1_0 vss rbl1_0 vdd vss rf_sim_column
+xcol1 wwl0_0 wwl1_0 rwl0_0 rwl1_0 wwl0_15 wwl1_15 rwl0_15 rwl1_15
++ rwin0 rwin1 wwin0 wwin1 wd0_1 wd1_1 dout0_1 dout1_1 rbl1_0 rbl1_1 vdd vss rf_sim_column
+xcol2 wwl0_0 wwl1_0 rwl0_0 rwl1_0 wwl0_15 wwl1_15 rwl0_15 rwl1_15
++ rwin0 rwin1 wwin0 wwin1 wd0_2 wd1_2 dout0_2 dout1_2 rbl1_1 rbl1_2 vdd vss rf_sim_column
+xcol3 wwl0_0 wwl1_0 rwl0_0 rwl1_0 wwl0_15 wwl1_15 rwl0_15 rwl1_15
++ rwin0 rwin1 wwin0 wwin1 wd0_3 wd1_3 dout0_3 dout1_3 rbl1_2 rbl1_3 vdd vss rf_sim_column
+xcol4 wwl0_0 wwl1_0 rwl0_0 rwl1_0 wwl0_15 wwl1_15 rwl0_15 rwl1_15
++ rwin0 rwin1 wwin0 wwin1 wd0_4 wd1_4 dout0_4 dout1_4 rbl1_3 rbl1_4 vdd vss rf_sim_column
+xcol5 wwl0_0 wwl1_0 rwl0_0 rwl1_0 wwl0_15 wwl1_15 rwl0_15 rwl1_15
++ rwin0 rwin1 wwin0 wwin1 wd0_5 wd1_5 dout0_5 dout1_5 rbl1_4 rbl1_5 vdd vss rf_sim_column
+xcol6 wwl0_0 wwl1_0 rwl0_0 rwl1_0 wwl0_15 wwl1_15 rwl0_15 rwl1_15
++ rwin0 rwin1 wwin0 wwin1 wd0_6 wd1_6 dout0_6 dout1_6 rbl1_5 rbl1_6 vdd vss rf_sim_column
+xcol7 wwl0_0 wwl1_0 rwl0_0 rwl1_0 wwl0_15 wwl1_15 rwl0_15 rwl1_15
++ rwin0 rwin1 wwin0 wwin1 wd0_7 wd1_7 dout0_7 dout1_7 rbl1_6 rbl1_7 vdd vss rf_sim_column
+xcol8 wwl0_0 wwl1_0 rwl0_0 rwl1_0 wwl0_15 wwl1_15 rwl0_15 rwl1_15
++ rwin0 rwin1 wwin0 wwin1 wd0_8 wd1_8 dout0_8 dout1_8 rbl1_7 rbl1_8 vdd vss rf_sim_column
+xcol9 wwl0_0 wwl1_0 rwl0_0 rwl1_0 wwl0_15 wwl1_15 rwl0_15 rwl1_15
++ rwin0 rwin1 wwin0 wwin1 wd0_9 wd1_9 dout0_9 dout1_9 rbl1_8 rbl1_9 vdd vss rf_sim_column
+xcol10 wwl0_0 wwl1_0 rwl0_0 rwl1_0 wwl0_15 wwl1_15 rwl0_15 rwl1_15
++ rwin0 rwin1 wwin0 wwin1 wd0_10 wd1_10 dout0_10 dout1_10 rbl1_9 rbl1_10 vdd vss rf_sim_column
+xcol11 wwl0_0 wwl1_0 rwl0_0 rwl1_0 wwl0_15 wwl1_15 rwl0_15 rwl1_15
++ rwin0 rwin1 wwin0 wwin1 wd0_11 wd1_11 dout0_11 dout1_11 rbl1_10 rbl1_11 vdd vss rf_sim_column
+xcol12 wwl0_0 wwl1_0 rwl0_0 rwl1_0 wwl0_15 wwl1_15 rwl0_15 rwl1_15
++ rwin0 rwin1 wwin0 wwin1 wd0_12 wd1_12 dout0_12 dout1_12 rbl1_11 rbl1_12 vdd vss rf_sim_column
+xcol13 wwl0_0 wwl1_0 rwl0_0 rwl1_0 wwl0_15 wwl1_15 rwl0_15 rwl1_15
++ rwin0 rwin1 wwin0 wwin1 wd0_13 wd1_13 dout0_13 dout1_13 rbl1_12 rbl1_13 vdd vss rf_sim_column
+xcol14 wwl0_0 wwl1_0 rwl0_0 rwl1_0 wwl0_15 wwl1_15 rwl0_15 rwl1_15
++ rwin0 rwin1 wwin0 wwin1 wd0_14 wd1_14 dout0_14 dout1_14 rbl1_13 rbl1_14 vdd vss rf_sim_column
+xcol15 wwl0_0 wwl0_1 wwl0_2 wwl0_3 wwl0_4 wwl0_5 wwl0_6 wwl0_7 wwl0_8 wwl0_9 wwl0_10 wwl0_11 wwl0_12 wwl0_13 wwl0_14 wwl0_15
++ wwl1_0 wwl1_1 wwl1_2 wwl1_3 wwl1_4 wwl1_5 wwl1_6 wwl1_7 wwl1_8 wwl1_9 wwl1_10 wwl1_11 wwl1_12 wwl1_13 wwl1_14 wwl1_15
++ rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15
++ rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15
++ rwin0 rwin1 wwin0 wwin1 wd0_15 wd1_15 dout0_15 dout1_15 rbl1_14 vdd vss rf_sim_column15
+.ends

@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan of the register file was reviewed twice before the circuits were built, by
+reading and arithmetic only. Every finding below held for the plan as it stood, and the
+design carries its fix. The last column names the bench or run of this project that
+exercises the case. A bench named there runs at every corner of its rows in CI.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Addresses were not latched and the data latch closed only during a 0.3 ns
+       trigger pulse. At ``ss`` a read address that moves 0.3 ns after the edge fires a
+       second wordline, and a write takes the next cycle's data.
+     - serious
+     - A window per port from ``rf_pgen``. Address latches in ``rf_rowdec`` and data
+       latches in ``rf_wrdrv`` close as the window opens and reopen only after the
+       replica wordline has fallen.
+     - ``b2b``, ``write``, ``collide`` and ``pattern``, with every static input moved to
+       its complement 0.3 ns after its edge; ``extra_pulses`` in ``pulse``
+   * - R2
+     - ``kill1`` fell before port 1's write ended, and with ``we1`` early port 1's row
+       evaluated before ``kill1`` rose, so port 1 could win a collision.
+     - serious
+     - ``go1`` is port 1's window with its rising edge delayed, and ``kill1`` is sampled
+       as ``go1`` rises and held until ``go1`` falls (see S2 and S3).
+     - ``collide`` at ``twe`` of 0.4 and 3 ns, ``we1`` early and late, the word preloaded
+       with port 1's data, ``wwl1`` of that word counted as an error above 10%
+   * - R3
+     - A precharge started by ``dout`` overlapped the read wordline and could start a
+       second read.
+     - serious
+     - Precharge per read port, on only while that port's window is closed. The window
+       closes after the replica wordline has fallen.
+     - ``extra_pulses`` in ``pulse``, ``rbl_min_pct`` in ``b2b``
+   * - R4
+     - After power-up every read bitline could sit low with its keeper off, so every 1
+       read as 0.
+     - serious
+     - The precharge is a level that is on between windows, so every bitline rises with
+       the supply.
+     - ``startup`` at every corner
+   * - R5
+     - A chopper made of gates spreads 2.5 times from ``ss`` to ``ff``, the same as the
+       whole ``dout`` window of 0.5 to 1.4 ns.
+     - serious
+     - A chopper delay element of MOSFETs whose width spreads at most 2.1 times, near
+       0.85 ns at ``tt``.
+     - ``pulse`` at every corner with ``tckh`` of 0.4, 1.2 and 2.5 ns
+   * - R6
+     - The planned macro and the 128-cycle pattern would not fit a CI run.
+     - serious
+     - Macro under 3,000 MOSFETs, ``pattern`` at 64 cycles, a TMAX of 100 ps on every
+       ``tran``, ``.ic`` preloads, and saved nodes limited to those measured.
+     - wall time of ``pattern`` at ``tt`` in the README, CI wall time printed by
+       ``.ci/run``
+   * - R7
+     - The keeper row cannot fail, because 15 off stacks at ``ff`` leak only nanoamps.
+     - minor
+     - Row kept, keeper sized for leakage and for coupling from neighbouring bitlines.
+       No planted fault aims at it.
+     - ``keeper`` prints its leakage and keeper current beside the droop
+   * - R8
+     - Wire loads of 0.15 fF/um were half of what the kit's rules give.
+     - minor
+     - 0.3 fF/um until the core is extracted.
+     - ``cells/rf_sim.spice``; the extracted core is not drawn yet
+   * - R9
+     - Write-margin sigma rises steeply for narrow access devices.
+     - minor
+     - Write-access NMOS of at least 0.65 um.
+     - ``wmargin`` with 50 mismatch samples at ``ss``
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Port 0 writes alone while ``wa1`` holds the same word. ``kill1`` was set and held
+       until port 1's window closed, which never opened, so port 1's next write, to any
+       word, was lost.
+     - serious
+     - ``kill1`` is no longer a sticky flag. A port 0 flag is cleared whenever both
+       windows and ``go1`` are low, and ``kill1`` follows it only while ``go1`` is low.
+     - ``collide`` cycles 1 and 2, a port 0 write with ``wa1`` equal and ``we1`` low, then
+       port 1 alone to another word, read back
+   * - S2
+     - In a collision, ``kill1`` and port 1's latches released while ``go1`` was still
+       high, so a late ``wwl1`` could write. The bench could not see it, because port 1's
+       complemented data equals port 0's.
+     - serious
+     - ``kill1`` holds until ``go1`` falls. Port 1's decoder fires only on a rising edge of
+       ``go1`` and is precharged before its window closes, so a late release cannot fire
+       a row.
+     - ``collide`` counts any rise of ``wwl1`` in the shared word above 10% as an error
+   * - S3
+     - The write enables may be 200 ps apart, but ``go1`` was sized for 100 ps and
+       ``eq`` could be latched before the other port's address settled.
+     - serious
+     - ``go1`` delay sized for 200 ps either way at ``ff``, and ``kill1`` sampled as ``go1``
+       rises.
+     - ``collide`` with ``we1`` 200 ps early and 200 ps late against ``we0``
+   * - S4
+     - The comparator had only 0.55 ns at ``ss`` between the 0.3 ns setup and the window
+       opening, and no bench placed an input change 0.3 ns before an edge.
+     - serious
+     - ``eq`` settles from the latched addresses and is sampled as ``go1`` rises, about
+       1 ns after the edge at ``ss``.
+     - ``b2b``, ``write``, ``collide`` and ``pattern`` apply each final value exactly 0.3 ns
+       before its edge
+   * - S5
+     - The write-margin sweep ran upward from 0 V, so the bistable cell kept its flipped
+       state and the bench reported a hold limit.
+     - serious
+     - The cell starts holding the opposite value with the low side at ``vdd``, and the
+       low side is swept down to the flip.
+     - ``wmargin``
+   * - S6
+     - All bitline wire went to ground, so coupling from falling neighbours onto a
+       bitline reading 0 was never simulated.
+     - serious
+     - The 24 fF of bitline wire is split into 6 fF to ground and 9 fF to each
+       neighbouring track, with ``rbl0`` of a column beside ``rbl1`` of the column to its
+       left. The drawn core must keep its extracted coupling when it is scaled.
+     - ``b2b`` cycles 0 to 5 read all ones on one port and all zeros on the other, so
+       every bitline reading 0 faces a falling one
