@@ -157,6 +157,12 @@ vsrc_wd1_14 src_wd1_14 0 pwl(0 {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+
 xdrv_wd1_15 src_wd1_15 0 0 vbench vbench wd1_15 sky130_fd_sc_hd__inv_1
 vsrc_wd1_15 src_wd1_15 0 pwl(0 {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+-0.3n+0+50p} 0)
 
+* idle window latches, which the operating point otherwise finds only by gmin stepping
+.ic v(xrf.xrpgen0.winq)=0 v(xrf.xrpgen0.holdb)={vdd} v(xrf.xrpgen0.setb)={vdd} v(xrf.xrpgen0.arm)={vdd}
+.ic v(xrf.xrpgen1.winq)=0 v(xrf.xrpgen1.holdb)={vdd} v(xrf.xrpgen1.setb)={vdd} v(xrf.xrpgen1.arm)={vdd}
+.ic v(xrf.xwctl.xpg0.winq)=0 v(xrf.xwctl.xpg0.holdb)={vdd} v(xrf.xwctl.xpg0.setb)={vdd} v(xrf.xwctl.xpg0.arm)={vdd}
+.ic v(xrf.xwctl.xpg1.winq)=0 v(xrf.xwctl.xpg1.holdb)={vdd} v(xrf.xwctl.xpg1.setb)={vdd} v(xrf.xwctl.xpg1.arm)={vdd}
+
 * idle chopper latches, which an operating point can leave midway
 .ic v(xrf.xcol0.xperiphery.xsense0.p)=0 v(xrf.xcol0.xperiphery.xsense0.c)={vdd}
 .ic v(xrf.xcol0.xperiphery.xsense1.p)=0 v(xrf.xcol0.xperiphery.xsense1.c)={vdd}

@@ -23,6 +23,13 @@ def checkerboard(word):
     return sum(1 << bit for bit in range(BITS) if (word + bit) % 2 == 0)
 
 
+def rbl_net(column, port):
+    """Read bitline as seen from the bench: rbl1 of a sliced column is a port of its slice."""
+    if port == 1 and column != REAL_COLUMN:
+        return f"xrf.rbl1_{column}"
+    return f"xrf.xcol{column}.rbl{port}"
+
+
 def column_word(step):
     return 1 + step % 14
 
@@ -193,6 +200,11 @@ class Bench:
         lines.append("")
 
         if not self.ramp:
+            lines.append("* idle window latches, which the operating point otherwise finds only by gmin stepping")
+            for pgen in ("xrf.xrpgen0", "xrf.xrpgen1", "xrf.xwctl.xpg0", "xrf.xwctl.xpg1"):
+                lines.append(f".ic v({pgen}.winq)=0 v({pgen}.holdb)={{vdd}} v({pgen}.setb)={{vdd}} "
+                             f"v({pgen}.arm)={{vdd}}")
+            lines.append("")
             lines.append("* idle chopper latches, which an operating point can leave midway")
             for column in range(BITS):
                 for port in (0, 1):
@@ -309,7 +321,7 @@ def b2b():
     count = len(cycles)
 
     def rbl_nets():
-        return [f"xrf.xcol{c}.rbl{p}" for c in range(BITS) for p in (0, 1)]
+        return [rbl_net(c, p) for c in range(BITS) for p in (0, 1)]
 
     bench.extra_saves = rbl_nets
 
@@ -319,7 +331,7 @@ def b2b():
         for k in range(1, count + 1):
             lines.append(f"let te = tl + {k}*tc")
             for net in rbl_nets():
-                name = "e{}_{}".format(k, net.replace("xrf.xcol", "c").replace(".", "_"))
+                name = "e{}_{}".format(k, net.replace("xrf.", "").replace(".", "_"))
                 lines.append(f"meas tran {name} find v({net}) at=$&te")
                 lines.append(f"let rbl_min = rbl_min - (rbl_min - {name})*({name} lt rbl_min)")
         lines += ["let rbl_min_pct = 100*rbl_min/vsup", "print errors", "print rbl_min_pct"]
@@ -355,11 +367,12 @@ def pulse():
         for net in outs + selected + idle:
             expected = 0 if net in idle else 1
             label = net.replace("xrf.", "")
-            lines.append(f"let above = v({net}) gt vhalf")
-            lines.append("let up = above[1,ntime-1] gt above[0,ntime-2]")
+            # name each vector after its net, so a missing net cannot reuse the last one
+            lines.append(f"let above_{label} = v({net}) gt vhalf")
+            lines.append(f"let up_{label} = above_{label}[1,ntime-1] gt above_{label}[0,ntime-2]")
             for k in range(count):
                 lines.append(f"let inside = (tm ge (tl + {k}*tc)) and (tm lt (tl + {k + 1}*tc))")
-                lines.append(f"let n_{label}_{k} = mean(up*inside)*length(up)")
+                lines.append(f"let n_{label}_{k} = mean(up_{label}*inside)*length(up_{label})")
                 if expected:
                     lines.append(f"let extra_pulses = extra_pulses + (n_{label}_{k} - 1)*(n_{label}_{k} gt 1)")
                 else:
@@ -501,7 +514,7 @@ def startup():
     ]
     bench = Bench("startup", "startup: supply ramp, idle levels, first write and read",
                   cycles, lead="1.02u", ramp="1u")
-    bench.extra_saves = lambda: [f"xrf.xcol{c}.rbl{p}" for c in range(BITS) for p in (0, 1)]
+    bench.extra_saves = lambda: [rbl_net(c, p) for c in range(BITS) for p in (0, 1)]
 
     def extra():
         lines = ["* every read bitline high before the first edge", "let te = tl - 1n",
@@ -509,7 +522,7 @@ def startup():
         for c in range(BITS):
             for p in (0, 1):
                 name = f"idle{c}_{p}"
-                lines.append(f"meas tran {name} find v(xrf.xcol{c}.rbl{p}) at=$&te")
+                lines.append(f"meas tran {name} find v({rbl_net(c, p)}) at=$&te")
                 lines.append(f"let rbl_low = rbl_low + ({name} lt 0.9*vsup)")
         lines += ["let errors = errors + rbl_low", "print rbl_low", "print errors"]
         return lines

@@ -157,6 +157,12 @@ vsrc_wd1_14 src_wd1_14 0 pwl(0 {vdd})
 xdrv_wd1_15 src_wd1_15 0 0 vbench vbench wd1_15 sky130_fd_sc_hd__inv_1
 vsrc_wd1_15 src_wd1_15 0 pwl(0 {vdd})
 
+* idle window latches, which the operating point otherwise finds only by gmin stepping
+.ic v(xrf.xrpgen0.winq)=0 v(xrf.xrpgen0.holdb)={vdd} v(xrf.xrpgen0.setb)={vdd} v(xrf.xrpgen0.arm)={vdd}
+.ic v(xrf.xrpgen1.winq)=0 v(xrf.xrpgen1.holdb)={vdd} v(xrf.xrpgen1.setb)={vdd} v(xrf.xrpgen1.arm)={vdd}
+.ic v(xrf.xwctl.xpg0.winq)=0 v(xrf.xwctl.xpg0.holdb)={vdd} v(xrf.xwctl.xpg0.setb)={vdd} v(xrf.xwctl.xpg0.arm)={vdd}
+.ic v(xrf.xwctl.xpg1.winq)=0 v(xrf.xwctl.xpg1.holdb)={vdd} v(xrf.xwctl.xpg1.setb)={vdd} v(xrf.xwctl.xpg1.arm)={vdd}
+
 * idle chopper latches, which an operating point can leave midway
 .ic v(xrf.xcol0.xperiphery.xsense0.p)=0 v(xrf.xcol0.xperiphery.xsense0.c)={vdd}
 .ic v(xrf.xcol0.xperiphery.xsense1.p)=0 v(xrf.xcol0.xperiphery.xsense1.c)={vdd}
@@ -558,145 +564,145 @@ print pw_ns
 let extra_pulses = 0
 let ntime = length(time)
 let tm = time[1,ntime-1]
-let above = v(dout0_0) gt vhalf
-let up = above[1,ntime-1] gt above[0,ntime-2]
+let above_dout0_0 = v(dout0_0) gt vhalf
+let up_dout0_0 = above_dout0_0[1,ntime-1] gt above_dout0_0[0,ntime-2]
 let inside = (tm ge (tl + 0*tc)) and (tm lt (tl + 1*tc))
-let n_dout0_0_0 = mean(up*inside)*length(up)
+let n_dout0_0_0 = mean(up_dout0_0*inside)*length(up_dout0_0)
 let extra_pulses = extra_pulses + (n_dout0_0_0 - 1)*(n_dout0_0_0 gt 1)
 let inside = (tm ge (tl + 1*tc)) and (tm lt (tl + 2*tc))
-let n_dout0_0_1 = mean(up*inside)*length(up)
+let n_dout0_0_1 = mean(up_dout0_0*inside)*length(up_dout0_0)
 let extra_pulses = extra_pulses + (n_dout0_0_1 - 1)*(n_dout0_0_1 gt 1)
 let inside = (tm ge (tl + 2*tc)) and (tm lt (tl + 3*tc))
-let n_dout0_0_2 = mean(up*inside)*length(up)
+let n_dout0_0_2 = mean(up_dout0_0*inside)*length(up_dout0_0)
 let extra_pulses = extra_pulses + (n_dout0_0_2 - 1)*(n_dout0_0_2 gt 1)
 let inside = (tm ge (tl + 3*tc)) and (tm lt (tl + 4*tc))
-let n_dout0_0_3 = mean(up*inside)*length(up)
+let n_dout0_0_3 = mean(up_dout0_0*inside)*length(up_dout0_0)
 let extra_pulses = extra_pulses + (n_dout0_0_3 - 1)*(n_dout0_0_3 gt 1)
-let above = v(dout0_15) gt vhalf
-let up = above[1,ntime-1] gt above[0,ntime-2]
+let above_dout0_15 = v(dout0_15) gt vhalf
+let up_dout0_15 = above_dout0_15[1,ntime-1] gt above_dout0_15[0,ntime-2]
 let inside = (tm ge (tl + 0*tc)) and (tm lt (tl + 1*tc))
-let n_dout0_15_0 = mean(up*inside)*length(up)
+let n_dout0_15_0 = mean(up_dout0_15*inside)*length(up_dout0_15)
 let extra_pulses = extra_pulses + (n_dout0_15_0 - 1)*(n_dout0_15_0 gt 1)
 let inside = (tm ge (tl + 1*tc)) and (tm lt (tl + 2*tc))
-let n_dout0_15_1 = mean(up*inside)*length(up)
+let n_dout0_15_1 = mean(up_dout0_15*inside)*length(up_dout0_15)
 let extra_pulses = extra_pulses + (n_dout0_15_1 - 1)*(n_dout0_15_1 gt 1)
 let inside = (tm ge (tl + 2*tc)) and (tm lt (tl + 3*tc))
-let n_dout0_15_2 = mean(up*inside)*length(up)
+let n_dout0_15_2 = mean(up_dout0_15*inside)*length(up_dout0_15)
 let extra_pulses = extra_pulses + (n_dout0_15_2 - 1)*(n_dout0_15_2 gt 1)
 let inside = (tm ge (tl + 3*tc)) and (tm lt (tl + 4*tc))
-let n_dout0_15_3 = mean(up*inside)*length(up)
+let n_dout0_15_3 = mean(up_dout0_15*inside)*length(up_dout0_15)
 let extra_pulses = extra_pulses + (n_dout0_15_3 - 1)*(n_dout0_15_3 gt 1)
-let above = v(dout1_0) gt vhalf
-let up = above[1,ntime-1] gt above[0,ntime-2]
+let above_dout1_0 = v(dout1_0) gt vhalf
+let up_dout1_0 = above_dout1_0[1,ntime-1] gt above_dout1_0[0,ntime-2]
 let inside = (tm ge (tl + 0*tc)) and (tm lt (tl + 1*tc))
-let n_dout1_0_0 = mean(up*inside)*length(up)
+let n_dout1_0_0 = mean(up_dout1_0*inside)*length(up_dout1_0)
 let extra_pulses = extra_pulses + (n_dout1_0_0 - 1)*(n_dout1_0_0 gt 1)
 let inside = (tm ge (tl + 1*tc)) and (tm lt (tl + 2*tc))
-let n_dout1_0_1 = mean(up*inside)*length(up)
+let n_dout1_0_1 = mean(up_dout1_0*inside)*length(up_dout1_0)
 let extra_pulses = extra_pulses + (n_dout1_0_1 - 1)*(n_dout1_0_1 gt 1)
 let inside = (tm ge (tl + 2*tc)) and (tm lt (tl + 3*tc))
-let n_dout1_0_2 = mean(up*inside)*length(up)
+let n_dout1_0_2 = mean(up_dout1_0*inside)*length(up_dout1_0)
 let extra_pulses = extra_pulses + (n_dout1_0_2 - 1)*(n_dout1_0_2 gt 1)
 let inside = (tm ge (tl + 3*tc)) and (tm lt (tl + 4*tc))
-let n_dout1_0_3 = mean(up*inside)*length(up)
+let n_dout1_0_3 = mean(up_dout1_0*inside)*length(up_dout1_0)
 let extra_pulses = extra_pulses + (n_dout1_0_3 - 1)*(n_dout1_0_3 gt 1)
-let above = v(dout1_15) gt vhalf
-let up = above[1,ntime-1] gt above[0,ntime-2]
+let above_dout1_15 = v(dout1_15) gt vhalf
+let up_dout1_15 = above_dout1_15[1,ntime-1] gt above_dout1_15[0,ntime-2]
 let inside = (tm ge (tl + 0*tc)) and (tm lt (tl + 1*tc))
-let n_dout1_15_0 = mean(up*inside)*length(up)
+let n_dout1_15_0 = mean(up_dout1_15*inside)*length(up_dout1_15)
 let extra_pulses = extra_pulses + (n_dout1_15_0 - 1)*(n_dout1_15_0 gt 1)
 let inside = (tm ge (tl + 1*tc)) and (tm lt (tl + 2*tc))
-let n_dout1_15_1 = mean(up*inside)*length(up)
+let n_dout1_15_1 = mean(up_dout1_15*inside)*length(up_dout1_15)
 let extra_pulses = extra_pulses + (n_dout1_15_1 - 1)*(n_dout1_15_1 gt 1)
 let inside = (tm ge (tl + 2*tc)) and (tm lt (tl + 3*tc))
-let n_dout1_15_2 = mean(up*inside)*length(up)
+let n_dout1_15_2 = mean(up_dout1_15*inside)*length(up_dout1_15)
 let extra_pulses = extra_pulses + (n_dout1_15_2 - 1)*(n_dout1_15_2 gt 1)
 let inside = (tm ge (tl + 3*tc)) and (tm lt (tl + 4*tc))
-let n_dout1_15_3 = mean(up*inside)*length(up)
+let n_dout1_15_3 = mean(up_dout1_15*inside)*length(up_dout1_15)
 let extra_pulses = extra_pulses + (n_dout1_15_3 - 1)*(n_dout1_15_3 gt 1)
-let above = v(xrf.rwl0_15) gt vhalf
-let up = above[1,ntime-1] gt above[0,ntime-2]
+let above_rwl0_15 = v(xrf.rwl0_15) gt vhalf
+let up_rwl0_15 = above_rwl0_15[1,ntime-1] gt above_rwl0_15[0,ntime-2]
 let inside = (tm ge (tl + 0*tc)) and (tm lt (tl + 1*tc))
-let n_rwl0_15_0 = mean(up*inside)*length(up)
+let n_rwl0_15_0 = mean(up_rwl0_15*inside)*length(up_rwl0_15)
 let extra_pulses = extra_pulses + (n_rwl0_15_0 - 1)*(n_rwl0_15_0 gt 1)
 let inside = (tm ge (tl + 1*tc)) and (tm lt (tl + 2*tc))
-let n_rwl0_15_1 = mean(up*inside)*length(up)
+let n_rwl0_15_1 = mean(up_rwl0_15*inside)*length(up_rwl0_15)
 let extra_pulses = extra_pulses + (n_rwl0_15_1 - 1)*(n_rwl0_15_1 gt 1)
 let inside = (tm ge (tl + 2*tc)) and (tm lt (tl + 3*tc))
-let n_rwl0_15_2 = mean(up*inside)*length(up)
+let n_rwl0_15_2 = mean(up_rwl0_15*inside)*length(up_rwl0_15)
 let extra_pulses = extra_pulses + (n_rwl0_15_2 - 1)*(n_rwl0_15_2 gt 1)
 let inside = (tm ge (tl + 3*tc)) and (tm lt (tl + 4*tc))
-let n_rwl0_15_3 = mean(up*inside)*length(up)
+let n_rwl0_15_3 = mean(up_rwl0_15*inside)*length(up_rwl0_15)
 let extra_pulses = extra_pulses + (n_rwl0_15_3 - 1)*(n_rwl0_15_3 gt 1)
-let above = v(xrf.rwl1_0) gt vhalf
-let up = above[1,ntime-1] gt above[0,ntime-2]
+let above_rwl1_0 = v(xrf.rwl1_0) gt vhalf
+let up_rwl1_0 = above_rwl1_0[1,ntime-1] gt above_rwl1_0[0,ntime-2]
 let inside = (tm ge (tl + 0*tc)) and (tm lt (tl + 1*tc))
-let n_rwl1_0_0 = mean(up*inside)*length(up)
+let n_rwl1_0_0 = mean(up_rwl1_0*inside)*length(up_rwl1_0)
 let extra_pulses = extra_pulses + (n_rwl1_0_0 - 1)*(n_rwl1_0_0 gt 1)
 let inside = (tm ge (tl + 1*tc)) and (tm lt (tl + 2*tc))
-let n_rwl1_0_1 = mean(up*inside)*length(up)
+let n_rwl1_0_1 = mean(up_rwl1_0*inside)*length(up_rwl1_0)
 let extra_pulses = extra_pulses + (n_rwl1_0_1 - 1)*(n_rwl1_0_1 gt 1)
 let inside = (tm ge (tl + 2*tc)) and (tm lt (tl + 3*tc))
-let n_rwl1_0_2 = mean(up*inside)*length(up)
+let n_rwl1_0_2 = mean(up_rwl1_0*inside)*length(up_rwl1_0)
 let extra_pulses = extra_pulses + (n_rwl1_0_2 - 1)*(n_rwl1_0_2 gt 1)
 let inside = (tm ge (tl + 3*tc)) and (tm lt (tl + 4*tc))
-let n_rwl1_0_3 = mean(up*inside)*length(up)
+let n_rwl1_0_3 = mean(up_rwl1_0*inside)*length(up_rwl1_0)
 let extra_pulses = extra_pulses + (n_rwl1_0_3 - 1)*(n_rwl1_0_3 gt 1)
-let above = v(xrf.rwl0_0) gt vhalf
-let up = above[1,ntime-1] gt above[0,ntime-2]
+let above_rwl0_0 = v(xrf.rwl0_0) gt vhalf
+let up_rwl0_0 = above_rwl0_0[1,ntime-1] gt above_rwl0_0[0,ntime-2]
 let inside = (tm ge (tl + 0*tc)) and (tm lt (tl + 1*tc))
-let n_rwl0_0_0 = mean(up*inside)*length(up)
+let n_rwl0_0_0 = mean(up_rwl0_0*inside)*length(up_rwl0_0)
 let extra_pulses = extra_pulses + n_rwl0_0_0
 let inside = (tm ge (tl + 1*tc)) and (tm lt (tl + 2*tc))
-let n_rwl0_0_1 = mean(up*inside)*length(up)
+let n_rwl0_0_1 = mean(up_rwl0_0*inside)*length(up_rwl0_0)
 let extra_pulses = extra_pulses + n_rwl0_0_1
 let inside = (tm ge (tl + 2*tc)) and (tm lt (tl + 3*tc))
-let n_rwl0_0_2 = mean(up*inside)*length(up)
+let n_rwl0_0_2 = mean(up_rwl0_0*inside)*length(up_rwl0_0)
 let extra_pulses = extra_pulses + n_rwl0_0_2
 let inside = (tm ge (tl + 3*tc)) and (tm lt (tl + 4*tc))
-let n_rwl0_0_3 = mean(up*inside)*length(up)
+let n_rwl0_0_3 = mean(up_rwl0_0*inside)*length(up_rwl0_0)
 let extra_pulses = extra_pulses + n_rwl0_0_3
-let above = v(xrf.rwl1_15) gt vhalf
-let up = above[1,ntime-1] gt above[0,ntime-2]
+let above_rwl1_15 = v(xrf.rwl1_15) gt vhalf
+let up_rwl1_15 = above_rwl1_15[1,ntime-1] gt above_rwl1_15[0,ntime-2]
 let inside = (tm ge (tl + 0*tc)) and (tm lt (tl + 1*tc))
-let n_rwl1_15_0 = mean(up*inside)*length(up)
+let n_rwl1_15_0 = mean(up_rwl1_15*inside)*length(up_rwl1_15)
 let extra_pulses = extra_pulses + n_rwl1_15_0
 let inside = (tm ge (tl + 1*tc)) and (tm lt (tl + 2*tc))
-let n_rwl1_15_1 = mean(up*inside)*length(up)
+let n_rwl1_15_1 = mean(up_rwl1_15*inside)*length(up_rwl1_15)
 let extra_pulses = extra_pulses + n_rwl1_15_1
 let inside = (tm ge (tl + 2*tc)) and (tm lt (tl + 3*tc))
-let n_rwl1_15_2 = mean(up*inside)*length(up)
+let n_rwl1_15_2 = mean(up_rwl1_15*inside)*length(up_rwl1_15)
 let extra_pulses = extra_pulses + n_rwl1_15_2
 let inside = (tm ge (tl + 3*tc)) and (tm lt (tl + 4*tc))
-let n_rwl1_15_3 = mean(up*inside)*length(up)
+let n_rwl1_15_3 = mean(up_rwl1_15*inside)*length(up_rwl1_15)
 let extra_pulses = extra_pulses + n_rwl1_15_3
-let above = v(xrf.rwl0_14) gt vhalf
-let up = above[1,ntime-1] gt above[0,ntime-2]
+let above_rwl0_14 = v(xrf.rwl0_14) gt vhalf
+let up_rwl0_14 = above_rwl0_14[1,ntime-1] gt above_rwl0_14[0,ntime-2]
 let inside = (tm ge (tl + 0*tc)) and (tm lt (tl + 1*tc))
-let n_rwl0_14_0 = mean(up*inside)*length(up)
+let n_rwl0_14_0 = mean(up_rwl0_14*inside)*length(up_rwl0_14)
 let extra_pulses = extra_pulses + n_rwl0_14_0
 let inside = (tm ge (tl + 1*tc)) and (tm lt (tl + 2*tc))
-let n_rwl0_14_1 = mean(up*inside)*length(up)
+let n_rwl0_14_1 = mean(up_rwl0_14*inside)*length(up_rwl0_14)
 let extra_pulses = extra_pulses + n_rwl0_14_1
 let inside = (tm ge (tl + 2*tc)) and (tm lt (tl + 3*tc))
-let n_rwl0_14_2 = mean(up*inside)*length(up)
+let n_rwl0_14_2 = mean(up_rwl0_14*inside)*length(up_rwl0_14)
 let extra_pulses = extra_pulses + n_rwl0_14_2
 let inside = (tm ge (tl + 3*tc)) and (tm lt (tl + 4*tc))
-let n_rwl0_14_3 = mean(up*inside)*length(up)
+let n_rwl0_14_3 = mean(up_rwl0_14*inside)*length(up_rwl0_14)
 let extra_pulses = extra_pulses + n_rwl0_14_3
-let above = v(xrf.rwl1_1) gt vhalf
-let up = above[1,ntime-1] gt above[0,ntime-2]
+let above_rwl1_1 = v(xrf.rwl1_1) gt vhalf
+let up_rwl1_1 = above_rwl1_1[1,ntime-1] gt above_rwl1_1[0,ntime-2]
 let inside = (tm ge (tl + 0*tc)) and (tm lt (tl + 1*tc))
-let n_rwl1_1_0 = mean(up*inside)*length(up)
+let n_rwl1_1_0 = mean(up_rwl1_1*inside)*length(up_rwl1_1)
 let extra_pulses = extra_pulses + n_rwl1_1_0
 let inside = (tm ge (tl + 1*tc)) and (tm lt (tl + 2*tc))
-let n_rwl1_1_1 = mean(up*inside)*length(up)
+let n_rwl1_1_1 = mean(up_rwl1_1*inside)*length(up_rwl1_1)
 let extra_pulses = extra_pulses + n_rwl1_1_1
 let inside = (tm ge (tl + 2*tc)) and (tm lt (tl + 3*tc))
-let n_rwl1_1_2 = mean(up*inside)*length(up)
+let n_rwl1_1_2 = mean(up_rwl1_1*inside)*length(up_rwl1_1)
 let extra_pulses = extra_pulses + n_rwl1_1_2
 let inside = (tm ge (tl + 3*tc)) and (tm lt (tl + 4*tc))
-let n_rwl1_1_3 = mean(up*inside)*length(up)
+let n_rwl1_1_3 = mean(up_rwl1_1*inside)*length(up_rwl1_1)
 let extra_pulses = extra_pulses + n_rwl1_1_3
 print errors
 print extra_pulses

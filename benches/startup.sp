@@ -161,7 +161,7 @@ vsrc_wd1_15 src_wd1_15 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+
 
 .control
 set num_threads=1
-save clk vdd ptcyc ptlead dout0_15 dout1_15 dout0_0 dout0_1 dout0_2 dout0_3 dout0_4 dout0_5 dout0_6 dout0_7 dout0_8 dout0_9 dout0_10 dout0_11 dout0_12 dout0_13 dout0_14 dout1_0 dout1_1 dout1_2 dout1_3 dout1_4 dout1_5 dout1_6 dout1_7 dout1_8 dout1_9 dout1_10 dout1_11 dout1_12 dout1_13 dout1_14 xrf.xcol0.rbl0 xrf.xcol0.rbl1 xrf.xcol1.rbl0 xrf.xcol1.rbl1 xrf.xcol2.rbl0 xrf.xcol2.rbl1 xrf.xcol3.rbl0 xrf.xcol3.rbl1 xrf.xcol4.rbl0 xrf.xcol4.rbl1 xrf.xcol5.rbl0 xrf.xcol5.rbl1 xrf.xcol6.rbl0 xrf.xcol6.rbl1 xrf.xcol7.rbl0 xrf.xcol7.rbl1 xrf.xcol8.rbl0 xrf.xcol8.rbl1 xrf.xcol9.rbl0 xrf.xcol9.rbl1 xrf.xcol10.rbl0 xrf.xcol10.rbl1 xrf.xcol11.rbl0 xrf.xcol11.rbl1 xrf.xcol12.rbl0 xrf.xcol12.rbl1 xrf.xcol13.rbl0 xrf.xcol13.rbl1 xrf.xcol14.rbl0 xrf.xcol14.rbl1 xrf.xcol15.rbl0 xrf.xcol15.rbl1
+save clk vdd ptcyc ptlead dout0_15 dout1_15 dout0_0 dout0_1 dout0_2 dout0_3 dout0_4 dout0_5 dout0_6 dout0_7 dout0_8 dout0_9 dout0_10 dout0_11 dout0_12 dout0_13 dout0_14 dout1_0 dout1_1 dout1_2 dout1_3 dout1_4 dout1_5 dout1_6 dout1_7 dout1_8 dout1_9 dout1_10 dout1_11 dout1_12 dout1_13 dout1_14 xrf.xcol0.rbl0 xrf.rbl1_0 xrf.xcol1.rbl0 xrf.rbl1_1 xrf.xcol2.rbl0 xrf.rbl1_2 xrf.xcol3.rbl0 xrf.rbl1_3 xrf.xcol4.rbl0 xrf.rbl1_4 xrf.xcol5.rbl0 xrf.rbl1_5 xrf.xcol6.rbl0 xrf.rbl1_6 xrf.xcol7.rbl0 xrf.rbl1_7 xrf.xcol8.rbl0 xrf.rbl1_8 xrf.xcol9.rbl0 xrf.rbl1_9 xrf.xcol10.rbl0 xrf.rbl1_10 xrf.xcol11.rbl0 xrf.rbl1_11 xrf.xcol12.rbl0 xrf.rbl1_12 xrf.xcol13.rbl0 xrf.rbl1_13 xrf.xcol14.rbl0 xrf.rbl1_14 xrf.xcol15.rbl0 xrf.xcol15.rbl1
 run
 
 * bench timing and levels
@@ -321,63 +321,63 @@ let te = tl - 1n
 let rbl_low = 0
 meas tran idle0_0 find v(xrf.xcol0.rbl0) at=$&te
 let rbl_low = rbl_low + (idle0_0 lt 0.9*vsup)
-meas tran idle0_1 find v(xrf.xcol0.rbl1) at=$&te
+meas tran idle0_1 find v(xrf.rbl1_0) at=$&te
 let rbl_low = rbl_low + (idle0_1 lt 0.9*vsup)
 meas tran idle1_0 find v(xrf.xcol1.rbl0) at=$&te
 let rbl_low = rbl_low + (idle1_0 lt 0.9*vsup)
-meas tran idle1_1 find v(xrf.xcol1.rbl1) at=$&te
+meas tran idle1_1 find v(xrf.rbl1_1) at=$&te
 let rbl_low = rbl_low + (idle1_1 lt 0.9*vsup)
 meas tran idle2_0 find v(xrf.xcol2.rbl0) at=$&te
 let rbl_low = rbl_low + (idle2_0 lt 0.9*vsup)
-meas tran idle2_1 find v(xrf.xcol2.rbl1) at=$&te
+meas tran idle2_1 find v(xrf.rbl1_2) at=$&te
 let rbl_low = rbl_low + (idle2_1 lt 0.9*vsup)
 meas tran idle3_0 find v(xrf.xcol3.rbl0) at=$&te
 let rbl_low = rbl_low + (idle3_0 lt 0.9*vsup)
-meas tran idle3_1 find v(xrf.xcol3.rbl1) at=$&te
+meas tran idle3_1 find v(xrf.rbl1_3) at=$&te
 let rbl_low = rbl_low + (idle3_1 lt 0.9*vsup)
 meas tran idle4_0 find v(xrf.xcol4.rbl0) at=$&te
 let rbl_low = rbl_low + (idle4_0 lt 0.9*vsup)
-meas tran idle4_1 find v(xrf.xcol4.rbl1) at=$&te
+meas tran idle4_1 find v(xrf.rbl1_4) at=$&te
 let rbl_low = rbl_low + (idle4_1 lt 0.9*vsup)
 meas tran idle5_0 find v(xrf.xcol5.rbl0) at=$&te
 let rbl_low = rbl_low + (idle5_0 lt 0.9*vsup)
-meas tran idle5_1 find v(xrf.xcol5.rbl1) at=$&te
+meas tran idle5_1 find v(xrf.rbl1_5) at=$&te
 let rbl_low = rbl_low + (idle5_1 lt 0.9*vsup)
 meas tran idle6_0 find v(xrf.xcol6.rbl0) at=$&te
 let rbl_low = rbl_low + (idle6_0 lt 0.9*vsup)
-meas tran idle6_1 find v(xrf.xcol6.rbl1) at=$&te
+meas tran idle6_1 find v(xrf.rbl1_6) at=$&te
 let rbl_low = rbl_low + (idle6_1 lt 0.9*vsup)
 meas tran idle7_0 find v(xrf.xcol7.rbl0) at=$&te
 let rbl_low = rbl_low + (idle7_0 lt 0.9*vsup)
-meas tran idle7_1 find v(xrf.xcol7.rbl1) at=$&te
+meas tran idle7_1 find v(xrf.rbl1_7) at=$&te
 let rbl_low = rbl_low + (idle7_1 lt 0.9*vsup)
 meas tran idle8_0 find v(xrf.xcol8.rbl0) at=$&te
 let rbl_low = rbl_low + (idle8_0 lt 0.9*vsup)
-meas tran idle8_1 find v(xrf.xcol8.rbl1) at=$&te
+meas tran idle8_1 find v(xrf.rbl1_8) at=$&te
 let rbl_low = rbl_low + (idle8_1 lt 0.9*vsup)
 meas tran idle9_0 find v(xrf.xcol9.rbl0) at=$&te
 let rbl_low = rbl_low + (idle9_0 lt 0.9*vsup)
-meas tran idle9_1 find v(xrf.xcol9.rbl1) at=$&te
+meas tran idle9_1 find v(xrf.rbl1_9) at=$&te
 let rbl_low = rbl_low + (idle9_1 lt 0.9*vsup)
 meas tran idle10_0 find v(xrf.xcol10.rbl0) at=$&te
 let rbl_low = rbl_low + (idle10_0 lt 0.9*vsup)
-meas tran idle10_1 find v(xrf.xcol10.rbl1) at=$&te
+meas tran idle10_1 find v(xrf.rbl1_10) at=$&te
 let rbl_low = rbl_low + (idle10_1 lt 0.9*vsup)
 meas tran idle11_0 find v(xrf.xcol11.rbl0) at=$&te
 let rbl_low = rbl_low + (idle11_0 lt 0.9*vsup)
-meas tran idle11_1 find v(xrf.xcol11.rbl1) at=$&te
+meas tran idle11_1 find v(xrf.rbl1_11) at=$&te
 let rbl_low = rbl_low + (idle11_1 lt 0.9*vsup)
 meas tran idle12_0 find v(xrf.xcol12.rbl0) at=$&te
 let rbl_low = rbl_low + (idle12_0 lt 0.9*vsup)
-meas tran idle12_1 find v(xrf.xcol12.rbl1) at=$&te
+meas tran idle12_1 find v(xrf.rbl1_12) at=$&te
 let rbl_low = rbl_low + (idle12_1 lt 0.9*vsup)
 meas tran idle13_0 find v(xrf.xcol13.rbl0) at=$&te
 let rbl_low = rbl_low + (idle13_0 lt 0.9*vsup)
-meas tran idle13_1 find v(xrf.xcol13.rbl1) at=$&te
+meas tran idle13_1 find v(xrf.rbl1_13) at=$&te
 let rbl_low = rbl_low + (idle13_1 lt 0.9*vsup)
 meas tran idle14_0 find v(xrf.xcol14.rbl0) at=$&te
 let rbl_low = rbl_low + (idle14_0 lt 0.9*vsup)
-meas tran idle14_1 find v(xrf.xcol14.rbl1) at=$&te
+meas tran idle14_1 find v(xrf.rbl1_14) at=$&te
 let rbl_low = rbl_low + (idle14_1 lt 0.9*vsup)
 meas tran idle15_0 find v(xrf.xcol15.rbl0) at=$&te
 let rbl_low = rbl_low + (idle15_0 lt 0.9*vsup)

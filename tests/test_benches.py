@@ -1,0 +1,266 @@
+# Tests of the macro bench writer and its measurements
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import make_benches as mb  # noqa: E402
+
+PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+MODELS = PDK / "libs.tech" / "combined" / "continuous"
+CORNER = PDK / "libs.tech" / "combined" / "corners"
+VDD = 1.8
+LEAD = 3e-9
+CYCLE = 5e-9
+PORTS = (["clk", "we0", "we1"] + [f"ra{p}{b}" for p in (0, 1) for b in range(4)]
+         + [f"wa{p}{b}" for p in (0, 1) for b in range(4)]
+         + [f"wd{p}_{b}" for p in (0, 1) for b in range(mb.BITS)]
+         + [f"dout{p}_{b}" for p in (0, 1) for b in range(mb.BITS)] + ["vdd", "vss"])
+
+
+def header():
+    """Typical-corner model set, the same files the sign-off header names."""
+    names = ["parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global",
+             "models_fet"]
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1",
+             ".param mismatch_factor=1"]
+    lines += [f".include {MODELS / (name + '.spice')}" for name in names]
+    lines += [f".include {CORNER / 'tt.spice'}", ".temp 27", f".param vdd={VDD}"]
+    return "\n".join(lines)
+
+
+def pulse(start, width, level=VDD, edge=50e-12):
+    """PWL points of one pulse whose 50% crossings are at start and start + width."""
+    rise = start - edge / 2
+    fall = start + width - edge / 2
+    return [(rise, 0), (rise + edge, level), (fall, level), (fall + edge, 0)]
+
+
+def pwl(points, end):
+    text = ["0 0"]
+    last = 0
+    for time, value in sorted(points):
+        text.append(f"{time:.6e} {value:.4g}")
+        last = value
+    text.append(f"{end:.6e} {last:.4g}")
+    return " ".join(text)
+
+
+class StandIn:
+    """An ideal stand-in for rf_sim that answers each read with a known waveform."""
+
+    def __init__(self, bench, delay=1.0e-9, width=0.8e-9):
+        self.bench = bench
+        self.delay = delay
+        self.width = width
+        self.dout = {f"dout{p}_{b}": [] for p in (0, 1) for b in range(mb.BITS)}
+        self.nets = {}
+        self.resistor = None
+        for index, port, word, value in bench.reads():
+            for bit in range(mb.BITS):
+                if (value >> bit) & 1:
+                    start = LEAD + index * CYCLE + delay
+                    self.dout[f"dout{port}_{bit}"] += pulse(start, width)
+
+    def flip(self, cycle, port, bit):
+        start = LEAD + cycle * CYCLE + self.delay
+        name = f"dout{port}_{bit}"
+        points = pulse(start, self.width)
+        if points[0] in self.dout[name]:
+            for point in points:
+                self.dout[name].remove(point)
+        else:
+            self.dout[name] += points
+
+    def netlist(self, end):
+        lines = [".subckt rf_sim " + " ".join(PORTS)]
+        for name, points in self.dout.items():
+            lines.append(f"v{name} {name} vss pwl({pwl(points, end)})")
+        columns = {}
+        for net, points in self.nets.items():
+            if "." in net:
+                column, inner = net.split(".")
+                columns.setdefault(column, {})[inner] = points
+            else:
+                lines.append(f"v_{net} {net} vss pwl({pwl(points, end)})")
+        for column in columns:
+            lines.append(f"{column} vss standin_{column}")
+        if self.resistor:
+            lines.append(f"rload vdd vss {self.resistor}")
+        lines.append(".ends")
+        for column, inner_nets in columns.items():
+            lines.append(f".subckt standin_{column} vss")
+            for inner, points in inner_nets.items():
+                lines.append(f"v_{inner} {inner} vss pwl({pwl(points, end)})")
+            lines.append(".ends")
+        return "\n".join(lines) + "\n"
+
+
+def run(bench, stand_in):
+    """Write the bench with the stand-in macro, run ngspice and return its figures and log."""
+    text = bench.deck()
+    cycles = len(bench.cycles)
+    end = LEAD + (cycles + 1) * CYCLE
+    with tempfile.TemporaryDirectory() as folder:
+        folder = pathlib.Path(folder)
+        (folder / "standin.spice").write_text(stand_in.netlist(end))
+        text = text.replace(".include cells/rf_sim.spice", f".include {folder / 'standin.spice'}")
+        text = "\n".join(line for line in text.splitlines() if not line.startswith(".ic "))
+        title, rest = text.split("\n", 1)
+        deck = folder / "deck.sp"
+        deck.write_text(f"{title}\n{header()}\n{rest}\n")
+        result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                                cwd=folder, timeout=600)
+    log = result.stdout + result.stderr
+    if re.search(r"^Error", log, flags=re.M):
+        # any ngspice error voids the run, as in sign-off
+        return {}, log
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", log, flags=re.M):
+        figures.setdefault(name, []).append(float(value))
+    return figures, log
+
+
+class Schedule(unittest.TestCase):
+    def test_every_bench_reads_only_known_words_not_being_written(self):
+        for make in mb.BENCHES:
+            bench = make()
+            print(f"checking the schedule of {bench.name}")
+            reads = list(bench.reads())
+            self.assertTrue(reads, bench.name)
+            for index, port, word, value in reads:
+                self.assertIsNotNone(value, f"{bench.name} cycle {index}")
+
+    def test_pattern_has_64_cycles_with_two_writes_and_two_reads(self):
+        bench = mb.pattern()
+        self.assertEqual(len(bench.cycles), 64)
+        for cycle in bench.cycles:
+            self.assertTrue(all(p is not None and p.enable for p in cycle.write))
+            self.assertTrue(all(r is not None for r in cycle.read))
+
+    def test_static_inputs_move_at_plus_and_minus_300_ps(self):
+        bench = mb.write()
+        initial, events = bench.pin_events()["wa00"]
+        offsets = {re.sub(r"\{tlead\+\d+\*tcyc\+(.*)\}", r"\1", time) for time, _ in events}
+        self.assertEqual(offsets, {"0.3n+0", "-0.3n+0"})
+        bench = mb.collide()
+        _, events = bench.pin_events()["wa10"]
+        offsets = {re.sub(r"\{tlead\+\d+\*tcyc\+(.*)\}", r"\1", time) for time, _ in events}
+        self.assertIn("-0.3n+-0.1n", offsets)
+        self.assertIn("0.3n+0.1n", offsets)
+
+    def test_collision_keeps_port_0_data(self):
+        bench = mb.collide()
+        reads = {(i, p): v for i, p, w, v in bench.reads()}
+        self.assertEqual(reads[(1, 0)], 0xA5A5)
+        self.assertEqual(reads[(5, 1)], 0xA5A5)
+
+    def test_reading_a_word_being_written_is_refused(self):
+        bench = mb.Bench("bad", "bad", [mb.Cycle(w0=mb.Port(3, 1), r0=3)], preload={3: 0})
+        with self.assertRaises(SystemExit):
+            list(bench.reads())
+
+
+class Measurements(unittest.TestCase):
+    def test_access_time_known_answer(self):
+        bench = mb.access()
+        figures, log = run(bench, StandIn(bench, delay=1.2e-9))
+        print("access", figures.get("t_access_ns"))
+        self.assertEqual(len(figures.get("t_access_ns", [])), 4, log[-2000:])
+        for value in figures["t_access_ns"]:
+            # the clk pin lags its source by the kit inverter, a few tens of ps
+            self.assertGreater(value, 1.1)
+            self.assertLess(value, 1.25)
+        self.assertEqual(figures["errors"], [0.0])
+
+    def test_one_wrong_bit_is_one_error(self):
+        bench = mb.access()
+        stand_in = StandIn(bench)
+        stand_in.flip(2, 1, 3)
+        figures, log = run(bench, stand_in)
+        self.assertEqual(figures.get("errors"), [1.0], log[-2000:])
+
+    def test_missing_read_voids_the_run(self):
+        bench = mb.access()
+        stand_in = StandIn(bench)
+        stand_in.dout["dout0_15"] = []
+        figures, log = run(bench, stand_in)
+        self.assertLess(len(figures.get("t_access_ns", [])), 4)
+        self.assertRegex(log, r"(?i)error")
+
+    def test_pulse_width_and_extra_pulses(self):
+        bench = mb.pulse()
+
+        def wordlines(stand_in):
+            for net in ("rwl0_15", "rwl1_0"):
+                points = []
+                for k in range(4):
+                    points += pulse(LEAD + k * CYCLE + 0.5e-9, 0.6e-9)
+                stand_in.nets[net] = points
+            for net in ("rwl0_0", "rwl1_15", "rwl0_14", "rwl1_1"):
+                stand_in.nets[net] = []
+
+        stand_in = StandIn(bench, width=0.7e-9)
+        wordlines(stand_in)
+        figures, log = run(bench, stand_in)
+        print("pulse", figures.get("pw_ns"), figures.get("extra_pulses"))
+        self.assertEqual(len(figures.get("pw_ns", [])), 8, log[-2000:])
+        for value in figures["pw_ns"]:
+            self.assertAlmostEqual(value, 0.7, delta=0.02)
+        self.assertEqual(figures["extra_pulses"], [0.0])
+
+        # one late data-out pulse and one idle wordline pulse
+        stand_in = StandIn(bench, width=0.7e-9)
+        wordlines(stand_in)
+        stand_in.nets["rwl1_1"] = pulse(LEAD + 2 * CYCLE + 0.5e-9, 0.6e-9)
+        stand_in.dout["dout0_15"] += pulse(LEAD + 1 * CYCLE + 2.5e-9, 0.5e-9)
+        figures, log = run(bench, stand_in)
+        self.assertEqual(figures.get("extra_pulses"), [2.0], log[-2000:])
+
+    def test_missing_wordline_voids_the_run(self):
+        bench = mb.pulse()
+        figures, log = run(bench, StandIn(bench))
+        self.assertNotIn("extra_pulses", figures)
+
+    def test_lowest_read_bitline_in_both_orders(self):
+        for first, second in ((0.7, 0.8), (0.8, 0.7)):
+            bench = mb.b2b()
+            stand_in = StandIn(bench)
+            for column in range(mb.BITS):
+                for port in (0, 1):
+                    net = mb.rbl_net(column, port).replace("xrf.", "")
+                    stand_in.nets[net] = [(1e-12, VDD)]
+            dip = lambda share, k: [(LEAD + k * CYCLE - 0.2e-9, VDD), (LEAD + k * CYCLE - 0.1e-9, share * VDD),
+                                    (LEAD + k * CYCLE + 0.1e-9, share * VDD), (LEAD + k * CYCLE + 0.2e-9, VDD)]
+            stand_in.nets["xcol3.rbl0"] = [(1e-12, VDD)] + dip(first, 3)
+            stand_in.nets["rbl1_7"] = [(1e-12, VDD)] + dip(second, 5)
+            figures, log = run(bench, stand_in)
+            print("rbl_min_pct", first, second, figures.get("rbl_min_pct"))
+            self.assertEqual(len(figures.get("rbl_min_pct", [])), 1, log[-2000:])
+            self.assertAlmostEqual(figures["rbl_min_pct"][0], 70.0, delta=0.5)
+
+    def test_power_known_answer(self):
+        bench = mb.power()
+        stand_in = StandIn(bench)
+        stand_in.resistor = "1.08k"
+        figures, log = run(bench, stand_in)
+        print("p_mw", figures.get("p_mw"))
+        self.assertEqual(len(figures.get("p_mw", [])), 1, log[-2000:])
+        self.assertAlmostEqual(figures["p_mw"][0], VDD * VDD / 1.08e3 * 1e3, delta=0.03)
+
+    def test_port_1_wordline_in_a_collision_counts(self):
+        bench = mb.collide()
+        stand_in = StandIn(bench)
+        stand_in.nets["wwl1_15"] = pulse(LEAD + 4 * CYCLE + 0.8e-9, 0.5e-9, level=0.5 * VDD)
+        figures, log = run(bench, stand_in)
+        self.assertEqual(figures.get("errors"), [1.0], log[-2000:])
+
+
+if __name__ == "__main__":
+    unittest.main()
