@@ -4,6 +4,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
+# Each macro run holds about 2.4 GB, so at most six run at once on a 24 GB machine
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
+
 .PHONY: all pattern benches check-benches test signoff clean
 
 # Run the main job
@@ -25,7 +28,7 @@ test: check-benches
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
 clean:
