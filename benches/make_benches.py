@@ -271,6 +271,19 @@ class Bench:
         return ["print errors"]
 
 
+def interval_figure(figure, prefix, cycles, trig, targ, offset=""):
+    """One trig-targ measure per cycle and port, printed in ns under one figure name."""
+    lines = []
+    for k in cycles:
+        lines.append(f"let te = tl + {k}*tc{offset}")
+        for port in (0, 1):
+            name = f"{prefix}{k}_{port}"
+            lines.append(f"meas tran {name} trig {trig(port)} td=$&te targ {targ(port)} td=$&te")
+            lines.append(f"let {figure} = {name}*1e9")
+            lines.append(f"print {figure}")
+    return lines
+
+
 # benches
 
 def access():
@@ -285,14 +298,10 @@ def access():
 
     def extra():
         lines = ["* clock edge to data out at 50%"]
-        for index in (1, 2):
-            lines.append(f"let te = tl + {index}*tc - 0.1n")
-            for port in (0, 1):
-                name = f"ta{index}_{port}"
-                lines.append(f"meas tran {name} trig v(clk) val=$&vhalf rise=1 td=$&te "
-                             f"targ v(dout{port}_{REAL_COLUMN}) val=$&vhalf rise=1 td=$&te")
-                lines.append(f"let t_access_ns = {name}*1e9")
-                lines.append("print t_access_ns")
+        lines += interval_figure("t_access_ns", "ta", (1, 2),
+                                 lambda port: "v(clk) val=$&vhalf rise=1",
+                                 lambda port: f"v(dout{port}_{REAL_COLUMN}) val=$&vhalf rise=1",
+                                 offset=" - 0.1n")
         lines.append("print errors")
         return lines
 
@@ -353,14 +362,9 @@ def pulse():
 
     def extra():
         lines = ["* width of each data-out pulse at 50%"]
-        for k in range(count):
-            lines.append(f"let te = tl + {k}*tc")
-            for port in (0, 1):
-                name = f"pw{k}_{port}"
-                lines.append(f"meas tran {name} trig v(dout{port}_{REAL_COLUMN}) val=$&vhalf rise=1 td=$&te "
-                             f"targ v(dout{port}_{REAL_COLUMN}) val=$&vhalf fall=1 td=$&te")
-                lines.append(f"let pw_ns = {name}*1e9")
-                lines.append("print pw_ns")
+        lines += interval_figure("pw_ns", "pw", range(count),
+                                 lambda port: f"v(dout{port}_{REAL_COLUMN}) val=$&vhalf rise=1",
+                                 lambda port: f"v(dout{port}_{REAL_COLUMN}) val=$&vhalf fall=1")
         lines += ["", "* rising crossings after each edge, one expected where a pulse belongs",
                   "let extra_pulses = 0", "let ntime = length(time)",
                   "let tm = time[1,ntime-1]"]

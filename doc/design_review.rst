@@ -141,4 +141,4 @@ Second review
        neighbouring track, with ``rbl0`` of a column beside ``rbl1`` of the column to its
        left. The drawn core must keep its extracted coupling when it is scaled.
      - ``b2b`` cycles 0 to 5 read all ones on one port and all zeros on the other, so
-       every bitline reading 0 faces a falling one
+       each read bitline holding a 0 faces a falling read bitline of the next column

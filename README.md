@@ -9,8 +9,9 @@ write does not depend on the width of its enable pulse. When both write ports ad
 word, a static comparator suppresses port 1's wordline and port 0 wins.
 
 This revision is the first cut at the schematic level. Every block is a transistor
-netlist and the whole macro writes and reads its patterns at the typical corner. Corners,
-the drawn core, the timed model and the datasheet are still open (see Status).
+netlist, and the simulated macro writes and reads its patterns at all five corners. The
+drawn core, the timed model, the planted faults and the datasheet are still open (see
+Status).
 
 ## Block diagram
 
@@ -26,36 +27,34 @@ the drawn core, the timed model and the datasheet are still open (see Status).
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the benches named,
-run by `signoff` at the typical corner (tt, 1.8 V, 27 C) with `signoff sim
-signoff/regfile.toml BENCH --corner tt` on this revision. The CI run of `make test` runs
-every row at every corner and prints the full table.
+Every figure below comes from the schematic, since no layout is drawn yet. They were
+made by `signoff run signoff/regfile.toml` at its five corners (`tt`, `ss`, `ff`, `sf`,
+`fs`), the same run that `make test` makes in CI, on this revision. The range covers
+every corner and every value of the row's sweep.
 
-| figure | limit | result (schematic, tt) | bench |
-|---|---|---|---|
-| read access, clk to `dout` at 50% | at most 3.0 ns | 0.85 to 0.92 ns | `access` |
-| back-to-back reads at 200 MHz, wrong bits | 0 | 0 | `b2b` |
-| lowest read bitline at an edge, 200 MHz | at least 90% | 98.96% | `b2b` |
-| `dout` pulse width, `tckh` 0.4, 1.2 and 2.5 ns | 0.5 to 1.4 ns | 0.877 to 0.922 ns | `pulse` |
-| extra wordline or `dout` pulses | 0 | 0 | `pulse` |
-| writes with `twe` of 0.4 and 3 ns, wrong bits | 0 | 0 | `write` |
-| same-word collision, bits where port 0 lost | 0 | 0 (`wwl1` peak 0.48 to 0.64% of `vdd`) | `collide` |
-| power at 200 MHz | at most 5 mW | 3.00 mW | `power` |
-| checkerboard, inverse and walking one, wrong bits | 0 | 0 | `pattern` |
-| start-up, bitlines high and first write and read | 0 | 0 | `startup` |
-| stretch: reads at 300 MHz, wrong bits and lowest bitline | 0, 90% | 0, 98.97% | `b2b` |
+| figure | limit | result (schematic, all corners) | worst corner | bench |
+|---|---|---|---|---|
+| read access, clk to `dout` at 50% | at most 3.0 ns | 0.65 to 1.34 ns | `ss` | `access` |
+| back-to-back reads at 200 MHz, wrong bits | 0 | 0 | | `b2b` |
+| lowest read bitline at an edge, 200 MHz | at least 90% | 94.3 to 100% | `ff` | `b2b` |
+| `dout` pulse width, `tckh` 0.4, 1.2 and 2.5 ns | 0.5 to 1.4 ns | 0.776 to 1.253 ns | `fs`, `ff` | `pulse` |
+| extra wordline or `dout` pulses after an edge | 0 | 0 | | `pulse` |
+| writes with `twe` of 0.4 and 3 ns, wrong bits | 0 | 0 | | `write` |
+| same-word collision, bits where port 0 lost | 0 | 0 (`wwl1` peak at most 0.67% of `vdd`) | | `collide` |
+| keeper droop over 20 ns, `ff` only | at most 20% | 0.0083% | `ff` | `keeper` |
+| write margin, mean minus 3 sigma of 50 samples, `ss` only | at least 200 mV | 521.6 mV (mean 620 mV, sigma 32.9 mV) | `ss` | `wmargin` |
+| power at 200 MHz, `tt` only | at most 5 mW | 2.99 mW | `tt` | `power` |
+| checkerboard, inverse and walking one, wrong bits | 0 | 0 | | `pattern` |
+| start-up, bitlines high, first write and read | 0 | 0 | | `startup` |
+| stretch: reads at 300 MHz at `tt`, wrong bits and lowest bitline | 0, at least 90% | 0, 98.9% | `tt` | `b2b` |
 
-The keeper and write-margin rows are judged at their own corners. At `ff` the `keeper`
-bench shows a droop of 0.0083% of `vdd` (limit 20%) on the column slice. At `ss` the
-`wmargin` bench gives a mean of 620 mV and a sigma of 32.9 mV over 50 mismatch samples,
-so mean minus three sigma is 521.6 mV (limit 200 mV). Both come from `signoff sim` runs of
-the schematic on this revision.
-
-The chopper's pulse width at the other corners, with `tckh` of 2.5 ns, is given in Status
-from the CI run.
+With `tckh` of 2.5 ns the chopper's pulse is 1.17 to 1.19 ns at `ss` and 0.778 to 0.796 ns
+at `ff`, a spread of about 1.5 times against the 2.1 allowed. The keeper is far from its
+limit because 15 off stacks at `ff` leak only nanoamps.
 
 One `pattern` run at `tt` (64 cycles) took 11 minutes of wall time on this machine with
-other simulations running beside it. The macro holds 2,984 MOSFETs.
+other simulations beside it. The macro holds 2,984 MOSFETs, and each macro run takes about
+2.4 GB of memory.
 
 ## Commands
 
@@ -74,11 +73,16 @@ time of the run.
 
 ## Status
 
-The current verdict of `signoff run signoff/regfile.toml` is `SIGNOFF OPEN`. Everything that
-is not met or not built stands in `signoff/pending`, one row each with its reason and, for a
-row that is measured, its best figure. The parts not built yet are the drawn core
-`rf_col4`, the timed SystemVerilog model with its two benches, the datasheet and the three
-planted faults.
+The verdict of `signoff run signoff/regfile.toml` on this revision is `SIGNOFF OPEN`: every
+row on transistors is met at every corner on the schematic, and the two rows of the timed
+model are open. Everything that is not met or not built stands in `signoff/pending`, one
+row each with its reason, and CI prints that list. The parts not built yet are the drawn
+core `rf_col4`, the timed SystemVerilog model with its two benches, the datasheet and the
+three planted faults. The read access row is to be judged with the extracted core in the
+path, which waits for the drawn core.
+
+A full `signoff run` takes about 27 minutes of wall time with seven simulations at once on
+this 8-core machine.
 
 ## Interface
 
