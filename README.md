@@ -81,8 +81,8 @@ core `rf_col4`, the timed SystemVerilog model with its two benches, the datashee
 three planted faults. The read access row is to be judged with the extracted core in the
 path, which waits for the drawn core.
 
-A full `signoff run` takes about 27 minutes of wall time with seven simulations at once on
-this 8-core machine.
+The CI run of this revision (`.ci/run` on a clean clone, `signoff run` with six simulations
+at once on an 8-core machine) took 1,428 s of wall time and gave the figures above.
 
 ## Interface
 
