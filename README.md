@@ -52,8 +52,9 @@ With `tckh` of 2.5 ns the chopper's pulse is 1.17 to 1.19 ns at `ss` and 0.778 t
 at `ff`, a spread of about 1.5 times against the 2.1 allowed. The keeper is far from its
 limit because 15 off stacks at `ff` leak only nanoamps.
 
-One `pattern` run at `tt` (64 cycles) took 11 minutes of wall time on this machine with
-other simulations beside it. The macro holds 2,984 MOSFETs, and each macro run takes about
+One `pattern` run at `tt` (64 cycles, `signoff sim signoff/regfile.toml pattern --corner tt`
+on the schematic, before the decoder's hold delay was shortened) took 11 minutes of wall
+time on this machine with other simulations beside it. The macro holds 2,984 MOSFETs, and each macro run takes about
 2.4 GB of memory.
 
 ## Commands
