@@ -5,7 +5,6 @@ access: read access from clk to data out
 
 * Written by benches/make_benches.py. Edit that script, not this file.
 .include cells/rf_sim.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies
 vdd vdd 0 {vdd}
@@ -164,38 +163,38 @@ vsrc_wd1_15 src_wd1_15 0 pwl(0 {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+
 .ic v(xrf.xwctl.xpg1.winq)=0 v(xrf.xwctl.xpg1.holdb)={vdd} v(xrf.xwctl.xpg1.setb)={vdd} v(xrf.xwctl.xpg1.arm)={vdd}
 
 * idle chopper latches, which an operating point can leave midway
-.ic v(xrf.xcol0.xperiphery.xsense0.p)=0 v(xrf.xcol0.xperiphery.xsense0.c)={vdd}
-.ic v(xrf.xcol0.xperiphery.xsense1.p)=0 v(xrf.xcol0.xperiphery.xsense1.c)={vdd}
-.ic v(xrf.xcol1.xperiphery.xsense0.p)=0 v(xrf.xcol1.xperiphery.xsense0.c)={vdd}
-.ic v(xrf.xcol1.xperiphery.xsense1.p)=0 v(xrf.xcol1.xperiphery.xsense1.c)={vdd}
-.ic v(xrf.xcol2.xperiphery.xsense0.p)=0 v(xrf.xcol2.xperiphery.xsense0.c)={vdd}
-.ic v(xrf.xcol2.xperiphery.xsense1.p)=0 v(xrf.xcol2.xperiphery.xsense1.c)={vdd}
-.ic v(xrf.xcol3.xperiphery.xsense0.p)=0 v(xrf.xcol3.xperiphery.xsense0.c)={vdd}
-.ic v(xrf.xcol3.xperiphery.xsense1.p)=0 v(xrf.xcol3.xperiphery.xsense1.c)={vdd}
-.ic v(xrf.xcol4.xperiphery.xsense0.p)=0 v(xrf.xcol4.xperiphery.xsense0.c)={vdd}
-.ic v(xrf.xcol4.xperiphery.xsense1.p)=0 v(xrf.xcol4.xperiphery.xsense1.c)={vdd}
-.ic v(xrf.xcol5.xperiphery.xsense0.p)=0 v(xrf.xcol5.xperiphery.xsense0.c)={vdd}
-.ic v(xrf.xcol5.xperiphery.xsense1.p)=0 v(xrf.xcol5.xperiphery.xsense1.c)={vdd}
-.ic v(xrf.xcol6.xperiphery.xsense0.p)=0 v(xrf.xcol6.xperiphery.xsense0.c)={vdd}
-.ic v(xrf.xcol6.xperiphery.xsense1.p)=0 v(xrf.xcol6.xperiphery.xsense1.c)={vdd}
-.ic v(xrf.xcol7.xperiphery.xsense0.p)=0 v(xrf.xcol7.xperiphery.xsense0.c)={vdd}
-.ic v(xrf.xcol7.xperiphery.xsense1.p)=0 v(xrf.xcol7.xperiphery.xsense1.c)={vdd}
-.ic v(xrf.xcol8.xperiphery.xsense0.p)=0 v(xrf.xcol8.xperiphery.xsense0.c)={vdd}
-.ic v(xrf.xcol8.xperiphery.xsense1.p)=0 v(xrf.xcol8.xperiphery.xsense1.c)={vdd}
-.ic v(xrf.xcol9.xperiphery.xsense0.p)=0 v(xrf.xcol9.xperiphery.xsense0.c)={vdd}
-.ic v(xrf.xcol9.xperiphery.xsense1.p)=0 v(xrf.xcol9.xperiphery.xsense1.c)={vdd}
-.ic v(xrf.xcol10.xperiphery.xsense0.p)=0 v(xrf.xcol10.xperiphery.xsense0.c)={vdd}
-.ic v(xrf.xcol10.xperiphery.xsense1.p)=0 v(xrf.xcol10.xperiphery.xsense1.c)={vdd}
-.ic v(xrf.xcol11.xperiphery.xsense0.p)=0 v(xrf.xcol11.xperiphery.xsense0.c)={vdd}
-.ic v(xrf.xcol11.xperiphery.xsense1.p)=0 v(xrf.xcol11.xperiphery.xsense1.c)={vdd}
-.ic v(xrf.xcol12.xperiphery.xsense0.p)=0 v(xrf.xcol12.xperiphery.xsense0.c)={vdd}
-.ic v(xrf.xcol12.xperiphery.xsense1.p)=0 v(xrf.xcol12.xperiphery.xsense1.c)={vdd}
-.ic v(xrf.xcol13.xperiphery.xsense0.p)=0 v(xrf.xcol13.xperiphery.xsense0.c)={vdd}
-.ic v(xrf.xcol13.xperiphery.xsense1.p)=0 v(xrf.xcol13.xperiphery.xsense1.c)={vdd}
-.ic v(xrf.xcol14.xperiphery.xsense0.p)=0 v(xrf.xcol14.xperiphery.xsense0.c)={vdd}
-.ic v(xrf.xcol14.xperiphery.xsense1.p)=0 v(xrf.xcol14.xperiphery.xsense1.c)={vdd}
-.ic v(xrf.xcol15.xperiphery.xsense0.p)=0 v(xrf.xcol15.xperiphery.xsense0.c)={vdd}
-.ic v(xrf.xcol15.xperiphery.xsense1.p)=0 v(xrf.xcol15.xperiphery.xsense1.c)={vdd}
+.ic v(xrf.xcol0.xread0.xsense.p)=0 v(xrf.xcol0.xread0.xsense.c)={vdd}
+.ic v(xrf.xcol0.xread1.xsense.p)=0 v(xrf.xcol0.xread1.xsense.c)={vdd}
+.ic v(xrf.xcol1.xread0.xsense.p)=0 v(xrf.xcol1.xread0.xsense.c)={vdd}
+.ic v(xrf.xcol1.xread1.xsense.p)=0 v(xrf.xcol1.xread1.xsense.c)={vdd}
+.ic v(xrf.xcol2.xread0.xsense.p)=0 v(xrf.xcol2.xread0.xsense.c)={vdd}
+.ic v(xrf.xcol2.xread1.xsense.p)=0 v(xrf.xcol2.xread1.xsense.c)={vdd}
+.ic v(xrf.xcol3.xread0.xsense.p)=0 v(xrf.xcol3.xread0.xsense.c)={vdd}
+.ic v(xrf.xcol3.xread1.xsense.p)=0 v(xrf.xcol3.xread1.xsense.c)={vdd}
+.ic v(xrf.xcol4.xread0.xsense.p)=0 v(xrf.xcol4.xread0.xsense.c)={vdd}
+.ic v(xrf.xcol4.xread1.xsense.p)=0 v(xrf.xcol4.xread1.xsense.c)={vdd}
+.ic v(xrf.xcol5.xread0.xsense.p)=0 v(xrf.xcol5.xread0.xsense.c)={vdd}
+.ic v(xrf.xcol5.xread1.xsense.p)=0 v(xrf.xcol5.xread1.xsense.c)={vdd}
+.ic v(xrf.xcol6.xread0.xsense.p)=0 v(xrf.xcol6.xread0.xsense.c)={vdd}
+.ic v(xrf.xcol6.xread1.xsense.p)=0 v(xrf.xcol6.xread1.xsense.c)={vdd}
+.ic v(xrf.xcol7.xread0.xsense.p)=0 v(xrf.xcol7.xread0.xsense.c)={vdd}
+.ic v(xrf.xcol7.xread1.xsense.p)=0 v(xrf.xcol7.xread1.xsense.c)={vdd}
+.ic v(xrf.xcol8.xread0.xsense.p)=0 v(xrf.xcol8.xread0.xsense.c)={vdd}
+.ic v(xrf.xcol8.xread1.xsense.p)=0 v(xrf.xcol8.xread1.xsense.c)={vdd}
+.ic v(xrf.xcol9.xread0.xsense.p)=0 v(xrf.xcol9.xread0.xsense.c)={vdd}
+.ic v(xrf.xcol9.xread1.xsense.p)=0 v(xrf.xcol9.xread1.xsense.c)={vdd}
+.ic v(xrf.xcol10.xread0.xsense.p)=0 v(xrf.xcol10.xread0.xsense.c)={vdd}
+.ic v(xrf.xcol10.xread1.xsense.p)=0 v(xrf.xcol10.xread1.xsense.c)={vdd}
+.ic v(xrf.xcol11.xread0.xsense.p)=0 v(xrf.xcol11.xread0.xsense.c)={vdd}
+.ic v(xrf.xcol11.xread1.xsense.p)=0 v(xrf.xcol11.xread1.xsense.c)={vdd}
+.ic v(xrf.xcol12.xread0.xsense.p)=0 v(xrf.xcol12.xread0.xsense.c)={vdd}
+.ic v(xrf.xcol12.xread1.xsense.p)=0 v(xrf.xcol12.xread1.xsense.c)={vdd}
+.ic v(xrf.xcol13.xread0.xsense.p)=0 v(xrf.xcol13.xread0.xsense.c)={vdd}
+.ic v(xrf.xcol13.xread1.xsense.p)=0 v(xrf.xcol13.xread1.xsense.c)={vdd}
+.ic v(xrf.xcol14.xread0.xsense.p)=0 v(xrf.xcol14.xread0.xsense.c)={vdd}
+.ic v(xrf.xcol14.xread1.xsense.p)=0 v(xrf.xcol14.xread1.xsense.c)={vdd}
+.ic v(xrf.xcol15.xcore.xsense0.p)=0 v(xrf.xcol15.xcore.xsense0.c)={vdd}
+.ic v(xrf.xcol15.xread1.xsense.p)=0 v(xrf.xcol15.xread1.xsense.c)={vdd}
 
 * preloaded cells
 .ic v(xrf.xcol0.xw0.q)=0 v(xrf.xcol0.xw0.qb)={vdd}
@@ -229,13 +228,13 @@ vsrc_wd1_15 src_wd1_15 0 pwl(0 {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+
 .ic v(xrf.xcol12.xw15.q)=0 v(xrf.xcol12.xw15.qb)={vdd}
 .ic v(xrf.xcol13.xw15.q)=0 v(xrf.xcol13.xw15.qb)={vdd}
 .ic v(xrf.xcol14.xw15.q)=0 v(xrf.xcol14.xw15.qb)={vdd}
-.ic v(xrf.xcol15.xw15.q)=0 v(xrf.xcol15.xw15.qb)={vdd}
+.ic v(xrf.xcol15.xcore.xw15.q)=0 v(xrf.xcol15.xcore.xw15.qb)={vdd}
 
 .tran 20p {tlead+4*tcyc+0.5n} 0 100p
 
 .control
 set num_threads=1
-save clk vdd ptcyc ptlead dout0_15 dout1_15 dout0_0 dout0_1 dout0_2 dout0_3 dout0_4 dout0_5 dout0_6 dout0_7 dout0_8 dout0_9 dout0_10 dout0_11 dout0_12 dout0_13 dout0_14 dout1_0 dout1_1 dout1_2 dout1_3 dout1_4 dout1_5 dout1_6 dout1_7 dout1_8 dout1_9 dout1_10 dout1_11 dout1_12 dout1_13 dout1_14
+save clk vdd ptcyc ptlead dout0_0 dout0_1 dout0_2 dout0_3 dout0_4 dout0_5 dout0_6 dout0_7 dout0_8 dout0_9 dout0_10 dout0_11 dout0_12 dout0_13 dout0_14 dout0_15 dout1_0 dout1_1 dout1_2 dout1_3 dout1_4 dout1_5 dout1_6 dout1_7 dout1_8 dout1_9 dout1_10 dout1_11 dout1_12 dout1_13 dout1_14 dout1_15
 run
 
 * bench timing and levels

@@ -10,13 +10,34 @@ BITS = 16
 FULL = (1 << BITS) - 1
 REAL_WORDS = (0, 15)
 REAL_COLUMN = 15
-KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CORE_WORDS = range(12, 16)
 EDGE = "50p"
 HERE = pathlib.Path(__file__).resolve().parent
 
 
 def real_bits(word):
     return list(range(BITS)) if word in REAL_WORDS else [REAL_COLUMN]
+
+
+def expected_bit(word, value, bit):
+    """Expected data out: a column whose read bitline carries only loads reads 0."""
+    if bit in real_bits(word):
+        return (value >> bit) & 1
+    return 0
+
+
+def cell_node(word, bit):
+    """A real cell, inside the drawn core for words 12 to 15 of column 15."""
+    if bit == REAL_COLUMN and word in CORE_WORDS:
+        return f"xrf.xcol{bit}.xcore.xw{word}"
+    return f"xrf.xcol{bit}.xw{word}"
+
+
+def sense_node(column, port):
+    """A sense stage, inside the drawn core for read port 0 of column 15."""
+    if column == REAL_COLUMN and port == 0:
+        return f"xrf.xcol{column}.xcore.xsense0"
+    return f"xrf.xcol{column}.xread{port}.xsense"
 
 
 def checkerboard(word):
@@ -45,12 +66,13 @@ class Port:
 
 class Cycle:
     def __init__(self, w0=None, w1=None, r0=None, r1=None, skew0="0", skew1="0",
-                 clock=True, watch_wwl1=None, note=""):
+                 clock=True, watch_wwl1=None, wiggle=False, note=""):
         self.write = [w0, w1]
         self.read = [r0, r1]
         self.skew = [skew0, skew1]
         self.clock = clock
         self.watch_wwl1 = watch_wwl1
+        self.wiggle = wiggle
         self.note = note
 
 
@@ -128,6 +150,15 @@ class Bench:
                     events.append((self.time(k, f"-0.3n+{edge}"), final))
                 pins[f"{name}{bit}"] = (initial or 0, events)
 
+        # idle data inputs rise well before the edge and fall 0.5 ns into the read window
+        def wiggle(name, width, port):
+            for bit in range(width):
+                initial, events = pins[f"{name}{bit}"]
+                for k, cycle in enumerate(self.cycles):
+                    if cycle.wiggle and cycle.write[port] is None:
+                        events += [(self.time(k, "-1n"), 1), (self.time(k, "0.5n"), 0)]
+                pins[f"{name}{bit}"] = (initial, events)
+
         def address(port, write):
             def value(k):
                 op = (self.cycles[k].write if write else self.cycles[k].read)[port]
@@ -146,6 +177,7 @@ class Bench:
             static(f"ra{port}", 4, address(port, False), port, False)
             static(f"wa{port}", 4, address(port, True), port, True)
             static(f"wd{port}_", BITS, data(port), port, True)
+            wiggle(f"wd{port}_", BITS, port)
         return pins
 
     def pwl(self, initial, events):
@@ -168,7 +200,7 @@ class Bench:
         lines = [f"{self.title}", "", "* defaults, overridden by the sign-off parameters"]
         lines.append(".param " + " ".join(f"{k}={v}" for k, v in self.params.items()))
         lines += ["", f"* Written by benches/make_benches.py. Edit that script, not this file.",
-                  ".include cells/rf_sim.spice", f".include {KIT_CELLS}", ""]
+                  ".include cells/rf_sim.spice", ""]
 
         lines.append("* supplies")
         if self.ramp:
@@ -208,7 +240,7 @@ class Bench:
             lines.append("* idle chopper latches, which an operating point can leave midway")
             for column in range(BITS):
                 for port in (0, 1):
-                    sense = f"xrf.xcol{column}.xperiphery.xsense{port}"
+                    sense = sense_node(column, port)
                     lines.append(f".ic v({sense}.p)=0 v({sense}.c)={{vdd}}")
             lines.append("")
 
@@ -217,7 +249,7 @@ class Bench:
             for word, value in sorted(self.preload.items()):
                 for bit in real_bits(word):
                     one = (value >> bit) & 1
-                    node = f"xrf.xcol{bit}.xw{word}"
+                    node = cell_node(word, bit)
                     q, qb = ("{vdd}", "0") if one else ("0", "{vdd}")
                     lines.append(f".ic v({node}.q)={q} v({node}.qb)={qb}")
             lines.append("")
@@ -239,10 +271,8 @@ class Bench:
         return "\n".join(lines)
 
     def saves(self):
-        nodes = ["clk", "vdd", "ptcyc", "ptlead", f"dout0_{REAL_COLUMN}", f"dout1_{REAL_COLUMN}"]
-        for index, port, word, _ in self.reads():
-            if word in REAL_WORDS:
-                nodes += [f"dout{port}_{b}" for b in range(BITS)]
+        nodes = ["clk", "vdd", "ptcyc", "ptlead"]
+        nodes += [f"dout{port}_{b}" for port in (0, 1) for b in range(BITS)]
         nodes += self.extra_saves()
         return sorted(set(nodes), key=nodes.index)
 
@@ -255,12 +285,12 @@ class Bench:
             lines.append(f"* cycle {index}, read port {port}, word {word}")
             lines.append(f"let ta = tl + {index}*tc + 0.05n")
             lines.append(f"let tb = tl + {index + 1}*tc - 0.05n")
-            for bit in real_bits(word):
-                if value is None:
-                    sys.exit(f"{self.name}: cycle {index} reads word {word}, which holds no known data")
+            if value is None:
+                sys.exit(f"{self.name}: cycle {index} reads word {word}, which holds no known data")
+            for bit in range(BITS):
                 name = f"r{index}_{port}_{bit}"
                 lines.append(f"meas tran {name} max v(dout{port}_{bit}) from=$&ta to=$&tb")
-                if (value >> bit) & 1:
+                if expected_bit(word, value, bit):
                     lines.append(f"let errors = errors + ({name} lt vone)")
                 else:
                     lines.append(f"let errors = errors + ({name} gt vzero)")
@@ -323,6 +353,11 @@ def b2b():
         Cycle(r0=15, r1=0),
         Cycle(r0=0, r1=15),
         Cycle(r0=15, r1=0),
+        # zeros beside falling read bitlines while the write bitlines of the same columns move
+        Cycle(w0=Port(0, 0), w1=Port(15, FULL), r0=5, r1=10),
+        Cycle(w0=Port(5, 0), w1=Port(10, FULL), r0=0, r1=15),
+        Cycle(r0=0, r1=15, wiggle=True),
+        Cycle(r0=15, r1=0, wiggle=True),
     ]
     preload = {0: 0, 15: FULL}
     preload.update(column_preload(lambda w: FULL if w % 2 else 0))
@@ -343,7 +378,19 @@ def b2b():
                 name = "e{}_{}".format(k, net.replace("xrf.", "").replace(".", "_"))
                 lines.append(f"meas tran {name} find v({net}) at=$&te")
                 lines.append(f"let rbl_min = rbl_min - (rbl_min - {name})*({name} lt rbl_min)")
-        lines += ["let rbl_min_pct = 100*rbl_min/vsup", "print errors", "print rbl_min_pct"]
+        lines += ["", "* lowest read bitline during each read of 0",
+                  "let read0_min = vsup"]
+        for index, port, word, value in bench.reads():
+            lines.append(f"let ta = tl + {index}*tc")
+            lines.append(f"let tb = tl + {index + 1}*tc")
+            for bit in range(BITS):
+                if expected_bit(word, value, bit):
+                    continue
+                name = f"z{index}_{port}_{bit}"
+                lines.append(f"meas tran {name} min v({rbl_net(bit, port)}) from=$&ta to=$&tb")
+                lines.append(f"let read0_min = read0_min - (read0_min - {name})*({name} lt read0_min)")
+        lines += ["let rbl_min_pct = 100*rbl_min/vsup", "let rbl_read0_min_pct = 100*read0_min/vsup",
+                  "print errors", "print rbl_min_pct", "print rbl_read0_min_pct"]
         return lines
 
     bench.extra = extra
@@ -518,7 +565,8 @@ def startup():
     ]
     bench = Bench("startup", "startup: supply ramp, idle levels, first write and read",
                   cycles, lead="1.02u", ramp="1u")
-    bench.extra_saves = lambda: [rbl_net(c, p) for c in range(BITS) for p in (0, 1)]
+    wordlines = [f"xrf.{line}_{w}" for line in ("rwl0", "rwl1", "wwl0", "wwl1") for w in range(WORDS)]
+    bench.extra_saves = lambda: [rbl_net(c, p) for c in range(BITS) for p in (0, 1)] + wordlines
 
     def extra():
         lines = ["* every read bitline high before the first edge", "let te = tl - 1n",
@@ -528,7 +576,14 @@ def startup():
                 name = f"idle{c}_{p}"
                 lines.append(f"meas tran {name} find v({rbl_net(c, p)}) at=$&te")
                 lines.append(f"let rbl_low = rbl_low + ({name} lt 0.9*vsup)")
-        lines += ["let errors = errors + rbl_low", "print rbl_low", "print errors"]
+        lines += ["", "* no wordline above 10% of the supply before the first edge",
+                  "let wl_high = 0"]
+        for net in wordlines:
+            name = "ramp_" + net.replace("xrf.", "")
+            lines.append(f"meas tran {name} max v({net}) from=0 to=$&te")
+            lines.append(f"let wl_high = wl_high + ({name} gt 0.1*vsup)")
+        lines += ["let errors = errors + rbl_low + wl_high", "print rbl_low", "print wl_high",
+                  "print errors"]
         return lines
 
     bench.extra = extra

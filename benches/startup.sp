@@ -5,7 +5,6 @@ startup: supply ramp, idle levels, first write and read
 
 * Written by benches/make_benches.py. Edit that script, not this file.
 .include cells/rf_sim.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -161,7 +160,7 @@ vsrc_wd1_15 src_wd1_15 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+
 
 .control
 set num_threads=1
-save clk vdd ptcyc ptlead dout0_15 dout1_15 dout0_0 dout0_1 dout0_2 dout0_3 dout0_4 dout0_5 dout0_6 dout0_7 dout0_8 dout0_9 dout0_10 dout0_11 dout0_12 dout0_13 dout0_14 dout1_0 dout1_1 dout1_2 dout1_3 dout1_4 dout1_5 dout1_6 dout1_7 dout1_8 dout1_9 dout1_10 dout1_11 dout1_12 dout1_13 dout1_14 xrf.xcol0.rbl0 xrf.rbl1_0 xrf.xcol1.rbl0 xrf.rbl1_1 xrf.xcol2.rbl0 xrf.rbl1_2 xrf.xcol3.rbl0 xrf.rbl1_3 xrf.xcol4.rbl0 xrf.rbl1_4 xrf.xcol5.rbl0 xrf.rbl1_5 xrf.xcol6.rbl0 xrf.rbl1_6 xrf.xcol7.rbl0 xrf.rbl1_7 xrf.xcol8.rbl0 xrf.rbl1_8 xrf.xcol9.rbl0 xrf.rbl1_9 xrf.xcol10.rbl0 xrf.rbl1_10 xrf.xcol11.rbl0 xrf.rbl1_11 xrf.xcol12.rbl0 xrf.rbl1_12 xrf.xcol13.rbl0 xrf.rbl1_13 xrf.xcol14.rbl0 xrf.rbl1_14 xrf.xcol15.rbl0 xrf.xcol15.rbl1
+save clk vdd ptcyc ptlead dout0_0 dout0_1 dout0_2 dout0_3 dout0_4 dout0_5 dout0_6 dout0_7 dout0_8 dout0_9 dout0_10 dout0_11 dout0_12 dout0_13 dout0_14 dout0_15 dout1_0 dout1_1 dout1_2 dout1_3 dout1_4 dout1_5 dout1_6 dout1_7 dout1_8 dout1_9 dout1_10 dout1_11 dout1_12 dout1_13 dout1_14 dout1_15 xrf.xcol0.rbl0 xrf.rbl1_0 xrf.xcol1.rbl0 xrf.rbl1_1 xrf.xcol2.rbl0 xrf.rbl1_2 xrf.xcol3.rbl0 xrf.rbl1_3 xrf.xcol4.rbl0 xrf.rbl1_4 xrf.xcol5.rbl0 xrf.rbl1_5 xrf.xcol6.rbl0 xrf.rbl1_6 xrf.xcol7.rbl0 xrf.rbl1_7 xrf.xcol8.rbl0 xrf.rbl1_8 xrf.xcol9.rbl0 xrf.rbl1_9 xrf.xcol10.rbl0 xrf.rbl1_10 xrf.xcol11.rbl0 xrf.rbl1_11 xrf.xcol12.rbl0 xrf.rbl1_12 xrf.xcol13.rbl0 xrf.rbl1_13 xrf.xcol14.rbl0 xrf.rbl1_14 xrf.xcol15.rbl0 xrf.xcol15.rbl1 xrf.rwl0_0 xrf.rwl0_1 xrf.rwl0_2 xrf.rwl0_3 xrf.rwl0_4 xrf.rwl0_5 xrf.rwl0_6 xrf.rwl0_7 xrf.rwl0_8 xrf.rwl0_9 xrf.rwl0_10 xrf.rwl0_11 xrf.rwl0_12 xrf.rwl0_13 xrf.rwl0_14 xrf.rwl0_15 xrf.rwl1_0 xrf.rwl1_1 xrf.rwl1_2 xrf.rwl1_3 xrf.rwl1_4 xrf.rwl1_5 xrf.rwl1_6 xrf.rwl1_7 xrf.rwl1_8 xrf.rwl1_9 xrf.rwl1_10 xrf.rwl1_11 xrf.rwl1_12 xrf.rwl1_13 xrf.rwl1_14 xrf.rwl1_15 xrf.wwl0_0 xrf.wwl0_1 xrf.wwl0_2 xrf.wwl0_3 xrf.wwl0_4 xrf.wwl0_5 xrf.wwl0_6 xrf.wwl0_7 xrf.wwl0_8 xrf.wwl0_9 xrf.wwl0_10 xrf.wwl0_11 xrf.wwl0_12 xrf.wwl0_13 xrf.wwl0_14 xrf.wwl0_15 xrf.wwl1_0 xrf.wwl1_1 xrf.wwl1_2 xrf.wwl1_3 xrf.wwl1_4 xrf.wwl1_5 xrf.wwl1_6 xrf.wwl1_7 xrf.wwl1_8 xrf.wwl1_9 xrf.wwl1_10 xrf.wwl1_11 xrf.wwl1_12 xrf.wwl1_13 xrf.wwl1_14 xrf.wwl1_15
 run
 
 * bench timing and levels
@@ -383,8 +382,140 @@ meas tran idle15_0 find v(xrf.xcol15.rbl0) at=$&te
 let rbl_low = rbl_low + (idle15_0 lt 0.9*vsup)
 meas tran idle15_1 find v(xrf.xcol15.rbl1) at=$&te
 let rbl_low = rbl_low + (idle15_1 lt 0.9*vsup)
-let errors = errors + rbl_low
+
+* no wordline above 10% of the supply before the first edge
+let wl_high = 0
+meas tran ramp_rwl0_0 max v(xrf.rwl0_0) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl0_0 gt 0.1*vsup)
+meas tran ramp_rwl0_1 max v(xrf.rwl0_1) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl0_1 gt 0.1*vsup)
+meas tran ramp_rwl0_2 max v(xrf.rwl0_2) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl0_2 gt 0.1*vsup)
+meas tran ramp_rwl0_3 max v(xrf.rwl0_3) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl0_3 gt 0.1*vsup)
+meas tran ramp_rwl0_4 max v(xrf.rwl0_4) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl0_4 gt 0.1*vsup)
+meas tran ramp_rwl0_5 max v(xrf.rwl0_5) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl0_5 gt 0.1*vsup)
+meas tran ramp_rwl0_6 max v(xrf.rwl0_6) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl0_6 gt 0.1*vsup)
+meas tran ramp_rwl0_7 max v(xrf.rwl0_7) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl0_7 gt 0.1*vsup)
+meas tran ramp_rwl0_8 max v(xrf.rwl0_8) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl0_8 gt 0.1*vsup)
+meas tran ramp_rwl0_9 max v(xrf.rwl0_9) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl0_9 gt 0.1*vsup)
+meas tran ramp_rwl0_10 max v(xrf.rwl0_10) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl0_10 gt 0.1*vsup)
+meas tran ramp_rwl0_11 max v(xrf.rwl0_11) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl0_11 gt 0.1*vsup)
+meas tran ramp_rwl0_12 max v(xrf.rwl0_12) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl0_12 gt 0.1*vsup)
+meas tran ramp_rwl0_13 max v(xrf.rwl0_13) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl0_13 gt 0.1*vsup)
+meas tran ramp_rwl0_14 max v(xrf.rwl0_14) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl0_14 gt 0.1*vsup)
+meas tran ramp_rwl0_15 max v(xrf.rwl0_15) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl0_15 gt 0.1*vsup)
+meas tran ramp_rwl1_0 max v(xrf.rwl1_0) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl1_0 gt 0.1*vsup)
+meas tran ramp_rwl1_1 max v(xrf.rwl1_1) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl1_1 gt 0.1*vsup)
+meas tran ramp_rwl1_2 max v(xrf.rwl1_2) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl1_2 gt 0.1*vsup)
+meas tran ramp_rwl1_3 max v(xrf.rwl1_3) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl1_3 gt 0.1*vsup)
+meas tran ramp_rwl1_4 max v(xrf.rwl1_4) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl1_4 gt 0.1*vsup)
+meas tran ramp_rwl1_5 max v(xrf.rwl1_5) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl1_5 gt 0.1*vsup)
+meas tran ramp_rwl1_6 max v(xrf.rwl1_6) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl1_6 gt 0.1*vsup)
+meas tran ramp_rwl1_7 max v(xrf.rwl1_7) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl1_7 gt 0.1*vsup)
+meas tran ramp_rwl1_8 max v(xrf.rwl1_8) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl1_8 gt 0.1*vsup)
+meas tran ramp_rwl1_9 max v(xrf.rwl1_9) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl1_9 gt 0.1*vsup)
+meas tran ramp_rwl1_10 max v(xrf.rwl1_10) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl1_10 gt 0.1*vsup)
+meas tran ramp_rwl1_11 max v(xrf.rwl1_11) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl1_11 gt 0.1*vsup)
+meas tran ramp_rwl1_12 max v(xrf.rwl1_12) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl1_12 gt 0.1*vsup)
+meas tran ramp_rwl1_13 max v(xrf.rwl1_13) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl1_13 gt 0.1*vsup)
+meas tran ramp_rwl1_14 max v(xrf.rwl1_14) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl1_14 gt 0.1*vsup)
+meas tran ramp_rwl1_15 max v(xrf.rwl1_15) from=0 to=$&te
+let wl_high = wl_high + (ramp_rwl1_15 gt 0.1*vsup)
+meas tran ramp_wwl0_0 max v(xrf.wwl0_0) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl0_0 gt 0.1*vsup)
+meas tran ramp_wwl0_1 max v(xrf.wwl0_1) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl0_1 gt 0.1*vsup)
+meas tran ramp_wwl0_2 max v(xrf.wwl0_2) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl0_2 gt 0.1*vsup)
+meas tran ramp_wwl0_3 max v(xrf.wwl0_3) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl0_3 gt 0.1*vsup)
+meas tran ramp_wwl0_4 max v(xrf.wwl0_4) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl0_4 gt 0.1*vsup)
+meas tran ramp_wwl0_5 max v(xrf.wwl0_5) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl0_5 gt 0.1*vsup)
+meas tran ramp_wwl0_6 max v(xrf.wwl0_6) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl0_6 gt 0.1*vsup)
+meas tran ramp_wwl0_7 max v(xrf.wwl0_7) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl0_7 gt 0.1*vsup)
+meas tran ramp_wwl0_8 max v(xrf.wwl0_8) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl0_8 gt 0.1*vsup)
+meas tran ramp_wwl0_9 max v(xrf.wwl0_9) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl0_9 gt 0.1*vsup)
+meas tran ramp_wwl0_10 max v(xrf.wwl0_10) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl0_10 gt 0.1*vsup)
+meas tran ramp_wwl0_11 max v(xrf.wwl0_11) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl0_11 gt 0.1*vsup)
+meas tran ramp_wwl0_12 max v(xrf.wwl0_12) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl0_12 gt 0.1*vsup)
+meas tran ramp_wwl0_13 max v(xrf.wwl0_13) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl0_13 gt 0.1*vsup)
+meas tran ramp_wwl0_14 max v(xrf.wwl0_14) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl0_14 gt 0.1*vsup)
+meas tran ramp_wwl0_15 max v(xrf.wwl0_15) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl0_15 gt 0.1*vsup)
+meas tran ramp_wwl1_0 max v(xrf.wwl1_0) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl1_0 gt 0.1*vsup)
+meas tran ramp_wwl1_1 max v(xrf.wwl1_1) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl1_1 gt 0.1*vsup)
+meas tran ramp_wwl1_2 max v(xrf.wwl1_2) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl1_2 gt 0.1*vsup)
+meas tran ramp_wwl1_3 max v(xrf.wwl1_3) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl1_3 gt 0.1*vsup)
+meas tran ramp_wwl1_4 max v(xrf.wwl1_4) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl1_4 gt 0.1*vsup)
+meas tran ramp_wwl1_5 max v(xrf.wwl1_5) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl1_5 gt 0.1*vsup)
+meas tran ramp_wwl1_6 max v(xrf.wwl1_6) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl1_6 gt 0.1*vsup)
+meas tran ramp_wwl1_7 max v(xrf.wwl1_7) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl1_7 gt 0.1*vsup)
+meas tran ramp_wwl1_8 max v(xrf.wwl1_8) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl1_8 gt 0.1*vsup)
+meas tran ramp_wwl1_9 max v(xrf.wwl1_9) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl1_9 gt 0.1*vsup)
+meas tran ramp_wwl1_10 max v(xrf.wwl1_10) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl1_10 gt 0.1*vsup)
+meas tran ramp_wwl1_11 max v(xrf.wwl1_11) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl1_11 gt 0.1*vsup)
+meas tran ramp_wwl1_12 max v(xrf.wwl1_12) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl1_12 gt 0.1*vsup)
+meas tran ramp_wwl1_13 max v(xrf.wwl1_13) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl1_13 gt 0.1*vsup)
+meas tran ramp_wwl1_14 max v(xrf.wwl1_14) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl1_14 gt 0.1*vsup)
+meas tran ramp_wwl1_15 max v(xrf.wwl1_15) from=0 to=$&te
+let wl_high = wl_high + (ramp_wwl1_15 gt 0.1*vsup)
+let errors = errors + rbl_low + wl_high
 print rbl_low
+print wl_high
 print errors
 .endc
 .end

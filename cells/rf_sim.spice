@@ -1,9 +1,39 @@
 * rf_sim simulated macro
 
-* Words 0 and 15 and column 15 are real cells. Every other cell stands as a load on
-* its lines. Wire is 0.3 fF/um on a 5 x 5 um cell pitch, 24 fF a line, of which 9 fF
-* couples to each neighbouring track and 6 fF goes to ground. Wire resistance is under
-* 100 ohm a line and is left out.
+* Words 0 and 15 and column 15 are real cells, and words 12 to 15 of column 15 with
+* read port 0's precharge and sense stage are the drawn core rf_col4. Every other cell
+* stands as a load on its lines. Wire resistance is under 100 ohm a line and is left out.
+
+* per-cell wire of the bit cell, one cell's share of each line
+* tracks run rbl0 vss wbl0 wblb0 wblb1 wbl1 vss rbl1, so a read bitline sees a supply
+* track on its inner side and the next column's other read bitline on its outer side
+* estimates on a 5 x 5 um pitch at 0.3 fF/um, until the drawn cell is extracted
+.param cell_rbl0=0.9375f cell_rbl1=0.9375f
++ cell_wbl0=0.9375f cell_wblb0=0.375f cell_wblb1=0.375f cell_wbl1=0.9375f
++ cell_wbl0_wblb0=0.5625f cell_wblb0_wblb1=0.5625f cell_wblb1_wbl1=0.5625f
++ cell_wwl0=1.5f cell_wwl1=1.5f cell_rwl0=1.5f cell_rwl1=1.5f
+* coupling of a read bitline to the next column's, estimated and not drawn
+.param cell_next=0.5625f
+
+* bitline wire of a column, one cell's share times the cells not drawn
+.subckt rf_sim_colwire rbl0 wbl0 wblb0 wblb1 wbl1 rbl1 vss cells=16
+cg_rbl0  rbl0  vss {cells*cell_rbl0}
+cg_wbl0  wbl0  vss {cells*cell_wbl0}
+cg_wblb0 wblb0 vss {cells*cell_wblb0}
+cg_wblb1 wblb1 vss {cells*cell_wblb1}
+cg_wbl1  wbl1  vss {cells*cell_wbl1}
+cg_rbl1  rbl1  vss {cells*cell_rbl1}
+cc_wbl0_wblb0  wbl0  wblb0 {cells*cell_wbl0_wblb0}
+cc_wblb0_wblb1 wblb0 wblb1 {cells*cell_wblb0_wblb1}
+cc_wblb1_wbl1  wblb1 wbl1  {cells*cell_wblb1_wbl1}
+.ends
+
+* one read port's precharge, keeper and sense stage with its data-out route
+.subckt rf_sim_read rbl win dout vdd vss
+xpre   rbl win kfb vdd vss rf_rbl
+xsense rbl kfb dout vdd vss rf_sense
+cdout  dout vss 10f
+.ends
 
 * column slice, words 0 and 15 real
 .subckt rf_sim_column wwl0_0 wwl1_0 rwl0_0 rwl1_0 wwl0_15 wwl1_15 rwl0_15 rwl1_15
@@ -20,85 +50,65 @@ xload_wblb0  wblb0  vss vss vss sky130_fd_pr__nfet_01v8 w=9.1 l=0.15 ad=2.639 as
 xload_wbl1   wbl1   vss vss vss sky130_fd_pr__nfet_01v8 w=9.1 l=0.15 ad=2.639 as=0.1885 pd=26.32 ps=1.88
 xload_wblb1  wblb1  vss vss vss sky130_fd_pr__nfet_01v8 w=9.1 l=0.15 ad=2.639 as=0.1885 pd=26.32 ps=1.88
 
-xperiphery rbl0 rbl1 wbl0 wblb0 wbl1 wblb1 rwin0 rwin1 wwin0 wwin1 wd0 wd1 dout0 dout1
-+ rbl1_left vdd vss rf_sim_periphery
+* periphery
+xread0 rbl0 rwin0 dout0 vdd vss rf_sim_read
+xread1 rbl1 rwin1 dout1 vdd vss rf_sim_read
+xdrv0  wd0 wwin0 wbl0 wblb0 vdd vss rf_wrdrv
+xdrv1  wd1 wwin1 wbl1 wblb1 vdd vss rf_wrdrv
+
+* wire
+xwire rbl0 wbl0 wblb0 wblb1 wbl1 rbl1 vss rf_sim_colwire cells=16
+cc_next rbl1_left rbl0 {16*cell_next}
 .ends
 
-* column 15, every word real
+* column 15, every word real, words 12 to 15 and read port 0 drawn
 .subckt rf_sim_column15 wwl0_0 wwl0_1 wwl0_2 wwl0_3 wwl0_4 wwl0_5 wwl0_6 wwl0_7 wwl0_8 wwl0_9 wwl0_10 wwl0_11 wwl0_12 wwl0_13 wwl0_14 wwl0_15
 + wwl1_0 wwl1_1 wwl1_2 wwl1_3 wwl1_4 wwl1_5 wwl1_6 wwl1_7 wwl1_8 wwl1_9 wwl1_10 wwl1_11 wwl1_12 wwl1_13 wwl1_14 wwl1_15
 + rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15
 + rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15
 + rwin0 rwin1 wwin0 wwin1 wd0 wd1 dout0 dout1 rbl1_left vdd vss
-xw0  wwl0_0  wwl1_0  rwl0_0  rwl1_0  wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
-xw1  wwl0_1  wwl1_1  rwl0_1  rwl1_1  wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
-xw2  wwl0_2  wwl1_2  rwl0_2  rwl1_2  wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
-xw3  wwl0_3  wwl1_3  rwl0_3  rwl1_3  wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
-xw4  wwl0_4  wwl1_4  rwl0_4  rwl1_4  wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
-xw5  wwl0_5  wwl1_5  rwl0_5  rwl1_5  wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
-xw6  wwl0_6  wwl1_6  rwl0_6  rwl1_6  wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
-xw7  wwl0_7  wwl1_7  rwl0_7  rwl1_7  wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
-xw8  wwl0_8  wwl1_8  rwl0_8  rwl1_8  wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
-xw9  wwl0_9  wwl1_9  rwl0_9  rwl1_9  wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw0 wwl0_0 wwl1_0 rwl0_0 rwl1_0 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw1 wwl0_1 wwl1_1 rwl0_1 rwl1_1 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw2 wwl0_2 wwl1_2 rwl0_2 rwl1_2 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw3 wwl0_3 wwl1_3 rwl0_3 rwl1_3 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw4 wwl0_4 wwl1_4 rwl0_4 rwl1_4 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw5 wwl0_5 wwl1_5 rwl0_5 rwl1_5 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw6 wwl0_6 wwl1_6 rwl0_6 rwl1_6 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw7 wwl0_7 wwl1_7 rwl0_7 rwl1_7 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw8 wwl0_8 wwl1_8 rwl0_8 rwl1_8 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw9 wwl0_9 wwl1_9 rwl0_9 rwl1_9 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
 xw10 wwl0_10 wwl1_10 rwl0_10 rwl1_10 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
 xw11 wwl0_11 wwl1_11 rwl0_11 rwl1_11 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
-xw12 wwl0_12 wwl1_12 rwl0_12 rwl1_12 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
-xw13 wwl0_13 wwl1_13 rwl0_13 rwl1_13 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
-xw14 wwl0_14 wwl1_14 rwl0_14 rwl1_14 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
-xw15 wwl0_15 wwl1_15 rwl0_15 rwl1_15 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xcore wwl0_12 wwl1_12 rwl0_12 rwl1_12 wwl0_13 wwl1_13 rwl0_13 rwl1_13 wwl0_14 wwl1_14 rwl0_14 rwl1_14 wwl0_15 wwl1_15 rwl0_15 rwl1_15
++ rbl0 rbl1 wbl0 wblb0 wbl1 wblb1 rwin0 dout0 vdd vss rf_col4
+cdout0 dout0 vss 10f
 
-xperiphery rbl0 rbl1 wbl0 wblb0 wbl1 wblb1 rwin0 rwin1 wwin0 wwin1 wd0 wd1 dout0 dout1
-+ rbl1_left vdd vss rf_sim_periphery
+* periphery
+xread1 rbl1 rwin1 dout1 vdd vss rf_sim_read
+xdrv0  wd0 wwin0 wbl0 wblb0 vdd vss rf_wrdrv
+xdrv1  wd1 wwin1 wbl1 wblb1 vdd vss rf_wrdrv
+
+* wire of the twelve cells outside the core
+xwire rbl0 wbl0 wblb0 wblb1 wbl1 rbl1 vss rf_sim_colwire cells=12
+cc_next rbl1_left rbl0 {16*cell_next}
 
 * outer neighbour of the last read bitline is a grounded guard track
-crbl1_edge rbl1 vss 9f
-.ends
-
-* column periphery and bitline wire
-* tracks run rbl0 wbl0 wblb0 wblb1 wbl1 rbl1, so rbl0 faces rbl1 of the column to its left
-.subckt rf_sim_periphery rbl0 rbl1 wbl0 wblb0 wbl1 wblb1 rwin0 rwin1 wwin0 wwin1
-+ wd0 wd1 dout0 dout1 rbl1_left vdd vss
-xpre0   rbl0 rwin0 kfb0 vdd vss rf_rbl
-xsense0 rbl0 kfb0 dout0 vdd vss rf_sense
-xpre1   rbl1 rwin1 kfb1 vdd vss rf_rbl
-xsense1 rbl1 kfb1 dout1 vdd vss rf_sense
-xdrv0   wd0 wwin0 wbl0 wblb0 vdd vss rf_wrdrv
-xdrv1   wd1 wwin1 wbl1 wblb1 vdd vss rf_wrdrv
-
-* wire to ground
-cg_rbl0   rbl0   vss 6f
-cg_wbl0   wbl0   vss 6f
-cg_wblb0  wblb0  vss 6f
-cg_wblb1  wblb1  vss 6f
-cg_wbl1   wbl1   vss 6f
-cg_rbl1   rbl1   vss 6f
-
-* wire to neighbouring tracks
-cc_rbl1_left_rbl0 rbl1_left rbl0 9f
-cc_rbl0_wbl0 rbl0 wbl0 9f
-cc_wbl0_wblb0 wbl0 wblb0 9f
-cc_wblb0_wblb1 wblb0 wblb1 9f
-cc_wblb1_wbl1 wblb1 wbl1 9f
-cc_wbl1_rbl1 wbl1 rbl1 9f
-
-* data-out route inside the macro
-cdout0 dout0 vss 10f
-cdout1 dout1 vss 10f
+crbl1_edge rbl1 vss {16*cell_next}
 .ends
 
 * wordline wire of one word
 * only the selected word moves and its four lines move together, so the wire goes to ground
-.subckt rf_sim_rowwire wwl0 wwl1 rwl0 rwl1 vss
-c_wwl0 wwl0 vss 24f
-c_wwl1 wwl1 vss 24f
-c_rwl0 rwl0 vss 24f
-c_rwl1 rwl1 vss 24f
+.subckt rf_sim_rowwire wwl0 wwl1 rwl0 rwl1 vss cells=16
+c_wwl0 wwl0 vss {cells*cell_wwl0}
+c_wwl1 wwl1 vss {cells*cell_wwl1}
+c_rwl0 rwl0 vss {cells*cell_rwl0}
+c_rwl1 rwl1 vss {cells*cell_rwl1}
 .ends
 
 * wordline load of 15 cells that are not simulated
 * an access gate of 0.65/0.15 um is about 1.15 fF with overlap, two a cell on a write wordline
-.subckt rf_sim_rowload wwl0 wwl1 rwl0 rwl1 vss
-xwire wwl0 wwl1 rwl0 rwl1 vss rf_sim_rowwire
+.subckt rf_sim_rowload wwl0 wwl1 rwl0 rwl1 vss cells=16
+xwire wwl0 wwl1 rwl0 rwl1 vss rf_sim_rowwire cells={cells}
 cgate_wwl0 wwl0 vss 34.5f
 cgate_wwl1 wwl1 vss 34.5f
 cgate_rwl0 rwl0 vss 17.3f
@@ -125,23 +135,23 @@ xwctl we0 we1 wa00 wa01 wa02 wa03 wa10 wa11 wa12 wa13 wdone0 wdone1 wwin0 wwin1 
 xwdec0 wa00 wa01 wa02 wa03 wwin0 wwin0 vss wwl0_0 wwl0_1 wwl0_2 wwl0_3 wwl0_4 wwl0_5 wwl0_6 wwl0_7 wwl0_8 wwl0_9 wwl0_10 wwl0_11 wwl0_12 wwl0_13 wwl0_14 wwl0_15 wdone0 vdd vss rf_rowdec
 xwdec1 wa10 wa11 wa12 wa13 wwin1 go1 kill1 wwl1_0 wwl1_1 wwl1_2 wwl1_3 wwl1_4 wwl1_5 wwl1_6 wwl1_7 wwl1_8 wwl1_9 wwl1_10 wwl1_11 wwl1_12 wwl1_13 wwl1_14 wwl1_15 wdone1 vdd vss rf_rowdec
 
-* wordline wire and loads
-xrow0  wwl0_0  wwl1_0  rwl0_0  rwl1_0  vss rf_sim_rowwire
-xrow1  wwl0_1  wwl1_1  rwl0_1  rwl1_1  vss rf_sim_rowload
-xrow2  wwl0_2  wwl1_2  rwl0_2  rwl1_2  vss rf_sim_rowload
-xrow3  wwl0_3  wwl1_3  rwl0_3  rwl1_3  vss rf_sim_rowload
-xrow4  wwl0_4  wwl1_4  rwl0_4  rwl1_4  vss rf_sim_rowload
-xrow5  wwl0_5  wwl1_5  rwl0_5  rwl1_5  vss rf_sim_rowload
-xrow6  wwl0_6  wwl1_6  rwl0_6  rwl1_6  vss rf_sim_rowload
-xrow7  wwl0_7  wwl1_7  rwl0_7  rwl1_7  vss rf_sim_rowload
-xrow8  wwl0_8  wwl1_8  rwl0_8  rwl1_8  vss rf_sim_rowload
-xrow9  wwl0_9  wwl1_9  rwl0_9  rwl1_9  vss rf_sim_rowload
-xrow10 wwl0_10 wwl1_10 rwl0_10 rwl1_10 vss rf_sim_rowload
-xrow11 wwl0_11 wwl1_11 rwl0_11 rwl1_11 vss rf_sim_rowload
-xrow12 wwl0_12 wwl1_12 rwl0_12 rwl1_12 vss rf_sim_rowload
-xrow13 wwl0_13 wwl1_13 rwl0_13 rwl1_13 vss rf_sim_rowload
-xrow14 wwl0_14 wwl1_14 rwl0_14 rwl1_14 vss rf_sim_rowload
-xrow15 wwl0_15 wwl1_15 rwl0_15 rwl1_15 vss rf_sim_rowwire
+* wordline wire and loads, the core carrying its own in words 12 to 15
+xrow0  wwl0_0  wwl1_0  rwl0_0  rwl1_0  vss rf_sim_rowwire cells=16
+xrow1  wwl0_1  wwl1_1  rwl0_1  rwl1_1  vss rf_sim_rowload cells=16
+xrow2  wwl0_2  wwl1_2  rwl0_2  rwl1_2  vss rf_sim_rowload cells=16
+xrow3  wwl0_3  wwl1_3  rwl0_3  rwl1_3  vss rf_sim_rowload cells=16
+xrow4  wwl0_4  wwl1_4  rwl0_4  rwl1_4  vss rf_sim_rowload cells=16
+xrow5  wwl0_5  wwl1_5  rwl0_5  rwl1_5  vss rf_sim_rowload cells=16
+xrow6  wwl0_6  wwl1_6  rwl0_6  rwl1_6  vss rf_sim_rowload cells=16
+xrow7  wwl0_7  wwl1_7  rwl0_7  rwl1_7  vss rf_sim_rowload cells=16
+xrow8  wwl0_8  wwl1_8  rwl0_8  rwl1_8  vss rf_sim_rowload cells=16
+xrow9  wwl0_9  wwl1_9  rwl0_9  rwl1_9  vss rf_sim_rowload cells=16
+xrow10 wwl0_10 wwl1_10 rwl0_10 rwl1_10 vss rf_sim_rowload cells=16
+xrow11 wwl0_11 wwl1_11 rwl0_11 rwl1_11 vss rf_sim_rowload cells=16
+xrow12 wwl0_12 wwl1_12 rwl0_12 rwl1_12 vss rf_sim_rowload cells=15
+xrow13 wwl0_13 wwl1_13 rwl0_13 rwl1_13 vss rf_sim_rowload cells=15
+xrow14 wwl0_14 wwl1_14 rwl0_14 rwl1_14 vss rf_sim_rowload cells=15
+xrow15 wwl0_15 wwl1_15 rwl0_15 rwl1_15 vss rf_sim_rowwire cells=15
 
 * columns
 xcol0 wwl0_0 wwl1_0 rwl0_0 rwl1_0 wwl0_15 wwl1_15 rwl0_15 rwl1_15

@@ -12,9 +12,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import make_benches as mb  # noqa: E402
 
-PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+PDK = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A"
 MODELS = PDK / "libs.tech" / "combined" / "continuous"
 CORNER = PDK / "libs.tech" / "combined" / "corners"
+KIT_CELLS = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 VDD = 1.8
 LEAD = 3e-9
 CYCLE = 5e-9
@@ -31,7 +32,8 @@ def header():
     lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1",
              ".param mismatch_factor=1"]
     lines += [f".include {MODELS / (name + '.spice')}" for name in names]
-    lines += [f".include {CORNER / 'tt.spice'}", ".temp 27", f".param vdd={VDD}"]
+    lines += [f".include {CORNER / 'tt.spice'}", f".include {KIT_CELLS}", ".temp 27",
+              f".param vdd={VDD}"]
     return "\n".join(lines)
 
 
@@ -64,7 +66,7 @@ class StandIn:
         self.resistor = None
         for index, port, word, value in bench.reads():
             for bit in range(mb.BITS):
-                if (value >> bit) & 1:
+                if mb.expected_bit(word, value, bit):
                     start = LEAD + index * CYCLE + delay
                     self.dout[f"dout{port}_{bit}"] += pulse(start, width)
 
