@@ -1,18 +1,24 @@
 # rf16x16 build and sign-off
 
 PYTHON ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNER ?= tt
 
-# Each macro run holds about 2.4 GB, so at most six run at once on a 24 GB machine
-JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
+# Run the drawn core's short configuration ahead of the macro
+CONFIGS := signoff/rf_col4.toml signoff/regfile.toml
 
-.PHONY: all pattern benches check-benches test signoff clean
+# Each macro run holds about 2.4 GB, so the job count follows memory as well as cores
+JOBS ?= $(shell n=$$(nproc); m=$$(awk '/MemTotal/ {print int($$2/1024/1024/2.6)}' /proc/meminfo); \
+	[ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
+
+.PHONY: all pattern benches check-benches layout extract picture test signoff clean
 
 # Run the main job
 all: pattern
 
-pattern: benches
+pattern: benches extract
 	signoff sim signoff/regfile.toml pattern --corner $(CORNER)
 
 # Write the macro benches
@@ -23,8 +29,23 @@ benches:
 check-benches:
 	$(PYTHON) benches/make_benches.py --check
 
+# Draw the core and its bit cell
+layout: build/gds/rf_col4.gds
+
+build/gds/rf_col4.gds: layout/rf_col4.tcl
+	mkdir -p build/gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/rf_col4.tcl < /dev/null
+
+# Match and extract the drawn cells
+extract: layout
+	signoff extract signoff/rf_col4.toml
+
+# Render the layout picture of the datasheet
+picture: layout
+	$(KLAYOUT_PYTHON) layout/render.py build/gds/rf_col4.gds doc/rf_col4.png
+
 # Run the project's own tests, then every sign-off configuration
-test: check-benches
+test: check-benches extract
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
