@@ -16,13 +16,13 @@ xo_p3   pb  p   o_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xp_p    p   pb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_n    p   pb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* delay element, a triode resistor discharging a gate capacitor
-* the resistor loses mobility when hot and gains overdrive at high supply, and the two roughly cancel,
-* so this part of the width moves about 13% from ss to ff where a gate chain moves 2.5 times
-* the resistor gate sits at vdd and a small switch starts it, to keep p from kicking c above vdd
-xd_r    c   vdd c_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd_sw   c_s p   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd_c    vss c   vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* delay element, a short NMOS current source discharging a gate capacitor
+* at 0.8 um the source is velocity-saturated enough that the ss 1.62 V pulse grows 18% from -40 to 100 C,
+* against 31% with the first cut's 0.42/2 triode resistor. Shorter sources drift less but need several
+* times the capacitor, which slows the re-arm and costs read energy.
+* the gate is on p directly, because its small overlap kicks c by under 50 mV
+xd_r    c   p   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd_c    vss c   vss vss sky130_fd_pr__nfet_01v8 w=1.93 l=1.93 ad=0.5597 as=0.5597 pd=4.44 ps=4.44
 
 * re-arm only once kfb and p are both low
 * benches that start from an operating point should set p low and c high, as the latch can settle midway
@@ -30,8 +30,9 @@ xd_p1   c_m kfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xd_p2   c   p   c_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * square up the ramp
-xd1_p   d   c   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd1_n   d   c   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the detector trips high, near vdd less the PMOS threshold, so a hot die with its lower threshold trips earlier
+xd1_p   d   c   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1_n   d   c   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd2_p   db  d   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xd2_n   db  d   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
