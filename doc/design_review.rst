@@ -142,3 +142,114 @@ Second review
        left. The drawn core must keep its extracted coupling when it is scaled.
      - ``b2b`` cycles 0 to 5 read all ones on one port and all zeros on the other, so
        each read bitline holding a 0 faces a falling read bitline of the next column
+
+Review of the first cut
+-----------------------
+
+The first cut was run outside its own benches: random traffic at three corners, the
+pulse, access, ``b2b`` and write-margin benches at points of the supply and temperature
+range that the five corners leave out, and block benches of the write-data latch and of
+two neighbouring columns. These are the cases that failed or came close.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The ``dout`` pulse left its window inside the specified range: 1.49 to 1.54 ns at
+       ``ss``, 1.62 V and 100 C, and 0.548 ns at ``ff``, 1.98 V and -40 C. The triode
+       delay element follows mobility, and the five corners pair slow with cold.
+     - serious
+     - A velocity-saturated 0.42/0.8 um source discharges the timing capacitor and the
+       detector trips high, so a hot die trips earlier. The schematic gives 0.542 to
+       1.286 ns over all 20 points.
+     - ``col4_pulse`` on the extracted core at every corner, 1.62 and 1.98 V, -40 and
+       100 C; ``pulse_box_slow_hot`` and ``pulse_box_fast_cold`` on the macro
+   * - C2
+     - A write bitline moving during a read coupled into a read bitline holding 0. An idle
+       port passes ``wd`` to ``wbl``, and ``rbl0`` faced ``wbl0``. The lowest ``rbl0`` was
+       61.3% of ``vdd`` at ``fs`` against a sense trip of 64%.
+     - serious
+     - A supply track between each read bitline and any write bitline, drawn in the core
+       and carried into the macro's wire loads.
+     - ``b2b`` cycles 10 to 13 and the row ``b2b_read0_margin`` (75% or more at every
+       corner)
+   * - C3
+     - The kit's absolute path was written into every deck, so the measurement tests
+       failed on a machine whose kit lies elsewhere.
+     - serious
+     - Kit files come from ``$PDK_ROOT`` through the configuration's ``[spice] include``
+       and the tests' own header.
+     - ``tests/test_paths.py``
+   * - C4
+     - Write data setup had about 40 ps to spare. The long data devices slowed the latch,
+       and its hold loop was closed through the loaded ``wbl``.
+     - margin
+     - The hold loop is closed locally on the latch node, and the data devices are of
+       minimum length.
+     - ``wsetup`` and the row ``write_setup_hold`` (0.2 ns setup and hold, both values,
+       every corner)
+   * - C5
+     - For words 1 to 14 only column 15 was checked, so a false 1 on another column went
+       uncounted.
+     - minor
+     - Every read checks all 16 bits. Columns whose read bitline carries only loads must
+       read 0.
+     - every macro bench, ``b2b`` and ``pattern`` among them
+   * - C6
+     - ``startup`` did not look for a wordline pulse before the first edge.
+     - minor
+     - Any read or write wordline above 10% of ``vdd`` before the first edge counts as an
+       error.
+     - ``startup``
+
+Second reading of the changed plan
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A bound on the ratio of the pulse's spread could not be met, because process and
+       supply alone spread the pulse 2.15 times at -40 C.
+     - serious
+     - The target is the pulse itself, 0.53 to 1.33 ns on the schematic over the 20
+       points.
+     - ``col4_pulse``
+   * - D2
+     - The added runs would take CI to about 30 minutes at six jobs.
+     - serious
+     - Jobs follow memory as well as cores, and the core's short configuration runs
+       first.
+     - CI wall time printed by ``.ci/run``
+   * - D3
+     - No short bench catches a circuit fault in the read path, and a layout patch with no
+       build step leaves the clean GDS in place.
+     - serious
+     - The circuit fault is a pull-up width slip in ``rf_cell`` aimed at ``write_margin``.
+       The layout fault reruns the Magic script.
+     - ``[[fault]]`` entries of both configurations
+   * - D4
+     - Only column 15 was to take extracted loads, and dividing the core's bitline by
+       four would copy the sense strip's wire into each cell.
+     - serious
+     - The bit cell is drawn as its own subcell, and its extraction gives the per-cell
+       load of every line for every load cell of the macro.
+     - ``tests/test_loads.py``
+   * - D5
+     - A test that compares committed loads with the extraction cannot run on a clean
+       clone.
+     - serious
+     - ``make test`` draws and extracts before the unit tests.
+     - ``Makefile``, CI on a clean clone
