@@ -193,7 +193,7 @@ vsrc_wd1_15 src_wd1_15 0 pwl(0 {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+
 .ic v(xrf.xcol13.xread1.xsense.p)=0 v(xrf.xcol13.xread1.xsense.c)={vdd}
 .ic v(xrf.xcol14.xread0.xsense.p)=0 v(xrf.xcol14.xread0.xsense.c)={vdd}
 .ic v(xrf.xcol14.xread1.xsense.p)=0 v(xrf.xcol14.xread1.xsense.c)={vdd}
-.ic v(xrf.xcol15.xcore.xsense0.p)=0 v(xrf.xcol15.xcore.xsense0.c)={vdd}
+.ic v(xrf.xcol15.xcore.xsense0_p)=0 v(xrf.xcol15.xcore.xsense0_c)={vdd}
 .ic v(xrf.xcol15.xread1.xsense.p)=0 v(xrf.xcol15.xread1.xsense.c)={vdd}
 
 * preloaded cells
@@ -228,7 +228,7 @@ vsrc_wd1_15 src_wd1_15 0 pwl(0 {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+
 .ic v(xrf.xcol12.xw15.q)=0 v(xrf.xcol12.xw15.qb)={vdd}
 .ic v(xrf.xcol13.xw15.q)=0 v(xrf.xcol13.xw15.qb)={vdd}
 .ic v(xrf.xcol14.xw15.q)=0 v(xrf.xcol14.xw15.qb)={vdd}
-.ic v(xrf.xcol15.xcore.xw15.q)=0 v(xrf.xcol15.xcore.xw15.qb)={vdd}
+.ic v(xrf.xcol15.xcore.xw15_q)=0 v(xrf.xcol15.xcore.xw15_qb)={vdd}
 
 .tran 20p {tlead+4*tcyc+0.5n} 0 100p
 

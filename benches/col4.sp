@@ -37,8 +37,9 @@ vrwl14 src_rwl14 0 pwl(0 {vdd}
 xdrv_rwl14 src_rwl14 0 0 vbench vbench rwl14 sky130_fd_sc_hd__inv_4
 
 * stored values and an idle chopper latch
-.ic v(xcore.xw15.q)={vdd} v(xcore.xw15.qb)=0 v(xcore.xw14.q)=0 v(xcore.xw14.qb)={vdd}
-.ic v(xcore.xsense0.p)=0 v(xcore.xsense0.c)={vdd}
+* the core is simulated flat as extracted, where net n of instance x1 is x1_n
+.ic v(xcore.xw15_q)={vdd} v(xcore.xw15_qb)=0 v(xcore.xw14_q)=0 v(xcore.xw14_qb)={vdd}
+.ic v(xcore.xsense0_p)=0 v(xcore.xsense0_c)={vdd}
 
 .tran 10p {tlead+3*tcyc} 0 50p
 

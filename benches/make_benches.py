@@ -26,18 +26,21 @@ def expected_bit(word, value, bit):
     return 0
 
 
-def cell_node(word, bit):
-    """A real cell, inside the drawn core for words 12 to 15 of column 15."""
+# The drawn core is simulated as its flat extracted netlist, where the net n of the
+# schematic instance x1 is named x1_n, so nets inside it are named that way.
+
+def cell_net(word, bit, net):
+    """A net of a real cell, inside the drawn core for words 12 to 15 of column 15."""
     if bit == REAL_COLUMN and word in CORE_WORDS:
-        return f"xrf.xcol{bit}.xcore.xw{word}"
-    return f"xrf.xcol{bit}.xw{word}"
+        return f"xrf.xcol{bit}.xcore.xw{word}_{net}"
+    return f"xrf.xcol{bit}.xw{word}.{net}"
 
 
-def sense_node(column, port):
-    """A sense stage, inside the drawn core for read port 0 of column 15."""
+def sense_net(column, port, net):
+    """A net of a sense stage, inside the drawn core for read port 0 of column 15."""
     if column == REAL_COLUMN and port == 0:
-        return f"xrf.xcol{column}.xcore.xsense0"
-    return f"xrf.xcol{column}.xread{port}.xsense"
+        return f"xrf.xcol{column}.xcore.xsense0_{net}"
+    return f"xrf.xcol{column}.xread{port}.xsense.{net}"
 
 
 def checkerboard(word):
@@ -240,8 +243,8 @@ class Bench:
             lines.append("* idle chopper latches, which an operating point can leave midway")
             for column in range(BITS):
                 for port in (0, 1):
-                    sense = sense_node(column, port)
-                    lines.append(f".ic v({sense}.p)=0 v({sense}.c)={{vdd}}")
+                    lines.append(f".ic v({sense_net(column, port, 'p')})=0 "
+                                 f"v({sense_net(column, port, 'c')})={{vdd}}")
             lines.append("")
 
         if self.preload:
@@ -249,9 +252,9 @@ class Bench:
             for word, value in sorted(self.preload.items()):
                 for bit in real_bits(word):
                     one = (value >> bit) & 1
-                    node = cell_node(word, bit)
+                    net = lambda name: cell_net(word, bit, name)
                     q, qb = ("{vdd}", "0") if one else ("0", "{vdd}")
-                    lines.append(f".ic v({node}.q)={q} v({node}.qb)={qb}")
+                    lines.append(f".ic v({net('q')})={q} v({net('qb')})={qb}")
             lines.append("")
 
         stop = f"{{tlead+{len(self.cycles)}*tcyc+0.5n}}"
