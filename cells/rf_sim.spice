@@ -5,15 +5,19 @@
 * stands as a load on its lines. Wire resistance is under 100 ohm a line and is left out.
 
 * per-cell wire of the bit cell, one cell's share of each line
-* tracks run rbl0 vss wbl0 wblb0 wblb1 wbl1 vss rbl1, so a read bitline sees a supply
-* track on its inner side and the next column's other read bitline on its outer side
-* estimates on a 5 x 5 um pitch at 0.3 fF/um, until the drawn cell is extracted
-.param cell_rbl0=0.9375f cell_rbl1=0.9375f
-+ cell_wbl0=0.9375f cell_wblb0=0.375f cell_wblb1=0.375f cell_wbl1=0.9375f
-+ cell_wbl0_wblb0=0.5625f cell_wblb0_wblb1=0.5625f cell_wblb1_wbl1=0.5625f
-+ cell_wwl0=1.5f cell_wwl1=1.5f cell_rwl0=1.5f cell_rwl1=1.5f
-* coupling of a read bitline to the next column's, estimated and not drawn
-.param cell_next=0.5625f
+* From the extraction of the drawn rf_cell alone (signoff extract signoff/rf_col4.toml, cell
+* pitch 5.20 x 5.22 um). Couplings between write bitlines are kept, everything else goes to
+* ground. tests/test_loads.py compares these with the current extraction.
+* The tracks run rbl0 vss wbl0 wbl1 vss wblb1 wblb0 vss rbl1, so a read bitline sees a supply
+* track on its inner side and the next column's other read bitline on its outer side.
+.param cell_rbl0=0.9599f cell_rbl1=0.9632f
++ cell_wbl0=0.8483f cell_wblb0=0.8720f cell_wbl1=0.9055f cell_wblb1=0.9069f
++ cell_wbl0_wbl1=0.2555f cell_wblb0_wblb1=0.2555f cell_wbl1_wblb1=0.0449f
++ cell_wwl0=1.3898f cell_wwl1=1.5434f cell_rwl0=1.7580f cell_rwl1=1.4732f
+
+* coupling of a read bitline to the next column's, not drawn
+* estimated at 113 aF/um for a minimum-spaced metal2 neighbour over the 5.22 um cell height
+.param cell_next=0.59f
 
 * bitline wire of a column, one cell's share times the cells not drawn
 .subckt rf_sim_colwire rbl0 wbl0 wblb0 wblb1 wbl1 rbl1 vss cells=16
@@ -23,9 +27,9 @@ cg_wblb0 wblb0 vss {cells*cell_wblb0}
 cg_wblb1 wblb1 vss {cells*cell_wblb1}
 cg_wbl1  wbl1  vss {cells*cell_wbl1}
 cg_rbl1  rbl1  vss {cells*cell_rbl1}
-cc_wbl0_wblb0  wbl0  wblb0 {cells*cell_wbl0_wblb0}
+cc_wbl0_wbl1   wbl0  wbl1  {cells*cell_wbl0_wbl1}
 cc_wblb0_wblb1 wblb0 wblb1 {cells*cell_wblb0_wblb1}
-cc_wblb1_wbl1  wblb1 wbl1  {cells*cell_wblb1_wbl1}
+cc_wbl1_wblb1  wbl1  wblb1 {cells*cell_wbl1_wblb1}
 .ends
 
 * one read port's precharge, keeper and sense stage with its data-out route

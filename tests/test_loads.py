@@ -8,7 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "rf_cell.spice"
 MACRO = ROOT / "cells" / "rf_sim.spice"
 LINES = ["rbl0", "rbl1", "wbl0", "wblb0", "wbl1", "wblb1", "wwl0", "wwl1", "rwl0", "rwl1"]
-PAIRS = [("wbl0", "wblb0"), ("wblb0", "wblb1"), ("wblb1", "wbl1")]
+PAIRS = [("wbl0", "wbl1"), ("wblb0", "wblb1"), ("wbl1", "wblb1")]
 TOLERANCE = 0.10
 SCALE = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
 
@@ -68,18 +68,21 @@ class Lumping(unittest.TestCase):
             "X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1",
             "C0 wbl0 wblb0 2f",
             "C1 wblb0 wbl0 1f",
+            "C6 wbl1 wbl0 1.5f",
+            "C7 wbl0 wbl1 500a",
             "C2 rbl0 vss 3f",
             "C3 rbl0 q 0.5f",
             "C4 rbl0 wbl0 250a",
             "C5 rwl0 rwl1 4f",
         ])
         loads = cell_loads(capacitors(netlist))
-        self.assertAlmostEqual(loads["wbl0_wblb0"], 3e-15)
+        self.assertAlmostEqual(loads["wbl0"], 3.25e-15)
+        self.assertAlmostEqual(loads["wblb0"], 3e-15)
         self.assertAlmostEqual(loads["rbl0"], 3.75e-15)
-        self.assertAlmostEqual(loads["wbl0"], 0.25e-15)
         self.assertAlmostEqual(loads["rwl0"], 4e-15)
         self.assertAlmostEqual(loads["rwl1"], 4e-15)
-        self.assertEqual(loads["wblb1_wbl1"], 0.0)
+        self.assertAlmostEqual(loads["wbl0_wbl1"], 2e-15)
+        self.assertEqual(loads["wbl1_wblb1"], 0.0)
 
     def test_garbled_value_fails(self):
         with self.assertRaises(ValueError):

@@ -1,0 +1,584 @@
+# rf_col4 drawn core
+
+# The kit's generators draw every device at the origin, so each cell is drawn
+# 100 um to the right of its final place and moved back once it is complete.
+# A new device is moved north or south first, while it is still clear of the
+# cell, because paint that it passes over on the way would be cut away.
+set shift 100.0
+
+# Set the box in um, final coordinates
+proc at {x0 y0 x1 y1} {
+    global shift
+    set xa [expr {min($x0, $x1) + $shift}]
+    set xb [expr {max($x0, $x1) + $shift}]
+    set ya [expr {min($y0, $y1)}]
+    set yb [expr {max($y0, $y1)}]
+    box values [format %.3fum $xa] [format %.3fum $ya] [format %.3fum $xb] [format %.3fum $yb]
+}
+
+# Paint one rectangle
+proc rect {layer x0 y0 x1 y1} {
+    at $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# Paint a square of half-size h about a point
+proc spot {layer x y h} {
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Draw one device with the kit's generator, centred on x y
+proc device {type w l x y {nf 1}} {
+    global shift
+    set p [sky130::sky130_fd_pr__${type}_01v8_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    dict set p guard 0
+    dict set p topc 0
+    dict set p botc 0
+    dict set p viasrc 0
+    dict set p viadrn 0
+    dict set p viagate 0
+    sky130::sky130_fd_pr__${type}_01v8_draw $p
+    box values -8um -8um 8um 8um
+    select area
+    if {$y > 0} {move n [format %.3fum $y]} elseif {$y < 0} {move s [format %.3fum [expr {-$y}]]}
+    move e [format %.3fum [expr {$x + $shift}]]
+    select clear
+}
+
+# Contact poly to li, with the long enclosures vertical (v), horizontal (h),
+# or vertical in poly and horizontal in li (m)
+proc polycon {x y {dir v}} {
+    spot pc $x $y 0.085
+    if {$dir eq "h"} {
+        rect poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
+    } else {
+        rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    }
+    if {$dir eq "v"} {
+        rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    } else {
+        rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    }
+}
+
+# Contact li to metal1, with a pad unless a wire covers it
+proc licon1 {x y {pad 1}} {
+    spot mcon $x $y 0.085
+    if {$pad} {spot m1 $x $y 0.16}
+}
+
+# Via metal1 to metal2
+proc via12 {x y} {
+    spot via1 $x $y 0.13
+    spot m1 $x $y 0.16
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+# Via metal2 to metal3
+proc via23 {x y} {
+    spot via2 $x $y 0.14
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    spot m3 $x $y 0.165
+}
+
+# Stack li to metal2
+proc stack12 {x y} {
+    licon1 $x $y
+    via12 $x $y
+}
+
+# Label a port on a layer at a point
+proc pin {name layer x y} {
+    at [expr {$x - 0.005}] [expr {$y - 0.005}] [expr {$x + 0.005}] [expr {$y + 0.005}]
+    label $name c $layer
+}
+
+# Run a li stub from a contact or gate contact to a track, with its mcon
+proc stub {x y0 y1} {
+    rect li [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    spot mcon $x $y1 0.085
+}
+
+# Run li alone between two points
+proc lirun {x y0 y1} {
+    rect li [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+}
+
+# Draw a metal1 track between two pins
+proc track {y x0 x1} {
+    rect m1 [expr {min($x0, $x1) - 0.16}] [expr {$y - 0.13}] [expr {max($x0, $x1) + 0.16}] [expr {$y + 0.13}]
+}
+
+# Draw a metal1 rail across the strip
+proc rail {y} {
+    global half
+    rect m1 -$half [expr {$y - 0.17}] $half [expr {$y + 0.17}]
+}
+
+# Draw a metal2 jumper with a via at each landing
+proc jumper {x args} {
+    set ys [lsort -real $args]
+    rect m2 [expr {$x - 0.07}] [lindex $ys 0] [expr {$x + 0.07}] [lindex $ys end]
+    foreach y $ys {
+        spot via1 $x $y 0.13
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    }
+}
+
+# Draw a wide metal2 strap between two heights
+proc strap {x y0 y1} {
+    rect m2 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+}
+
+# Run a gate from its diffusion edge to a point
+proc gate {x y0 y1 {l 0.15}} {
+    rect poly [expr {$x - $l / 2}] $y0 [expr {$x + $l / 2}] $y1
+}
+
+# Join gates with a poly bar
+proc bar {x0 x1 y} {
+    rect poly [expr {$x0 - 0.075}] [expr {$y - 0.135}] [expr {$x1 + 0.075}] [expr {$y + 0.135}]
+}
+
+# Place a substrate or well tap on a rail
+proc tap {kind x y {contact 1}} {
+    if {$kind eq "p"} {set diff psd; set cut psc} else {set diff nsd; set cut nsc}
+    spot $diff $x $y 0.205
+    spot $cut $x $y 0.085
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    if {$contact} {spot mcon $x $y 0.085}
+}
+
+# Move the finished cell back to its place
+proc settle {} {
+    box values -300um -300um 300um 300um
+    select area
+    move w 100um
+    select clear
+}
+
+# Set the bit cell pitch and rows
+set cellw 5.2
+set cellh 5.22
+set half [expr {$cellw / 2}]
+set yrwl0 0.45
+set yrwl1 0.82
+set yread 1.425
+set ywwl1 2.03
+set ybridge 2.41
+set ystore 3.045
+set ywwl0 3.65
+set ycross 4.00
+set ypull 4.535
+set ynwell 3.90
+
+# Order the column tracks on metal2, mirrored about the centre line
+set tracks {rbl0 -2.30 vss -1.79 wbl0 -1.28 wbl1 -0.40 vss 0 wblb1 0.40 wblb0 1.28 vss 1.79 rbl1 2.30}
+
+# Draw the bit cell
+load rf_cell
+foreach s {-1 1} {
+    # place devices, read stack and port 1 access
+    device nfet 0.65 0.15 [expr {$s * 2.08}] $yread
+    device nfet 0.65 0.15 [expr {$s * 1.64}] $yread
+    device nfet 0.65 0.15 [expr {$s * 0.62}] $yread
+    # place devices, pull-down and port 0 access
+    device nfet 0.65 0.15 [expr {$s * 0.62}] $ystore
+    device nfet 0.65 0.15 [expr {$s * 1.06}] $ystore
+    # place devices, pull-up
+    device pfet 0.42 0.15 [expr {$s * 0.62}] $ypull
+
+    # run inverter gates from pull-down to pull-up
+    rect poly [expr {$s * 0.545}] [expr {$ystore - 0.325}] [expr {$s * 0.695}] [expr {$ypull + 0.21}]
+
+    # contact read and port 1 gates above the read row
+    rect poly [expr {$s * 1.565}] [expr {$yread + 0.325}] [expr {$s * 1.715}] $ywwl1
+    polycon [expr {$s * 1.56}] $ywwl1 h
+    rect poly [expr {$s * 0.545}] [expr {$yread + 0.325}] [expr {$s * 0.695}] [expr {$ywwl1 + 0.135}]
+    polycon [expr {$s * 0.40}] $ywwl1 h
+    licon1 [expr {$s * 0.40}] $ywwl1 0
+
+    # contact port 0 gates above the storage row
+    rect poly [expr {$s * 0.985}] [expr {$ystore + 0.325}] [expr {$s * 1.135}] [expr {$ywwl0 + 0.135}]
+    polycon [expr {$s * 1.30}] $ywwl0 h
+    licon1 [expr {$s * 1.30}] $ywwl0 0
+
+    # join storage node contacts from pull-up to read row
+    rect li [expr {$s * 0.755}] [expr {$yread - 0.265}] [expr {$s * 0.925}] [expr {$ypull + 0.15}]
+
+    # tie sources to the rails
+    rect li [expr {$s * 1.335}] 0 [expr {$s * 1.505}] $yread
+    rect li [expr {$s * 0.315}] $ypull [expr {$s * 0.485}] $cellh
+
+    # bring bitline contacts up to metal2
+    stack12 [expr {$s * 2.30}] $yread
+    stack12 [expr {$s * 0.40}] $yread
+    stack12 [expr {$s * 1.28}] $ystore
+
+    # place well and substrate taps
+    spot psd [expr {$s * 1.0}] 0 0.205
+    spot psc [expr {$s * 1.0}] 0 0.085
+    spot nsd [expr {$s * 1.2}] $cellh 0.205
+    spot nsc [expr {$s * 1.2}] $cellh 0.085
+}
+spot nsd 0 $cellh 0.205
+spot nsc 0 $cellh 0.085
+
+# contact read word gates below the read row, rwl0 left and rwl1 right
+rect poly -2.155 $yrwl0 -2.005 [expr {$yread - 0.325}]
+polycon -2.10 $yrwl0 h
+licon1 -2.10 $yrwl0 0
+rect poly 2.005 $yrwl1 2.155 [expr {$yread - 0.325}]
+polycon 2.10 $yrwl1 h
+licon1 2.10 $yrwl1 0
+
+# cross-couple, q to the right gates and qb to the left gates
+rect poly 0.235 [expr {$ywwl0 - 0.135}] 0.695 [expr {$ywwl0 + 0.135}]
+polycon 0.40 $ywwl0 h
+rect li -0.925 [expr {$ywwl0 - 0.085}] 0.565 [expr {$ywwl0 + 0.085}]
+rect poly -0.695 [expr {$ycross - 0.135}] -0.235 [expr {$ycross + 0.135}]
+polycon -0.40 $ycross h
+rect li -0.565 [expr {$ycross - 0.085}] 0.925 [expr {$ycross + 0.085}]
+
+# take q to the read gates, left by li and right over a metal1 bridge
+rect li -1.645 [expr {$ywwl1 - 0.085}] -0.755 [expr {$ywwl1 + 0.085}]
+rect li 1.475 $ywwl1 1.645 [expr {$ybridge + 0.085}]
+spot mcon -0.84 $ybridge 0.085
+spot mcon 1.56 $ybridge 0.085
+rect m1 -0.985 [expr {$ybridge - 0.115}] 1.705 [expr {$ybridge + 0.115}]
+
+# join pull-down sources and take them to the centre vss track
+rect li -0.485 [expr {$ystore - 0.085}] 0.485 [expr {$ystore + 0.085}]
+stack12 0 $ystore
+
+# draw rails with their taps
+rect li -$half -0.085 $half 0.085
+rect li -$half [expr {$cellh - 0.085}] $half [expr {$cellh + 0.085}]
+rect m1 -$half -0.17 $half 0.17
+rect m1 -$half [expr {$cellh - 0.17}] $half [expr {$cellh + 0.17}]
+foreach x {-2.0 -1.0 0 1.0 2.0} {
+    spot mcon $x 0 0.085
+    spot mcon $x $cellh 0.085
+}
+rect nwell -$half $ynwell $half [expr {$cellh + 0.385}]
+
+# draw word lines on metal1
+foreach y [list $yrwl0 $yrwl1 $ywwl1 $ywwl0] {
+    rect m1 -$half [expr {$y - 0.115}] $half [expr {$y + 0.115}]
+}
+
+# draw column tracks and tie the vss tracks to the rail
+foreach {name x} $tracks {
+    rect m2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] $cellh
+    if {$name eq "vss"} {via12 $x 0}
+}
+
+# label ports
+pin wwl0 m1 -2.4 $ywwl0
+pin wwl1 m1 -2.4 $ywwl1
+pin rwl0 m1 -2.4 $yrwl0
+pin rwl1 m1 -2.4 $yrwl1
+foreach {name x} $tracks {
+    if {$name ne "vss"} {pin $name m2 $x [expr {$cellh / 2}]}
+}
+pin vdd m1 0 $cellh
+pin vss m1 -0.6 0
+settle
+
+# Write the bit cell alone
+file mkdir build/gds
+gds write build/gds/rf_cell.gds
+
+# Start the core, words 12 to 15 upwards from the sense strip
+load rf_col4
+foreach word {12 13 14 15} {
+    set k [expr {$word - 12}]
+    if {$k % 2 == 0} {
+        box values 0 0 0 0
+        getcell rf_cell child 0 0 parent [format %.3fum [expr {$shift}]] [format %.3fum [expr {$k * $cellh}]]
+    } else {
+        box values 0 0 0 0
+        getcell rf_cell v child 0 0 parent [format %.3fum [expr {$shift}]] [format %.3fum [expr {($k + 1) * $cellh}]]
+    }
+}
+set top [expr {4 * $cellh}]
+
+# label word lines, mirrored in words 13 and 15
+foreach word {12 13 14 15} {
+    set k [expr {$word - 12}]
+    foreach {name y} [list wwl0 $ywwl0 wwl1 $ywwl1 rwl0 $yrwl0 rwl1 $yrwl1] {
+        if {$k % 2 == 0} {set yy [expr {$k * $cellh + $y}]} else {set yy [expr {($k + 1) * $cellh - $y}]}
+        rect m1 -2.55 [expr {$yy - 0.1}] -2.25 [expr {$yy + 0.1}]
+        pin ${name}_$word m1 -2.4 $yy
+    }
+}
+
+# mark the vdd rails that the metal2 strap joins
+set yvdd [expr {$cellh}]
+set yvdd2 [expr {3 * $cellh}]
+
+# Set the sense strip rows, from the cell rail at y = 0 downwards
+set yka -0.45
+set yda -0.85
+set ytopna -1.05
+set ypba -2.075
+set ykfa -2.475
+set yrba -2.875
+set ywin -3.275
+set ytoppa -3.60
+set yrbv -4.85
+set ykfv -5.25
+set yvddv -5.69
+set ypbv -6.13
+set ypv -6.53
+set ydov -6.93
+set ybotpb -8.63
+set ypbb -8.95
+set ypb -9.35
+set ydbb -9.75
+set ykfb -10.15
+set ytopnb -10.43
+set yon -11.10
+set ypbn -11.50
+set ypn -11.90
+set yvssn -12.34
+set ynwa -3.0
+set ynwb -9.45
+
+# place sense inverter and driver pull-down, row NA
+device nfet 0.42 0.15 -1.32 [expr {$ytopna - 0.21}]
+device nfet 0.75 0.15 0.0 [expr {$ytopna - 0.375}]
+device nfet 0.75 0.15 0.44 [expr {$ytopna - 0.375}]
+
+# place precharge, sense pull-up and keeper, row PA
+foreach x {-1.76 -1.32 -0.88 -0.44} {device pfet 1.0 0.15 $x [expr {$ytoppa - 0.5}]}
+device pfet 0.42 1.0 1.30 [expr {$ytoppa - 0.21}]
+
+# place latch pull-ups and driver pull-up, row PB
+foreach x {-1.76 -1.32 -0.88 -0.44 0.0 0.44} {device pfet 0.42 0.15 $x [expr {$ybotpb + 0.21}]}
+foreach x {1.44 1.88} {device pfet 1.5 0.15 $x [expr {$ybotpb + 0.75}]}
+
+# place latch pull-downs, row NB
+foreach x {-1.76 -1.32 -0.88 -0.44 0.0 1.44} {device nfet 0.42 0.15 $x [expr {$ytopnb - 0.21}]}
+
+# wire gates of rows NA and PA
+gate -1.32 [expr {$ytopna - 0.42}] [expr {$ytoppa}]
+foreach x {0.0 0.44} {gate $x [expr {$ytopna - 0.75}] $ypba}
+bar 0.0 0.44 $ypba
+polycon 0.22 $ypba h
+spot mcon 0.22 $ypba 0.085
+foreach x {-1.76 -0.88 -0.44} {gate $x $ytoppa $ywin}
+gate 1.30 [expr {$ytoppa}] $ywin 1.0
+bar -1.32 -0.88 $ywin
+foreach x {-1.76 -0.44} {polycon $x $ywin m; spot mcon $x $ywin 0.085}
+polycon -1.10 $ywin h
+stub -1.10 $ywin $yrba
+polycon 1.30 $ywin m
+stub 1.30 $ywin $ykfa
+
+# wire source and drain stubs of rows NA and PA
+lirun -1.54 [expr {$ytopna - 0.21}] 0
+lirun 0.22 [expr {$ytopna - 0.375}] 0
+stub -1.10 [expr {$ytopna - 0.21}] $yka
+stub -0.22 [expr {$ytopna - 0.375}] $yda
+stub 0.66 [expr {$ytopna - 0.375}] $yda
+stub -1.98 [expr {$ytoppa - 0.5}] $yrbv
+stub -0.22 [expr {$ytoppa - 0.5}] $yrbv
+stub 1.94 [expr {$ytoppa - 0.21}] $yrbv
+stub -1.10 [expr {$ytoppa - 0.5}] $ykfv
+lirun -1.54 [expr {$ytoppa - 0.5}] [expr {$ybotpb + 0.21}]
+spot mcon -1.54 $yvddv 0.085
+stub -0.66 [expr {$ytoppa - 0.5}] $yvddv
+lirun 0.66 [expr {$ytoppa - 0.21}] [expr {$ybotpb + 0.21}]
+spot mcon 0.66 $yvddv 0.085
+
+# wire source and drain stubs of row PB
+stub -1.98 [expr {$ybotpb + 0.21}] $ypbv
+stub -1.10 [expr {$ybotpb + 0.21}] $ypbv
+stub -0.22 [expr {$ybotpb + 0.21}] $yvddv
+stub 0.22 [expr {$ybotpb + 0.21}] $ypv
+stub 1.22 [expr {$ybotpb + 0.75}] $ydov
+stub 2.10 [expr {$ybotpb + 0.75}] $ydov
+stub 1.66 [expr {$ybotpb + 0.75}] $yvddv
+
+# wire gates of rows PB and NB
+foreach x {-1.76 -1.32 -0.88 -0.44 1.44} {gate $x $ybotpb [expr {$ytopnb}]}
+foreach x {0.0 0.44 1.88} {gate $x $ybotpb $ypbb}
+gate 0.0 $ykfb $ytopnb
+bar 0.0 1.88 $ypbb
+polycon 0.88 $ypbb h
+spot mcon 0.88 $ypbb 0.085
+bar -1.76 -1.32 $ypbb
+polycon -1.54 $ypbb h
+stub -1.54 $ypbb $ydbb
+polycon -0.88 $ypbb m
+stub -0.88 $ypbb $ypb
+bar -0.44 0.0 $ykfb
+polycon -0.22 $ykfb h
+spot mcon -0.22 $ykfb 0.085
+
+# wire source and drain stubs of row NB
+foreach x {-1.98 -1.10 -0.22} {stub $x [expr {$ytopnb - 0.21}] $yon}
+foreach x {-0.66 0.22} {stub $x [expr {$ytopnb - 0.21}] $ypbn}
+stub 1.22 [expr {$ytopnb - 0.21}] $ypn
+foreach x {-1.54 1.66} {stub $x [expr {$ytopnb - 0.21}] $yvssn}
+
+# draw tracks of the upper strip
+track $yka -1.10 -0.66
+track $yda -0.22 1.33
+track $ypba 0.22 0.22
+track $ykfa -0.66 1.30
+track $yrba -2.30 -1.10
+track $ywin -1.76 -0.44
+track $yrbv -2.30 1.94
+track $ykfv -1.10 -0.66
+rail $yvddv
+track $ypbv -1.98 0.22
+track $ypv -0.22 0.22
+track $ydov 1.22 2.10
+track $ypbb 0.22 0.88
+track $ypb -0.88 -0.22
+track $ydbb -1.54 -1.32
+track $ykfb -0.66 -0.22
+track $yon -1.98 -0.22
+track $ypbn -0.66 0.22
+track $ypn -0.22 1.22
+rail $yvssn
+
+# draw wells and taps of the upper strip
+rect nwell -$half $ynwb $half $ynwa
+foreach x {-2.20 2.20} {tap n $x $yvddv}
+tap p 2.20 $yvssn
+
+# Draw the delay element of the chopper at the bottom end of the strip
+set ytopnc2 -12.70
+set ycs -14.91
+set yvs -15.31
+set yds -15.71
+set ydbs -16.11
+set ytopnc1 -16.31
+set ylnc -17.01
+set ytk -17.41
+set ytc -17.81
+set ylpc -18.21
+set ytoppc -18.57
+set ydp -19.82
+set ycp -20.22
+set ydbp -20.62
+set yvddb -21.06
+set ybottom -21.45
+set ynwc -17.80
+
+# place its devices from the table: name, type, w, l, x, row
+set delay {
+    xd_c   nfet 1.93 1.93 -0.70  nc2
+    xd1_n  nfet 0.42 0.5  -0.265 nc1
+    xd_r   nfet 0.42 0.8  1.235  nc1
+    xd2_n  nfet 0.42 0.15 2.00   nc1
+    xd1_p  pfet 1.0  0.15 0.12   pc
+    xd_p2  pfet 0.84 0.15 1.12   pc
+    xd_p1  pfet 0.84 0.15 1.56   pc
+    xd2_p  pfet 0.84 0.15 2.00   pc
+}
+foreach {name type w l x row} $delay {
+    set ytop [set ytop$row]
+    device $type $w $l $x [expr {$ytop - $w / 2}]
+}
+
+# wire its gates, c and p from both rows, kfb and d from the PMOS row
+gate -0.70 [expr {$ytopnc2 - 1.93}] $ycs 1.93
+polycon -0.70 $ycs
+spot mcon -0.70 $ycs 0.085
+gate -0.265 [expr {$ytopnc1 - 0.42}] $ylnc 0.5
+polycon -0.265 $ylnc m
+stub -0.265 $ylnc $ytc
+gate 1.235 [expr {$ytopnc1 - 0.42}] $ylnc 0.8
+polycon 1.0 $ylnc m
+spot mcon 1.0 $ylnc 0.085
+gate 2.00 [expr {$ytopnc1 - 0.42}] $ytoppc
+polycon 2.00 $ylpc
+spot mcon 2.00 $ylpc 0.085
+foreach x {0.12 1.12} {gate $x $ytoppc $ylpc}
+polycon 0.12 $ylpc
+stub 0.12 $ylpc $ytc
+polycon 1.12 $ylpc
+lirun 1.12 $ylpc [expr {$ylnc + 0.085}]
+gate 1.56 $ytoppc $ytk
+polycon 1.56 $ytk m
+spot mcon 1.56 $ytk 0.085
+
+# wire its source and drain stubs
+lirun -1.81 [expr {$ytopnc2 - 0.965}] $yvssn
+rect li -1.895 [expr {$yvssn - 0.085}] -1.455 [expr {$yvssn + 0.085}]
+stub 0.41 [expr {$ytopnc2 - 0.965}] $yvssn
+stub -0.66 [expr {$ytopnc1 - 0.21}] $yds
+stub 0.13 [expr {$ytopnc1 - 0.21}] $yvs
+stub 0.69 [expr {$ytopnc1 - 0.21}] $ycs
+stub 1.78 [expr {$ytopnc1 - 0.21}] $yvs
+stub 2.22 [expr {$ytopnc1 - 0.21}] $ydbs
+stub -0.10 [expr {$ytoppc - 0.5}] $ydp
+stub 0.34 [expr {$ytoppc - 0.5}] $yvddb
+stub 0.90 [expr {$ytoppc - 0.42}] $ycp
+stub 1.78 [expr {$ytoppc - 0.42}] $yvddb
+stub 2.22 [expr {$ytoppc - 0.42}] $ydbp
+
+# draw its tracks, well and taps
+track $ycs -0.70 1.33
+track $yvs 0.13 1.79
+track $yds -0.66 0.22
+track $ydbs -1.32 2.22
+track $ylnc -0.22 1.0
+track $ytc -0.265 1.33
+track $ytk -0.66 1.56
+track $ylpc 0.22 2.00
+track $ydp -0.10 0.22
+track $ycp 0.90 1.33
+track $ydbp -1.32 2.22
+rail $yvddb
+rect nwell -$half $ybottom $half $ynwc
+foreach x {-2.20 2.20} {tap n $x $yvddb}
+
+# Join the strip with metal2 jumpers
+strap -2.30 [expr {$yrba + 0.16}] 0
+rect m2 -2.37 $ybottom -2.23 $yrbv
+jumper -2.30 $yrba $yrbv
+strap -1.79 [expr {$yvssn + 0.16}] 0
+jumper -1.79 $yvssn
+strap 1.79 [expr {$yvssn + 0.16}] 0
+jumper 1.79 $yvssn $yvs
+jumper 0.84 $yvdd2 $yvdd $yvddv $yvddb
+jumper -0.66 $yka $ykfa $ykfv $ykfb $ytk
+jumper -0.22 $ypv $ypb $ypn $ylnc
+jumper 0.22 $ypba $ypbv $ypbb $ypbn
+jumper -1.32 $ydbb $ydbs $ydbp
+jumper 1.33 $yda $ydov
+jumper 0.22 $yds $ylpc $ydp
+jumper 1.33 $ycs $ytc $ycp
+
+# carry the other column tracks through the strip on metal3
+set ythru [expr {$ybottom + 0.19}]
+foreach x {-1.28 -0.40 0.40 1.28 2.30} {
+    via23 $x 0.6
+    rect m3 [expr {$x - 0.15}] $ythru [expr {$x + 0.15}] 0.6
+    via23 $x $ythru
+    rect m2 [expr {$x - 0.07}] $ybottom [expr {$x + 0.07}] $ythru
+}
+
+# label the column tracks at the top and the strip ports
+foreach {name x} {rbl0 -2.30 wbl0 -1.28 wbl1 -0.40 wblb1 0.40 wblb0 1.28 rbl1 2.30} {
+    rect m2 [expr {$x - 0.07}] [expr {$top - 0.3}] [expr {$x + 0.07}] $top
+    pin $name m2 $x [expr {$top - 0.15}]
+}
+pin win0 m1 -1.60 $ywin
+pin dout0 m1 0.50 $yda
+pin vdd m1 -1.20 $yvddv
+pin vss m1 -1.20 $yvssn
+settle
+
+# Write the core
+gds write build/gds/rf_col4.gds
+quit -noprompt
