@@ -9,8 +9,9 @@ CORNER ?= tt
 # Run the drawn core's short configuration ahead of the macro
 CONFIGS := signoff/rf_col4.toml signoff/regfile.toml
 
-# Each macro run holds about 2.4 GB, so the job count follows memory as well as cores
-JOBS ?= $(shell n=$$(nproc); m=$$(awk '/MemTotal/ {print int($$2/1024/1024/2.6)}' /proc/meminfo); \
+# Each macro run holds about 2.6 GB, so the job count follows memory as well as cores,
+# with 3 GB a job to leave room for the rest
+JOBS ?= $(shell n=$$(nproc); m=$$(awk '/MemTotal/ {print int($$2/1024/1024/3.0)}' /proc/meminfo); \
 	[ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 
 .PHONY: all pattern benches check-benches layout extract picture test signoff clean
