@@ -359,7 +359,11 @@ foreach x {-1.76 -1.32 -0.88 -0.44} {device pfet 1.0 0.15 $x [expr {$ytoppa - 0.
 device pfet 0.42 1.0 1.30 [expr {$ytoppa - 0.21}]
 
 # place latch pull-ups and driver pull-up, row PB
-foreach x {-1.76 -1.32 -0.88 -0.44 0.0 0.44} {device pfet 0.42 0.15 $x [expr {$ybotpb + 0.21}]}
+# The latch fingers are as tall as the row allows, because they drive pb and p
+# through several fF of strip wiring and the chopper pulse must not follow it.
+set wpb 1.26
+set ympb [expr {$ybotpb + $wpb / 2}]
+foreach x {-1.76 -1.32 -0.88 -0.44 0.0 0.44} {device pfet $wpb 0.15 $x $ympb}
 foreach x {1.44 1.88} {device pfet 1.5 0.15 $x [expr {$ybotpb + 0.75}]}
 
 # place latch pull-downs, row NB
@@ -390,17 +394,17 @@ stub -1.98 [expr {$ytoppa - 0.5}] $yrbv
 stub -0.22 [expr {$ytoppa - 0.5}] $yrbv
 stub 1.94 [expr {$ytoppa - 0.21}] $yrbv
 stub -1.10 [expr {$ytoppa - 0.5}] $ykfv
-lirun -1.54 [expr {$ytoppa - 0.5}] [expr {$ybotpb + 0.21}]
+lirun -1.54 [expr {$ytoppa - 0.5}] $ympb
 spot mcon -1.54 $yvddv 0.085
 stub -0.66 [expr {$ytoppa - 0.5}] $yvddv
-lirun 0.66 [expr {$ytoppa - 0.21}] [expr {$ybotpb + 0.21}]
+lirun 0.66 [expr {$ytoppa - 0.21}] $ympb
 spot mcon 0.66 $yvddv 0.085
 
 # wire source and drain stubs of row PB
-stub -1.98 [expr {$ybotpb + 0.21}] $ypbv
-stub -1.10 [expr {$ybotpb + 0.21}] $ypbv
-stub -0.22 [expr {$ybotpb + 0.21}] $yvddv
-stub 0.22 [expr {$ybotpb + 0.21}] $ypv
+stub -1.98 $ympb $ypbv
+stub -1.10 $ympb $ypbv
+stub -0.22 $ympb $yvddv
+stub 0.22 $ympb $ypv
 stub 1.22 [expr {$ybotpb + 0.75}] $ydov
 stub 2.10 [expr {$ybotpb + 0.75}] $ydov
 stub 1.66 [expr {$ybotpb + 0.75}] $yvddv
@@ -455,51 +459,62 @@ foreach x {-2.20 2.20} {tap n $x $yvddv}
 tap p 2.20 $yvssn
 
 # Draw the delay element of the chopper at the bottom end of the strip
-set ytopnc2 -12.70
-set ycs -14.91
-set yvs -15.31
-set yds -15.71
-set ydbs -16.11
-set ytopnc1 -16.31
-set ylnc -17.01
-set ytk -17.41
-set ytc -17.81
-set ylpc -18.21
-set ytoppc -18.57
-set ydp -19.82
-set ycp -20.22
-set ydbp -20.62
-set yvddb -21.06
-set ybottom -21.45
-set ynwc -17.80
-
-# place its devices from the table: name, type, w, l, x, row
+# Each row hangs from its top edge and the rows below follow the tallest
+# device of the table, so the table alone sets the sizes. Devices that share
+# a diffusion (xd_r with xd2_n, and xd_p2, xd_p1, xd2_p) must be equally tall,
+# because the gate end of a shorter one would face the taller one's diffusion.
 set delay {
-    xd_c   nfet 1.93 1.93 -0.70  nc2
+    xd_c   nfet 4.5  1.93 -0.70  nc2
     xd1_n  nfet 0.42 0.5  -0.265 nc1
-    xd_r   nfet 0.42 0.8  1.235  nc1
-    xd2_n  nfet 0.42 0.15 2.00   nc1
-    xd1_p  pfet 1.0  0.15 0.12   pc
+    xd_r   nfet 0.84 0.8  1.235  nc1
+    xd2_n  nfet 0.84 0.15 2.00   nc1
+    xd1_p  pfet 3.0  0.15 0.12   pc
     xd_p2  pfet 0.84 0.15 1.12   pc
     xd_p1  pfet 0.84 0.15 1.56   pc
     xd2_p  pfet 0.84 0.15 2.00   pc
 }
+foreach row {nc2 nc1 pc} {set height$row 0}
+foreach {name type w l x row} $delay {
+    set width($name) $w
+    set height$row [expr {max([set height$row], $w)}]
+}
+
+# set its rows from the cell rail downwards
+set ytopnc2 -12.70
+set ycs [expr {$ytopnc2 - $heightnc2 - 0.28}]
+set yvs [expr {$ycs - 0.40}]
+set yds [expr {$ycs - 0.80}]
+set ydbs [expr {$ycs - 1.20}]
+set ytopnc1 [expr {$ycs - 1.40}]
+set ylnc [expr {$ytopnc1 - $heightnc1 - 0.28}]
+set ytk [expr {$ylnc - 0.40}]
+set ytc [expr {$ylnc - 0.80}]
+set ylpc [expr {$ylnc - 1.20}]
+set ytoppc [expr {$ylnc - 1.56}]
+set ynwc [expr {$ylnc - 0.79}]
+set ydp [expr {$ytoppc - $heightpc - 0.25}]
+set ycp [expr {$ydp - 0.40}]
+set ydbp [expr {$ydp - 0.80}]
+set yvddb [expr {$ydp - 1.24}]
+set ybottom [expr {$ydp - 1.63}]
+
+# place its devices
 foreach {name type w l x row} $delay {
     set ytop [set ytop$row]
     device $type $w $l $x [expr {$ytop - $w / 2}]
 }
 
 # wire its gates, c and p from both rows, kfb and d from the PMOS row
-gate -0.70 [expr {$ytopnc2 - 1.93}] $ycs 1.93
+gate -0.70 [expr {$ytopnc2 - $width(xd_c)}] $ycs 1.93
 polycon -0.70 $ycs
 spot mcon -0.70 $ycs 0.085
-gate -0.265 [expr {$ytopnc1 - 0.42}] $ylnc 0.5
+gate -0.265 [expr {$ytopnc1 - $width(xd1_n)}] $ylnc 0.5
 polycon -0.265 $ylnc m
 stub -0.265 $ylnc $ytc
-gate 1.235 [expr {$ytopnc1 - 0.42}] $ylnc 0.8
+gate 1.235 [expr {$ytopnc1 - $width(xd_r)}] $ylnc 0.8
 polycon 1.0 $ylnc m
 spot mcon 1.0 $ylnc 0.085
-gate 2.00 [expr {$ytopnc1 - 0.42}] $ytoppc
+gate 2.00 [expr {$ytopnc1 - $width(xd2_n)}] $ytoppc
 polycon 2.00 $ylpc
 spot mcon 2.00 $ylpc 0.085
 foreach x {0.12 1.12} {gate $x $ytoppc $ylpc}
