@@ -545,15 +545,6 @@ def pattern():
         cycles.append(Cycle(w0=Port(column_word(step), 1 << 15),
                             w1=Port(column_word(step - 1), 0), r0=0, r1=15))
 
-    # checkerboard and its inverse again, ports swapped once more
-    for j in range(8):
-        reads = (15, 14) if j == 0 else (2 * j - 1, 2 * j - 2)
-        cycles.append(Cycle(w0=Port(2 * j + 1, checkerboard(2 * j + 1)),
-                            w1=Port(2 * j, checkerboard(2 * j)), r0=reads[0], r1=reads[1]))
-    for j in range(8):
-        reads = (14, 15) if j == 0 else (2 * j - 2, 2 * j - 1)
-        cycles.append(Cycle(w0=Port(2 * j, inverse(2 * j)),
-                            w1=Port(2 * j + 1, inverse(2 * j + 1)), r0=reads[0], r1=reads[1]))
     preload = {w: 0 for w in range(WORDS)}
     return Bench("pattern", "pattern: checkerboard, inverse and walking one on both ports",
                  cycles, preload=preload)

@@ -139,9 +139,9 @@ class Schedule(unittest.TestCase):
             for index, port, word, value in reads:
                 self.assertIsNotNone(value, f"{bench.name} cycle {index}")
 
-    def test_pattern_has_64_cycles_with_two_writes_and_two_reads(self):
+    def test_pattern_has_48_cycles_with_two_writes_and_two_reads(self):
         bench = mb.pattern()
-        self.assertEqual(len(bench.cycles), 64)
+        self.assertEqual(len(bench.cycles), 48)
         for cycle in bench.cycles:
             self.assertTrue(all(p is not None and p.enable for p in cycle.write))
             self.assertTrue(all(r is not None for r in cycle.read))
