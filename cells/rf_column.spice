@@ -19,10 +19,10 @@ xc13 vss vss rwl13 vss vdd vdd vdd vdd rbl vdd vdd vss rf_cell
 xc14 vss vss rwl14 vss vdd vdd vdd vdd rbl vdd vdd vss rf_cell
 xc15 vss vss rwl15 vss vdd vdd vdd vdd rbl vdd vdd vss rf_cell
 
-* bitline wire
-* 9 fF of the 24 fF couples to the neighbouring read bitline on agg
-cwire rbl vss 15f
-ccouple rbl agg 9f
+* bitline wire of 16 cells, from the macro's per-cell loads
+* ground and supply tracks 16 x 0.96 fF, the next column's read bitline on agg 16 x 0.59 fF
+cwire rbl vss 15.4f
+ccouple rbl agg 9.4f
 
 * data-out route inside the macro
 croute dout vss 10f
