@@ -73,8 +73,10 @@ First review
    * - R8
      - Wire loads of 0.15 fF/um were half of what the kit's rules give.
      - minor
-     - 0.3 fF/um until the core is extracted.
-     - ``cells/rf_sim.spice``; the extracted core is not drawn yet
+     - 0.3 fF/um until the core was extracted. The drawn cell gives 0.96 fF a cell on each
+       read bitline against the 1.5 fF estimated, and the macro now carries the extracted
+       per-cell loads.
+     - ``tests/test_loads.py`` against the extraction of the drawn cell
    * - R9
      - Write-margin sigma rises steeply for narrow access devices.
      - minor
@@ -165,9 +167,11 @@ two neighbouring columns. These are the cases that failed or came close.
        ``ss``, 1.62 V and 100 C, and 0.548 ns at ``ff``, 1.98 V and -40 C. The triode
        delay element follows mobility, and the five corners pair slow with cold.
      - serious
-     - A velocity-saturated 0.42/0.8 um source discharges the timing capacitor and the
-       detector trips high, so a hot die trips earlier. The schematic gives 0.542 to
-       1.286 ns over all 20 points.
+     - A velocity-saturated source discharges the timing capacitor and the detector trips
+       high, so a hot die trips earlier. The chopper's gates are wide enough to drive
+       their strip wiring. Over all 20 points the extracted core gives 0.618 to 1.388 ns
+       and the schematic 0.507 to 1.115 ns, inside the limits but short of the 0.53 to
+       1.33 ns target.
      - ``col4_pulse`` on the extracted core at every corner, 1.62 and 1.98 V, -40 and
        100 C; ``pulse_box_slow_hot`` and ``pulse_box_fast_cold`` on the macro
    * - C2
@@ -175,8 +179,9 @@ two neighbouring columns. These are the cases that failed or came close.
        port passes ``wd`` to ``wbl``, and ``rbl0`` faced ``wbl0``. The lowest ``rbl0`` was
        61.3% of ``vdd`` at ``fs`` against a sense trip of 64%.
      - serious
-     - A supply track between each read bitline and any write bitline, drawn in the core
-       and carried into the macro's wire loads.
+     - The tracks run ``rbl0 vss wbl0 wbl1 vss wblb1 wblb0 vss rbl1``, drawn in the core
+       and carried into the macro's wire loads, so a supply track lies between each read
+       bitline and any write bitline.
      - ``b2b`` cycles 10 to 13 and the row ``b2b_read0_margin`` (75% or more at every
        corner)
    * - C3
