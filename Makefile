@@ -11,7 +11,7 @@ CONFIGS := signoff/rf_col4.toml signoff/regfile.toml
 
 # Each macro run holds about 2.6 GB, so the job count follows memory as well as cores,
 # with 3 GB a job to leave room for the rest
-JOBS ?= $(shell n=$$(nproc); m=$$(awk '/MemTotal/ {print int($$2/1024/1024/3.0)}' /proc/meminfo); \
+JOBS ?= $(shell n=$$(nproc); m=$$(free -g | awk 'NR == 2 {print int($$2/3)}'); \
 	[ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 
 .PHONY: all pattern benches check-benches layout extract picture test signoff clean

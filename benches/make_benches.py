@@ -26,8 +26,8 @@ def expected_bit(word, value, bit):
     return 0
 
 
-# The drawn core is simulated as its flat extracted netlist, where the net n of the
-# schematic instance x1 is named x1_n, so nets inside it are named that way.
+# The drawn core and strip are simulated as flat extracted netlists, where the net n of
+# the schematic instance x1 is named x1_n, so nets inside them are named that way.
 
 def cell_net(word, bit, net):
     """A net of a real cell, inside the drawn core for words 12 to 15 of column 15."""
@@ -37,10 +37,10 @@ def cell_net(word, bit, net):
 
 
 def sense_net(column, port, net):
-    """A net of a sense stage, inside the drawn core for read port 0 of column 15."""
+    """A net of a sense stage, in the drawn strip or in the core for read port 0 of column 15."""
     if column == REAL_COLUMN and port == 0:
         return f"xrf.xcol{column}.xcore.xsense0_{net}"
-    return f"xrf.xcol{column}.xread{port}.xsense.{net}"
+    return f"xrf.xcol{column}.xread{port}.xstrip.xsense_{net}"
 
 
 def checkerboard(word):

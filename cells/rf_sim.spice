@@ -1,8 +1,9 @@
 * rf_sim simulated macro
 
 * Words 0 and 15 and column 15 are real cells, and words 12 to 15 of column 15 with
-* read port 0's precharge and sense stage are the drawn core rf_col4. Every other cell
-* stands as a load on its lines. Wire resistance is under 100 ohm a line and is left out.
+* read port 0's precharge and sense stage are the drawn core rf_col4. Every other read
+* port is the drawn strip rf_read. Every other cell stands as a load on its lines. Wire
+* resistance is under 100 ohm a line and is left out.
 
 * per-cell wire of the bit cell, one cell's share of each line
 * From the extraction of the drawn rf_cell alone (signoff extract signoff/rf_col4.toml, cell
@@ -32,10 +33,9 @@ cc_wblb0_wblb1 wblb0 wblb1 {cells*cell_wblb0_wblb1}
 cc_wbl1_wblb1  wbl1  wblb1 {cells*cell_wbl1_wblb1}
 .ends
 
-* one read port's precharge, keeper and sense stage with its data-out route
+* one read port's strip with its data-out route
 .subckt rf_sim_read rbl win dout vdd vss
-xpre   rbl win kfb vdd vss rf_rbl
-xsense rbl kfb dout vdd vss rf_sense
+xstrip rbl win dout vdd vss rf_read
 cdout  dout vss 10f
 .ends
 

@@ -321,6 +321,16 @@ foreach word {12 13 14 15} {
 set yvdd [expr {$cellh}]
 set yvdd2 [expr {3 * $cellh}]
 
+# Start the read port strip, a cell of its own below the cell rail at y = 0
+# Every read port of the macro is this strip, so the macro simulates its extraction too.
+load rf_read
+
+# repeat the cell's vss rail on its own lines, so the strip is whole alone
+rect li -$half -0.085 $half 0.085
+rect m1 -$half -0.17 $half 0.17
+foreach x {-2.0 -1.0 0 1.0 2.0} {spot mcon $x 0 0.085}
+foreach x {-1.79 1.79} {via12 $x 0}
+
 # Set the sense strip rows, from the cell rail at y = 0 downwards
 set yka -0.45
 set yda -0.85
@@ -565,7 +575,7 @@ strap -1.79 [expr {$yvssn + 0.16}] 0
 jumper -1.79 $yvssn
 strap 1.79 [expr {$yvssn + 0.16}] 0
 jumper 1.79 $yvssn $yvs
-jumper 0.84 $yvdd2 $yvdd $yvddv $yvddb
+jumper 0.84 $yvddv $yvddb
 jumper -0.66 $yka $ykfa $ykfv $ykfb $ytk
 jumper -0.22 $ypv $ypb $ypn $ylnc
 jumper 0.22 $ypba $ypbv $ypbb $ypbn
@@ -573,6 +583,26 @@ jumper -1.32 $ydbb $ydbs $ydbp
 jumper 1.33 $yda $ydov
 jumper 0.22 $yds $ylpc $ydp
 jumper 1.33 $ycs $ytc $ycp
+
+# label the strip ports
+pin rbl m2 -2.30 -0.30
+pin win m1 -1.60 $ywin
+pin dout m1 0.50 $yda
+pin vdd m1 -1.20 $yvddv
+pin vss m1 -1.20 $yvssn
+settle
+
+# Write the strip alone
+gds write build/gds/rf_read.gds
+
+# Place the strip under the cells
+load rf_col4
+box values 0 0 0 0
+getcell rf_read child 0 0 parent [format %.3fum $shift] 0
+
+# join the vdd rails of the cells to the strip's
+jumper 0.84 $yvdd2 $yvdd
+rect m2 0.77 $yvddv 0.91 $yvdd
 
 # carry the other column tracks through the strip on metal3
 set ythru [expr {$ybottom + 0.19}]
@@ -588,10 +618,10 @@ foreach {name x} {rbl0 -2.30 wbl0 -1.28 wbl1 -0.40 wblb1 0.40 wblb0 1.28 rbl1 2.
     rect m2 [expr {$x - 0.07}] [expr {$top - 0.3}] [expr {$x + 0.07}] $top
     pin $name m2 $x [expr {$top - 0.15}]
 }
-pin win0 m1 -1.60 $ywin
-pin dout0 m1 0.50 $yda
-pin vdd m1 -1.20 $yvddv
-pin vss m1 -1.20 $yvssn
+foreach {name x y} [list win0 -1.60 $ywin dout0 0.50 $yda vdd -1.20 $yvddv vss -1.20 $yvssn] {
+    rect m1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    pin $name m1 $x $y
+}
 settle
 
 # Write the core
