@@ -23,9 +23,10 @@ xp_n    p   pb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * against 31% with the first cut's 0.42/2 triode resistor. Shorter sources drift less but need several
 * times the capacitor, which slows the re-arm and costs read energy.
 * the gate is on p directly, because its small overlap kicks c by under 50 mV
-* source and capacitor are twice the first cut, so that the 5 fF of strip wiring on c is a small share
+* source and capacitor are about twice the first cut, so that the 5 fF of strip wiring on c is a small share
+* the capacitor is 4.7 um rather than 4.5, which lifts the shortest schematic pulse (ff, 1.98 V, -40 C) off the 0.5 ns limit
 xd_r    c   p   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xd_c    vss c   vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1.93 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xd_c    vss c   vss vss sky130_fd_pr__nfet_01v8 w=4.7 l=1.93 ad=1.363 as=1.363 pd=9.98 ps=9.98
 
 * re-arm only once kfb and p are both low
 * benches that start from an operating point should set p low and c high, as the latch can settle midway

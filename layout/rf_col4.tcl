@@ -449,18 +449,18 @@ track $ykfa -0.66 1.30
 track $yrba -2.30 -1.10
 track $ywin -1.76 -0.44
 track $yrbv -2.30 1.94
-track $ykfv -1.10 -0.66
+track $ykfv -1.10 -0.22
 rail $yvddv
 track $ypbv -1.98 0.22
-track $ypv -0.22 0.22
+track $ypv -0.66 0.22
 track $ydov 1.22 2.10
 track $ypbb 0.22 0.88
-track $ypb -0.88 -0.22
+track $ypb -0.88 -0.66
 track $ydbb -1.54 -1.32
-track $ykfb -0.66 -0.22
+track $ykfb -0.22 -0.22
 track $yon -1.98 -0.22
 track $ypbn -0.66 0.22
-track $ypn -0.22 1.22
+track $ypn -0.66 1.22
 rail $yvssn
 
 # draw wells and taps of the upper strip
@@ -468,13 +468,13 @@ rect nwell -$half $ynwb $half $ynwa
 foreach x {-2.20 2.20} {tap n $x $yvddv}
 tap p 2.20 $yvssn
 
-# Draw the delay element of the chopper at the bottom end of the strip
+# Draw the delay element of the chopper below the pulse latch
 # Each row hangs from its top edge and the rows below follow the tallest
 # device of the table, so the table alone sets the sizes. Devices that share
 # a diffusion (xd_r with xd2_n, and xd_p2, xd_p1, xd2_p) must be equally tall,
 # because the gate end of a shorter one would face the taller one's diffusion.
 set delay {
-    xd_c   nfet 4.5  1.93 -0.70  nc2
+    xd_c   nfet 4.7  1.93 -0.70  nc2
     xd1_n  nfet 0.42 0.5  -0.265 nc1
     xd_r   nfet 0.84 0.8  1.235  nc1
     xd2_n  nfet 0.84 0.15 2.00   nc1
@@ -489,24 +489,25 @@ foreach {name type w l x row} $delay {
     set height$row [expr {max([set height$row], $w)}]
 }
 
-# set its rows from the cell rail downwards
-set ytopnc2 -12.70
-set ycs [expr {$ytopnc2 - $heightnc2 - 0.28}]
-set yvs [expr {$ycs - 0.40}]
-set yds [expr {$ycs - 0.80}]
-set ydbs [expr {$ycs - 1.20}]
-set ytopnc1 [expr {$ycs - 1.40}]
-set ylnc [expr {$ytopnc1 - $heightnc1 - 0.28}]
-set ytk [expr {$ylnc - 0.40}]
-set ytc [expr {$ylnc - 0.80}]
-set ylpc [expr {$ylnc - 1.20}]
-set ytoppc [expr {$ylnc - 1.56}]
-set ynwc [expr {$ylnc - 0.79}]
-set ydp [expr {$ytoppc - $heightpc - 0.25}]
-set ycp [expr {$ydp - 0.40}]
-set ydbp [expr {$ydp - 0.80}]
-set yvddb [expr {$ydp - 1.24}]
-set ybottom [expr {$ydp - 1.63}]
+# set its rows from the latch rail downwards
+# The capacitor goes last, below the PMOS row, so that p, kfb and db reach
+# the switching rows without passing it.
+set ydbs [expr {$yvssn - 0.46}]
+set ytopnc1 [expr {$ydbs - 0.20}]
+set ytc [expr {$ytopnc1 - $heightnc1 - 0.28}]
+set ylnc [expr {$ytc - 0.40}]
+set ytk [expr {$ytc - 0.80}]
+set ylpc [expr {$ytc - 1.30}]
+set ytoppc [expr {$ytc - 1.66}]
+set ynwc [expr {$ytc - 0.79}]
+set ycp [expr {$ytoppc - $heightpc - 0.35}]
+set ydbp [expr {$ycp - 0.40}]
+set yvddb [expr {$ycp - 0.84}]
+set ynwbottom [expr {$yvddb - 0.39}]
+set ycc [expr {$yvddb - 0.46}]
+set ytopnc2 [expr {$ycc - 0.28}]
+set yvssc [expr {$ytopnc2 - $heightnc2 - 0.50}]
+set ybottom [expr {$yvssc - 0.39}]
 
 # place its devices
 foreach {name type w l x row} $delay {
@@ -514,58 +515,63 @@ foreach {name type w l x row} $delay {
     device $type $w $l $x [expr {$ytop - $w / 2}]
 }
 
-# wire its gates, c and p from both rows, kfb and d from the PMOS row
-gate -0.70 [expr {$ytopnc2 - $width(xd_c)}] $ycs 1.93
-polycon -0.70 $ycs
-spot mcon -0.70 $ycs 0.085
-gate -0.265 [expr {$ytopnc1 - $width(xd1_n)}] $ylnc 0.5
-polycon -0.265 $ylnc m
-stub -0.265 $ylnc $ytc
+# wire its gates, c from both rows, d from the PMOS row, kfb and p above it
+gate -0.70 [expr {$ytopnc2 - $width(xd_c)}] $ycc 1.93
+polycon -0.70 $ycc
+spot mcon -0.70 $ycc 0.085
+gate -0.265 [expr {$ytopnc1 - $width(xd1_n)}] $ytc 0.5
+polycon -0.265 $ytc
+spot mcon -0.265 $ytc 0.085
 gate 1.235 [expr {$ytopnc1 - $width(xd_r)}] $ylnc 0.8
-polycon 1.0 $ylnc m
-spot mcon 1.0 $ylnc 0.085
+polycon 1.05 $ylnc
+spot mcon 1.05 $ylnc 0.085
 gate 2.00 [expr {$ytopnc1 - $width(xd2_n)}] $ytoppc
 polycon 2.00 $ylpc
 spot mcon 2.00 $ylpc 0.085
-foreach x {0.12 1.12} {gate $x $ytoppc $ylpc}
-polycon 0.12 $ylpc
-stub 0.12 $ylpc $ytc
-polycon 1.12 $ylpc
-lirun 1.12 $ylpc [expr {$ylnc + 0.085}]
+
+# run the re-arm gate up into the source gate, as both are on p
+gate 1.12 $ytoppc $ylnc
+
+# take the detector gate down to c below the PMOS row, so that its drain
+# reaches d above the row and d stays between the two rows
+gate 0.12 [expr {$ytoppc - $width(xd1_p)}] $ycp
+bar 0.12 0.70 $ycp
+polycon 0.70 $ycp
+rect li 0.615 [expr {$ycp - 0.165}] 0.985 [expr {$ycp + 0.165}]
 gate 1.56 $ytoppc $ytk
 polycon 1.56 $ytk m
 spot mcon 1.56 $ytk 0.085
 
 # wire its source and drain stubs
-lirun -1.81 [expr {$ytopnc2 - 0.965}] $yvssn
-rect li -1.895 [expr {$yvssn - 0.085}] -1.455 [expr {$yvssn + 0.085}]
-stub 0.41 [expr {$ytopnc2 - 0.965}] $yvssn
-stub -0.66 [expr {$ytopnc1 - 0.21}] $yds
-stub 0.13 [expr {$ytopnc1 - 0.21}] $yvs
-stub 0.69 [expr {$ytopnc1 - 0.21}] $ycs
-stub 1.78 [expr {$ytopnc1 - 0.21}] $yvs
+foreach x {-1.81 0.41} {stub $x [expr {$ytopnc2 - $heightnc2 + 0.965}] $yvssc}
+stub -0.66 [expr {$ytopnc1 - 0.21}] $yvssn
+stub 0.13 [expr {$ytopnc1 - 0.21}] $ylpc
+stub 0.69 [expr {$ytopnc1 - 0.21}] $ytc
+lirun 1.78 [expr {$ytopnc1 - 0.21}] $yvssn
+rect li 1.575 [expr {$yvssn - 0.085}] 1.865 [expr {$yvssn + 0.085}]
 stub 2.22 [expr {$ytopnc1 - 0.21}] $ydbs
-stub -0.10 [expr {$ytoppc - 0.5}] $ydp
+lirun -0.10 [expr {$ytoppc - 0.5}] $ylpc
+rect li -0.185 [expr {$ylpc - 0.085}] 0.215 [expr {$ylpc + 0.085}]
 stub 0.34 [expr {$ytoppc - 0.5}] $yvddb
 stub 0.90 [expr {$ytoppc - 0.42}] $ycp
 stub 1.78 [expr {$ytoppc - 0.42}] $yvddb
 stub 2.22 [expr {$ytoppc - 0.42}] $ydbp
 
 # draw its tracks, well and taps
-track $ycs -0.70 1.33
-track $yvs 0.13 1.79
-track $yds -0.66 0.22
 track $ydbs -1.32 2.22
-track $ylnc -0.22 1.0
-track $ytc -0.265 1.33
-track $ytk -0.66 1.56
-track $ylpc 0.22 2.00
-track $ydp -0.10 0.22
-track $ycp 0.90 1.33
-track $ydbp -1.32 2.22
+track $ylnc -0.66 1.05
+track $ytc -0.265 0.69
+track $ytk -0.22 1.56
+track $ylpc -0.10 2.00
+track $ycp 0.22 0.90
 rail $yvddb
-rect nwell -$half $ybottom $half $ynwc
+rect nwell -$half $ynwbottom $half $ynwc
 foreach x {-2.20 2.20} {tap n $x $yvddb}
+
+# draw the capacitor's gate track, rail and tap
+track $ycc -0.70 0.22
+rail $yvssc
+tap p 2.20 $yvssc
 
 # Join the strip with metal2 jumpers
 strap -2.30 [expr {$yrba + 0.16}] 0
@@ -574,15 +580,17 @@ jumper -2.30 $yrba $yrbv
 strap -1.79 [expr {$yvssn + 0.16}] 0
 jumper -1.79 $yvssn
 strap 1.79 [expr {$yvssn + 0.16}] 0
-jumper 1.79 $yvssn $yvs
+jumper 1.79 $yvssn $yvssc
 jumper 0.84 $yvddv $yvddb
-jumper -0.66 $yka $ykfa $ykfv $ykfb $ytk
-jumper -0.22 $ypv $ypb $ypn $ylnc
+# keep kfb between p and pb, which swing in opposite directions
+jumper -0.66 $yka $ykfa
+jumper -0.22 $ykfa $ykfv $ykfb $ytk
+jumper -0.66 $ypv $ypb $ypn $ylnc
 jumper 0.22 $ypba $ypbv $ypbb $ypbn
-jumper -1.32 $ydbb $ydbs $ydbp
+jumper -1.32 $ydbb $ydbs
+jumper 2.22 $ydbs $ydbp
 jumper 1.33 $yda $ydov
-jumper 0.22 $yds $ylpc $ydp
-jumper 1.33 $ycs $ytc $ycp
+jumper 0.22 $ytc $ycp $ycc
 
 # label the strip ports
 pin rbl m2 -2.30 -0.30

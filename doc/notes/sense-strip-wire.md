@@ -25,3 +25,31 @@ Closing the remaining gap needs shorter wiring on `c`, `d` and `db`, most simply
 
 Extracted figures are from `signoff sim signoff/rf_col4.toml col4 --corner C` for the five corners.
 `signoff sim ... --schematic` stops on the bench's `.ic` lines, which name the flat extracted nodes, so the schematic figures come from the same decks run on a flattened schematic of the core.
+
+A second pass shortened the chopper nets in the strip. The delay element is now drawn
+directly below the pulse latch with the capacitor `xd_c` last, below the PMOS row, so `p`,
+`kfb` and `db` no longer run past it. The detector's gate is contacted below the PMOS row,
+so `d` stays between the two rows and needs no metal2 jumper, and `kfb` runs between `p`
+and `pb`, which swing in opposite directions.
+
+| net | wiring before (fF) | wiring after (fF) |
+|---|---|---|
+| `c` | 5.5 | 4.5 |
+| `d` | 3.3 | 1.8 |
+| `db` | 5.7 | 4.3 |
+| `p` | 6.1 | 5.1 |
+| `kfb` | 7.5 | 6.5 |
+| `pb` | 5.5 | 5.6 |
+
+With `xd_c` widened from 4.5 to 4.7 um, the pulse now runs from 0.609 to 1.354 ns on the
+extracted core and from 0.512 to 1.150 ns on the schematic over the 20 points, so the
+target of 0.53 to 1.33 ns is still not met on both. A wider `xd_c` lengthens the slow
+corners about twice as much as the fast ones, so it cannot close the target alone. The
+remaining extracted excess, about 0.21 ns at ss, 1.62 V, 100 C, is chopper wiring spread
+over `c`, `p`, `d`, `db` and `pb`.
+
+Because the schematic and the drawn strip differ this much, the strip is drawn as a cell of
+its own, `rf_read`, and every read port of the macro simulates its extraction. A macro
+`pulse` run at `ff`, 1.98 V, -40 C with the 31 other read ports still schematic had given
+0.488 ns on read port 1 of column 15, under the 0.5 ns limit, against about 0.62 ns on the
+drawn port 0.
