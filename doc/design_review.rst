@@ -169,9 +169,10 @@ two neighbouring columns. These are the cases that failed or came close.
      - serious
      - A velocity-saturated source discharges the timing capacitor and the detector trips
        high, so a hot die trips earlier. The chopper's gates are wide enough to drive
-       their strip wiring. Over all 20 points the extracted core gives 0.618 to 1.388 ns
-       and the schematic 0.507 to 1.115 ns, inside the limits but short of the 0.53 to
-       1.33 ns target.
+       their strip wiring, which is drawn short. Over all 20 points the extracted core
+       gives 0.609 to 1.354 ns and the schematic 0.512 to 1.150 ns, inside the limits
+       but short of the 0.53 to 1.33 ns target. Every read port of the macro is the drawn
+       strip ``rf_read``.
      - ``col4_pulse`` on the extracted core at every corner, 1.62 and 1.98 V, -40 and
        100 C; ``pulse_box_slow_hot`` and ``pulse_box_fast_cold`` on the macro
    * - C2
