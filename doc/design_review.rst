@@ -211,7 +211,8 @@ two neighbouring columns. These are the cases that failed or came close.
      - ``startup`` did not look for a wordline pulse before the first edge.
      - minor
      - Any read or write wordline above 10% of ``vdd`` before the first edge counts as an
-       error.
+       error. The check found write wordlines at 11% during the ramp at ``ss``, and each
+       decoder row now has a keeper on its dynamic node.
      - ``startup``
 
 Second reading of the changed plan
