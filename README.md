@@ -8,10 +8,12 @@ output chopper sets the width of each data-out pulse. Writes use input isolation
 write does not depend on the width of its enable pulse. When both write ports address one
 word, a static comparator suppresses port 1's wordline and port 0 wins.
 
-This revision is the first cut at the schematic level. Every block is a transistor
-netlist, and the simulated macro writes and reads its patterns at all five corners. The
-drawn core, the timed model, the planted faults and the datasheet are still open (see
-Status).
+Every block is a transistor netlist. The far end of the critical read path, words 12 to 15
+of column 15 with read port 0's precharge, keeper and sense stage, is drawn in Magic as the
+core `rf_col4`, and the read port strip inside it is also a cell of its own, `rf_read`. The
+simulated macro runs the extracted core in column 15 and the extracted strip on every other
+read port, and takes the wire load of every other cell from the extraction of the drawn bit
+cell. The timed model and the datasheet are still open (see Status).
 
 ## Block diagram
 
@@ -21,69 +23,121 @@ Status).
  we0, we1 --> rf_wrctl (rf_pgen x2) --> wwin0, wwin1, go1, kill1 --> rf_rowdec x2 --> wwl -----+
  wa0, wa1 --> rf_wrctl comparator (eq sampled as go1 rises)                                   v
  wd0, wd1 --> rf_wrdrv x16 x2 (latched while the window is open) --> wbl, wblb --> 16 x 16 rf_cell
- rwin0, rwin1 --> rf_rbl x16 x2 (precharge while the window is closed, keeper) --> rbl0, rbl1
-                  rf_sense x16 x2 (sense inverter, chopper, driver) --> dout0, dout1
+ rwin0, rwin1 --> rf_read x16 x2: rf_rbl (precharge while the window is closed, keeper) --> rbl0, rbl1
+                                  rf_sense (sense inverter, chopper, driver) --> dout0, dout1
 ```
 
 ## Results
 
-Every figure below comes from the schematic, since no layout is drawn yet. They were
-made by `signoff run signoff/regfile.toml` at its five corners (`tt`, `ss`, `ff`, `sf`,
-`fs`), the same run that `make test` makes in CI, on this revision. The range covers
-every corner and every value of the row's sweep.
+The figures below were made by the CI run of commit 05080f2 (`.ci/run` on a clean clone,
+which runs `make test`, so `signoff run` on `signoff/rf_col4.toml` and
+`signoff/regfile.toml`). The later commits of this revision change only documents, the
+pending list and a comment. In the macro benches the drawn core `rf_col4` in column 15 and the
+read port strip `rf_read` on every other read port are their extracted netlists (capacitance
+only), and every other block is its schematic with the extracted per-cell loads of the bit
+cell. signoff labels these rows "met on the schematic" because the decoders, write control
+and cells outside the core stay schematic. The range covers every corner and every value
+of the row's sweep.
 
-| figure | limit | result (schematic, all corners) | worst corner | bench |
-|---|---|---|---|---|
-| read access, clk to `dout` at 50% | at most 3.0 ns | 0.65 to 1.34 ns | `ss` | `access` |
-| back-to-back reads at 200 MHz, wrong bits | 0 | 0 | | `b2b` |
-| lowest read bitline at an edge, 200 MHz | at least 90% | 94.3 to 100% | `ff` | `b2b` |
-| `dout` pulse width, `tckh` 0.4, 1.2 and 2.5 ns | 0.5 to 1.4 ns | 0.776 to 1.253 ns | `fs`, `ff` | `pulse` |
-| extra wordline or `dout` pulses after an edge | 0 | 0 | | `pulse` |
-| writes with `twe` of 0.4 and 3 ns, wrong bits | 0 | 0 | | `write` |
-| same-word collision, bits where port 0 lost | 0 | 0 (`wwl1` peak at most 0.67% of `vdd`) | | `collide` |
-| keeper droop over 20 ns, `ff` only | at most 20% | 0.0083% | `ff` | `keeper` |
-| write margin, mean minus 3 sigma of 50 samples, `ss` only | at least 200 mV | 521.6 mV (mean 620 mV, sigma 32.9 mV) | `ss` | `wmargin` |
-| power at 200 MHz, `tt` only | at most 5 mW | 2.99 mW | `tt` | `power` |
-| checkerboard, inverse and walking one, wrong bits | 0 | 0 | | `pattern` |
-| start-up, bitlines high, first write and read | 0 | 0 | | `startup` |
-| stretch: reads at 300 MHz at `tt`, wrong bits and lowest bitline | 0, at least 90% | 0, 98.9% | `tt` | `b2b` |
+| figure | limit | result | worst point | netlist | bench |
+|---|---|---|---|---|---|
+| read access, clk to `dout` at 50% | at most 3.0 ns | 0.815 to 1.682 ns | `ss` | extracted core and strips | `access` |
+| back-to-back reads at 200 MHz, wrong bits | 0 | 0 | | extracted core and strips | `b2b` |
+| lowest read bitline at an edge, 200 MHz | at least 90% | 99.2 to 99.9% | `ss` | extracted core and strips | `b2b` |
+| lowest read bitline during a read of 0, 200 MHz (project row) | at least 75% | 81.3 to 84.5% | `sf` | extracted core and strips | `b2b` |
+| `dout` pulse width, `tckh` 0.4, 1.2 and 2.5 ns | 0.5 to 1.4 ns | 0.704 to 1.190 ns | `ff` | extracted core and strips | `pulse` |
+| `dout` pulse width at `ss`, 100 C (project row) | 0.5 to 1.4 ns | 1.248 to 1.367 ns | `tckh` 2.5 ns | extracted core and strips | `pulse` |
+| `dout` pulse width at `ff`, -40 C (project row) | 0.5 to 1.4 ns | 0.592 to 0.607 ns | `tckh` 2.5 ns | extracted core and strips | `pulse` |
+| extra wordline or `dout` pulses after an edge | 0 | 0 | | extracted core and strips | `pulse` |
+| writes with `twe` of 0.4 and 3 ns, wrong bits | 0 | 0 | | extracted core and strips | `write` |
+| same-word collision, bits where port 0 lost | 0 | 0 (`wwl1` peak at most 0.66% of `vdd`) | | extracted core and strips | `collide` |
+| writes with 0.2 ns data setup and hold, wrong bits (project row) | 0 | 0 | | schematic | `wsetup` |
+| keeper droop over 20 ns, `ff` only | at most 20% | 0.0081% | `ff` | schematic | `keeper` |
+| write margin, mean minus 3 sigma of 50 samples, `ss` only | at least 200 mV | 521.6 mV | `ss` | schematic | `wmargin` |
+| power at 200 MHz, `tt` only | at most 5 mW | 3.92 mW | `tt` | extracted core and strips | `power` |
+| checkerboard, inverse and walking one, wrong bits | 0 | 0 | | extracted core and strips | `pattern` |
+| start-up, idle levels, wordlines before the first edge, first write and read | 0 | 0 | | extracted core and strips | `startup` |
+| stretch: reads at 300 MHz at `tt`, wrong bits and lowest bitline | 0, at least 90% | 0, 99.9% | `tt` | extracted core and strips | `b2b` |
+| core alone: `dout` pulse width over 20 supply, temperature and process points | 0.5 to 1.4 ns | 0.609 to 1.354 ns | `ss`, 1.62 V, 100 C | extracted core | `col4` |
 
-With `tckh` of 2.5 ns the chopper's pulse is 1.17 to 1.19 ns at `ss` and 0.778 to 0.796 ns
-at `ff`, a spread of about 1.5 times against the 2.1 allowed. The keeper is far from its
-limit because 15 off stacks at `ff` leak only nanoamps.
+The core's configuration `signoff/rf_col4.toml` ends in `SIGNOFF PASS`: `rf_cell`, `rf_read`
+and `rf_col4` have no DRC error in KLayout's and Magic's rules, match their schematics and
+give the netlists above. On the schematic of the core the same decks give 0.512 to 1.150 ns
+over the 20 points (a flattened schematic run outside CI, recorded in
+`doc/notes/sense-strip-wire.md`), so the strip's wiring adds about 20%. The design target
+of 0.53 to 1.33 ns on both netlists is not met, but every figure is inside its limit.
 
-One `pattern` run at `tt` (64 cycles, `signoff sim signoff/regfile.toml pattern --corner tt`
-on the schematic, before the decoder's hold delay was shortened) took 11 minutes of wall
-time on this machine with other simulations beside it. The macro holds 2,984 MOSFETs, and each macro run takes about
-2.4 GB of memory.
+The write margin stays far above its limit. The planted pull-up slip of
+`tests/faults/fault_circuit.patch` moved it to 171.4 mV in a `signoff sim` run of a patched
+copy at `ss` (50 samples), and CI's fault check finds the row failing. The keeper is far
+from its limit because 15 off stacks at `ff` leak only nanoamps.
+
+## Layout
+
+![rf_col4 layout](doc/rf_col4.png)
+
+`layout/rf_col4.tcl` draws the core in one Magic script from the kit's device generators
+under the ordinary logic rules, and writes `build/gds/rf_cell.gds`, `rf_read.gds` and
+`rf_col4.gds`. The bit cell is mirrored about its centre line, so the two halves of the
+cross-coupled pair match, and the four words abut by mirroring, so that neighbouring words
+share a supply rail. The read port strip lies below the cells, with the chopper's delay
+element directly below its pulse latch and the timing capacitor at the bottom. The picture shows diffusion (green),
+poly (red), local interconnect and metal1 (blue), metal2 (magenta) and metal3 (orange).
+
+| item | drawn | plan |
+|---|---|---|
+| bit cell pitch | 5.20 by 5.22 um | 5.0 by 5.0 um |
+| `rf_cell` | 30.9 um2 with rail and well overhang | |
+| `rf_read` | 137.6 um2 | |
+| `rf_col4` | 247.1 um2 | |
+| read bitline wire, one cell | 0.96 fF | 1.5 fF |
+
+The metal2 tracks of a column run `rbl0 vss wbl0 wbl1 vss wblb1 wblb0 vss rbl1`, so a
+supply track lies between each read bitline and any write bitline, and each read bitline
+faces the other read port's bitline of the next column on its outer side. The wordlines
+run on metal1. Through the strip the five tracks other than `rbl0` change to metal3.
 
 ## Commands
 
-You need the sign-off tool `signoff` on the PATH, with ngspice and the SKY130 kit under
-`$PDK_ROOT`. `signoff` runs every bench at every corner and judges each figure against the
-locked limits. Only a last line of `SIGNOFF PASS` is signed off.
+You need the sign-off tool `signoff` on the PATH, with ngspice, Magic, Netgen and KLayout,
+and the SKY130 kit under `$PDK_ROOT`. `signoff` runs every bench at every corner and judges
+each figure against the locked limits. Only a last line of `SIGNOFF PASS` is signed off.
 
 | command | what it does |
 |---|---|
-| `make` | runs the `pattern` bench at `tt` through `signoff sim` and prints its figures |
-| `make test` | checks the committed benches against their writer, runs the tests of the project's own scripts, then `signoff run` on every configuration in `signoff/` |
+| `make` | draws and extracts the core, then runs the `pattern` bench at `tt` through `signoff sim` |
+| `make test` | checks the committed benches against their writer, draws and extracts the core, runs the tests of the project's own scripts, then `signoff run` on `signoff/rf_col4.toml` and `signoff/regfile.toml` |
+| `make layout` | runs `layout/rf_col4.tcl` in Magic |
+| `make extract` | matches and extracts the drawn cells into `build/extracted/` |
+| `make picture` | renders `doc/rf_col4.png` from the built GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make benches` | writes the macro benches again from `benches/make_benches.py` |
 
-`.ci/run` installs what it needs, calls `make test`, prints `signoff/pending` and the wall
-time of the run.
+`make test` runs as many simulations at once as both the cores and the memory allow, at
+3 GB a run (each macro run holds about 2.6 GB). `.ci/run` installs Netgen and KLayout from
+Debian if they are missing, calls `make test`, prints `signoff/pending` and the wall time of
+the run. Debian 13 packages no Magic, so Magic must already be on the PATH, and `.ci/run`
+stops with a message if it is not.
 
 ## Status
 
-The verdict of `signoff run signoff/regfile.toml` on this revision is `SIGNOFF OPEN`: every
-row on transistors is met at every corner on the schematic, and the two rows of the timed
-model are open. Everything that is not met or not built stands in `signoff/pending`, one
-row each with its reason, and CI prints that list. The parts not built yet are the drawn
-core `rf_col4`, the timed SystemVerilog model with its two benches, the datasheet and the
-three planted faults. The read access row is to be judged with the extracted core in the
-path, which waits for the drawn core.
+The verdict of `signoff run signoff/rf_col4.toml` is `SIGNOFF PASS`. The verdict of
+`signoff run signoff/regfile.toml` is `SIGNOFF OPEN`: every row on transistors is met at
+every corner with the extracted core and strips, and the two rows of the timed model are
+open. Everything that is not met or not built stands in `signoff/pending`, one row each
+with its reason, and CI prints that list. The parts not built yet are the timed
+SystemVerilog model with its two benches, the datasheet, and the planted circuit fault that
+must move a model figure. Two faults are planted and caught: a missing bitline via in the
+bit cell's layout (`lvs` of `signoff/rf_col4.toml`) and the pull-up width slip in
+`rf_cell` (`write_margin`).
 
-The CI run of this revision (`.ci/run` on a clean clone, `signoff run` with six simulations
-at once on an 8-core machine) took 1,428 s of wall time and gave the figures above.
+That CI run took 3,433 s of wall time on an 8-core machine with 7
+simulations at once, past the 30-minute aim, and this stands in `signoff/pending`. Each
+macro run spends about 5 minutes expanding the kit's models for its 3,500 MOSFETs before
+it simulates, and the sign-off needs about 55 macro runs. ngspice's `rusage` on the first
+8 ns of an `access` run at `tt`, taken while a CI run shared the machine, gave 340 s of
+subcircuit and parameter expansion against 20 s of transient analysis.
+The `pattern` bench has 48 cycles, without the repeated checkerboard pass of the first
+cut.
 
 ## Interface
 
@@ -106,14 +160,21 @@ the cell contents are unknown after power-up.
 | path | contents |
 |---|---|
 | `cells/rf_*.spice` | one leaf block a file: `rf_cell`, `rf_pgen`, `rf_rowdec`, `rf_rbl`, `rf_sense`, `rf_wrdrv`, `rf_wrctl` |
+| `cells/rf_read.spice`, `cells/rf_col4.spice` | the drawn read port strip (`rf_rbl` and `rf_sense`) and the drawn core (four `rf_cell` and one `rf_read`'s blocks) |
 | `cells/rf_sim.spice` | the simulated macro: words 0 and 15 and column 15 real, all periphery real, other cells as loads |
-| `cells/rf_column.spice` | a read column slice for block benches |
+| `cells/rf_column.spice` | a read column slice for the `keeper` bench |
+| `layout/` | the Magic script of the core and the script of its picture |
 | `benches/` | plain ngspice decks; `make_benches.py` writes the macro benches |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `signoff/` | the two sign-off configurations, their locked limits and the pending list |
+| `tests/` | tests of the bench writer and its measurements, of the per-cell loads and of paths; `tests/faults/` holds the planted faults |
 | `doc/design_review.rst` | the findings of the plan's reviews and what covers each |
 | `doc/notes/` | design failures met on the way, with cause and fix |
 
-In the simulated macro the words other than 0 and 15 stand as loads on each line, and the
-wire is 0.3 fF/um on a 5 by 5 um cell pitch. Of the 24 fF on each bitline, 9 fF couples to
-each neighbouring track and 6 fF goes to ground. The tracks of a column run `rbl0 wbl0 wblb0
-wblb1 wbl1 rbl1`, so a read bitline faces the other port's read bitline of the next column.
+In the simulated macro every cell other than words 0 and 15 and column 15 stands as a load
+on each of its lines: its access junctions as one off device a line, its gates as
+capacitance on the wordlines, and its wire as the per-cell capacitance of the drawn bit
+cell, typed into `cells/rf_sim.spice` from the extraction and checked against it within
+10% by `tests/test_loads.py`. The coupling of a read bitline to the next column's read
+bitline is not drawn and stays estimated at 113 aF/um. The macro benches preload cells and
+chopper latches inside the drawn cells by their extracted net names (`xw15_q`,
+`xsense0_p`), so they run on the extracted core and strip, not on the schematic.
