@@ -14,7 +14,7 @@ CONFIGS := signoff/rf_col4.toml signoff/regfile.toml
 JOBS ?= $(shell n=$$(nproc); m=$$(free -g | awk 'NR == 2 {print int($$2/3)}'); \
 	[ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 
-.PHONY: all pattern benches check-benches layout extract picture test signoff clean
+.PHONY: all pattern benches check-benches layout extract picture model model-timing plots crossed test signoff clean
 
 # Run the main job
 all: pattern
@@ -44,6 +44,24 @@ extract: layout
 # Render the layout picture of the datasheet
 picture: layout
 	$(KLAYOUT_PYTHON) layout/render.py build/gds/rf_col4.gds doc/rf_col4.png
+
+# Run the model's own testbench in Icarus
+model:
+	mkdir -p build
+	iverilog -g2012 -Wall -o build/modeltb.vvp model/modeltb.sv model/rf16x16.sv
+	vvp -n build/modeltb.vvp
+
+# Collect the model's per-corner timing and the access plot from the last signoff run
+model-timing:
+	$(PYTHON) model/collect_timing.py model/timing build/signoff/regfile
+
+plots:
+	$(PYTHON) model/plot_access.py doc/access_corners.png build/signoff/regfile
+	$(PYTHON) model/plot_read.py doc/read_column.png build/signoff/regfile
+
+# Run the block benches at the supply and temperature crossings the five corners leave out
+crossed: extract
+	JOBS=$(JOBS) benches/crossed.sh
 
 # Run the project's own tests, then every sign-off configuration
 test: check-benches extract

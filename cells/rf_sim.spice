@@ -16,27 +16,32 @@
 + cell_wbl0_wbl1=0.2555f cell_wblb0_wblb1=0.2555f cell_wbl1_wblb1=0.0449f
 + cell_wwl0=1.3898f cell_wwl1=1.5434f cell_rwl0=1.7580f cell_rwl1=1.4732f
 
+* wire capacitance factor, 1 in every sign-off run
+* The kit's cap corners move only its capacitor devices, so the crossed-corner sweep sets this
+* to 0.8 and 1.2 to put wire against transistors. It leaves the extracted core and strips alone.
+.param wire_scale=1
+
 * coupling of a read bitline to the next column's, not drawn
 * estimated at 113 aF/um for a minimum-spaced metal2 neighbour over the 5.22 um cell height
 .param cell_next=0.59f
 
 * bitline wire of a column, one cell's share times the cells not drawn
 .subckt rf_sim_colwire rbl0 wbl0 wblb0 wblb1 wbl1 rbl1 vss cells=16
-cg_rbl0  rbl0  vss {cells*cell_rbl0}
-cg_wbl0  wbl0  vss {cells*cell_wbl0}
-cg_wblb0 wblb0 vss {cells*cell_wblb0}
-cg_wblb1 wblb1 vss {cells*cell_wblb1}
-cg_wbl1  wbl1  vss {cells*cell_wbl1}
-cg_rbl1  rbl1  vss {cells*cell_rbl1}
-cc_wbl0_wbl1   wbl0  wbl1  {cells*cell_wbl0_wbl1}
-cc_wblb0_wblb1 wblb0 wblb1 {cells*cell_wblb0_wblb1}
-cc_wbl1_wblb1  wbl1  wblb1 {cells*cell_wbl1_wblb1}
+cg_rbl0  rbl0  vss {cells*cell_rbl0*wire_scale}
+cg_wbl0  wbl0  vss {cells*cell_wbl0*wire_scale}
+cg_wblb0 wblb0 vss {cells*cell_wblb0*wire_scale}
+cg_wblb1 wblb1 vss {cells*cell_wblb1*wire_scale}
+cg_wbl1  wbl1  vss {cells*cell_wbl1*wire_scale}
+cg_rbl1  rbl1  vss {cells*cell_rbl1*wire_scale}
+cc_wbl0_wbl1   wbl0  wbl1  {cells*cell_wbl0_wbl1*wire_scale}
+cc_wblb0_wblb1 wblb0 wblb1 {cells*cell_wblb0_wblb1*wire_scale}
+cc_wbl1_wblb1  wbl1  wblb1 {cells*cell_wbl1_wblb1*wire_scale}
 .ends
 
 * one read port's strip with its data-out route
 .subckt rf_sim_read rbl win dout vdd vss
 xstrip rbl win dout vdd vss rf_read
-cdout  dout vss 10f
+cdout  dout vss {10e-15*wire_scale}
 .ends
 
 * column slice, words 0 and 15 real
@@ -62,7 +67,7 @@ xdrv1  wd1 wwin1 wbl1 wblb1 vdd vss rf_wrdrv
 
 * wire
 xwire rbl0 wbl0 wblb0 wblb1 wbl1 rbl1 vss rf_sim_colwire cells=16
-cc_next rbl1_left rbl0 {16*cell_next}
+cc_next rbl1_left rbl0 {16*cell_next*wire_scale}
 .ends
 
 * column 15, every word real, words 12 to 15 and read port 0 drawn
@@ -85,7 +90,7 @@ xw10 wwl0_10 wwl1_10 rwl0_10 rwl1_10 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_
 xw11 wwl0_11 wwl1_11 rwl0_11 rwl1_11 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
 xcore wwl0_12 wwl1_12 rwl0_12 rwl1_12 wwl0_13 wwl1_13 rwl0_13 rwl1_13 wwl0_14 wwl1_14 rwl0_14 rwl1_14 wwl0_15 wwl1_15 rwl0_15 rwl1_15
 + rbl0 rbl1 wbl0 wblb0 wbl1 wblb1 rwin0 dout0 vdd vss rf_col4
-cdout0 dout0 vss 10f
+cdout0 dout0 vss {10e-15*wire_scale}
 
 * periphery
 xread1 rbl1 rwin1 dout1 vdd vss rf_sim_read
@@ -94,19 +99,19 @@ xdrv1  wd1 wwin1 wbl1 wblb1 vdd vss rf_wrdrv
 
 * wire of the twelve cells outside the core
 xwire rbl0 wbl0 wblb0 wblb1 wbl1 rbl1 vss rf_sim_colwire cells=12
-cc_next rbl1_left rbl0 {16*cell_next}
+cc_next rbl1_left rbl0 {16*cell_next*wire_scale}
 
 * outer neighbour of the last read bitline is a grounded guard track
-crbl1_edge rbl1 vss {16*cell_next}
+crbl1_edge rbl1 vss {16*cell_next*wire_scale}
 .ends
 
 * wordline wire of one word
 * only the selected word moves and its four lines move together, so the wire goes to ground
 .subckt rf_sim_rowwire wwl0 wwl1 rwl0 rwl1 vss cells=16
-c_wwl0 wwl0 vss {cells*cell_wwl0}
-c_wwl1 wwl1 vss {cells*cell_wwl1}
-c_rwl0 rwl0 vss {cells*cell_rwl0}
-c_rwl1 rwl1 vss {cells*cell_rwl1}
+c_wwl0 wwl0 vss {cells*cell_wwl0*wire_scale}
+c_wwl1 wwl1 vss {cells*cell_wwl1*wire_scale}
+c_rwl0 rwl0 vss {cells*cell_rwl0*wire_scale}
+c_rwl1 rwl1 vss {cells*cell_rwl1*wire_scale}
 .ends
 
 * wordline load of 15 cells that are not simulated

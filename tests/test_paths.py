@@ -5,7 +5,8 @@ import re
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-PATTERNS = ["benches/*.sp", "cells/*.spice", "signoff/*.toml", "layout/*.tcl", "Makefile"]
+PATTERNS = ["benches/*.sp", "benches/*.sh", "cells/*.spice", "signoff/*.toml", "layout/*.tcl",
+            "model/*.sp", "model/*.sv", "model/*.py", "model/timing/*.svh", "Makefile"]
 ABSOLUTE = re.compile(r"""(?:^|[\s"'=(,])(/[A-Za-z_][\w.-]*(?:/[\w.-]+)*)""")
 
 

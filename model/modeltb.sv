@@ -1,0 +1,465 @@
+// rf16x16 model testbench
+
+`timescale 1ns/1ps
+
+module modeltb;
+
+  localparam real PERIOD    = 5.0;
+  localparam real SETTLE    = 2.5;
+  localparam real CLK_HIGH  = 1.0;
+  localparam real EARLY     = 0.2;
+  localparam real LATE      = 0.1;
+  localparam real SKEW      = 0.1;
+  localparam real SHORT     = 0.5;
+  localparam real TOLERANCE = 0.001;
+  localparam int  REPORTS   = 20;
+
+  logic        clk = 0;
+  logic [3:0]  ra0 = 0;
+  logic [3:0]  ra1 = 0;
+  logic        we0 = 0;
+  logic        we1 = 0;
+  logic [3:0]  wa0 = 0;
+  logic [3:0]  wa1 = 0;
+  logic [15:0] wd0 = 0;
+  logic [15:0] wd1 = 0;
+  wire  [15:0] dout0;
+  wire  [15:0] dout1;
+
+  rf16x16 dut (.*);
+
+  logic [15:0] expected [16];
+  logic [15:0] got [2];
+  logic [15:0] extra [2];
+  real         clk_edge;
+  real         rose [2];
+  real         fell [2];
+  bit          check_idle = 1;
+  int          errors = 0;
+  int          reports = 0;
+
+  function automatic real access(input int p);
+    return p == 0 ? dut.T_ACCESS0 : dut.T_ACCESS1;
+  endfunction
+
+  function automatic logic [15:0] dout(input int p);
+    return p == 0 ? dout0 : dout1;
+  endfunction
+
+  // Count errors, and print only the first few failures
+  function automatic void fail(input int count, input string what);
+    errors += count;
+    if (reports < REPORTS)
+      $display("FAIL %0.3f ns: %s", $realtime, what);
+    reports++;
+  endfunction
+
+  function automatic int wrong_bits(input logic [15:0] value, input logic [15:0] want);
+    int count = 0;
+    if (value === want)
+      return 0;
+    for (int b = 0; b < 16; b++)
+      if (value[b] !== want[b])
+        count++;
+    return count;
+  endfunction
+
+  task automatic check_value(input logic [15:0] value, input logic [15:0] want, input string what);
+    int count;
+    count = wrong_bits(value, want);
+    if (count)
+      fail(count, $sformatf("%s, got %h, expected %h", what, value, want));
+  endtask
+
+  task automatic check_read(input int p, input logic [15:0] want, input string what);
+    check_value(got[p], want, $sformatf("%s, read port %0d", what, p));
+  endtask
+
+  task automatic idle(input int p, input string when);
+    check_value(dout(p), '0, $sformatf("dout%0d %s, not idle low", p, when));
+  endtask
+
+  // Record the edges of each read port's pulses
+  always @(dout0)
+    if (dout0 === '0)
+      fell[0] = $realtime;
+    else if (!$isunknown(dout0))
+      rose[0] = $realtime;
+
+  always @(dout1)
+    if (dout1 === '0)
+      fell[1] = $realtime;
+    else if (!$isunknown(dout1))
+      rose[1] = $realtime;
+
+  // Sample a read port at the middle of its pulse, and check it idles low before and after
+  task automatic sample(input int p, input bit idle_checks);
+    fork
+      if (idle_checks) begin
+        #(access(p) / 2) idle(p, "before the pulse");
+        #((access(p) + dut.T_PULSE + PERIOD) / 2 - access(p) / 2) idle(p, "after the pulse");
+      end
+    join_none
+    #(access(p) + dut.T_PULSE / 2) got[p] = dout(p);
+  endtask
+
+  // Run one cycle on the present inputs, returning once the pulses end and the inputs may change
+  task automatic cycle(input bit write0 = 0, input bit write1 = 0, input real clk_high = CLK_HIGH,
+                       input real we0_high = CLK_HIGH, input real we1_high = CLK_HIGH,
+                       input real we1_skew = 0.0, input real settle = SETTLE);
+    real start;
+    real slowest;
+    real finish;
+    start = $realtime;
+    slowest = access(0) > access(1) ? access(0) : access(1);
+    finish = start + settle + slowest + dut.T_PULSE + TOLERANCE;
+    if (finish < start + settle + SETTLE)
+      finish = start + settle + SETTLE;
+    fork
+      begin
+        #(settle) clk = 1;
+        clk_edge = $realtime;
+        #(clk_high) clk = 0;
+      end
+      if (write0) begin
+        #(settle) we0 = 1;
+        #(we0_high) we0 = 0;
+      end
+      if (write1) begin
+        #(settle + we1_skew) we1 = 1;
+        #(we1_high) we1 = 0;
+      end
+      begin
+        #(settle);
+        fork
+          sample(0, check_idle);
+          sample(1, check_idle);
+        join
+      end
+    join
+    if ($realtime < finish)
+      #(finish - $realtime);
+  endtask
+
+  task automatic set_address(input int port, input logic [3:0] address);
+    if (port == 0)
+      wa0 = address;
+    else
+      wa1 = address;
+  endtask
+
+  task automatic set_data(input int port, input logic [15:0] data);
+    if (port == 0)
+      wd0 = data;
+    else
+      wd1 = data;
+  endtask
+
+  // Write one word through one port while both read ports look elsewhere
+  task automatic write_word(input int port, input logic [3:0] address, input logic [15:0] data);
+    set_address(port, address);
+    set_data(port, data);
+    ra0 = address ^ 4'd8;
+    ra1 = address ^ 4'd8;
+    cycle(.write0(port == 0), .write1(port == 1));
+    expected[address] = data;
+  endtask
+
+  // Read every word through both ports, port 1 going down while port 0 goes up
+  task automatic read_all(input string what);
+    for (int w = 0; w < 16; w++) begin
+      ra0 = w;
+      ra1 = 15 - w;
+      cycle();
+      check_read(0, expected[w], $sformatf("%s, word %0d", what, w));
+      check_read(1, expected[15 - w], $sformatf("%s, word %0d", what, 15 - w));
+    end
+  endtask
+
+  task automatic read_word(input logic [3:0] address);
+    ra0 = address;
+    ra1 = address;
+    cycle();
+  endtask
+
+  task automatic check_word(input logic [3:0] address, input logic [15:0] want, input string what);
+    read_word(address);
+    check_read(0, want, $sformatf("%s, word %0d", what, address));
+    check_read(1, want, $sformatf("%s, word %0d", what, address));
+  endtask
+
+  task automatic check_timing(input int p, input string what);
+    if (!(rose[p] > clk_edge && fell[p] > rose[p])) begin
+      fail(1, $sformatf("%s, no pulse on dout%0d", what, p));
+      return;
+    end
+    if (rose[p] - clk_edge > access(p) + TOLERANCE || rose[p] - clk_edge < access(p) - TOLERANCE)
+      fail(1, $sformatf("%s, dout%0d rose %0.4f ns after clk, expected %0.4f ns",
+                        what, p, rose[p] - clk_edge, access(p)));
+    if (fell[p] - rose[p] > dut.T_PULSE + TOLERANCE || fell[p] - rose[p] < dut.T_PULSE - TOLERANCE)
+      fail(1, $sformatf("%s, dout%0d pulse %0.4f ns wide, expected %0.4f ns",
+                        what, p, fell[p] - rose[p], dut.T_PULSE));
+  endtask
+
+  task automatic section(input string name);
+    $display("%s: done, %0d errors so far", name, errors);
+  endtask
+
+  task automatic power_up();
+    for (int k = 0; k < 10; k++) begin
+      #(SETTLE / 10);
+      idle(0, "before the first edge");
+      idle(1, "before the first edge");
+    end
+    for (int w = 0; w < 16; w++)
+      expected[w] = 'x;
+    read_all("never written");
+    section("power-up and never-written words");
+  endtask
+
+  task automatic checkerboards(input int port);
+    for (int inverse = 0; inverse < 2; inverse++) begin
+      for (int w = 0; w < 16; w++)
+        write_word(port, w, (w % 2 == 0) ^ inverse ? 16'h5555 : 16'haaaa);
+      read_all($sformatf("checkerboard %0d, write port %0d", inverse, port));
+    end
+    section($sformatf("checkerboard and inverse through write port %0d", port));
+  endtask
+
+  // Walk a single 1 through all 256 bits, clearing the word it leaves
+  task automatic walking_one(input int port);
+    for (int w = 0; w < 16; w++)
+      write_word(port, w, '0);
+    for (int k = 0; k < 256; k++) begin
+      if (k > 0 && k % 16 == 0)
+        write_word(port, k / 16 - 1, '0);
+      write_word(port, k / 16, 16'd1 << (k % 16));
+      read_all($sformatf("walking one at bit %0d, write port %0d", k, port));
+    end
+    section($sformatf("walking one through write port %0d", port));
+  endtask
+
+  task automatic access_timing();
+    write_word(0, 3, '1);
+    write_word(1, 4, 16'h8001);
+    write_word(0, 5, 16'h5555);
+    for (int w = 3; w < 6; w++) begin
+      read_word(w);
+      check_timing(0, $sformatf("read of word %0d", w));
+      check_timing(1, $sformatf("read of word %0d", w));
+      check_read(0, expected[w], $sformatf("timed read of word %0d", w));
+      check_read(1, expected[w], $sformatf("timed read of word %0d", w));
+    end
+
+    // Read two different words at once
+    ra0 = 3;
+    ra1 = 5;
+    cycle();
+    check_timing(0, "read of word 3 beside word 5");
+    check_timing(1, "read of word 5 beside word 3");
+    section("access and pulse timing");
+  endtask
+
+  task automatic port_priority();
+    // Write opposite data to one word, we1 early
+    wa0 = 6;
+    wd0 = 16'h0f0f;
+    wa1 = 6;
+    wd1 = 16'hf0f0;
+    ra0 = 0;
+    ra1 = 0;
+    cycle(.write0(1), .write1(1), .we1_skew(-SKEW));
+    check_word(6, 16'h0f0f, "both ports, we1 early");
+
+    // Swap the data, we1 late
+    wd0 = 16'hf0f0;
+    wd1 = 16'h0f0f;
+    cycle(.write0(1), .write1(1), .we1_skew(SKEW));
+    check_word(6, 16'hf0f0, "both ports, we1 late");
+
+    // Write port 1 alone while wa0 holds the same word
+    wd0 = 16'hffff;
+    wd1 = 16'h5a5a;
+    cycle(.write1(1));
+    check_word(6, 16'h5a5a, "port 1 alone on the word at wa0");
+
+    // Write two different words at once
+    wa0 = 7;
+    wd0 = 16'h1234;
+    wa1 = 8;
+    wd1 = 16'h4321;
+    cycle(.write0(1), .write1(1));
+    check_word(7, 16'h1234, "ports on different words, port 0");
+    check_word(8, 16'h4321, "ports on different words, port 1");
+    section("port priority");
+  endtask
+
+  task automatic clock_rules();
+    // Read with clk high too short
+    write_word(0, 9, 16'hc3c3);
+    ra0 = 9;
+    ra1 = 9;
+    cycle(.clk_high(0.3));
+    check_read(0, 'x, "clk high 0.3 ns");
+    check_read(1, 'x, "clk high 0.3 ns");
+    cycle();
+    check_read(0, 16'hc3c3, "normal read after clk high 0.3 ns");
+    check_read(1, 16'hc3c3, "normal read after clk high 0.3 ns");
+
+    // Read with clk high too long, then sample after the limit
+    fork
+      cycle(.clk_high(3.0));
+      #(SETTLE + dut.T_CLK_HIGH_MAX + dut.T_PULSE / 2) begin
+        extra[0] = dout0;
+        extra[1] = dout1;
+      end
+    join
+    check_read(0, 16'hc3c3, "read with clk high 3 ns");
+    check_read(1, 16'hc3c3, "read with clk high 3 ns");
+    check_value(extra[0], 'x, "dout0 once clk high passes the limit");
+    check_value(extra[1], 'x, "dout1 once clk high passes the limit");
+    cycle();
+    check_read(0, 16'hc3c3, "normal read after clk high 3 ns");
+    check_read(1, 16'hc3c3, "normal read after clk high 3 ns");
+
+    // Read twice with the clock period short of T_CYCLE
+    write_word(0, 1, 16'hbeef);
+    write_word(0, 0, 16'h4d2e);
+    ra0 = 1;
+    ra1 = 1;
+    fork
+      cycle(.clk_high((dut.T_CYCLE - SHORT) / 2));
+      #(SETTLE + access(0) + dut.T_PULSE / 2) extra[0] = dout0;
+      #(SETTLE + access(1) + dut.T_PULSE / 2) extra[1] = dout1;
+      #(SETTLE + (dut.T_CYCLE - SHORT) / 2) begin
+        ra0 = 0;
+        ra1 = 0;
+      end
+      #(dut.T_CYCLE - SHORT) cycle(.clk_high((dut.T_CYCLE - SHORT) / 2));
+    join
+    check_value(extra[0], 16'hbeef, "read port 0 before the short period");
+    check_value(extra[1], 16'hbeef, "read port 1 before the short period");
+    check_read(0, 'x, "clk period short of T_CYCLE");
+    check_read(1, 'x, "clk period short of T_CYCLE");
+    cycle();
+    check_read(0, 16'h4d2e, "normal read after the short period");
+    check_read(1, 16'h4d2e, "normal read after the short period");
+  endtask
+
+  task automatic read_address_rules();
+    write_word(0, 11, 16'h0ff0);
+    write_word(0, 12, 16'hf00f);
+
+    // Change the read addresses just before the edge
+    ra0 = 11;
+    ra1 = 11;
+    fork
+      cycle();
+      #(SETTLE - EARLY) begin
+        ra0 = 12;
+        ra1 = 12;
+      end
+    join
+    check_read(0, 'x, "ra setup 0.2 ns");
+    check_read(1, 'x, "ra setup 0.2 ns");
+
+    // Change them just after the edge
+    ra0 = 11;
+    ra1 = 11;
+    fork
+      cycle();
+      #(SETTLE + LATE) begin
+        ra0 = 12;
+        ra1 = 12;
+      end
+    join
+    check_read(0, 'x, "ra hold 0.1 ns");
+    check_read(1, 'x, "ra hold 0.1 ns");
+    check_word(12, 16'hf00f, "normal read after the address violations");
+  endtask
+
+  task automatic write_rules(input int port);
+    // Write with the enable too short, then too long
+    write_word(port, 10, 16'h3c3c);
+    cycle(.write0(port == 0), .write1(port == 1), .we0_high(0.3), .we1_high(0.3));
+    check_word(10, 'x, $sformatf("we%0d high 0.3 ns", port));
+    write_word(port, 10, 16'h3c3c);
+    cycle(.write0(port == 0), .write1(port == 1), .we0_high(3.5), .we1_high(3.5));
+    check_word(10, 'x, $sformatf("we%0d high 3.5 ns", port));
+
+    // Move the write address from word 13 to 14 just before the edge
+    write_word(port, 13, 16'h1111);
+    write_word(port, 14, 16'h2222);
+    write_word(port, 15, 16'h4444);
+    fork
+      write_word(port, 13, 16'h8888);
+      #(SETTLE - EARLY) set_address(port, 14);
+    join
+    check_word(13, 'x, $sformatf("wa%0d setup 0.2 ns, old word", port));
+    check_word(14, 'x, $sformatf("wa%0d setup 0.2 ns, new word", port));
+    check_word(15, 16'h4444, $sformatf("wa%0d setup 0.2 ns, other word", port));
+
+    // Move it just after the edge
+    write_word(port, 13, 16'h1111);
+    write_word(port, 14, 16'h2222);
+    fork
+      write_word(port, 13, 16'h8888);
+      #(SETTLE + LATE) set_address(port, 14);
+    join
+    check_word(13, 'x, $sformatf("wa%0d hold 0.1 ns, old word", port));
+    check_word(14, 'x, $sformatf("wa%0d hold 0.1 ns, new word", port));
+    check_word(15, 16'h4444, $sformatf("wa%0d hold 0.1 ns, other word", port));
+
+    // Change the write data just before, then just after the edge
+    write_word(port, 13, 16'h1111);
+    fork
+      write_word(port, 13, 16'h8888);
+      #(SETTLE - EARLY) set_data(port, 16'h7777);
+    join
+    check_word(13, 'x, $sformatf("wd%0d setup 0.2 ns", port));
+    write_word(port, 13, 16'h1111);
+    fork
+      write_word(port, 13, 16'h8888);
+      #(SETTLE + LATE) set_data(port, 16'h7777);
+    join
+    check_word(13, 'x, $sformatf("wd%0d hold 0.1 ns", port));
+    check_word(15, 16'h4444, $sformatf("wd%0d violations, other word", port));
+
+    // Read the word being written
+    write_word(port, 2, 16'h6666);
+    set_address(port, 2);
+    set_data(port, 16'h9999);
+    ra0 = 2;
+    ra1 = 2;
+    cycle(.write0(port == 0), .write1(port == 1));
+    check_read(0, 'x, $sformatf("read of the word write port %0d is writing", port));
+    check_read(1, 'x, $sformatf("read of the word write port %0d is writing", port));
+    check_word(2, 16'h9999, $sformatf("read after write port %0d wrote", port));
+  endtask
+
+  initial begin
+    power_up();
+
+    for (int port = 0; port < 2; port++) begin
+      checkerboards(port);
+      walking_one(port);
+    end
+
+    access_timing();
+    port_priority();
+
+    // Skip idle checks while pulses run outside their usual window
+    check_idle = 0;
+    clock_rules();
+    read_address_rules();
+    write_rules(0);
+    write_rules(1);
+    check_idle = 1;
+    check_word(0, 16'h4d2e, "normal read with idle checks");
+    section("pulse and timing rules");
+
+    $display("errors = %0d", errors);
+    $finish(0);
+  end
+
+endmodule

@@ -13,7 +13,9 @@ of column 15 with read port 0's precharge, keeper and sense stage, is drawn in M
 core `rf_col4`, and the read port strip inside it is also a cell of its own, `rf_read`. The
 simulated macro runs the extracted core in column 15 and the extracted strip on every other
 read port, and takes the wire load of every other cell from the extraction of the drawn bit
-cell. The timed model and the datasheet are still open (see Status).
+cell. A timed SystemVerilog model, `model/rf16x16.sv`, takes its delays per corner from
+block simulations, and `doc/datasheet.md` is the user's datasheet with the pins, timing
+rules and characterised figures.
 
 ## Block diagram
 
@@ -59,6 +61,14 @@ of the row's sweep.
 | start-up, idle levels, wordlines before the first edge, first write and read | 0 | 0 | | extracted core and strips | `startup` |
 | stretch: reads at 300 MHz at `tt`, wrong bits and lowest bitline | 0, at least 90% | 0, 99.9% | `tt` | extracted core and strips | `b2b` |
 | core alone: `dout` pulse width over 20 supply, temperature and process points | 0.5 to 1.4 ns | 0.609 to 1.354 ns | `ss`, 1.62 V, 100 C | extracted core | `col4` |
+| model's read access against the transistor read path | within 15% | 0.9 to 10.7% | `ss`, `sf`, port 0 | model, extracted core and strips | `model` |
+| model over the whole array, failed checks | 0 | 0 | | model | `modeltb` |
+
+The two model rows were not part of that CI run. Their figures are from the model bench run
+at each corner with `signoff sim -j 1 signoff/regfile.toml model --corner C` and from
+`make model`, on this revision. The model is slower than the transistors at every corner,
+because its column delay is taken with the next column's read bitline quiet while the
+`access` bench reads all ones (see the datasheet).
 
 The core's configuration `signoff/rf_col4.toml` ends in `SIGNOFF PASS`: `rf_cell`, `rf_read`
 and `rf_col4` have no DRC error in KLayout's and Magic's rules, match their schematics and
@@ -99,8 +109,8 @@ run on metal1. Through the strip the five tracks other than `rbl0` change to met
 
 ## Commands
 
-You need the sign-off tool `signoff` on the PATH, with ngspice, Magic, Netgen and KLayout,
-and the SKY130 kit under `$PDK_ROOT`. `signoff` runs every bench at every corner and judges
+You need the sign-off tool `signoff` on the PATH, with ngspice, Magic, Netgen, KLayout and
+Icarus Verilog, and the SKY130 kit under `$PDK_ROOT`. `signoff` runs every bench at every corner and judges
 each figure against the locked limits. Only a last line of `SIGNOFF PASS` is signed off.
 
 | command | what it does |
@@ -111,24 +121,29 @@ each figure against the locked limits. Only a last line of `SIGNOFF PASS` is sig
 | `make extract` | matches and extracts the drawn cells into `build/extracted/` |
 | `make picture` | renders `doc/rf_col4.png` from the built GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make benches` | writes the macro benches again from `benches/make_benches.py` |
+| `make model` | runs the model's own testbench `model/modeltb.sv` in Icarus |
+| `make model-timing` | writes `model/timing/CORNER.svh` from the model bench runs of the last `make test` |
+| `make plots` | draws `doc/access_corners.png` from the same runs (needs matplotlib) |
+| `make crossed` | runs each block's shortest bench at the supply, temperature and wire points that the five corners leave out (`benches/crossed.sh`, results in `build/crossed/`) |
 
 `make test` runs as many simulations at once as both the cores and the memory allow, at
-3 GB a run (each macro run holds about 2.6 GB). `.ci/run` installs Netgen and KLayout from
-Debian if they are missing, calls `make test`, prints `signoff/pending` and the wall time of
+3 GB a run (each macro run holds about 2.6 GB). `.ci/run` installs Netgen, KLayout and Icarus
+Verilog from Debian if they are missing, calls `make test`, prints `signoff/pending` and the wall time of
 the run. Debian 13 packages no Magic, so Magic must already be on the PATH, and `.ci/run`
 stops with a message if it is not.
 
 ## Status
 
 The verdict of `signoff run signoff/rf_col4.toml` is `SIGNOFF PASS`. The verdict of
-`signoff run signoff/regfile.toml` is `SIGNOFF OPEN`: every row on transistors is met at
-every corner with the extracted core and strips, and the two rows of the timed model are
-open. Everything that is not met or not built stands in `signoff/pending`, one row each
-with its reason, and CI prints that list. The parts not built yet are the timed
-SystemVerilog model with its two benches, the datasheet, and the planted circuit fault that
-must move a model figure. Two faults are planted and caught: a missing bitline via in the
-bit cell's layout (`lvs` of `signoff/rf_col4.toml`) and the pull-up width slip in
-`rf_cell` (`write_margin`).
+`signoff run signoff/regfile.toml` was `SIGNOFF OPEN` in that run, with only the two model
+rows open, which the model now meets in the single-bench runs above. Everything that is not
+met or not built stands in `signoff/pending`, one row each with its reason, and CI prints
+that list. Three faults are planted: a missing bitline via in the bit cell's layout (`lvs`
+of `signoff/rf_col4.toml`), the pull-up width slip in `rf_cell` (`write_margin`), and
+wordline driver PMOS typed 0.42 um instead of 6 um in `rf_rowdec`
+(`tests/faults/fault_model.patch`, `model_access`). With that slip the model misses the
+cost of the slow wordline edge, and a model bench run of a patched copy at `ss` gave
+18.6% on port 1 (model 2.556 ns, transistors 3.138 ns).
 
 That CI run took 3,433 s of wall time on an 8-core machine with 7
 simulations at once, past the 30-minute aim, and this stands in `signoff/pending`. Each
@@ -141,19 +156,8 @@ cut.
 
 ## Interface
 
-| port | direction | function |
-|---|---|---|
-| `clk` | input | Rising edge starts both reads. High time 0.4 to 2.5 ns. |
-| `ra0[3:0]`, `ra1[3:0]` | input | Read addresses, static. |
-| `dout0[15:0]`, `dout1[15:0]` | output | A 1 is one high pulse of 0.5 to 1.4 ns, a 0 leaves the line low. Each line drives 20 fF. |
-| `we0`, `we1` | input | Write-enable pulses of 0.4 to 3 ns, rising within 100 ps of `clk`. |
-| `wa0[3:0]`, `wa1[3:0]` | input | Write addresses, static. |
-| `wd0[15:0]`, `wd1[15:0]` | input | Write data, static. |
-| `vdd`, `vss` | supply | One supply. |
-
-Static inputs must settle 0.3 ns before the edge that uses them and be held 0.3 ns after
-it. A read of a word that is written in the same cycle is undefined. There is no reset, and
-the cell contents are unknown after power-up.
+The pins, the timing rules and the characterised figures per corner are in
+`doc/datasheet.md`.
 
 ## Design files
 
@@ -164,7 +168,9 @@ the cell contents are unknown after power-up.
 | `cells/rf_sim.spice` | the simulated macro: words 0 and 15 and column 15 real, all periphery real, other cells as loads |
 | `cells/rf_column.spice` | a read column slice for the `keeper` bench |
 | `layout/` | the Magic script of the core and the script of its picture |
-| `benches/` | plain ngspice decks; `make_benches.py` writes the macro benches |
+| `benches/` | plain ngspice decks; `make_benches.py` writes the macro benches; `crossed.sh` runs the crossed-corner sweep |
+| `model/` | the timed model `rf16x16.sv`, its testbench `modeltb.sv`, the model bench (`model_bench.py` with the block decks `char_row.sp` and `char_column.sp` and `access_tb.sv`), and the per-corner timing in `timing/`, written by `collect_timing.py` |
+| `doc/datasheet.md` | the datasheet |
 | `signoff/` | the two sign-off configurations, their locked limits and the pending list |
 | `tests/` | tests of the bench writer and its measurements, of the per-cell loads and of paths; `tests/faults/` holds the planted faults |
 | `doc/design_review.rst` | the findings of the plan's reviews and what covers each |

@@ -1,0 +1,159 @@
+# rf16x16 datasheet
+
+rf16x16 is a 16-word by 16-bit register file with two write ports and two single-ended
+read ports, for the integer core of a SKY130 microcontroller. It uses only
+`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` and works from 1.62 to 1.98 V and
+-40 to 100 C. Reads are self-resetting: a rising `clk` starts both read ports, each read
+ends by itself, and each data-out line carries a 1 as one pulse of fixed width. Writes are
+input-isolated: the rising edge of `we0` or `we1` starts a write that completes whatever
+the width of the enable pulse.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| `clk` | input | Rising edge starts a read on both read ports. |
+| `ra0[3:0]`, `ra1[3:0]` | input | Read addresses of ports 0 and 1. |
+| `dout0[15:0]`, `dout1[15:0]` | output | Read data. A 1 is one high pulse, a 0 leaves the line low. Lines are low when idle. Each line drives 20 fF. |
+| `we0`, `we1` | input | Write enables. The rising edge starts that port's write. |
+| `wa0[3:0]`, `wa1[3:0]` | input | Write addresses. |
+| `wd0[15:0]`, `wd1[15:0]` | input | Write data. |
+| `vdd`, `vss` | supply | One supply, 1.62 to 1.98 V. |
+
+## Operation
+
+A read starts on every rising edge of `clk`. Each port latches its address, fires one
+wordline, and every bit of the word that holds a 1 gives one pulse on its `dout` line
+about 1.1 ns after the edge at typical. The receiving logic must capture `dout` as a
+pulse, for example with a set-reset latch or a flop clocked by a delayed `clk`. Because
+the pulse width is set inside the macro, a long or short `clk` high time (within the rules
+below) gives the same pulse.
+
+![one read of port 0 in the column block at tt](read_column.png)
+
+The figure shows a read of a stored 1 on port 0 of the extracted core at `tt`, from the
+column block of the model bench (`signoff sim -j 1 signoff/regfile.toml model --corner tt`).
+The window `win0` turns the precharge off, the wordline `rwl0` rises, the read bitline
+`rbl0` falls, and the sense stage fires a 0.89 ns pulse on `dout0` while the wordline is
+still high. In this block the wordline is held for 2 ns, longer than in the macro, to show
+that the chopper and not the wordline ends the pulse. The bitline returns to `vdd` once
+the window closes.
+
+A write starts on the rising edge of `we0` or `we1`. The port latches its address and data,
+fires one write wordline, and the cells of the word take the data. Both ports can write
+in the same cycle. When both address the same word, port 0's data is written and port 1's
+write wordline never rises. Port 1 writing alone to the word that `wa0` happens to hold
+writes normally.
+
+A read of a word that is written in the same cycle is undefined. The cell contents are
+unknown after power-up, there is no reset, and every read port comes up idle with its
+`dout` lines low.
+
+## Timing rules
+
+| rule | min | max | unit |
+|---|---|---|---|
+| `clk` period (read cycle), signed off | 5.0 | | ns |
+| `clk` high time | 0.4 | 2.5 | ns |
+| `we0`, `we1` high time | 0.4 | 3.0 | ns |
+| `we0`, `we1` rising edge from `clk` rising edge | -0.1 | 0.1 | ns |
+| `ra`, `wa`, `wd` setup to the edge that uses them | 0.3 | | ns |
+| `ra`, `wa`, `wd` hold after that edge | 0.3 | | ns |
+
+Inputs can change while `clk` or `we` is still high, because each port closes its latches
+within 0.25 ns of its edge and opens them only after its wordline has fallen. Reads at
+300 MHz (3.33 ns period) work at the typical corner but are not signed off at the other
+corners.
+
+## Characteristics
+
+The figures below come from two runs. The read access, pulse width, cycle and write
+time per corner are from the model bench (`signoff sim -j 1 signoff/regfile.toml model
+--corner C`) run on this revision's netlists at each corner, whose transistor read path is
+the `access` bench with the extracted core in column 15 and the extracted read strip on
+every other read port. The other rows are from the CI run of commit 05080f2 on the same
+transistor netlists, listed in full in the README. The timed model figures are the block
+characterisation that the model uses.
+
+| corner | process | supply | temperature | read access, transistors, port 0 / port 1 | read access, model, port 0 / port 1 | `dout` pulse, model | shortest read cycle, model | write complete, model |
+|---|---|---|---|---|---|---|---|---|
+| `tt` | tt | 1.80 V | 27 C | 1.055 / 1.124 ns | 1.146 / 1.153 ns | 0.890 ns | 1.880 ns | 1.558 ns |
+| `ss` | ss | 1.62 V | -40 C | 1.556 / 1.682 ns | 1.713 / 1.722 ns | 1.174 ns | 2.778 ns | 2.289 ns |
+| `ff` | ff | 1.98 V | 100 C | 0.818 / 0.876 ns | 0.880 / 0.884 ns | 0.709 ns | 1.470 ns | 1.215 ns |
+| `sf` | sf | 1.62 V | -40 C | 1.254 / 1.342 ns | 1.378 / 1.381 ns | 1.002 ns | 2.479 ns | 1.982 ns |
+| `fs` | fs | 1.62 V | 100 C | 1.381 / 1.489 ns | 1.496 / 1.505 ns | 1.127 ns | 2.247 ns | 1.924 ns |
+
+![read access per corner](access_corners.png)
+
+| item | limit | result | source |
+|---|---|---|---|
+| read access, `clk` to `dout` at 50% | at most 3.0 ns | 0.815 to 1.682 ns | CI, extracted core and strips |
+| `dout` pulse width, `clk` high 0.4 to 2.5 ns | 0.5 to 1.4 ns | 0.704 to 1.190 ns | CI, extracted core and strips |
+| `dout` pulse width at `ss` 100 C and `ff` -40 C | 0.5 to 1.4 ns | 0.592 to 1.367 ns | CI, extracted core and strips |
+| `dout` pulse width of the core alone, every process corner at 1.62 and 1.98 V and -40 and 100 C | 0.5 to 1.4 ns | 0.609 to 1.354 ns | CI, extracted core |
+| power at 200 MHz, two reads and one write a cycle, `tt` | at most 5 mW | 3.92 mW | CI, extracted core and strips |
+| write margin, mean minus 3 sigma, `ss` | at least 200 mV | 521.6 mV | CI, schematic |
+| keeper droop over 20 ns, `ff` | at most 20% | 0.0081% | CI, schematic |
+| read bitline at the next edge, 200 MHz | at least 90% of `vdd` | 99.2% | CI, extracted core and strips |
+| drawn core `rf_col4`, words 12 to 15 of one column with one read port | | 247.1 um2 | layout |
+| bit cell pitch | | 5.20 by 5.22 um | layout |
+
+Only the core `rf_col4` is drawn, so the macro's area is not known yet.
+
+## Timed model
+
+`model/rf16x16.sv` is a timed SystemVerilog model of the macro for chip simulation, with
+the same pins. Its parameters are in ns and default to the typical corner.
+`model/timing/CORNER.svh` holds the characterised values of each corner as macros, and a
+testbench selects a corner by including one of them:
+
+```systemverilog
+`include "timing/ss.svh"
+
+rf16x16 #(.T_ACCESS0(`RF_T_ACCESS0), .T_ACCESS1(`RF_T_ACCESS1), .T_PULSE(`RF_T_PULSE),
+          .T_CYCLE(`RF_T_CYCLE), .T_WRITE(`RF_T_WRITE)) register_file (.*);
+```
+
+| parameter | meaning |
+|---|---|
+| `T_ACCESS0`, `T_ACCESS1` | `clk` edge to the rise of `dout` on a read of 1, per port |
+| `T_PULSE` | `dout` pulse width |
+| `T_CYCLE` | shortest `clk` period: the window closes and every read bitline is back above 90% of `vdd` |
+| `T_WRITE` | `we` edge to the write being complete, taken as the close of the read window, which the write port's identical window and decoder follow |
+| `T_SETUP`, `T_HOLD` | 0.3 ns setup and hold of the static inputs |
+| `T_CLK_HIGH_MIN`, `T_CLK_HIGH_MAX`, `T_WE_MIN`, `T_WE_MAX` | the pulse rules above |
+
+A read drives each `dout` bit that reads 1 high at `T_ACCESSp` after the edge for
+`T_PULSE`. The model returns X, and prints a warning, where the macro's behaviour is not
+defined:
+
+| case | model |
+|---|---|
+| `ra` changes inside the setup or hold window, or is unknown | that read's data X |
+| `clk` high below 0.4 ns or period below `T_CYCLE` | that read's data X |
+| `clk` high past 2.5 ns | `dout` X for `T_PULSE` from that moment |
+| read of a word whose write started within `T_WRITE` before the edge or before the data appears | that word's data X |
+| `wd` inside the setup or hold window | the written word X |
+| `wa` inside the setup or hold window, or unknown | every word it may have selected X |
+| `we` high below 0.4 or above 3.0 ns | the written word X |
+
+The model does not check that `we` rises within 100 ps of `clk`, nor two writes of one
+port closer than `T_WRITE`.
+
+The model takes its delays from two block simulations at the corner. The row block is
+`rf_pgen` and `rf_rowdec` of both ports, their windows loaded by 16 precharge devices and
+the wordline of word 15 by its 16 cells and wire (`model/char_row.sp`). The column block is
+column 15 with the extracted core, 12 more cells, the extracted port 1 strip and the
+write drivers, its wordlines driven through kit inverters and its `dout` lines loaded with
+10 fF of route and 20 fF (`model/char_column.sp`). The model's access is the sum of `clk`
+to wordline and wordline to `dout`. In the column block the next column's read bitline
+stays quiet, which is the slowest case for port 0. The `access` bench reads all ones, so
+there the neighbour falls together with port 0's bitline, and the model is 7.6 to 10.7%
+slower than the transistors on port 0 and 0.9 to 3.3% slower on port 1. The specification allows 15%.
+
+## Verification
+
+The README lists every sign-off row with its result and the run that made it. The model's
+own testbench (`make model`) writes and reads checkerboard, inverse checkerboard and
+walking one over all 256 bits through every write and read port, checks port priority and
+every rule above, and checks the access and pulse times to 1 ps.
