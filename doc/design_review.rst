@@ -262,3 +262,63 @@ Second reading of the changed plan
      - serious
      - ``make test`` draws and extracts before the unit tests.
      - ``Makefile``, CI on a clean clone
+
+Crossed corners
+---------------
+
+The five sign-off corners pair slow process with cold and fast with hot, and put ``sf``
+and ``fs`` at 1.62 V only. Each block's shortest bench was therefore run once more, outside
+CI, at seven points of the range that they leave out, and the macro benches that depend on
+wire were run with the wire capacitance moved against the transistors (``make crossed``,
+which runs ``benches/crossed.sh``). The kit's ``res`` and ``cap`` corners move only its
+resistor and capacitor devices, which this design does not use, so the extracted and
+estimated wire stays nominal at every sign-off corner. The wire points set the macro's
+wire factor ``wire_scale`` to 0.8 at ``ss`` and 1.2 at ``ff``, and leave the extracted core
+and strips at their extracted values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Bench
+     - Points
+     - Worst result
+   * - ``wmargin`` (50 samples)
+     - ``ss`` 1.98 V -40 C, ``ff`` 1.62 V 100 C, ``ss`` 100 C, ``ff`` -40 C, ``sf`` 100 C,
+       ``fs`` -40 C, ``sf`` 1.98 V 100 C
+     - 439.6 mV at ``fs`` -40 C (limit 200 mV)
+   * - ``keeper``
+     - the same seven
+     - 0.013% at ``ss`` 100 C (limit 20%)
+   * - ``wsetup``
+     - the same seven
+     - 0 errors
+   * - ``access``
+     - the same seven, and both wire points
+     - 1.720 ns at ``ss`` 100 C (limit 3.0 ns)
+   * - ``startup``
+     - the same seven
+     - 0 errors
+   * - ``collide``, ``twe`` 0.4 and 3 ns
+     - the same seven, and both wire points
+     - 0 errors
+   * - ``b2b``
+     - ``ff`` 1.62 V 100 C, ``ss`` 100 C, ``sf`` 100 C, and both wire points
+     - 0 errors, lowest bitline at an edge 99.1% at ``ss`` 100 C, lowest during a read
+       of 0 81.9% at ``ff`` with wire 1.2 (limits 90% and 75%)
+   * - ``pulse``, ``tckh`` 0.4, 1.2 and 2.5 ns
+     - both wire points, each at its own temperature and at -40 and 100 C
+     - 0.590 ns at ``ff`` -40 C with wire 1.2, 1.372 ns at ``ss`` 100 C with wire 0.8
+       (limits 0.5 and 1.4 ns), no extra pulse
+   * - ``model``
+     - the seven points
+     - 10.2% at ``ff`` -40 C and at ``ss`` 1.98 V -40 C (limit 15%)
+   * - ``col4`` (in CI)
+     - every process corner at 1.62 and 1.98 V and -40 and 100 C
+     - 0.609 to 1.354 ns
+
+Nothing failed, so no row was added. The closest approach is the ``dout`` pulse at ``ss``
+100 C, 1.367 ns in CI and 1.372 ns with light wire, 28 ps inside its limit, which the
+project row at ``ss`` 100 C already holds in CI. The results are from runs of the run
+function of ``benches/crossed.sh`` (``signoff sim -j 1`` one bench and point at a time) on
+this revision's netlists, which leave their logs in ``build/crossed/``.

@@ -145,6 +145,12 @@ wordline driver PMOS typed 0.42 um instead of 6 um in `rf_rowdec`
 cost of the slow wordline edge, and a model bench run of a patched copy at `ss` gave
 18.6% on port 1 (model 2.556 ns, transistors 3.138 ns).
 
+Each block's shortest bench and the model bench were also run outside CI at the supply and
+temperature points that the five corners leave out, and the wire-dependent macro benches
+with the wire capacitance 20% light at `ss` and 20% heavy at `ff` (`make crossed`). Every
+row was met there. `doc/design_review.rst` lists the points and the worst result of each
+bench.
+
 That CI run took 3,433 s of wall time on an 8-core machine with 7
 simulations at once, past the 30-minute aim, and this stands in `signoff/pending`. Each
 macro run spends about 5 minutes expanding the kit's models for its 3,500 MOSFETs before
