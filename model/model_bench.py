@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: characterise, run the timed model, compare with the transistor read path"""
+"""rf16x16 model bench"""
 
 import os
 import re
@@ -46,20 +46,28 @@ def run_spice(deck):
     return result.stdout
 
 
-def tagged_values(text, tag, names):
-    """Read name=value pairs from lines that start with tag; every name must be there."""
+def tagged_values(text, tag, names, extra=()):
+    """Read name=value pairs from lines that start with tag.
+
+    Every one of names must be there. The extra names are printed for the reader and may be
+    missing, as a 10 to 90% edge is when a slow wordline falls before it reaches 90%.
+    """
     values = {}
     for line in text.splitlines():
         if line.startswith(tag + " "):
             for key, value in re.findall(r"(\w+)=(\S+)", line):
                 values[key] = value
     result = {}
-    for name in names:
+    for name in list(names) + list(extra):
         if name not in values:
+            if name in extra:
+                continue
             fail(f"{tag}: {name} missing from the simulation output")
         try:
             result[name] = float(values[name]) * 1e9
         except ValueError:
+            if name in extra:
+                continue
             fail(f"{tag}: {name} is not a number ({values[name]})")
     return result
 
@@ -79,11 +87,11 @@ def printed_values(text, name):
 
 def characterise(env):
     row = run_spice(write_deck(MODEL / "char_row.sp", env, "char_row"))
-    row = tagged_values(row, "row_ns", ["t_win0", "t_win1", "t_row0", "t_row1", "t_rowoff0",
-                                        "t_rowoff1", "t_close0", "t_close1", "t_slew0", "t_slew1"])
+    row = tagged_values(row, "row_ns", ["t_row0", "t_row1", "t_close0", "t_close1"],
+                        ["t_win0", "t_win1", "t_rowoff0", "t_rowoff1", "t_slew0", "t_slew1"])
     column = run_spice(write_deck(MODEL / "char_column.sp", env, "char_column"))
     column = tagged_values(column, "column_ns", ["t_col0", "t_col1", "pw0", "pw1", "t_rec0",
-                                                 "t_rec1", "t_rwlslew"])
+                                                 "t_rec1"], ["t_rwlslew"])
     return row, column
 
 

@@ -144,6 +144,13 @@ class Composition(unittest.TestCase):
         with self.assertRaises(SystemExit):
             mbench.tagged_values("row_ns t_row0=abc\n", "row_ns", ["t_row0"])
 
+    def test_extra_value_may_be_missing(self):
+        text = "row_ns t_row0=4.0e-10\n"
+        self.assertEqual(mbench.tagged_values(text, "row_ns", ["t_row0"], ["t_slew0"]),
+                         {"t_row0": 0.4})
+        with self.assertRaises(SystemExit):
+            mbench.tagged_values(text, "row_ns", ["t_row0", "t_slew0"])
+
     def test_printed_values_in_order(self):
         text = "t_access_ns = 1.0e+00\nerrors = 0\nt_access_ns = 2.5e+00\n"
         self.assertEqual(mbench.printed_values(text, "t_access_ns"), [1.0, 2.5])

@@ -61,7 +61,9 @@ unknown after power-up, there is no reset, and every read port comes up idle wit
 | `ra`, `wa`, `wd` hold after that edge | 0.3 | | ns |
 
 Inputs can change while `clk` or `we` is still high, because each port closes its latches
-within 0.25 ns of its edge and opens them only after its wordline has fallen. Reads at
+as its window opens and opens them again only after its wordline has fallen. The read
+window opens 0.14 to 0.28 ns after the `clk` edge over the five corners and the crossed
+points (row block of the model bench), inside the 0.3 ns hold time. Reads at
 300 MHz (3.33 ns period) work at the typical corner but are not signed off at the other
 corners.
 
