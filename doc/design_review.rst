@@ -238,9 +238,9 @@ Second reading of the changed plan
      - The added runs would take CI to about 30 minutes at six jobs.
      - serious
      - Jobs follow memory as well as cores, the core's short configuration runs first,
-       and ``pattern`` is cut to 48 cycles. CI still took 3,433 s, because each macro run
-       spends about 5 minutes expanding the kit's models, so the time stays open in
-       ``signoff/pending``.
+       and ``pattern`` is cut to 48 cycles. CI still took 3,433 s, and 3,992 s once the
+       model bench and its fault were added, because each macro run spends minutes
+       expanding the kit's models, so the time stays open in ``signoff/pending``.
      - CI wall time printed by ``.ci/run``
    * - D3
      - No short bench catches a circuit fault in the read path, and a layout patch with no

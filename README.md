@@ -31,10 +31,11 @@ rules and characterised figures.
 
 ## Results
 
-The figures below were made by the CI run of commit 05080f2 (`.ci/run` on a clean clone,
+The figures below were made by the CI run of commit f0d98ca (`.ci/run` on a clean clone,
 which runs `make test`, so `signoff run` on `signoff/rf_col4.toml` and
-`signoff/regfile.toml`). The later commits of this revision change only documents, the
-pending list and a comment. In the macro benches the drawn core `rf_col4` in column 15 and the
+`signoff/regfile.toml`). The later commits of this revision change only documents and the
+pending list. The transistor figures are the same to the last digit as in the CI run of
+commit 05080f2, before the model was added. In the macro benches the drawn core `rf_col4` in column 15 and the
 read port strip `rf_read` on every other read port are their extracted netlists (capacitance
 only), and every other block is its schematic with the extracted per-cell loads of the bit
 cell. signoff labels these rows "met on the schematic" because the decoders, write control
@@ -64,11 +65,9 @@ of the row's sweep.
 | model's read access against the transistor read path | within 15% | 0.9 to 10.7% | `ss`, `sf`, port 0 | model, extracted core and strips | `model` |
 | model over the whole array, failed checks | 0 | 0 | | model | `modeltb` |
 
-The two model rows were not part of that CI run. Their figures are from the model bench run
-at each corner with `signoff sim -j 1 signoff/regfile.toml model --corner C` and from
-`make model`, on this revision. The model is slower than the transistors at every corner,
-because its column delay is taken with the next column's read bitline quiet while the
-`access` bench reads all ones (see the datasheet).
+The model is slower than the transistors at every corner, because its column delay is
+taken with the next column's read bitline quiet while the `access` bench reads all ones
+(see the datasheet).
 
 The core's configuration `signoff/rf_col4.toml` ends in `SIGNOFF PASS`: `rf_cell`, `rf_read`
 and `rf_col4` have no DRC error in KLayout's and Magic's rules, match their schematics and
@@ -134,16 +133,14 @@ stops with a message if it is not.
 
 ## Status
 
-The verdict of `signoff run signoff/rf_col4.toml` is `SIGNOFF PASS`. The verdict of
-`signoff run signoff/regfile.toml` was `SIGNOFF OPEN` in that run, with only the two model
-rows open, which the model now meets in the single-bench runs above. Everything that is not
-met or not built stands in `signoff/pending`, one row each with its reason, and CI prints
-that list. Three faults are planted: a missing bitline via in the bit cell's layout (`lvs`
+Both configurations end in `SIGNOFF PASS` in that CI run: every row of the specification
+is met at every corner, and every planted fault is caught. The one item still open is the
+CI wall time, in `signoff/pending`, which CI prints. Three faults are planted: a missing bitline via in the bit cell's layout (`lvs`
 of `signoff/rf_col4.toml`), the pull-up width slip in `rf_cell` (`write_margin`), and
 wordline driver PMOS typed 0.42 um instead of 6 um in `rf_rowdec`
 (`tests/faults/fault_model.patch`, `model_access`). With that slip the model misses the
-cost of the slow wordline edge, and a model bench run of a patched copy at `ss` gave
-18.6% on port 1 (model 2.556 ns, transistors 3.138 ns).
+cost of the slow wordline edge. In CI's fault run `model_access` missed at `ss` with 18.8%
+on port 1 (model 2.556 ns, transistors 3.149 ns), and reads stayed correct at every corner.
 
 Each block's shortest bench and the model bench were also run outside CI at the supply and
 temperature points that the five corners leave out, and the wire-dependent macro benches
@@ -151,10 +148,11 @@ with the wire capacitance 20% light at `ss` and 20% heavy at `ff` (`make crossed
 row was met there. `doc/design_review.rst` lists the points and the worst result of each
 bench.
 
-That CI run took 3,433 s of wall time on an 8-core machine with 7
+That CI run took 3,992 s of wall time on an 8-core machine with 7
 simulations at once, past the 30-minute aim, and this stands in `signoff/pending`. Each
-macro run spends about 5 minutes expanding the kit's models for its 3,500 MOSFETs before
-it simulates, and the sign-off needs about 55 macro runs. ngspice's `rusage` on the first
+macro run spends minutes expanding the kit's models for its 3,500 MOSFETs before it
+simulates, and the sign-off needs about 65 macro runs, 10 of them for the model bench and
+its fault. ngspice's `rusage` on the first
 8 ns of an `access` run at `tt`, taken while a CI run shared the machine, gave 340 s of
 subcircuit and parameter expansion against 20 s of transient analysis.
 The `pattern` bench has 48 cycles, without the repeated checkerboard pass of the first

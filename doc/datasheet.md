@@ -32,7 +32,8 @@ below) gives the same pulse.
 ![one read of port 0 in the column block at tt](read_column.png)
 
 The figure shows a read of a stored 1 on port 0 of the extracted core at `tt`, from the
-column block of the model bench (`signoff sim -j 1 signoff/regfile.toml model --corner tt`).
+column block of the model bench (`signoff sim -j 1 signoff/regfile.toml model --corner tt`,
+the same deck and figures as in CI).
 The window `win0` turns the precharge off, the wordline `rwl0` rises, the read bitline
 `rbl0` falls, and the sense stage fires a 0.89 ns pulse on `dout0` while the wordline is
 still high. In this block the wordline is held for 2 ns, longer than in the macro, to show
@@ -69,12 +70,10 @@ corners.
 
 ## Characteristics
 
-The figures below come from two runs. The read access, pulse width, cycle and write
-time per corner are from the model bench (`signoff sim -j 1 signoff/regfile.toml model
---corner C`) run on this revision's netlists at each corner, whose transistor read path is
-the `access` bench with the extracted core in column 15 and the extracted read strip on
-every other read port. The other rows are from the CI run of commit 05080f2 on the same
-transistor netlists, listed in full in the README. The timed model figures are the block
+The figures below are from the CI run of commit f0d98ca, listed in full in the README.
+The read access, pulse width, cycle and write time per corner come from its model bench,
+whose transistor read path is the `access` bench with the extracted core in column 15 and
+the extracted read strip on every other read port. The model figures are the block
 characterisation that the model uses.
 
 | corner | process | supply | temperature | read access, transistors, port 0 / port 1 | read access, model, port 0 / port 1 | `dout` pulse, model | shortest read cycle, model | write complete, model |
