@@ -69,7 +69,11 @@ run_one() {
   echo "start $bench at $name"
   if (cd "$folder" && signoff sim -j 1 signoff/regfile.toml "$bench" --corner "$corner" "${args[@]}" \
       --out "$dir") > "$dir.log" 2>&1 && grep -q '^row ' "$dir.log" && ! grep -q 'not measured' "$dir.log"; then
-    echo "done  $bench at $name: $(grep '^row ' "$dir.log" | tr '\n' ' ')"
+    if grep -q '^row .*, missed' "$dir.log"; then
+      echo "MISS  $bench at $name: $(grep '^row ' "$dir.log" | tr '\n' ' ')"
+    else
+      echo "done  $bench at $name: $(grep '^row ' "$dir.log" | tr '\n' ' ')"
+    fi
   else
     echo "FAIL  $bench at $name (see $dir.log)"
   fi
