@@ -90,6 +90,8 @@ class Bench:
         self.params.update(params or {})
         self.ramp = ramp
         self.figures = []
+        self.ones_start_low = False
+        self.every_bit_moves = False
 
     # expected contents
 
@@ -153,8 +155,33 @@ class Bench:
                     events.append((self.time(k, f"-0.3n+{edge}"), final))
                 pins[f"{name}{bit}"] = (initial or 0, events)
 
+        # every bit moves 0.3 ns on each side of each edge that uses it
+        def moving(name, width, value_of, port, write):
+            values = [value_of(k) for k in range(count)]
+            for bit in range(width):
+                events = []
+                initial = level = None
+                for k in range(count):
+                    if values[k] is None:
+                        continue
+                    final = (values[k] >> bit) & 1
+                    edge = self.cycles[k].skew[port] if write else "0"
+                    if initial is None:
+                        initial = level = 1 - final
+                    elif level == final:
+                        # step away first, so the final value still arrives 0.3 ns before the edge
+                        events.append((self.time(k, f"-1n+{edge}"), 1 - final))
+                    events.append((self.time(k, f"-0.3n+{edge}"), final))
+                    events.append((self.time(k, f"0.3n+{edge}"), 1 - final))
+                    level = 1 - final
+                pins[f"{name}{bit}"] = (initial or 0, events)
+
         # idle data inputs rise well before the edge and fall 0.5 ns into the read window
         def wiggle(name, width, port):
+            # the data events are listed in time order, so no write may follow a wiggle
+            wiggled = [k for k, cycle in enumerate(self.cycles) if cycle.wiggle]
+            if wiggled and any(c.write[port] is not None for c in self.cycles[wiggled[0]:]):
+                sys.exit(f"{self.name}: port {port} writes after its data inputs wiggle")
             for bit in range(width):
                 initial, events = pins[f"{name}{bit}"]
                 for k, cycle in enumerate(self.cycles):
@@ -176,6 +203,8 @@ class Bench:
                 return None if op is None else op.data
             return value
 
+        if self.every_bit_moves:
+            static = moving
         for port in (0, 1):
             static(f"ra{port}", 4, address(port, False), port, False)
             static(f"wa{port}", 4, address(port, True), port, True)
@@ -295,6 +324,11 @@ class Bench:
                 lines.append(f"meas tran {name} max v(dout{port}_{bit}) from=$&ta to=$&tb")
                 if expected_bit(word, value, bit):
                     lines.append(f"let errors = errors + ({name} lt vone)")
+                    # a pulse held over the edge would otherwise count for two reads
+                    if self.ones_start_low:
+                        start = f"s{index}_{port}_{bit}"
+                        lines.append(f"meas tran {start} find v(dout{port}_{bit}) at=$&ta")
+                        lines.append(f"let errors = errors + ({start} gt vzero)")
                 else:
                     lines.append(f"let errors = errors + ({name} gt vzero)")
         lines.append("")
@@ -348,23 +382,34 @@ def column_preload(pattern):
 
 
 def b2b():
-    ones_zeros = []
-    for k in range(6):
-        ones_zeros.append(Cycle(r0=15 if k % 2 == 0 else 0, r1=0 if k % 2 == 0 else 15))
-    cycles = ones_zeros + [
-        Cycle(w0=Port(0, checkerboard(1)), w1=Port(15, checkerboard(0)), r0=5, r1=10),
+    cycles = [
+        # all ones on one port and all zeros on the other, in turn
         Cycle(r0=15, r1=0),
         Cycle(r0=0, r1=15),
         Cycle(r0=15, r1=0),
+
+        # checkerboards
+        Cycle(w0=Port(0, checkerboard(1)), w1=Port(15, checkerboard(0)), r0=5, r1=10),
+        Cycle(r0=15, r1=0),
+        Cycle(r0=0, r1=15),
+
+        # ones from the same bits in consecutive cycles, four on port 0 and six on port 1
+        Cycle(w0=Port(0, FULL), w1=Port(15, FULL), r0=5, r1=10),
+        Cycle(r0=15, r1=15),
+        Cycle(r0=15, r1=15),
+        Cycle(r0=0, r1=0),
+        Cycle(w1=Port(15, 0), r0=0, r1=0),
+
         # zeros beside falling read bitlines while the write bitlines of the same columns move
-        Cycle(w0=Port(0, 0), w1=Port(15, FULL), r0=5, r1=10),
-        Cycle(w0=Port(5, 0), w1=Port(10, FULL), r0=0, r1=15),
-        Cycle(r0=0, r1=15, wiggle=True),
+        Cycle(w0=Port(5, 0), w1=Port(10, FULL), r0=15, r1=0),
         Cycle(r0=15, r1=0, wiggle=True),
+        Cycle(r0=0, r1=15, wiggle=True),
     ]
     preload = {0: 0, 15: FULL}
     preload.update(column_preload(lambda w: FULL if w % 2 else 0))
     bench = Bench("b2b", "b2b: back-to-back reads on both ports", cycles, preload=preload)
+    bench.ones_start_low = True
+    bench.every_bit_moves = True
     count = len(cycles)
 
     def rbl_nets():

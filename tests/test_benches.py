@@ -163,6 +163,70 @@ class Schedule(unittest.TestCase):
         self.assertEqual(reads[(1, 0)], 0xA5A5)
         self.assertEqual(reads[(5, 1)], 0xA5A5)
 
+    def test_b2b_reads_ones_from_the_same_bits_in_consecutive_cycles(self):
+        bench = mb.b2b()
+        reads = {(i, p): (w, v) for i, p, w, v in bench.reads()}
+        print(f"b2b has {len(bench.cycles)} cycles")
+        self.assertLessEqual(len(bench.cycles), 16)
+        for port in (0, 1):
+            for word in (0, 15):
+                pairs = [i for i in range(len(bench.cycles) - 1)
+                         if reads.get((i, port)) == (word, mb.FULL) == reads.get((i + 1, port))]
+                print(f"port {port} reads word {word} as all ones in cycles {pairs} and the next")
+                self.assertTrue(pairs, f"port {port} word {word}")
+
+            # the chopper lost every third pulse, so each column needs three ones in a row
+            for bit in range(mb.BITS):
+                run = longest = 0
+                for i in range(len(bench.cycles)):
+                    word, value = reads[(i, port)]
+                    run = run + 1 if mb.expected_bit(word, value, bit) else 0
+                    longest = max(longest, run)
+                self.assertGreaterEqual(longest, 3, f"port {port} bit {bit}")
+
+    def test_b2b_keeps_alternation_checkerboards_and_reads_of_0(self):
+        bench = mb.b2b()
+        reads = {(i, p): v for i, p, w, v in bench.reads()}
+        count = len(bench.cycles)
+        for port in (0, 1):
+            values = [reads[(i, port)] for i in range(count)]
+            turns = [i for i in range(count - 1) if {values[i], values[i + 1]} == {0, mb.FULL}]
+            self.assertGreaterEqual(len(turns), 2, f"port {port}")
+            self.assertIn(mb.checkerboard(0), values)
+            self.assertIn(mb.checkerboard(1), values)
+
+            # zeros on this port beside ones on the other while write bitlines move
+            other = 1 - port
+            moving = [i for i, cycle in enumerate(bench.cycles)
+                      if (cycle.wiggle or any(cycle.write)) and values[i] == 0
+                      and reads[(i, other)] == mb.FULL]
+            self.assertTrue(moving, f"port {port}")
+
+    def test_b2b_moves_every_static_input_on_both_sides_of_its_edges(self):
+        bench = mb.b2b()
+        pins = bench.pin_events()
+        checked = 0
+        for name, (initial, events) in pins.items():
+            if name in ("clk", "we0", "we1"):
+                continue
+            changes = set()
+            level = initial
+            for time, bit in events:
+                if bit != level:
+                    changes.add(time)
+                level = bit
+            port = int(name[2])
+            write = not name.startswith("ra")
+            for k, cycle in enumerate(bench.cycles):
+                used = cycle.write[port] is not None if write else cycle.read[port] is not None
+                if not used:
+                    continue
+                edge = cycle.skew[port] if write else "0"
+                for offset in (f"-0.3n+{edge}", f"0.3n+{edge}"):
+                    self.assertIn(bench.time(k, offset), changes, f"{name} cycle {k} {offset}")
+                    checked += 1
+        print(f"b2b: {checked} input moves 0.3 ns from an edge")
+
     def test_reading_a_word_being_written_is_refused(self):
         bench = mb.Bench("bad", "bad", [mb.Cycle(w0=mb.Port(3, 1), r0=3)], preload={3: 0})
         with self.assertRaises(SystemExit):
@@ -246,6 +310,72 @@ class Measurements(unittest.TestCase):
             print("rbl_min_pct", first, second, figures.get("rbl_min_pct"))
             self.assertEqual(len(figures.get("rbl_min_pct", [])), 1, log[-2000:])
             self.assertAlmostEqual(figures["rbl_min_pct"][0], 70.0, delta=0.5)
+
+    def b2b_stand_in(self, bench):
+        stand_in = StandIn(bench)
+        for column in range(mb.BITS):
+            for port in (0, 1):
+                net = mb.rbl_net(column, port).replace("xrf.", "")
+                stand_in.nets[net] = [(1e-12, VDD)]
+        return stand_in
+
+    def test_b2b_known_answer(self):
+        bench = mb.b2b()
+        figures, log = run(bench, self.b2b_stand_in(bench))
+        print("b2b", {name: figures.get(name) for name in ("errors", "rbl_min_pct", "rbl_read0_min_pct")})
+        self.assertEqual(figures.get("errors"), [0.0], log[-2000:])
+        self.assertAlmostEqual(figures["rbl_min_pct"][0], 100.0, delta=0.01)
+        self.assertAlmostEqual(figures["rbl_read0_min_pct"][0], 100.0, delta=0.01)
+
+    def test_b2b_missing_pulse_in_a_consecutive_pair_is_an_error(self):
+        bench = mb.b2b()
+        reads = {(i, p): (w, v) for i, p, w, v in bench.reads()}
+        # second of two reads of word 15 as all ones on port 0
+        self.assertEqual(reads[(7, 0)], reads[(8, 0)])
+        self.assertEqual(reads[(8, 0)], (15, mb.FULL))
+        stand_in = self.b2b_stand_in(bench)
+        stand_in.flip(8, 0, 4)
+        figures, log = run(bench, stand_in)
+        print("b2b, pulse 8 of port 0 bit 4 missing:", figures.get("errors"))
+        self.assertEqual(figures.get("errors"), [1.0], log[-2000:])
+
+    def test_b2b_one_wrong_bit_is_one_error(self):
+        bench = mb.b2b()
+        reads = {(i, p): (w, v) for i, p, w, v in bench.reads()}
+        self.assertEqual(reads[(12, 0)], (15, 0))
+        stand_in = self.b2b_stand_in(bench)
+        stand_in.flip(12, 0, 9)
+        figures, log = run(bench, stand_in)
+        print("b2b, a 1 in a read of 0:", figures.get("errors"))
+        self.assertEqual(figures.get("errors"), [1.0], log[-2000:])
+
+    def test_b2b_pulse_held_over_an_edge_counts_once(self):
+        bench = mb.b2b()
+        stand_in = self.b2b_stand_in(bench)
+        stand_in.flip(9, 1, 2)
+        stand_in.flip(10, 1, 2)
+        stand_in.dout["dout1_2"] += pulse(LEAD + 9 * CYCLE + 1.0e-9, CYCLE + 0.8e-9)
+        figures, log = run(bench, stand_in)
+        print("b2b, one pulse over cycles 9 and 10 of port 1 bit 2:", figures.get("errors"))
+        self.assertEqual(figures.get("errors"), [1.0], log[-2000:])
+
+    def test_b2b_lowest_read_bitline_during_reads_of_0_in_both_orders(self):
+        bench = mb.b2b()
+        reads = {(i, p): (w, v) for i, p, w, v in bench.reads()}
+        self.assertEqual(reads[(11, 0)], (15, 0))
+        self.assertEqual(reads[(13, 1)], (15, 0))
+        # dips inside the windows, clear of the edges
+        dip = lambda share, k: [(LEAD + k * CYCLE + 1.3e-9, VDD), (LEAD + k * CYCLE + 1.4e-9, share * VDD),
+                                (LEAD + k * CYCLE + 1.6e-9, share * VDD), (LEAD + k * CYCLE + 1.7e-9, VDD)]
+        for first, second in ((0.78, 0.83), (0.83, 0.78)):
+            stand_in = self.b2b_stand_in(bench)
+            stand_in.nets["xcol15.rbl0"] += dip(first, 11)
+            stand_in.nets["rbl1_7"] += dip(second, 13)
+            figures, log = run(bench, stand_in)
+            print("rbl_read0_min_pct", first, second, figures.get("rbl_read0_min_pct"))
+            self.assertEqual(len(figures.get("rbl_read0_min_pct", [])), 1, log[-2000:])
+            self.assertAlmostEqual(figures["rbl_read0_min_pct"][0], 78.0, delta=0.5)
+            self.assertAlmostEqual(figures["rbl_min_pct"][0], 100.0, delta=0.01)
 
     def test_power_known_answer(self):
         bench = mb.power()
