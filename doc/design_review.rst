@@ -142,7 +142,7 @@ Second review
      - The 24 fF of bitline wire is split into 6 fF to ground and 9 fF to each
        neighbouring track, with ``rbl0`` of a column beside ``rbl1`` of the column to its
        left. The drawn core must keep its extracted coupling when it is scaled.
-     - ``b2b`` cycles 0 to 5 read all ones on one port and all zeros on the other, so
+     - ``b2b`` cycles 0 to 2 read all ones on one port and all zeros on the other, so
        each read bitline holding a 0 faces a falling read bitline of the next column
 
 Review of the first cut
@@ -183,7 +183,7 @@ two neighbouring columns. These are the cases that failed or came close.
      - The tracks run ``rbl0 vss wbl0 wbl1 vss wblb1 wblb0 vss rbl1``, drawn in the core
        and carried into the macro's wire loads, so a supply track lies between each read
        bitline and any write bitline.
-     - ``b2b`` cycles 10 to 13 and the row ``b2b_read0_margin`` (75% or more at every
+     - ``b2b`` cycles 11 to 13 and the row ``b2b_read0_margin`` (75% or more at every
        corner)
    * - C3
      - The kit's absolute path was written into every deck, so the measurement tests
