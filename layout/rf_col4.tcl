@@ -350,12 +350,14 @@ set ybotpb -8.63
 set ypbb -8.95
 set ypb -9.35
 set ydbb -9.75
-set ykfb -10.15
+set ykfl -9.55
+set ykfb -9.70
+set yarm -10.15
 set ytopnb -10.43
-set yon -11.10
-set ypbn -11.50
-set ypn -11.90
-set yvssn -12.34
+set yon -11.52
+set ypbn -11.92
+set ypn -12.32
+set yvssn -12.76
 set ynwa -3.0
 set ynwb -9.45
 
@@ -377,7 +379,11 @@ foreach x {-1.76 -1.32 -0.88 -0.44 0.0 0.44} {device pfet $wpb 0.15 $x $ympb}
 foreach x {1.44 1.88} {device pfet 1.5 0.15 $x [expr {$ybotpb + 0.75}]}
 
 # place latch pull-downs, row NB
-foreach x {-1.76 -1.32 -0.88 -0.44 0.0 1.44} {device nfet 0.42 0.15 $x [expr {$ytopnb - 0.21}]}
+# The row is as tall as the set stack, kfb and the arm in series, needs to
+# set the latch about as fast as one kfb device did.
+set wnb 0.84
+foreach x {-1.76 -1.32 -0.88 -0.44 0.0} {device nfet $wnb 0.15 $x [expr {$ytopnb - $wnb / 2}]}
+device nfet 0.42 0.15 1.44 [expr {$ytopnb - 0.21}]
 
 # wire gates of rows NA and PA
 gate -1.32 [expr {$ytopna - 0.42}] [expr {$ytoppa}]
@@ -422,7 +428,7 @@ stub 1.66 [expr {$ybotpb + 0.75}] $yvddv
 # wire gates of rows PB and NB
 foreach x {-1.76 -1.32 -0.88 -0.44 1.44} {gate $x $ybotpb [expr {$ytopnb}]}
 foreach x {0.0 0.44 1.88} {gate $x $ybotpb $ypbb}
-gate 0.0 $ykfb $ytopnb
+gate 0.0 $yarm $ytopnb
 bar 0.0 1.88 $ypbb
 polycon 0.88 $ypbb h
 spot mcon 0.88 $ypbb 0.085
@@ -431,13 +437,15 @@ polycon -1.54 $ypbb h
 stub -1.54 $ypbb $ydbb
 polycon -0.88 $ypbb m
 stub -0.88 $ypbb $ypb
-bar -0.44 0.0 $ykfb
-polycon -0.22 $ykfb h
+polycon -0.44 $ykfl
+rect li -0.525 [expr {$ykfb - 0.085}] -0.135 [expr {$ykfb + 0.085}]
 spot mcon -0.22 $ykfb 0.085
+polycon 0.0 $yarm m
+spot mcon 0.0 $yarm 0.085
 
 # wire source and drain stubs of row NB
-foreach x {-1.98 -1.10 -0.22} {stub $x [expr {$ytopnb - 0.21}] $yon}
-foreach x {-0.66 0.22} {stub $x [expr {$ytopnb - 0.21}] $ypbn}
+foreach x {-1.98 -1.10 0.22} {stub $x [expr {$ytopnb - 0.21}] $yon}
+stub -0.66 [expr {$ytopnb - 0.21}] $ypbn
 stub 1.22 [expr {$ytopnb - 0.21}] $ypn
 foreach x {-1.54 1.66} {stub $x [expr {$ytopnb - 0.21}] $yvssn}
 
@@ -458,7 +466,8 @@ track $ypbb 0.22 0.88
 track $ypb -0.88 -0.66
 track $ydbb -1.54 -1.32
 track $ykfb -0.22 -0.22
-track $yon -1.98 -0.22
+track $yarm -1.79 0.0
+track $yon -1.98 0.22
 track $ypbn -0.66 0.22
 track $ypn -0.66 1.22
 rail $yvssn
@@ -471,17 +480,20 @@ tap p 2.20 $yvssn
 # Draw the delay element of the chopper below the pulse latch
 # Each row hangs from its top edge and the rows below follow the tallest
 # device of the table, so the table alone sets the sizes. Devices that share
-# a diffusion (xd_r with xd2_n, and xd_p2, xd_p1, xd2_p) must be equally tall,
+# a diffusion (xd_r with xd2_n, xa_n with xd1_n, xd_p with xd2_p, xa_p1 with
+# xa_p2) must be equally tall,
 # because the gate end of a shorter one would face the taller one's diffusion.
 set delay {
-    xd_c   nfet 4.7  1.93 -0.70  nc2
+    xd_c   nfet 4.2  1.93 -0.70  nc2
     xd1_n  nfet 0.42 0.5  -0.265 nc1
     xd_r   nfet 0.84 0.8  1.235  nc1
     xd2_n  nfet 0.84 0.15 2.00   nc1
+    xa_n   nfet 0.42 0.15 -0.88  nc1
     xd1_p  pfet 3.0  0.15 0.12   pc
-    xd_p2  pfet 0.84 0.15 1.12   pc
-    xd_p1  pfet 0.84 0.15 1.56   pc
+    xd_p   pfet 0.84 0.15 1.56   pc
     xd2_p  pfet 0.84 0.15 2.00   pc
+    xa_p1  pfet 0.42 0.15 -1.50  pc
+    xa_p2  pfet 0.42 0.15 -1.06  pc
 }
 foreach row {nc2 nc1 pc} {set height$row 0}
 foreach {name type w l x row} $delay {
@@ -529,8 +541,8 @@ gate 2.00 [expr {$ytopnc1 - $width(xd2_n)}] $ytoppc
 polycon 2.00 $ylpc
 spot mcon 2.00 $ylpc 0.085
 
-# run the re-arm gate up into the source gate, as both are on p
-gate 1.12 $ytoppc $ylnc
+# run the recharge gate up into the source gate, as both are on p
+gate 1.56 $ytoppc $ylnc
 
 # take the detector gate down to c below the PMOS row, so that its drain
 # reaches d above the row and d stays between the two rows
@@ -538,9 +550,16 @@ gate 0.12 [expr {$ytoppc - $width(xd1_p)}] $ycp
 bar 0.12 0.70 $ycp
 polycon 0.70 $ycp
 rect li 0.615 [expr {$ycp - 0.165}] 0.985 [expr {$ycp + 0.165}]
-gate 1.56 $ytoppc $ytk
-polycon 1.56 $ytk m
-spot mcon 1.56 $ytk 0.085
+
+# wire the arm's gates, kfb and p, from the tracks above the PMOS row
+gate -1.50 $ytoppc $ytk
+polycon -1.50 $ytk m
+spot mcon -1.50 $ytk 0.085
+gate -1.06 $ytoppc $ylnc
+gate -0.88 [expr {$ytopnc1 - $width(xa_n)}] $ylnc
+bar -1.06 -0.88 $ylnc
+polycon -0.97 $ylnc h
+spot mcon -0.97 $ylnc 0.085
 
 # wire its source and drain stubs
 foreach x {-1.81 0.41} {stub $x [expr {$ytopnc2 - $heightnc2 + 0.965}] $yvssc}
@@ -553,17 +572,26 @@ stub 2.22 [expr {$ytopnc1 - 0.21}] $ydbs
 lirun -0.10 [expr {$ytoppc - 0.5}] $ylpc
 rect li -0.185 [expr {$ylpc - 0.085}] 0.215 [expr {$ylpc + 0.085}]
 stub 0.34 [expr {$ytoppc - 0.5}] $yvddb
-stub 0.90 [expr {$ytoppc - 0.42}] $ycp
+stub 1.34 [expr {$ytoppc - 0.42}] $ycp
+spot mcon 0.80 $ycp 0.085
 stub 1.78 [expr {$ytoppc - 0.42}] $yvddb
 stub 2.22 [expr {$ytoppc - 0.42}] $ydbp
 
+# wire the arm's output and supply
+set ya2 [expr {$ytoppc - 0.90}]
+stub -1.10 [expr {$ytopnc1 - 0.21}] $ytc
+stub -0.84 [expr {$ytoppc - 0.21}] $ya2
+stub -1.72 [expr {$ytoppc - 0.21}] $yvddb
+
 # draw its tracks, well and taps
 track $ydbs -1.32 2.22
-track $ylnc -0.66 1.05
+track $ylnc -0.97 1.05
 track $ytc -0.265 0.69
-track $ytk -0.22 1.56
+track $ytc -1.79 -1.10
+track $ytk -1.50 -0.22
 track $ylpc -0.10 2.00
-track $ycp 0.22 0.90
+track $ycp 0.22 1.34
+track $ya2 -1.79 -0.84
 rail $yvddb
 rect nwell -$half $ynwbottom $half $ynwc
 foreach x {-2.20 2.20} {tap n $x $yvddb}
@@ -577,14 +605,13 @@ tap p 2.20 $yvssc
 strap -2.30 [expr {$yrba + 0.16}] 0
 rect m2 -2.37 $ybottom -2.23 $yrbv
 jumper -2.30 $yrba $yrbv
-strap -1.79 [expr {$yvssn + 0.16}] 0
-jumper -1.79 $yvssn
 strap 1.79 [expr {$yvssn + 0.16}] 0
 jumper 1.79 $yvssn $yvssc
 jumper 0.84 $yvddv $yvddb
 # keep kfb between p and pb, which swing in opposite directions
 jumper -0.66 $yka $ykfa
 jumper -0.22 $ykfa $ykfv $ykfb $ytk
+jumper -1.79 $yarm $ytc $ya2
 jumper -0.66 $ypv $ypb $ypn $ylnc
 jumper 0.22 $ypba $ypbv $ypbb $ypbn
 jumper -1.32 $ydbb $ydbs
