@@ -33,8 +33,8 @@ xd_r    c   p   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436
 xd_c    vss c   vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=1.93 ad=1.218 as=1.218 pd=8.98 ps=8.98
 
 * recharge from the end of the pulse
-* one 0.84 um device has twice the drive of the old series pair and brings c back within 2 ns at ss, cold;
-* it shares its drawn diffusion with xd2_p, so both are equally tall
+* one 0.84 um device, twice the drive of the old series pair, keeps five reads at 3.333 ns within 5% of
+* each other at ss; it shares its drawn diffusion with xd2_p, so both are equally tall
 xd_p    c   p   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * arm, cleared by the pulse and set again once kfb has fallen
