@@ -379,8 +379,8 @@ foreach x {-1.76 -1.32 -0.88 -0.44 0.0 0.44} {device pfet $wpb 0.15 $x $ympb}
 foreach x {1.44 1.88} {device pfet 1.5 0.15 $x [expr {$ybotpb + 0.75}]}
 
 # place latch pull-downs, row NB
-# The row is as tall as the set stack, kfb and the arm in series, needs to
-# set the latch about as fast as one kfb device did.
+# The row is 0.84 um tall, because the set stack, kfb and the arm in series,
+# needs that width to set the latch about as fast as one kfb device did.
 set wnb 0.84
 foreach x {-1.76 -1.32 -0.88 -0.44 0.0} {device nfet $wnb 0.15 $x [expr {$ytopnb - $wnb / 2}]}
 device nfet 0.42 0.15 1.44 [expr {$ytopnb - 0.21}]
@@ -578,9 +578,9 @@ stub 1.78 [expr {$ytoppc - 0.42}] $yvddb
 stub 2.22 [expr {$ytoppc - 0.42}] $ydbp
 
 # wire the arm's output and supply
-set ya2 [expr {$ytoppc - 0.90}]
+set yarmp [expr {$ytoppc - 0.90}]
 stub -1.10 [expr {$ytopnc1 - 0.21}] $ytc
-stub -0.84 [expr {$ytoppc - 0.21}] $ya2
+stub -0.84 [expr {$ytoppc - 0.21}] $yarmp
 stub -1.72 [expr {$ytoppc - 0.21}] $yvddb
 
 # draw its tracks, well and taps
@@ -591,7 +591,7 @@ track $ytc -1.79 -1.10
 track $ytk -1.50 -0.22
 track $ylpc -0.10 2.00
 track $ycp 0.22 1.34
-track $ya2 -1.79 -0.84
+track $yarmp -1.79 -0.84
 rail $yvddb
 rect nwell -$half $ynwbottom $half $ynwc
 foreach x {-2.20 2.20} {tap n $x $yvddb}
@@ -611,7 +611,7 @@ jumper 0.84 $yvddv $yvddb
 # keep kfb between p and pb, which swing in opposite directions
 jumper -0.66 $yka $ykfa
 jumper -0.22 $ykfa $ykfv $ykfb $ytk
-jumper -1.79 $yarm $ytc $ya2
+jumper -1.79 $yarm $ytc $yarmp
 jumper -0.66 $ypv $ypb $ypn $ylnc
 jumper 0.22 $ypba $ypbv $ypbb $ypbn
 jumper -1.32 $ydbb $ydbs
