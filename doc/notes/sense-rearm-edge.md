@@ -46,3 +46,8 @@ The core benches preload `p` low and `c` at `vdd` with `.ic` and take the defaul
 That is the state a long idle leaves. On the extracted core at ss, 1.62 V, -40 C with five reads at 5 ns, the first pulse of the old strip was 1.1979 ns from `.ic`, after 1 us of idle, and after a 1 us supply ramp and 1 us of idle alike.
 A 2 ns transient operating point (`optran 0 0 0 50p 2n 0`) does not honour `.ic`, and it left `c` at 1.197 V, still charging through the old series pair, so that first pulse came out 14.5 ps short.
 The new strip recharges `c` within the lead time, and the four starts agree within 0.04 ps (1.14766 ns from `.ic`).
+
+The macro bench `pulse` at ss (`signoff sim signoff/regfile.toml pulse --corner ss -j 1`, with the extracted core in column 15 and the extracted strip on every other read port) gave 1.127 to 1.151 ns on port 0 of column 15 at -40 C and 1.283 to 1.309 ns at 100 C, over `tckh` of 0.4, 1.2 and 2.5 ns, with no extra pulse.
+Every other read port gave no pulse, and the bench counted 124 wrong bits in each run.
+In a rerun of the first 9 ns at `tckh` 0.4 ns, `kfb` of port 0 in column 14 never rose while word 15 was read, so its bitline was never discharged and the stored 1 was not in place.
+The macro takes its operating point from a 2 ns transient, which does not hold the benches' `.ic` preloads, so this comes from the start of the macro and not from the strip.
