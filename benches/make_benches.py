@@ -498,8 +498,10 @@ def write():
     ]
     preload = {0: 0, 15: FULL}
     preload.update(column_preload(lambda w: 0))
-    return Bench("write", "write: both ports, both values, enable width twe", cycles,
-                 preload=preload)
+    bench = Bench("write", "write: both ports, both values, enable width twe", cycles,
+                  preload=preload)
+    bench.every_bit_moves = True
+    return bench
 
 
 def collide():
@@ -522,6 +524,7 @@ def collide():
     preload.update(column_preload(lambda w: 0))
     bench = Bench("collide", "collide: same-word write collision, port 0 wins", cycles,
                   preload=preload)
+    bench.every_bit_moves = True
     watched = [(k, c.watch_wwl1) for k, c in enumerate(cycles) if c.watch_wwl1 is not None]
     bench.extra_saves = lambda: [f"xrf.wwl1_{w}" for _, w in watched]
 
@@ -591,8 +594,10 @@ def pattern():
                             w1=Port(column_word(step - 1), 0), r0=0, r1=15))
 
     preload = {w: 0 for w in range(WORDS)}
-    return Bench("pattern", "pattern: checkerboard, inverse and walking one on both ports",
-                 cycles, preload=preload)
+    bench = Bench("pattern", "pattern: checkerboard, inverse and walking one on both ports",
+                  cycles, preload=preload)
+    bench.every_bit_moves = True
+    return bench
 
 
 def startup():

@@ -263,6 +263,67 @@ Second reading of the changed plan
      - ``make test`` draws and extracts before the unit tests.
      - ``Makefile``, CI on a clean clone
 
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro was run outside its own benches once more: the timed model through
+March tests on every pairing of write and read port and seeded random traffic, the extracted
+core with mismatch at the two ends of the supply and temperature range, the extracted core
+with reads of a stored 1 in consecutive cycles at the model's shortest period, and one macro
+run with ngspice's time accounting. These are the cases that failed or came close.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The chopper's timing node ``c`` recharged only after ``kfb`` had fallen, through
+       two 0.84 um PMOS in series. Five reads of a stored 1 back to back on the extracted
+       core at ``ss`` gave 1.198 ns and then 1.049 to 1.062 ns at a 5 ns period (12.4%
+       short), four pulses of five at 3.333 ns and three at 2.778 ns, the model's
+       ``T_CYCLE`` there. No bench read a 1 from one bit in consecutive cycles on port 0.
+     - serious
+     - ``c`` recharges through one 0.84 um PMOS gated by ``p`` alone, so the recharge
+       starts as the pulse ends. An arm node, cleared by the pulse and set again only once
+       ``kfb`` and ``p`` are both low, keeps the latch from setting a second time while
+       ``kfb`` is still high. ``T_CYCLE`` is measured from consecutive reads of a 1.
+     - ``rearm`` rows of ``signoff/rf_col4.toml`` (five reads at 5 ns over the 20 supply,
+       temperature and process points, at 3.333 ns at every corner, each re-armed pulse
+       within 10% of the first); ``b2b`` cycles 6 to 10 with its 3.333 ns stretch rows at
+       every corner; ``model_periods``
+   * - E2
+     - Port 1's write window closes one ``go1`` delay after a read window, because its
+       replica starts on ``go1``, and ``rf_pgen`` drops a ``we1`` edge that arrives while
+       the window is open. Port 1 writing every 1.88 ns at ``tt`` would lose every second
+       write, while the model, whose ``T_WRITE`` came from the read row, wrote them all.
+     - serious
+     - The model bench characterises each write port through ``rf_wrctl``, and the model
+       takes ``T_WRITE0``, ``T_WRITE1`` and a shortest write period per port. A write edge
+       inside its port's open window makes the written word X with a warning.
+     - ``model_periods`` (the model's shortest read and port 1 write periods on the
+       macro at every corner); ``modeltb`` on both sides of each rule
+   * - E3
+     - The first pulse after idle on the extracted core at ``ss`` 1.62 V 100 C spanned
+       1.317 to 1.405 ns over 40 mismatch samples, one past 1.4 ns.
+     - serious
+     - Timing capacitor 4.2 um wide instead of 4.7 um, which centres the pulse between
+       both ends of the range.
+     - ``first_pulse_*`` rows of ``signoff/rf_col4.toml``, 30 samples at ``ss`` 1.62 V
+       100 C and at ``ff`` 1.98 V -40 C, every sample and mean with three sigma
+   * - E4
+     - CI took 3,967 s. One macro run spent about 111 s of 188 s on its operating point,
+       mostly in a failed direct Newton solve followed by gmin stepping.
+     - margin
+     - The operating point goes straight to gmin stepping (``optran 0 1 1`` in the
+       configuration's start-up lines). A short transient operating point would be
+       faster, but it drops every ``.ic`` preload, so it is only the last resort.
+     - CI wall time printed by ``.ci/run``; ``ci_wall_time`` in ``signoff/pending``
+
 Crossed corners
 ---------------
 

@@ -150,7 +150,8 @@ class Schedule(unittest.TestCase):
         bench = mb.write()
         initial, events = bench.pin_events()["wa00"]
         offsets = {re.sub(r"\{tlead\+\d+\*tcyc\+(.*)\}", r"\1", time) for time, _ in events}
-        self.assertEqual(offsets, {"0.3n+0", "-0.3n+0"})
+        # a bit that already holds its next value steps away 1 ns before the edge
+        self.assertEqual(offsets, {"0.3n+0", "-0.3n+0", "-1n+0"})
         bench = mb.collide()
         _, events = bench.pin_events()["wa10"]
         offsets = {re.sub(r"\{tlead\+\d+\*tcyc\+(.*)\}", r"\1", time) for time, _ in events}
@@ -202,8 +203,11 @@ class Schedule(unittest.TestCase):
                       and reads[(i, other)] == mb.FULL]
             self.assertTrue(moving, f"port {port}")
 
-    def test_b2b_moves_every_static_input_on_both_sides_of_its_edges(self):
-        bench = mb.b2b()
+    def test_every_static_input_moves_on_both_sides_of_its_edges(self):
+        for make in (mb.b2b, mb.write, mb.collide, mb.pattern):
+            self.check_inputs_move(make())
+
+    def check_inputs_move(self, bench):
         pins = bench.pin_events()
         checked = 0
         for name, (initial, events) in pins.items():
@@ -225,7 +229,7 @@ class Schedule(unittest.TestCase):
                 for offset in (f"-0.3n+{edge}", f"0.3n+{edge}"):
                     self.assertIn(bench.time(k, offset), changes, f"{name} cycle {k} {offset}")
                     checked += 1
-        print(f"b2b: {checked} input moves 0.3 ns from an edge")
+        print(f"{bench.name}: {checked} input moves 0.3 ns from an edge")
 
     def test_reading_a_word_being_written_is_refused(self):
         bench = mb.Bench("bad", "bad", [mb.Cycle(w0=mb.Port(3, 1), r0=3)], preload={3: 0})
