@@ -1,18 +1,39 @@
 # Preloaded cells lost under the transient operating point
 
-With `optran 0 0 0 50p 2n 0` among the configuration's start-up lines, ngspice takes `.ic`
-only as the starting values of the short transient that finds the operating point, and no
-longer holds those nodes while it runs. In the macro the cells that `b2b` preloads with a 1
-came out of the operating point at 0 V (`xrf.xcol0.xw15.q` at 29 uV), and the chopper timing
-nodes that `.ic` sets to `vdd` came out at 1.37 V. `b2b` then read no 1 from the preloaded
-words 15 and 5 in its first cycles, and counted 50 wrong bits at `tt` at both 5 and 3.333 ns
-(`signoff sim signoff/regfile.toml b2b --corner tt -j 2 --out build/b`, extracted core and
-strips). A lone latch of two inverters with a 2 kohm pull-down on its high node keeps its
-`.ic` value under ngspice's default operating point and loses it under the same `optran`
-line.
+With `optran 0 0 0 50p 2n 0` among the configuration's start-up lines, ngspice finds the
+operating point by a short transient that does not hold the `.ic` nodes. In the macro the
+cells that `b2b` preloads with a 1 came out of the operating point at 0 V
+(`xrf.xcol0.xw15.q` at 29 uV), and the chopper timing nodes that `.ic` sets to `vdd` came out
+at 1.37 V. `b2b` then read no 1 from the preloaded words 15 and 5 in its first cycles and
+counted 50 wrong bits at `tt` at both 5 and 3.333 ns, and every `pulse` run counted 124 or
+128 (`signoff sim`, extracted core and strips). A lone latch of two inverters keeps its
+`.ic` value under ngspice's default operating point and loses it under the same line. The
+`access` bench, which writes its cells before it reads them, gave the same times under both.
 
-With the `optran` line left out of a copy of the configuration, the same deck gives 0 wrong
-bits at both periods (`build/b_gmin_tt`, extracted core and strips). Every bench that reads a
-1 preloaded by `.ic` is exposed (`b2b` and `pulse`), and every bench depends on the chopper
-and window latches that `.ic` sets. The operating point must therefore hold `.ic`, or the
-benches must set their cells by writes, before macro figures are taken with `optran`.
+Taking every cell by a write would lengthen every bench, so the `.ic` preloads stay and the
+operating point must hold them. ngspice's default first tries a direct Newton solve, then
+gmin stepping, then source stepping, and keeps the transient for last. On the macro the
+direct solve converged in about 50 iterations for half of the benches (all of `pulse` at
+`tt`), and failed after its 100 iterations for the rest (`access` at `tt`, most `ss` runs,
+`startup`), which then went on to gmin stepping. Raising the limit to 1,000 iterations made
+the failing solves run for minutes without converging. `optran 0 1 1 50p 2n 0` skips the
+direct solve and keeps gmin stepping, source stepping and the transient fallback, in that
+order.
+
+One `pulse` run at `tt` (`tckh` 1.2 ns), with ngspice's `rusage`, on a loaded machine:
+
+| operating point | expansion | operating point | transient | total |
+|---|---|---|---|---|
+| default, direct solve converged | 23 s | 36 s | 73 s | 133 s |
+| `optran 0 1 1`, gmin stepping | 30 s | 54 s | 95 s | 181 s |
+
+A run whose direct solve fails spends its 100 iterations (about 35 s) before the same gmin
+stepping, so the change saves that time on about half of the runs and costs about 18 s on the
+others. The gain on the whole sign-off is small, and most of each run is the transient
+itself, so `ci_wall_time` stays open.
+
+The figures do not move. `signoff sim signoff/regfile.toml access b2b write collide pulse
+startup --corner tt,ss` with the default operating point and with `optran 0 1 1`, on the
+chopper of that revision, gave equal counts everywhere (errors, extra pulses) and equal
+figures within 0.034 ps for read access, 0.018 ps for the `dout` pulse width, and exactly
+equal `rbl_min_pct`, `rbl_read0_min_pct` and `wwl1_peak_pct`.
