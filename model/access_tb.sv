@@ -28,7 +28,10 @@ module access_tb;
     .T_ACCESS1 (`RF_T_ACCESS1),
     .T_PULSE   (`RF_T_PULSE),
     .T_CYCLE   (`RF_T_CYCLE),
-    .T_WRITE   (`RF_T_WRITE)
+    .T_WRITE0  (`RF_T_WRITE0),
+    .T_WRITE1  (`RF_T_WRITE1),
+    .T_WPERIOD0(`RF_T_WPERIOD0),
+    .T_WPERIOD1(`RF_T_WPERIOD1)
   ) dut (.*);
 
   logic [3:0] word [READS] = '{4'd0, 4'd15, 4'd15};

@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
-NAMES = ("RF_T_ACCESS0", "RF_T_ACCESS1", "RF_T_PULSE", "RF_T_CYCLE", "RF_T_WRITE")
+NAMES = ("RF_T_ACCESS0", "RF_T_ACCESS1", "RF_T_PULSE", "RF_T_CYCLE", "RF_T_WRITE0", "RF_T_WRITE1",
+         "RF_T_WPERIOD0", "RF_T_WPERIOD1")
 
 
 def read_timing(path):
@@ -14,6 +15,13 @@ def read_timing(path):
     missing = [name for name in NAMES if name not in values]
     if missing:
         sys.exit(f"{path}: missing {', '.join(missing)}")
+    for name in NAMES:
+        try:
+            number = float(values[name])
+        except ValueError:
+            sys.exit(f"{path}: {name} is not a number ({values[name]})")
+        if not number > 0:
+            sys.exit(f"{path}: {name} is not a positive time ({values[name]})")
     return values
 
 

@@ -11,6 +11,7 @@ module modeltb;
   localparam real LATE      = 0.1;
   localparam real SKEW      = 0.1;
   localparam real SHORT     = 0.5;
+  localparam real MARGIN    = 0.01;
   localparam real TOLERANCE = 0.001;
   localparam int  REPORTS   = 20;
 
@@ -146,6 +147,33 @@ module modeltb;
       wa0 = address;
     else
       wa1 = address;
+  endtask
+
+  task automatic set_enable(input int port, input logic value);
+    if (port == 0)
+      we0 = value;
+    else
+      we1 = value;
+  endtask
+
+  task automatic enable_pulse(input int port, input real high);
+    set_enable(port, 1);
+    #(high) set_enable(port, 0);
+  endtask
+
+  function automatic real write_time(input int port);
+    return port == 0 ? dut.T_WRITE0 : dut.T_WRITE1;
+  endfunction
+
+  function automatic real write_period(input int port);
+    return port == 0 ? dut.T_WPERIOD0 : dut.T_WPERIOD1;
+  endfunction
+
+  task automatic check_warnings(input int count, input bit warned, input string what);
+    if (warned && dut.warnings == count)
+      fail(1, {what, ", no warning"});
+    else if (!warned && dut.warnings != count)
+      fail(1, {what, ", unexpected warning"});
   endtask
 
   task automatic set_data(input int port, input logic [15:0] data);
@@ -437,6 +465,123 @@ module modeltb;
     check_word(2, 16'h9999, $sformatf("read after write port %0d wrote", port));
   endtask
 
+  // Read twice, the second edge one period after the first
+  task automatic read_period(input real period, input bit good);
+    int seen;
+    string what;
+    what = $sformatf("reads %0.3f ns apart, T_CYCLE %0.3f ns", period, dut.T_CYCLE);
+    write_word(0, 1, 16'hbeef);
+    write_word(0, 0, 16'h4d2e);
+    ra0 = 1;
+    ra1 = 1;
+    seen = dut.warnings;
+    fork
+      cycle(.clk_high(period / 2));
+      #(SETTLE + access(0) + dut.T_PULSE / 2) extra[0] = dout0;
+      #(SETTLE + access(1) + dut.T_PULSE / 2) extra[1] = dout1;
+      #(SETTLE + period / 2) begin
+        ra0 = 0;
+        ra1 = 0;
+      end
+      #(period) cycle(.clk_high(period / 2));
+    join
+    check_warnings(seen, !good, what);
+    check_value(extra[0], 16'hbeef, {what, ", first read, port 0"});
+    check_value(extra[1], 16'hbeef, {what, ", first read, port 1"});
+    check_read(0, good ? 16'h4d2e : 'x, {what, ", second read"});
+    check_read(1, good ? 16'h4d2e : 'x, {what, ", second read"});
+  endtask
+
+  // Write words 3 and 4 through one port, the second edge one period after the first
+  task automatic write_period_rule(input int port, input real period, input bit good);
+    int seen;
+    string what;
+    what = $sformatf("writes of port %0d %0.3f ns apart, T_WPERIOD%0d %0.3f ns",
+                     port, period, port, write_period(port));
+    write_word(port, 3, 16'h0001);
+    write_word(port, 4, 16'h0002);
+    set_address(port, 3);
+    set_data(port, 16'h1357);
+    seen = dut.warnings;
+    #(SETTLE);
+    fork
+      enable_pulse(port, period / 2);
+      #(period / 2) begin
+        set_address(port, 4);
+        set_data(port, 16'h2468);
+      end
+      #(period) enable_pulse(port, period / 2);
+    join
+    #(SETTLE + write_time(port));
+    check_warnings(seen, !good, what);
+    check_word(3, 16'h1357, {what, ", first word"});
+    check_word(4, good ? 16'h2468 : 'x, {what, ", second word"});
+  endtask
+
+  // Write word 9 through both ports, we1 rising gap ns after we0
+  task automatic collide(input real gap, input logic [15:0] want, input string what);
+    int seen;
+    write_word(0, 9, 16'h0000);
+    wa0 = 9;
+    wa1 = 9;
+    wd0 = 16'h0ff0;
+    wd1 = 16'hf00f;
+    seen = dut.warnings;
+    #(SETTLE);
+    fork
+      #(gap < 0 ? -gap : 0) enable_pulse(0, CLK_HIGH);
+      #(gap > 0 ? gap : 0) enable_pulse(1, CLK_HIGH);
+    join
+    #(SETTLE + dut.T_WRITE1);
+    check_warnings(seen, 0, what);
+    check_word(9, want, what);
+  endtask
+
+  // Read word 2 with the clock edge delay ns after a write of it starts
+  task automatic read_after_write(input int port, input real delay, input bit good);
+    int seen;
+    string what;
+    what = $sformatf("read %0.3f ns after write port %0d starts, T_WRITE%0d %0.3f ns",
+                     delay, port, port, write_time(port));
+    write_word(port, 2, 16'h6666);
+    set_address(port, 2);
+    set_data(port, 16'h9999);
+    ra0 = 2;
+    ra1 = 2;
+    seen = dut.warnings;
+    fork
+      #(SETTLE) enable_pulse(port, CLK_HIGH);
+      cycle(.settle(SETTLE + delay));
+    join
+    check_warnings(seen, !good, what);
+    check_read(0, good ? 16'h9999 : 'x, what);
+    check_read(1, good ? 16'h9999 : 'x, what);
+  endtask
+
+  // Check each period and window rule just inside and just outside its bound
+  task automatic period_rules();
+    read_period(dut.T_CYCLE + MARGIN, 1);
+    read_period(dut.T_CYCLE - MARGIN, 0);
+    for (int port = 0; port < 2; port++) begin
+      write_period_rule(port, write_period(port) + MARGIN, 1);
+      write_period_rule(port, write_period(port) - MARGIN, 0);
+      read_after_write(port, write_time(port) + MARGIN, 1);
+      read_after_write(port, write_time(port) - MARGIN, 0);
+    end
+
+    // Port 1's window is the longer one
+    read_after_write(1, dut.T_WRITE0 + MARGIN, 0);
+
+    // Port 0 first wins while its window is open, then port 1 writes after it
+    collide(dut.T_WRITE0 - MARGIN, 16'h0ff0, "we1 just inside port 0's window");
+    collide(dut.T_WRITE0 + MARGIN, 16'hf00f, "we1 just after port 0's window");
+
+    // Port 1 first loses to port 0 whether or not its window is still open
+    collide(-(dut.T_WRITE1 - MARGIN), 16'h0ff0, "we0 just inside port 1's window");
+    collide(-(dut.T_WRITE1 + MARGIN), 16'h0ff0, "we0 just after port 1's window");
+    section("period and window rules");
+  endtask
+
   initial begin
     power_up();
 
@@ -454,6 +599,7 @@ module modeltb;
     read_address_rules();
     write_rules(0);
     write_rules(1);
+    period_rules();
     check_idle = 1;
     check_word(0, 16'h4d2e, "normal read with idle checks");
     section("pulse and timing rules");

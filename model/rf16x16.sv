@@ -4,11 +4,14 @@
 
 module rf16x16 #(
   // typical corner as characterised, model/timing/ holds every corner
-  parameter real T_ACCESS0      = 1.1456,
-  parameter real T_ACCESS1      = 1.1528,
-  parameter real T_PULSE        = 0.8901,
-  parameter real T_CYCLE        = 1.8801,
-  parameter real T_WRITE        = 1.5577,
+  parameter real T_ACCESS0      = 1.1436,
+  parameter real T_ACCESS1      = 1.1509,
+  parameter real T_PULSE        = 0.8890,
+  parameter real T_CYCLE        = 2.2540,
+  parameter real T_WRITE0       = 1.5666,
+  parameter real T_WRITE1       = 2.2769,
+  parameter real T_WPERIOD0     = 1.6463,
+  parameter real T_WPERIOD1     = 2.6786,
 
   // interface rules
   parameter real T_SETUP        = 0.3,
@@ -43,6 +46,7 @@ module rf16x16 #(
 
   logic [15:0] cells [16];
   real         write_start [2][16];
+  int          warnings = 0;
 
   assign dout0 = dout[0];
   assign dout1 = dout[1];
@@ -97,6 +101,7 @@ module rf16x16 #(
     assign dout[p] = level;
 
     function automatic void warn(input string rule);
+      warnings++;
       $display("Warning: %0.3f ns, rf16x16 read port %0d, %s", $realtime, p, rule);
     endfunction
 
@@ -116,8 +121,8 @@ module rf16x16 #(
                                               input logic [3:0] address);
       if (number != reads || read_spoiled)
         return 'x;
-      if (at_most(clk_edge - write_start[0][address], T_WRITE)
-          || at_most(clk_edge - write_start[1][address], T_WRITE)) begin
+      if (at_most(clk_edge - write_start[0][address], T_WRITE0)
+          || at_most(clk_edge - write_start[1][address], T_WRITE1)) begin
         warn($sformatf("word %0d written during the read, data X", address));
         return 'x;
       end
@@ -204,6 +209,9 @@ module rf16x16 #(
 
   // Write ports
   for (genvar p = 0; p < 2; p++) begin : write_port
+    localparam real T_WRITE   = (p == 0) ? T_WRITE0 : T_WRITE1;
+    localparam real T_WPERIOD = (p == 0) ? T_WPERIOD0 : T_WPERIOD1;
+
     int          writes = 0;
     int          completed = 0;
     event        write_done;
@@ -217,6 +225,7 @@ module rf16x16 #(
     logic [3:0]  current_address;
 
     function automatic void warn(input string rule);
+      warnings++;
       $display("Warning: %0.3f ns, rf16x16 write port %0d, %s", $realtime, p, rule);
     endfunction
 
@@ -226,11 +235,12 @@ module rf16x16 #(
           write_start[p][w] = write_edge;
     endtask
 
-    // Drop a port 1 write when port 0 starts on the same word within T_WRITE of it
+    // Drop a port 1 write when port 0 starts on the same word while either window is open
+    // Port 0 may start up to T_WRITE1 after port 1, or up to T_WRITE0 before it.
     function automatic bit overruled(input logic [3:0] address, input real we_edge);
       real gap;
       gap = write_start[0][address] - we_edge;
-      return p == 1 && below(gap, T_WRITE) && below(-gap, T_WRITE);
+      return p == 1 && below(gap, T_WRITE1) && below(-gap, T_WRITE0);
     endfunction
 
     task automatic write_cycle(input int number, input real we_edge, input logic [3:0] address,
@@ -265,6 +275,8 @@ module rf16x16 #(
     always @(posedge we[p]) begin
       logic [15:0] spoiled;
       logic [15:0] both;
+      real period;
+      period = $realtime - write_edge;
       writes++;
       write_edge = $realtime;
       write_address = wa[p];
@@ -272,6 +284,12 @@ module rf16x16 #(
       mark_started(word_mask(write_address));
 
       spoiled = '0;
+      // The macro drops an edge that arrives while the port's window is still open
+      if (below(period, T_WPERIOD)) begin
+        warn($sformatf("we%0d period %0.3f ns below T_WPERIOD%0d %0.3f ns, %s X",
+                       p, period, p, T_WPERIOD, word_list(word_mask(write_address))));
+        spoiled |= word_mask(write_address);
+      end
       if ($isunknown(write_address)) begin
         warn($sformatf("wa%0d unknown at we%0d, every word X", p, p));
         spoiled = '1;

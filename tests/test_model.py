@@ -8,7 +8,9 @@ import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+import collect_timing  # noqa: E402
 import model_bench as mbench  # noqa: E402
+import periods  # noqa: E402
 
 VDD = 1.8
 EDGE = 50e-12
@@ -16,7 +18,7 @@ EDGE = 50e-12
 
 def control_section(deck):
     """The .control block of a characterisation deck, which holds its measurements."""
-    text = (ROOT / "model" / deck).read_text()
+    text = deck if "\n" in deck else (ROOT / "model" / deck).read_text()
     start = text.index(".control")
     return text[start:text.index(".endc") + len(".endc")]
 
@@ -35,7 +37,7 @@ def ramp(events, end):
 
 def stand_in(deck, waves, params, end):
     """Run a deck's measurements on ideal waveforms with known crossings."""
-    lines = ["stand-in for " + deck, "vdd vdd 0 " + str(VDD)]
+    lines = ["stand-in for " + deck.splitlines()[0], "vdd vdd 0 " + str(VDD)]
     for name, value in params.items():
         lines.append(f"v{name} {name} 0 {value}")
     for node, events in waves.items():
@@ -120,6 +122,269 @@ class ColumnMeasures(unittest.TestCase):
             self.measure(waves)
 
 
+class CycleMeasures(unittest.TestCase):
+    """Five reads of a 1 a port, with a clock edge every 2.5 ns from 3 ns."""
+
+    period = 2.5
+
+    def waves(self, width=0.8, level=VDD, skip=None):
+        lead, period = 3e-9, self.period * 1e-9
+        waves = {}
+        for port in (0, 1):
+            dout = []
+            rbl = []
+            for k in range(6):
+                edge = lead + k * period
+                if k < 5 and (port, k) != skip:
+                    rise = edge + (1.0 + 0.1 * port) * 1e-9
+                    dout += [(rise, level), (rise + width * 1e-9, 0)]
+                rbl += [(edge + 0.5e-9, 0), (edge + 2.0e-9, VDD)]
+            waves[f"dout{port}"] = dout
+            waves[f"rbl{port}"] = [(1e-9, VDD)] + rbl
+        return waves
+
+    def measure(self, waves):
+        print("running char_cycle measurements on a stand-in", flush=True)
+        params = {"ptlead": "3e-9", "ptper0": f"{self.period}e-9", "ptper1": f"{self.period}e-9"}
+        text = stand_in("char_cycle.sp", waves, params, 20e-9)
+        return mbench.lenient_values(text, "cycle_s", "cycle_v")
+
+    def test_known_reads(self):
+        values = self.measure(self.waves())
+        for port in (0, 1):
+            for k in range(5):
+                self.assertAlmostEqual(values[f"r{port}_{k}"] - values[f"e{port}_{k}"],
+                                       1.0 + 0.1 * port, delta=0.003)
+                self.assertAlmostEqual(values[f"f{port}_{k}"] - values[f"r{port}_{k}"], 0.8,
+                                       delta=0.003)
+                self.assertGreater(values[f"peak{port}_{k}"], 0.99)
+            self.assertEqual(mbench.cycle_check(values, port, self.period), [])
+
+    def test_short_pulse_fails(self):
+        values = self.measure(self.waves(width=0.45))
+        self.assertTrue(mbench.cycle_check(values, 0, self.period))
+        self.assertTrue(mbench.cycle_check(values, 1, self.period))
+
+    def test_missing_read_fails_its_port_only(self):
+        values = self.measure(self.waves(skip=(1, 2)))
+        self.assertEqual(mbench.cycle_check(values, 0, self.period), [])
+        self.assertIn("read 2 gave no pulse of its own", mbench.cycle_check(values, 1, self.period))
+
+    def test_low_pulse_fails(self):
+        values = self.measure(self.waves(level=0.7 * VDD))
+        self.assertTrue(mbench.cycle_check(values, 0, self.period))
+
+    def test_slow_bitline_fails(self):
+        values = {}
+        for k in range(5):
+            values.update({f"e0_{k}": 2.5 * k, f"r0_{k}": 2.5 * k + 1.0,
+                           f"f0_{k}": 2.5 * k + 1.8, f"peak0_{k}": 1.0, f"rbl0_{k}": 0.95})
+        self.assertEqual(mbench.cycle_check(values, 0, 2.5), [])
+        values["rbl0_3"] = 0.89
+        self.assertEqual(mbench.cycle_check(values, 0, 2.5),
+                         ["read 3 bitline at 89.0% at the next edge"])
+        values["rbl0_3"] = 0.95
+        values["f0_4"] = values["r0_4"] + 1.45
+        self.assertEqual(mbench.cycle_check(values, 0, 2.5), ["read 4 pulse 1.450 ns"])
+        values["f0_4"] = None
+        self.assertEqual(mbench.cycle_check(values, 0, 2.5), ["read 4 not measured"])
+
+
+class WriteMeasures(unittest.TestCase):
+    """Two writes a port: port 0 every 1.8 ns, port 1 every 2.9 ns, from 2 ns."""
+
+    def waves(self, early=0.0):
+        lead = 2e-9
+        waves = {}
+        timing = {0: (1.8, 0.2, 0.45, 1.2, 1.55), 1: (2.9, 0.2, 1.15, 1.9, 2.25)}
+        for port, (period, win, line, line_off, close) in timing.items():
+            first, second = lead, lead + period * 1e-9
+            waves[f"we{port}"] = [(first, VDD), (first + 1e-9, 0), (second, VDD), (second + 1e-9, 0)]
+            waves[f"wwin{port}"] = []
+            node = "wl0_15" if port == 0 else "wl1_0"
+            waves[node] = []
+            for start, shift in ((first, 0.0), (second, early if port == 1 else 0.0)):
+                waves[f"wwin{port}"] += [(start + win * 1e-9, VDD), (start + close * 1e-9, 0)]
+                waves[node] += [(start + (line - shift) * 1e-9, VDD), (start + line_off * 1e-9, 0)]
+            waves[f"xwctl.xpg{port}.arm"] = [(1e-9, VDD), (first + 0.25e-9, 0),
+                                             (first + (close - 0.02) * 1e-9, VDD),
+                                             (second + 0.25e-9, 0), (second + (close - 0.02) * 1e-9, VDD)]
+        waves["go1"] = [(lead + 0.95e-9, VDD), (lead + 2.3e-9, 0),
+                        (lead + (2.9 + 0.95 - early) * 1e-9, VDD), (lead + 5.2e-9, 0)]
+        return waves
+
+    def measure(self, waves):
+        print("running char_write measurements on a stand-in", flush=True)
+        params = {"ptlead": "2e-9", "ptper0": "1.8e-9", "ptper1": "2.9e-9"}
+        text = stand_in("char_write.sp", waves, params, 9e-9)
+        return mbench.lenient_values(text, "write_s", "write_v")
+
+    def test_known_delays(self):
+        values = self.measure(self.waves())
+        expected = {"w1_0": 0.2, "l1_0": 0.45, "f1_0": 1.2, "c1_0": 1.55, "r1_0": 1.53,
+                    "w1_1": 0.2, "l1_1": 1.15, "f1_1": 1.9, "c1_1": 2.25, "g1_1": 0.95}
+        for name, value in expected.items():
+            port = name[-1]
+            self.assertAlmostEqual(values[name] - values[f"a1_{port}"], value, delta=0.003, msg=name)
+        self.assertAlmostEqual(values["a2_1"] - values["a1_1"], 2.9, delta=0.003)
+        self.assertAlmostEqual(values["peak1_0"], 1.0, delta=0.01)
+        self.assertEqual(mbench.write_check(values, 0), [])
+        self.assertEqual(mbench.write_check(values, 1), [])
+
+    def test_early_go1_fails(self):
+        values = self.measure(self.waves(early=0.3))
+        self.assertEqual(mbench.write_check(values, 0), [])
+        self.assertEqual(mbench.write_check(values, 1),
+                         ["go1 rose 0.650 ns after we, first write 0.950 ns"])
+
+    def test_dropped_write_fails(self):
+        waves = self.waves()
+        waves["wwin1"] = waves["wwin1"][:2]
+        values = self.measure(waves)
+        self.assertEqual(mbench.write_check(values, 0), [])
+        self.assertEqual(mbench.write_check(values, 1), ["second write not measured"])
+
+    def test_tolerance_both_ways(self):
+        first = {"a1_1": 0.0, "c1_1": 2.0, "g1_1": 1.0, "peak1_1": 1.0}
+        for shift, good in ((0.015, True), (-0.015, True), (0.025, False), (-0.025, False)):
+            values = dict(first, a2_1=3.0, c2_1=5.0, g2_1=4.0 + shift, peak2_1=1.0)
+            self.assertEqual(mbench.write_check(values, 1) == [], good, shift)
+            values = dict(first, a2_1=3.0, c2_1=5.0 + 2 * shift, g2_1=4.0, peak2_1=1.0)
+            self.assertEqual(mbench.write_check(values, 1) == [], good, shift)
+        values = dict(first, a2_1=3.0, c2_1=5.0, g2_1=4.0, peak2_1=0.9)
+        self.assertEqual(mbench.write_check(values, 1), ["wordline peaks at 90%, first write 100%"])
+        values["peak1_1"] = 0.92
+        self.assertEqual(mbench.write_check(values, 1), [])
+
+
+class Search(unittest.TestCase):
+
+    def test_bisection_per_port(self):
+        thresholds = {0: 2.37, 1: 3.91}
+        runs = []
+
+        def trial(periods):
+            runs.append(dict(periods))
+            return {p: [] if periods[p] >= thresholds[p] else ["too short"] for p in periods}
+
+        found, resolution = mbench.bisect("test", {0: 1.0, 1: 1.0}, {0: 5.0, 1: 5.0}, 6, trial)
+        self.assertEqual(len(runs), 7)
+        for port in (0, 1):
+            self.assertAlmostEqual(resolution[port], 4.0 / 64)
+            self.assertGreaterEqual(found[port], thresholds[port])
+            self.assertLess(found[port] - thresholds[port], resolution[port])
+
+    def test_top_must_pass(self):
+        def trial(periods):
+            return {0: [], 1: ["too short"]}
+        with self.assertRaises(SystemExit):
+            mbench.bisect("test", {0: 1.0, 1: 1.0}, {0: 5.0, 1: 5.0}, 3, trial)
+
+    def test_earlier_top_run_is_reused(self):
+        runs = []
+
+        def trial(periods):
+            runs.append(periods)
+            return {0: [], 1: []}
+        found, _ = mbench.bisect("test", {0: 1.0, 1: 2.0}, {0: 5.0, 1: 5.0}, 2, trial,
+                                 {0: [], 1: []})
+        self.assertEqual(len(runs), 2)
+        self.assertEqual(found, {0: 2.0, 1: 2.75})
+
+
+class PeriodDeck(unittest.TestCase):
+    """The macro deck's read checks on ideal data-out pulses."""
+
+    tcyc, twp, lead = 2.4, 2.9, 3.0
+
+    def reads(self):
+        bench = periods.PeriodBench(periods.CYCLES, self.tcyc, self.twp)
+        starts = []
+        for index in range(len(periods.CYCLES)):
+            before = [row[0] for row in periods.CYCLES[:index]]
+            starts.append(self.lead + before.count("twp") * self.twp + before.count("tcyc") * self.tcyc)
+        return list(bench.reads()), starts
+
+    def waves(self, flip=None):
+        reads, starts = self.reads()
+        waves = {f"dout{p}_{b}": [] for p in (0, 1) for b in range(16)}
+        for index, port, word, value in reads:
+            for bit in range(16):
+                one = periods.expected_bit(word, value, bit)
+                if (index, port, bit) == flip:
+                    one = 1 - one
+                if one:
+                    rise = (starts[index] + 1.2) * 1e-9
+                    waves[f"dout{port}_{bit}"] += [(rise, VDD), (rise + 0.9e-9, 0)]
+        return waves, starts
+
+    def measure(self, waves, end):
+        print("running the period deck's read checks on a stand-in", flush=True)
+        deck = periods.deck(self.tcyc, self.twp)
+        params = {"ptlead": f"{self.lead}e-9", "ptcyc": f"{self.tcyc}e-9", "ptwp": f"{self.twp}e-9"}
+        return stand_in(deck, waves, params, end)
+
+    def test_every_read_its_own_measure(self):
+        deck = periods.deck(self.tcyc, self.twp)
+        reads, _ = self.reads()
+        self.assertEqual(deck.count("meas tran r"), 16 * len(reads))
+        self.assertEqual(len(reads), 12)
+        self.assertNotIn(".q)=", deck)
+        self.assertNotIn("_q)=", deck)
+        self.assertIn(".param tcyc=2.4000n tckh=1n twe=1n tlead=3n twp=2.9000n", deck)
+
+    def test_writes_change_their_cells(self):
+        memory = {}
+        changed = 0
+        for _, write0, write1, _, _ in periods.CYCLES:
+            for write in (write1, write0):
+                if write is not None and write.addr in memory:
+                    self.assertNotEqual(memory[write.addr] & (1 << 15), write.data & (1 << 15))
+                    changed += 1
+                if write is not None:
+                    memory[write.addr] = write.data
+        self.assertEqual(changed, 6)
+
+    def test_right_data_reads_clean(self):
+        waves, starts = self.waves()
+        text = self.measure(waves, (starts[-1] + self.tcyc + 1.0) * 1e-9)
+        self.assertEqual(mbench.printed_values(text, "period_errors"), [0.0])
+
+    def test_one_wrong_bit_counts(self):
+        waves, starts = self.waves(flip=(11, 1, 15))
+        text = self.measure(waves, (starts[-1] + self.tcyc + 1.0) * 1e-9)
+        self.assertEqual(mbench.printed_values(text, "period_errors"), [1.0])
+
+    def test_missing_read_voids_the_run(self):
+        waves, starts = self.waves()
+        text = self.measure(waves, (starts[-1] + 1.0) * 1e-9)
+        self.assertEqual(mbench.printed_values(text, "period_errors"), [])
+
+
+class TimingFile(unittest.TestCase):
+
+    def write(self, text):
+        folder = tempfile.mkdtemp()
+        path = pathlib.Path(folder) / "timing.svh"
+        path.write_text(text)
+        return path
+
+    def full(self):
+        return "".join(f"`define {name} 1.2345\n" for name in collect_timing.NAMES)
+
+    def test_reads_every_name(self):
+        values = collect_timing.read_timing(self.write(self.full()))
+        self.assertEqual(values["RF_T_WPERIOD1"], "1.2345")
+
+    def test_missing_name_fails(self):
+        with self.assertRaises(SystemExit):
+            collect_timing.read_timing(self.write(self.full().replace("RF_T_WRITE1", "RF_T_OTHER")))
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(SystemExit):
+            collect_timing.read_timing(self.write(self.full().replace("1.2345", "abc", 1)))
+
+
 class Composition(unittest.TestCase):
 
     def blocks(self, close, recover):
@@ -137,8 +402,24 @@ class Composition(unittest.TestCase):
     def test_cycle_takes_the_slower_port_in_both_orders(self):
         self.assertAlmostEqual(self.blocks((1.5, 1.7), (0.3, 0.4))["RF_T_CYCLE"], 2.1)
         self.assertAlmostEqual(self.blocks((1.7, 1.5), (0.4, 0.3))["RF_T_CYCLE"], 2.1)
-        self.assertAlmostEqual(self.blocks((1.7, 1.5), (0.4, 0.3))["RF_T_WRITE"], 1.7)
-        self.assertAlmostEqual(self.blocks((1.5, 1.7), (0.3, 0.4))["RF_T_WRITE"], 1.7)
+
+    def test_searched_periods(self):
+        row = {"t_row0": 0.4, "t_row1": 0.5, "t_close0": 1.5, "t_close1": 1.7}
+        column = {"t_col0": 0.7, "t_col1": 0.6, "pw0": 0.8, "pw1": 1.0, "t_rec0": 0.3,
+                  "t_rec1": 0.4}
+        write = {"t_wclose0": 1.55, "t_wclose1": 2.3}
+        for cycle in ({0: 2.6, 1: 2.41}, {0: 2.41, 1: 2.6}):
+            delays = mbench.timing(row, column, write, cycle, {0: 1.6, 1: 3.0})
+            self.assertAlmostEqual(delays["RF_T_CYCLE"], 2.6)
+        delays = mbench.timing(row, column, write, {0: 1.9, 1: 2.0}, {0: 1.6, 1: 3.00001})
+        self.assertAlmostEqual(delays["RF_T_CYCLE"], 2.1)
+        self.assertAlmostEqual(delays["RF_T_WRITE0"], 1.55)
+        self.assertAlmostEqual(delays["RF_T_WRITE1"], 2.3)
+        self.assertAlmostEqual(delays["RF_T_WPERIOD0"], 1.6)
+        self.assertAlmostEqual(delays["RF_T_WPERIOD1"], 3.0001)
+        delays = mbench.timing(row, column, write, {0: 1.9, 1: 2.0}, {0: 1.2, 1: 2.0})
+        self.assertAlmostEqual(delays["RF_T_WPERIOD0"], 1.55)
+        self.assertAlmostEqual(delays["RF_T_WPERIOD1"], 2.3)
 
     def test_garbled_value_fails(self):
         with self.assertRaises(SystemExit):
