@@ -60,6 +60,8 @@ unknown after power-up, there is no reset, and every read port comes up idle wit
 | `we0`, `we1` rising edge from `clk` rising edge | -0.1 | 0.1 | ns |
 | `ra`, `wa`, `wd` setup to the edge that uses them | 0.3 | | ns |
 | `ra`, `wa`, `wd` hold after that edge | 0.3 | | ns |
+| `clk` period, shortest the model accepts | `T_CYCLE` of the corner, table below | | ns |
+| period of `we0` or `we1` on its own port, shortest the model accepts | `T_WPERIOD0`, `T_WPERIOD1` of the corner, table below | | ns |
 
 Inputs can change while `clk` or `we` is still high, because each port closes its latches
 as its window opens and opens them again only after its wordline has fallen. The read
@@ -68,21 +70,38 @@ points (row block of the model bench), inside the 0.3 ns hold time. Reads at
 300 MHz (3.33 ns period) work at the typical corner but are not signed off at the other
 corners.
 
+The signed-off read period is 5 ns. The shorter periods of the model are characterised at
+each corner and shown on transistors by one run of the model bench at that corner, which
+reads a stored 1 on both ports in consecutive cycles at `T_CYCLE` and writes on port 1 at
+`T_WPERIOD1`. Port 0's shortest write period comes from the write block alone, and on
+transistors port 0 has written only at port 1's period. A write edge that arrives while its
+own port's window is still open is ignored by the macro. Port 1's window closes later than
+port 0's, because port 1's wordline starts on a delayed copy of its window (`go1`) that
+leaves time for the collision check, and that delay must also recover before the next edge.
+
 ## Characteristics
 
-The figures below are from the CI run of commit f0d98ca, listed in full in the README.
-The read access, pulse width, cycle and write time per corner come from its model bench,
-whose transistor read path is the `access` bench with the extracted core in column 15 and
-the extracted read strip on every other read port. The model figures are the block
-characterisation that the model uses.
+The figures per corner below are from the model bench runs of commit 241227f
+(`signoff sim signoff/regfile.toml model --corner C`), made one corner at a time outside CI.
+Their transistor read path is the `access` bench with the extracted core in column 15 and the
+extracted read strip on every other read port, and the other blocks are schematics. The model
+figures are the block characterisation that the model uses. The last column counts the wrong
+bits of the macro run at the model's shortest periods (reads of a stored 1 on both ports at
+`T_CYCLE`, port 1 writing at `T_WPERIOD1`, every word read back).
 
-| corner | process | supply | temperature | read access, transistors, port 0 / port 1 | read access, model, port 0 / port 1 | `dout` pulse, model | shortest read cycle, model | write complete, model |
-|---|---|---|---|---|---|---|---|---|
-| `tt` | tt | 1.80 V | 27 C | 1.055 / 1.124 ns | 1.146 / 1.153 ns | 0.890 ns | 1.880 ns | 1.558 ns |
-| `ss` | ss | 1.62 V | -40 C | 1.556 / 1.682 ns | 1.713 / 1.722 ns | 1.174 ns | 2.778 ns | 2.289 ns |
-| `ff` | ff | 1.98 V | 100 C | 0.818 / 0.876 ns | 0.880 / 0.884 ns | 0.709 ns | 1.470 ns | 1.215 ns |
-| `sf` | sf | 1.62 V | -40 C | 1.254 / 1.342 ns | 1.378 / 1.381 ns | 1.002 ns | 2.479 ns | 1.982 ns |
-| `fs` | fs | 1.62 V | 100 C | 1.381 / 1.489 ns | 1.496 / 1.505 ns | 1.127 ns | 2.247 ns | 1.924 ns |
+| corner | process | supply | temperature | read access, transistors, port 0 / port 1 | read access, model, port 0 / port 1 | `dout` pulse, model | shortest read period `T_CYCLE`, model | write complete `T_WRITE0` / `T_WRITE1`, model | shortest write period `T_WPERIOD0` / `T_WPERIOD1`, model | wrong bits at those periods, transistors |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `tt` | tt | 1.80 V | 27 C | 1.055 / 1.124 ns | 1.144 / 1.151 ns | 0.889 ns | 2.254 ns | 1.567 / 2.277 ns | 1.646 / 2.679 ns | 0 |
+| `ss` | ss | 1.62 V | -40 C | 1.556 / 1.683 ns | 1.711 / 1.719 ns | 1.166 ns | 3.537 ns | 2.308 / 3.314 ns | 2.411 / 3.882 ns | 0 |
+| `ff` | ff | 1.98 V | 100 C | 0.818 / 0.876 ns | 0.877 / 0.881 ns | 0.708 ns | 1.893 ns | 1.235 / 1.808 ns | 1.853 / 2.112 ns | 0 |
+| `sf` | sf | 1.62 V | -40 C | 1.251 / 1.343 ns | 1.376 / 1.379 ns | 0.992 ns | 3.092 ns | 1.996 / 2.959 ns | 2.089 / 3.521 ns | 0 |
+| `fs` | fs | 1.62 V | 100 C | 1.381 / 1.489 ns | 1.494 / 1.503 ns | 1.125 ns | 2.360 ns | 1.921 / 2.837 ns | 2.012 / 3.278 ns | 0 |
+
+The read periods were searched with a resolution of 0.047 ns and the write periods with
+0.05 to 0.10 ns, and each figure is the shortest period of its search that passed.
+At `ff` port 0's figure is set by the 2% allowed on its window close rather than by a lost
+edge. The periods hold at each corner's own supply and temperature, and no run has shown them
+at the other points of the range.
 
 ![read access per corner](access_corners.png)
 
@@ -112,15 +131,17 @@ testbench selects a corner by including one of them:
 `include "timing/ss.svh"
 
 rf16x16 #(.T_ACCESS0(`RF_T_ACCESS0), .T_ACCESS1(`RF_T_ACCESS1), .T_PULSE(`RF_T_PULSE),
-          .T_CYCLE(`RF_T_CYCLE), .T_WRITE(`RF_T_WRITE)) register_file (.*);
+          .T_CYCLE(`RF_T_CYCLE), .T_WRITE0(`RF_T_WRITE0), .T_WRITE1(`RF_T_WRITE1),
+          .T_WPERIOD0(`RF_T_WPERIOD0), .T_WPERIOD1(`RF_T_WPERIOD1)) register_file (.*);
 ```
 
 | parameter | meaning |
 |---|---|
 | `T_ACCESS0`, `T_ACCESS1` | `clk` edge to the rise of `dout` on a read of 1, per port |
 | `T_PULSE` | `dout` pulse width |
-| `T_CYCLE` | shortest `clk` period: the window closes and every read bitline is back above 90% of `vdd` |
-| `T_WRITE` | `we` edge to the write being complete, taken as the close of the read window, which the write port's identical window and decoder follow |
+| `T_CYCLE` | shortest `clk` period: five reads of a stored 1 in consecutive cycles each give their own pulse of 0.5 to 1.4 ns, and every read bitline is back above 90% of `vdd` at the next edge |
+| `T_WRITE0`, `T_WRITE1` | `we` edge to the close of that port's write window, by which its wordline has fallen |
+| `T_WPERIOD0`, `T_WPERIOD1` | shortest period of one port's `we`: a second write then closes its window, and raises port 1's `go1`, within 2% of the delays of the first |
 | `T_SETUP`, `T_HOLD` | 0.3 ns setup and hold of the static inputs |
 | `T_CLK_HIGH_MIN`, `T_CLK_HIGH_MAX`, `T_WE_MIN`, `T_WE_MAX` | the pulse rules above |
 
@@ -133,21 +154,33 @@ defined:
 | `ra` changes inside the setup or hold window, or is unknown | that read's data X |
 | `clk` high below 0.4 ns or period below `T_CYCLE` | that read's data X |
 | `clk` high past 2.5 ns | `dout` X for `T_PULSE` from that moment |
-| read of a word whose write started within `T_WRITE` before the edge or before the data appears | that word's data X |
+| read of a word whose write through port p started within `T_WRITEp` before the edge or before the data appears | that word's data X |
+| `we` of port p rising within `T_WPERIODp` of that port's previous edge | the word it addresses X |
 | `wd` inside the setup or hold window | the written word X |
 | `wa` inside the setup or hold window, or unknown | every word it may have selected X |
 | `we` high below 0.4 or above 3.0 ns | the written word X |
 
-The model does not check that `we` rises within 100 ps of `clk`, nor two writes of one
-port closer than `T_WRITE`.
+Port 1's write to a word is dropped, and port 0's data kept, when port 0 starts a write of
+the same word less than `T_WRITE0` before port 1 or less than `T_WRITE1` after it. The
+model does not check that `we` rises within 100 ps of `clk`.
 
-The model takes its delays from two block simulations at the corner. The row block is
+The model takes its delays from block simulations at the corner. The row block is
 `rf_pgen` and `rf_rowdec` of both ports, their windows loaded by 16 precharge devices and
 the wordline of word 15 by its 16 cells and wire (`model/char_row.sp`). The column block is
 column 15 with the extracted core, 12 more cells, the extracted port 1 strip and the
 write drivers, its wordlines driven through kit inverters and its `dout` lines loaded with
 10 fF of route and 20 fF (`model/char_column.sp`). The model's access is the sum of `clk`
-to wordline and wordline to `dout`. In the column block the next column's read bitline
+to wordline and wordline to `dout`.
+
+`T_CYCLE` comes from the same column with five reads of a stored 1 in consecutive cycles,
+each window and wordline placed as the row block gives them (`model/char_cycle.sp`). A run
+at 3 ns above the window close plus the bitline recovery, then six bisection steps down to
+that floor, find the shortest period of each port, and `T_CYCLE` is the longer of the two. The write
+block is `rf_wrctl` with both write decoders, each window loaded by 16 data latches and
+every write wordline by its cells or their gate and wire loads, with two enables a port one
+period apart (`model/char_write.sp`). Its first run, at twice the read window's close plus 1 ns,
+gives `T_WRITE0` and `T_WRITE1`, and five bisection steps take each port's period down
+towards its window close. A search whose longest period fails stops the model bench. In the column block the next column's read bitline
 stays quiet, which is the slowest case for port 0. The `access` bench reads all ones, so
 there the neighbour falls together with port 0's bitline, and the model is 7.6 to 10.7%
 slower than the transistors on port 0 and 0.9 to 3.3% slower on port 1. The specification allows 15%.
