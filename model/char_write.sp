@@ -152,7 +152,7 @@ xrow14 wl0_14 wl1_14 0 0 0 rf_sim_rowload cells=16
 .ic v(xw15_8.q)={vdd} v(xw15_9.q)={vdd} v(xw15_10.q)={vdd} v(xw15_11.q)={vdd}
 .ic v(xw15_12.q)={vdd} v(xw15_13.q)={vdd} v(xw15_14.q)={vdd} v(xw15_15.q)={vdd}
 
-.tran 10p {tlead+max(tper0,tper1)+4n} 0 50p
+.tran 10p {tlead+2*max(tper0,tper1)+0.5n} 0 50p
 
 .control
 set num_threads=1

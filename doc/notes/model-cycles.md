@@ -22,3 +22,7 @@ The deck now counts the read measures that succeed inside the simulated time and
 
 A subcircuit multiplier (`m=16`) on `rf_wrdrv` and `rf_cell` did not scale their load in ngspice here, so the write block keeps 16 separate data latches on each window, which costs about 30 s a run at `tt`.
 A maximum time step of 100 ps moved the window close in the write block by 40 ps against 50 ps, so the block decks keep 50 ps.
+
+Under the planted wordline driver fault (`tests/faults/fault_model.patch`, a patched copy run with `signoff sim signoff/regfile.toml model --corner ss`) the first write block run at the top of its search, 8.245 ns, measured no close of port 1's second window, because the block stopped 4 ns after the second edge and the weak wordline drivers stretch port 1's window to 4.62 ns.
+The bench then gave no value, which the fault check cannot count as a catch.
+The block now runs to two periods after the first edge, and since every period of the search is at least its window close, the second window always closes inside it.
