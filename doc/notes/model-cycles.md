@@ -26,3 +26,4 @@ A maximum time step of 100 ps moved the window close in the write block by 40 ps
 Under the planted wordline driver fault (`tests/faults/fault_model.patch`, a patched copy run with `signoff sim signoff/regfile.toml model --corner ss`) the first write block run at the top of its search, 8.245 ns, measured no close of port 1's second window, because the block stopped 4 ns after the second edge and the weak wordline drivers stretch port 1's window to 4.62 ns.
 The bench then gave no value, which the fault check cannot count as a catch.
 The block now runs to two periods after the first edge, and since every period of the search is at least its window close, the second window always closes inside it.
+With that change the patched copy gives every value at `ss` and misses `model_access` with 15.8 to 19.9%, while `model_periods` holds with 0 wrong bits, because the model's periods grow with the slow wordlines (`T_CYCLE` 4.158 ns, `T_WPERIOD1` 5.189 ns). The other corners were not run under the fault.
