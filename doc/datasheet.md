@@ -170,20 +170,21 @@ the wordline of word 15 by its 16 cells and wire (`model/char_row.sp`). The colu
 column 15 with the extracted core, 12 more cells, the extracted port 1 strip and the
 write drivers, its wordlines driven through kit inverters and its `dout` lines loaded with
 10 fF of route and 20 fF (`model/char_column.sp`). The model's access is the sum of `clk`
-to wordline and wordline to `dout`.
+to wordline and wordline to `dout`. In the column block the next column's read bitline
+stays quiet, which is the slowest case for port 0. The `access` bench reads all ones, so
+there the neighbour falls together with port 0's bitline, and the model is 7.6 to 10.7%
+slower than the transistors on port 0 and 0.9 to 3.3% slower on port 1. The specification allows 15%.
 
 `T_CYCLE` comes from the same column with five reads of a stored 1 in consecutive cycles,
 each window and wordline placed as the row block gives them (`model/char_cycle.sp`). A run
 at 3 ns above the window close plus the bitline recovery, then six bisection steps down to
-that floor, find the shortest period of each port, and `T_CYCLE` is the longer of the two. The write
-block is `rf_wrctl` with both write decoders, each window loaded by 16 data latches and
-every write wordline by its cells or their gate and wire loads, with two enables a port one
-period apart (`model/char_write.sp`). Its first run, at twice the read window's close plus 1 ns,
-gives `T_WRITE0` and `T_WRITE1`, and five bisection steps take each port's period down
-towards its window close. A search whose longest period fails stops the model bench. In the column block the next column's read bitline
-stays quiet, which is the slowest case for port 0. The `access` bench reads all ones, so
-there the neighbour falls together with port 0's bitline, and the model is 7.6 to 10.7%
-slower than the transistors on port 0 and 0.9 to 3.3% slower on port 1. The specification allows 15%.
+that floor, find the shortest period of each port, and `T_CYCLE` is the longer of the two.
+The write block is `rf_wrctl` with both write decoders, each window loaded by 16 data
+latches and every write wordline by its cells or their gate and wire loads, with two
+enables a port one period apart (`model/char_write.sp`). Its first run, at twice the read
+window's close plus 1 ns, gives `T_WRITE0` and `T_WRITE1`, and five bisection steps take
+each port's period down towards its window close. A search whose longest period fails
+stops the model bench.
 
 ## Verification
 
