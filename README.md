@@ -97,8 +97,8 @@ poly (red), local interconnect and metal1 (blue), metal2 (magenta) and metal3 (o
 |---|---|---|
 | bit cell pitch | 5.20 by 5.22 um | 5.0 by 5.0 um |
 | `rf_cell` | 30.9 um2 with rail and well overhang | |
-| `rf_read` | 137.6 um2 | |
-| `rf_col4` | 247.1 um2 | |
+| `rf_read` | 137.2 um2 | |
+| `rf_col4` | 246.6 um2 | |
 | read bitline wire, one cell | 0.96 fF | 1.5 fF |
 
 The metal2 tracks of a column run `rbl0 vss wbl0 wbl1 vss wblb1 wblb0 vss rbl1`, so a
@@ -172,8 +172,8 @@ The pins, the timing rules and the characterised figures per corner are in
 | `cells/rf_sim.spice` | the simulated macro: words 0 and 15 and column 15 real, all periphery real, other cells as loads |
 | `cells/rf_column.spice` | a read column slice for the `keeper` bench |
 | `layout/` | the Magic script of the core and the script of its picture |
-| `benches/` | plain ngspice decks; `make_benches.py` writes the macro benches; `crossed.sh` runs the crossed-corner sweep |
-| `model/` | the timed model `rf16x16.sv`, its testbench `modeltb.sv`, the model bench (`model_bench.py` with the block decks `char_row.sp` and `char_column.sp` and `access_tb.sv`), and the per-corner timing in `timing/`, written by `collect_timing.py` |
+| `benches/` | plain ngspice decks; `make_benches.py` writes the macro benches; `col4.sp`, `rearm.sp` and `first.sp` run the drawn core alone; `crossed.sh` runs the crossed-corner sweep |
+| `model/` | the timed model `rf16x16.sv`, its testbench `modeltb.sv`, the model bench (`model_bench.py` with the block decks `char_row.sp`, `char_column.sp`, `char_cycle.sp` and `char_write.sp`, the macro period deck written by `periods.py`, and `access_tb.sv`), and the per-corner timing in `timing/`, written by `collect_timing.py` |
 | `doc/datasheet.md` | the datasheet |
 | `signoff/` | the two sign-off configurations, their locked limits and the pending list |
 | `tests/` | tests of the bench writer and its measurements, of the per-cell loads and of paths; `tests/faults/` holds the planted faults |
