@@ -317,11 +317,13 @@ run with ngspice's time accounting. These are the cases that failed or came clos
        100 C and at ``ff`` 1.98 V -40 C, every sample and mean with three sigma
    * - E4
      - CI took 3,967 s. One macro run spent about 111 s of 188 s on its operating point,
-       mostly in a failed direct Newton solve followed by gmin stepping.
+       in a failed direct Newton solve followed by gmin stepping.
      - margin
-     - The operating point goes straight to gmin stepping (``optran 0 1 1`` in the
-       configuration's start-up lines). A short transient operating point would be
-       faster, but it drops every ``.ic`` preload, so it is only the last resort.
+     - Not fixed. A transient operating point (``optran 0 0 0``) drops every ``.ic``
+       preload, so preloaded reads fail. Skipping the direct solve (``optran 0 1 1``) kept
+       every macro figure but saved only about 9 s a run on average and lost the
+       ``.nodeset`` start of ``wmargin``'s sweep, so ngspice's default order stays (see
+       ``doc/notes/optran-ic-preload.md``). Most of each run is its transient.
      - CI wall time printed by ``.ci/run``; ``ci_wall_time`` in ``signoff/pending``
 
 Crossed corners

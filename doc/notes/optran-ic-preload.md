@@ -16,24 +16,23 @@ gmin stepping, then source stepping, and keeps the transient for last. On the ma
 direct solve converged in about 50 iterations for half of the benches (all of `pulse` at
 `tt`), and failed after its 100 iterations for the rest (`access` at `tt`, most `ss` runs,
 `startup`), which then went on to gmin stepping. Raising the limit to 1,000 iterations made
-the failing solves run for minutes without converging. `optran 0 1 1 50p 2n 0` skips the
-direct solve and keeps gmin stepping, source stepping and the transient fallback, in that
-order.
+the failing solves run for minutes without converging.
 
-One `pulse` run at `tt` (`tckh` 1.2 ns), with ngspice's `rusage`, on a loaded machine:
+`optran 0 1 1 50p 2n 0` skips the direct solve and keeps the other three in order. One
+`pulse` run at `tt` (`tckh` 1.2 ns), with ngspice's `rusage`, on a loaded machine:
 
 | operating point | expansion | operating point | transient | total |
 |---|---|---|---|---|
 | default, direct solve converged | 23 s | 36 s | 73 s | 133 s |
 | `optran 0 1 1`, gmin stepping | 30 s | 54 s | 95 s | 181 s |
 
-A run whose direct solve fails spends its 100 iterations (about 35 s) before the same gmin
-stepping, so the change saves that time on about half of the runs and costs about 18 s on the
-others. The gain on the whole sign-off is small, and most of each run is the transient
-itself, so `ci_wall_time` stays open.
-
-The figures do not move. `signoff sim signoff/regfile.toml access b2b write collide pulse
-startup --corner tt,ss` with the default operating point and with `optran 0 1 1`, on the
-chopper of that revision, gave equal counts everywhere (errors, extra pulses) and equal
-figures within 0.034 ps for read access, 0.018 ps for the `dout` pulse width, and exactly
-equal `rbl_min_pct`, `rbl_read0_min_pct` and `wwl1_peak_pct`.
+A run whose direct solve fails spends about 35 s on it before the same gmin stepping, so the
+line saves that time on about half of the runs and costs about 18 s on the others. It kept
+every macro figure: `signoff sim signoff/regfile.toml access b2b write collide pulse startup
+--corner tt,ss` with both starts gave equal counts (errors, extra pulses) and equal figures
+within 0.034 ps for read access, 0.018 ps for the `dout` pulse width, and exactly equal
+`rbl_min_pct`, `rbl_read0_min_pct` and `wwl1_peak_pct`. In a whole CI run, though, 32 of the
+50 `wmargin` samples found no write margin, because that DC sweep starts from a `.nodeset`
+that only the direct solve takes, and the cell began the sweep between its two states. The
+line was therefore dropped, and the operating point keeps ngspice's default order. Most of
+each macro run is its transient, so `ci_wall_time` stays open.
