@@ -380,7 +380,10 @@ and strips at their extracted values.
      - every process corner at 1.62 and 1.98 V and -40 and 100 C
      - 0.609 to 1.354 ns
 
-Nothing failed, so no row was added. The closest approach is the ``dout`` pulse at ``ss``
+These runs were made on the revision before the chopper's re-arm was changed (E1) and
+have not been repeated since. The present chopper's pulse over the whole box is held in CI
+by ``col4`` and ``rearm`` on the core and by the project rows at ``ss`` 100 C and ``ff`` -40 C
+on the macro. Nothing failed, so no row was added. The closest approach is the ``dout`` pulse at ``ss``
 100 C, 1.367 ns in CI and 1.372 ns with light wire, 28 ps inside its limit, which the
 project row at ``ss`` 100 C already holds in CI. The results are from runs of the run
 function of ``benches/crossed.sh`` (``signoff sim -j 1`` one bench and point at a time) on

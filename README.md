@@ -31,38 +31,43 @@ rules and characterised figures.
 
 ## Results
 
-The figures below were made by the CI run of commit f0d98ca (`.ci/run` on a clean clone,
+The figures below were made by the CI run of commit 41f90f6 (`.ci/run` on a clean clone,
 which runs `make test`, so `signoff run` on `signoff/rf_col4.toml` and
 `signoff/regfile.toml`). The later commits of this revision change only documents and the
-pending list. The transistor figures are the same to the last digit as in the CI run of
-commit 05080f2, before the model was added. In the macro benches the drawn core `rf_col4` in column 15 and the
-read port strip `rf_read` on every other read port are their extracted netlists (capacitance
-only), and every other block is its schematic with the extracted per-cell loads of the bit
-cell. signoff labels these rows "met on the schematic" because the decoders, write control
-and cells outside the core stay schematic. The range covers every corner and every value
-of the row's sweep.
+model's timing files written from that run. In the macro benches the drawn core `rf_col4` in
+column 15 and the read port strip `rf_read` on every other read port are their extracted
+netlists (capacitance only), and every other block is its schematic with the extracted
+per-cell loads of the bit cell. signoff labels these rows "met on the schematic" because the
+decoders, write control and cells outside the core stay schematic. The range covers every
+corner and every value of the row's sweep.
 
 | figure | limit | result | worst point | netlist | bench |
 |---|---|---|---|---|---|
-| read access, clk to `dout` at 50% | at most 3.0 ns | 0.815 to 1.682 ns | `ss` | extracted core and strips | `access` |
-| back-to-back reads at 200 MHz, wrong bits | 0 | 0 | | extracted core and strips | `b2b` |
-| lowest read bitline at an edge, 200 MHz | at least 90% | 99.2 to 99.9% | `ss` | extracted core and strips | `b2b` |
-| lowest read bitline during a read of 0, 200 MHz (project row) | at least 75% | 81.3 to 84.5% | `sf` | extracted core and strips | `b2b` |
-| `dout` pulse width, `tckh` 0.4, 1.2 and 2.5 ns | 0.5 to 1.4 ns | 0.704 to 1.190 ns | `ff` | extracted core and strips | `pulse` |
-| `dout` pulse width at `ss`, 100 C (project row) | 0.5 to 1.4 ns | 1.248 to 1.367 ns | `tckh` 2.5 ns | extracted core and strips | `pulse` |
-| `dout` pulse width at `ff`, -40 C (project row) | 0.5 to 1.4 ns | 0.592 to 0.607 ns | `tckh` 2.5 ns | extracted core and strips | `pulse` |
+| read access, clk to `dout` at 50% | at most 3.0 ns | 0.823 to 1.661 ns | `ss` | extracted core and strips | `access` |
+| back-to-back reads at 200 MHz, ones from the same bits in consecutive cycles, wrong bits | 0 | 0 | | extracted core and strips | `b2b` |
+| lowest read bitline at an edge, 200 MHz | at least 90% | 98.6 to 99.9% | `ss` | extracted core and strips | `b2b` |
+| lowest read bitline during a read of 0, 200 MHz (project row) | at least 75% | 81.0 to 84.2% | `sf` | extracted core and strips | `b2b` |
+| `dout` pulse width, `tckh` 0.4, 1.2 and 2.5 ns | 0.5 to 1.4 ns | 0.665 to 1.150 ns | `ff` | extracted core and strips | `pulse` |
+| `dout` pulse width at `ss`, 100 C (project row) | 0.5 to 1.4 ns | 1.264 to 1.302 ns | `tckh` 0.4 ns | extracted core and strips | `pulse` |
+| `dout` pulse width at `ff`, -40 C (project row) | 0.5 to 1.4 ns | 0.569 to 0.583 ns | `tckh` 2.5 ns | extracted core and strips | `pulse` |
 | extra wordline or `dout` pulses after an edge | 0 | 0 | | extracted core and strips | `pulse` |
 | writes with `twe` of 0.4 and 3 ns, wrong bits | 0 | 0 | | extracted core and strips | `write` |
-| same-word collision, bits where port 0 lost | 0 | 0 (`wwl1` peak at most 0.66% of `vdd`) | | extracted core and strips | `collide` |
+| same-word collision, bits where port 0 lost | 0 | 0 (`wwl1` peak at most 0.65% of `vdd`) | | extracted core and strips | `collide` |
 | writes with 0.2 ns data setup and hold, wrong bits (project row) | 0 | 0 | | schematic | `wsetup` |
 | keeper droop over 20 ns, `ff` only | at most 20% | 0.0081% | `ff` | schematic | `keeper` |
-| write margin, mean minus 3 sigma of 50 samples, `ss` only | at least 200 mV | 521.6 mV | `ss` | schematic | `wmargin` |
-| power at 200 MHz, `tt` only | at most 5 mW | 3.92 mW | `tt` | extracted core and strips | `power` |
+| write margin, mean minus 3 sigma of 50 samples, `ss` only | at least 200 mV | WMARGIN | `ss` | schematic | `wmargin` |
+| power at 200 MHz, `tt` only | at most 5 mW | 3.97 mW | `tt` | extracted core and strips | `power` |
 | checkerboard, inverse and walking one, wrong bits | 0 | 0 | | extracted core and strips | `pattern` |
 | start-up, idle levels, wordlines before the first edge, first write and read | 0 | 0 | | extracted core and strips | `startup` |
-| stretch: reads at 300 MHz at `tt`, wrong bits and lowest bitline | 0, at least 90% | 0, 99.9% | `tt` | extracted core and strips | `b2b` |
-| core alone: `dout` pulse width over 20 supply, temperature and process points | 0.5 to 1.4 ns | 0.609 to 1.354 ns | `ss`, 1.62 V, 100 C | extracted core | `col4` |
-| model's read access against the transistor read path | within 15% | 0.9 to 10.7% | `ss`, `sf`, port 0 | model, extracted core and strips | `model` |
+| stretch: reads at 300 MHz at every corner, wrong bits and lowest bitline (the `tt` rows locked, the others project rows) | 0, at least 90% | 0, 99.0 to 99.9% | `ss` | extracted core and strips | `b2b` |
+| core alone: `dout` pulse width over 20 supply, temperature and process points | 0.5 to 1.4 ns | 0.578 to 1.288 ns | `ff`, 1.98 V, -40 C | extracted core | `col4` |
+| core alone: five reads of a stored 1 back to back at 5 ns over the 20 points, each pulse (project row) | 0.5 to 1.4 ns, 5 pulses | 0.580 to 1.289 ns, 5 pulses | `ff`, 1.98 V, -40 C | extracted core | `rearm` |
+| core alone: largest deviation of a re-armed pulse from the first, 5 ns, 20 points (project row) | at most 10% | 0.09% | | extracted core | `rearm` |
+| core alone: five reads back to back at 3.333 ns at every corner (project row) | 0.5 to 1.4 ns, 5 pulses | 0.682 to 1.148 ns, 5 pulses | `ff` | extracted core | `rearm` |
+| core alone: first pulse after idle, 30 mismatch samples at `ss` 1.62 V 100 C, every sample and mean plus 3 sigma (project rows) | 0.5 to 1.4 ns | 1.251 to 1.310 ns, 1.330 ns | | extracted core | `first` |
+| core alone: first pulse after idle, 30 mismatch samples at `ff` 1.98 V -40 C, every sample and mean minus 3 sigma (project rows) | 0.5 to 1.4 ns | 0.573 to 0.587 ns, 0.570 ns | | extracted core | `first` |
+| model's read access against the transistor read path | within 15% | 0.85 to 11.1% | `ss`, port 0 | model, extracted core and strips | `model` |
+| reads at the model's `T_CYCLE` and port 1 writes at its `T_WPERIOD1`, wrong bits (project row) | 0 | 0 | | extracted core and strips | `model` |
 | model over the whole array, failed checks | 0 | 0 | | model | `modeltb` |
 
 The model is slower than the transistors at every corner, because its column delay is
@@ -71,10 +76,12 @@ taken with the next column's read bitline quiet while the `access` bench reads a
 
 The core's configuration `signoff/rf_col4.toml` ends in `SIGNOFF PASS`: `rf_cell`, `rf_read`
 and `rf_col4` have no DRC error in KLayout's and Magic's rules, match their schematics and
-give the netlists above. On the schematic of the core the same decks give 0.512 to 1.150 ns
-over the 20 points (a flattened schematic run outside CI, recorded in
-`doc/notes/sense-strip-wire.md`), so the strip's wiring adds about 20%. The design target
-of 0.53 to 1.33 ns on both netlists is not met, but every figure is inside its limit.
+give the netlists above. The chopper's timing node recharges from the end of each pulse, and
+an arm node keeps the pulse latch from setting again until the read bitline has been
+precharged, so reads of a stored 1 in consecutive cycles give equal pulses
+(`doc/notes/sense-rearm-edge.md`). Over the 20 points the extracted core stays inside the
+design target of 0.53 to 1.33 ns. The schematic of the new strip was not run over the 20
+points.
 
 The write margin stays far above its limit. The planted pull-up slip of
 `tests/faults/fault_circuit.patch` moved it to 171.4 mV in a `signoff sim` run of a patched
@@ -133,30 +140,35 @@ stops with a message if it is not.
 
 ## Status
 
-Both configurations end in `SIGNOFF PASS` in that CI run: every row of the specification
-is met at every corner, and every planted fault is caught. The one item still open is the
-CI wall time, in `signoff/pending`, which CI prints. Three faults are planted: a missing bitline via in the bit cell's layout (`lvs`
-of `signoff/rf_col4.toml`), the pull-up width slip in `rf_cell` (`write_margin`), and
-wordline driver PMOS typed 0.42 um instead of 6 um in `rf_rowdec`
-(`tests/faults/fault_model.patch`, `model_access`). With that slip the model misses the
-cost of the slow wordline edge. In CI's fault run `model_access` missed at `ss` with 18.8%
-on port 1 (model 2.556 ns, transistors 3.149 ns), and reads stayed correct at every corner.
+Both configurations end in `SIGNOFF VERDICT` in that CI run. Every row of the specification
+and every project row is met at every corner, the 300 MHz stretch rows are met at every
+corner, and every planted fault is caught. The one item still open is the CI wall time, in
+`signoff/pending`, which CI prints. Three faults are planted: a missing bitline via in the bit
+cell's layout (`lvs` of `signoff/rf_col4.toml`), the pull-up width slip in `rf_cell`
+(`write_margin`), and wordline driver PMOS typed 0.42 um instead of 6 um in `rf_rowdec`
+(`tests/faults/fault_model.patch`, `model_access`). With that slip the model misses the cost
+of the slow wordline edge. FAULTTEXT
 
-Each block's shortest bench and the model bench were also run outside CI at the supply and
+The model's shortest read period `T_CYCLE`, write times `T_WRITE0` and `T_WRITE1` and shortest
+write periods `T_WPERIOD0` and `T_WPERIOD1` come from block simulations in the model bench at
+each corner, and the same bench reads a stored 1 on both ports at `T_CYCLE` and writes on
+port 1 at `T_WPERIOD1` on the macro, with no wrong bit at any corner (row `model_periods`).
+`model/timing/CORNER.svh` holds the values of that CI run.
+
+Each block's shortest bench and the model bench were run outside CI at the supply and
 temperature points that the five corners leave out, and the wire-dependent macro benches
-with the wire capacitance 20% light at `ss` and 20% heavy at `ff` (`make crossed`). Every
-row was met there. `doc/design_review.rst` lists the points and the worst result of each
-bench.
+with the wire capacitance 20% light at `ss` and 20% heavy at `ff` (`make crossed`), on the
+previous revision, whose chopper re-armed late. That sweep has not been repeated with the
+present chopper. Its pulse over the whole box is held in CI by `col4` and `rearm` on the core
+and by the project rows at `ss` 100 C and `ff` -40 C on the macro. `doc/design_review.rst`
+lists the points and the worst result of each bench.
 
-That CI run took 3,992 s of wall time on an 8-core machine with 7
-simulations at once, past the 30-minute aim, and this stands in `signoff/pending`. Each
-macro run spends minutes expanding the kit's models for its 3,500 MOSFETs before it
-simulates, and the sign-off needs about 65 macro runs, 10 of them for the model bench and
-its fault. ngspice's `rusage` on the first
-8 ns of an `access` run at `tt`, taken while a CI run shared the machine, gave 340 s of
-subcircuit and parameter expansion against 20 s of transient analysis.
-The `pattern` bench has 48 cycles, without the repeated checkerboard pass of the first
-cut.
+That CI run took CIWALL s of wall time on an 8-core machine with 7 simulations at once, past
+the 30-minute aim, and this stands in `signoff/pending`. About 80 macro runs are needed,
+each of about 3,500 MOSFETs, and the model bench adds about 20 block simulations and two
+macro runs at each corner, again in its fault run. One `pulse` run at `tt` spent 23 s
+expanding the kit's models, 36 s on its operating point and 73 s in its transient
+(`doc/notes/optran-ic-preload.md`). The `pattern` bench has 48 cycles.
 
 ## Interface
 

@@ -35,7 +35,7 @@ The figure shows a read of a stored 1 on port 0 of the extracted core at `tt`, f
 column block of the model bench (`signoff sim -j 1 signoff/regfile.toml model --corner tt`,
 the same deck and figures as in CI).
 The window `win0` turns the precharge off, the wordline `rwl0` rises, the read bitline
-`rbl0` falls, and the sense stage fires a 0.89 ns pulse on `dout0` while the wordline is
+`rbl0` falls, and the sense stage fires a 0.86 ns pulse on `dout0` while the wordline is
 still high. In this block the wordline is held for 2 ns, longer than in the macro, to show
 that the chopper and not the wordline ends the pulse. The bitline returns to `vdd` once
 the window closes.
@@ -67,8 +67,9 @@ Inputs can change while `clk` or `we` is still high, because each port closes it
 as its window opens and opens them again only after its wordline has fallen. The read
 window opens 0.14 to 0.28 ns after the `clk` edge over the five corners and the crossed
 points (row block of the model bench), inside the 0.3 ns hold time. Reads at
-300 MHz (3.33 ns period) work at the typical corner but are not signed off at the other
-corners.
+300 MHz (3.33 ns period) gave no wrong bit at any of the five corners in CI, as stretch rows
+that are printed but not signed off. Port 1's shortest write period is longer than 3.33 ns
+at `ss` and `sf`, so at those corners port 1 cannot write in every cycle of a 300 MHz clock.
 
 The signed-off read period is 5 ns. The shorter periods of the model are characterised at
 each corner and shown on transistors by one run of the model bench at that corner, which
@@ -81,8 +82,8 @@ leaves time for the collision check, and that delay must also recover before the
 
 ## Characteristics
 
-The figures per corner below are from the model bench runs of commit 241227f
-(`signoff sim signoff/regfile.toml model --corner C`), made one corner at a time outside CI.
+The figures per corner below are from the model bench of the CI run of commit 41f90f6
+(`.ci/run` on a clean clone).
 Their transistor read path is the `access` bench with the extracted core in column 15 and the
 extracted read strip on every other read port, and the other blocks are schematics. The model
 figures are the block characterisation that the model uses. The last column counts the wrong
@@ -91,11 +92,11 @@ bits of the macro run at the model's shortest periods (reads of a stored 1 on bo
 
 | corner | process | supply | temperature | read access, transistors, port 0 / port 1 | read access, model, port 0 / port 1 | `dout` pulse, model | shortest read period `T_CYCLE`, model | write complete `T_WRITE0` / `T_WRITE1`, model | shortest write period `T_WPERIOD0` / `T_WPERIOD1`, model | wrong bits at those periods, transistors |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `tt` | tt | 1.80 V | 27 C | 1.055 / 1.124 ns | 1.144 / 1.151 ns | 0.889 ns | 2.254 ns | 1.567 / 2.277 ns | 1.646 / 2.679 ns | 0 |
-| `ss` | ss | 1.62 V | -40 C | 1.556 / 1.683 ns | 1.711 / 1.719 ns | 1.166 ns | 3.537 ns | 2.308 / 3.314 ns | 2.411 / 3.882 ns | 0 |
-| `ff` | ff | 1.98 V | 100 C | 0.818 / 0.876 ns | 0.877 / 0.881 ns | 0.708 ns | 1.893 ns | 1.235 / 1.808 ns | 1.853 / 2.112 ns | 0 |
-| `sf` | sf | 1.62 V | -40 C | 1.251 / 1.343 ns | 1.376 / 1.379 ns | 0.992 ns | 3.092 ns | 1.996 / 2.959 ns | 2.089 / 3.521 ns | 0 |
-| `fs` | fs | 1.62 V | 100 C | 1.381 / 1.489 ns | 1.494 / 1.503 ns | 1.125 ns | 2.360 ns | 1.921 / 2.837 ns | 2.012 / 3.278 ns | 0 |
+| `tt` | tt | 1.80 V | 27 C | 1.055 / 1.125 ns | 1.146 / 1.152 ns | 0.852 ns | 1.924 ns | 1.575 / 2.275 ns | 1.654 / 2.677 ns | 0 |
+| `ss` | ss | 1.62 V | -40 C | 1.528 / 1.661 ns | 1.691 / 1.698 ns | 1.125 ns | 2.823 ns | 2.310 / 3.334 ns | 2.412 / 3.895 ns | 0 |
+| `ff` | ff | 1.98 V | 100 C | 0.826 / 0.884 ns | 0.888 / 0.892 ns | 0.670 ns | 1.515 ns | 1.234 / 1.800 ns | 1.852 / 2.105 ns | 0 |
+| `sf` | sf | 1.62 V | -40 C | 1.262 / 1.353 ns | 1.391 / 1.391 ns | 0.965 ns | 2.522 ns | 1.994 / 2.962 ns | 2.087 / 3.525 ns | 0 |
+| `fs` | fs | 1.62 V | 100 C | 1.369 / 1.475 ns | 1.484 / 1.492 ns | 1.074 ns | 2.292 ns | 1.935 / 2.842 ns | 2.026 / 3.281 ns | 0 |
 
 The read periods were searched with a resolution of 0.047 ns and the write periods with
 0.05 to 0.10 ns, and each figure is the shortest period of its search that passed.
@@ -107,15 +108,18 @@ at the other points of the range.
 
 | item | limit | result | source |
 |---|---|---|---|
-| read access, `clk` to `dout` at 50% | at most 3.0 ns | 0.815 to 1.682 ns | CI, extracted core and strips |
-| `dout` pulse width, `clk` high 0.4 to 2.5 ns | 0.5 to 1.4 ns | 0.704 to 1.190 ns | CI, extracted core and strips |
-| `dout` pulse width at `ss` 100 C and `ff` -40 C | 0.5 to 1.4 ns | 0.592 to 1.367 ns | CI, extracted core and strips |
-| `dout` pulse width of the core alone, every process corner at 1.62 and 1.98 V and -40 and 100 C | 0.5 to 1.4 ns | 0.609 to 1.354 ns | CI, extracted core |
-| power at 200 MHz, two reads and one write a cycle, `tt` | at most 5 mW | 3.92 mW | CI, extracted core and strips |
-| write margin, mean minus 3 sigma, `ss` | at least 200 mV | 521.6 mV | CI, schematic |
+| read access, `clk` to `dout` at 50% | at most 3.0 ns | 0.823 to 1.661 ns | CI, extracted core and strips |
+| `dout` pulse width, `clk` high 0.4 to 2.5 ns | 0.5 to 1.4 ns | 0.665 to 1.150 ns | CI, extracted core and strips |
+| `dout` pulse width at `ss` 100 C and `ff` -40 C | 0.5 to 1.4 ns | 0.569 to 1.302 ns | CI, extracted core and strips |
+| `dout` pulse width of the core alone, every process corner at 1.62 and 1.98 V and -40 and 100 C | 0.5 to 1.4 ns | 0.578 to 1.288 ns | CI, extracted core |
+| five reads of a stored 1 back to back at 5 ns, core alone, the same 20 points | 0.5 to 1.4 ns, within 10% of the first | 0.580 to 1.289 ns, within 0.09% | CI, extracted core |
+| first pulse after idle, 30 mismatch samples at `ss` 100 C and at `ff` -40 C | 0.5 to 1.4 ns | 0.573 to 1.310 ns | CI, extracted core |
+| reads at 300 MHz, wrong bits and read bitline at the next edge, every corner | 0, at least 90% | 0, 99.0% or more | CI, extracted core and strips (stretch, not signed off) |
+| power at 200 MHz, two reads and one write a cycle, `tt` | at most 5 mW | 3.97 mW | CI, extracted core and strips |
+| write margin, mean minus 3 sigma, `ss` | at least 200 mV | WMARGIN | CI, schematic |
 | keeper droop over 20 ns, `ff` | at most 20% | 0.0081% | CI, schematic |
-| read bitline at the next edge, 200 MHz | at least 90% of `vdd` | 99.2% | CI, extracted core and strips |
-| drawn core `rf_col4`, words 12 to 15 of one column with one read port | | 247.1 um2 | layout |
+| read bitline at the next edge, 200 MHz | at least 90% of `vdd` | 98.6% | CI, extracted core and strips |
+| drawn core `rf_col4`, words 12 to 15 of one column with one read port | | 246.6 um2 | layout |
 | bit cell pitch | | 5.20 by 5.22 um | layout |
 
 Only the core `rf_col4` is drawn, so the macro's area is not known yet.
@@ -172,8 +176,8 @@ write drivers, its wordlines driven through kit inverters and its `dout` lines l
 10 fF of route and 20 fF (`model/char_column.sp`). The model's access is the sum of `clk`
 to wordline and wordline to `dout`. In the column block the next column's read bitline
 stays quiet, which is the slowest case for port 0. The `access` bench reads all ones, so
-there the neighbour falls together with port 0's bitline, and the model is 7.6 to 10.7%
-slower than the transistors on port 0 and 0.9 to 3.3% slower on port 1. The specification allows 15%.
+there the neighbour falls together with port 0's bitline, and the model is 7.5 to 11.1%
+slower than the transistors on port 0 and 0.85 to 3.4% slower on port 1. The specification allows 15%.
 
 `T_CYCLE` comes from the same column with five reads of a stored 1 in consecutive cycles,
 each window and wordline placed as the row block gives them (`model/char_cycle.sp`). A run
