@@ -4,14 +4,14 @@
 
 module rf16x16 #(
   // typical corner as characterised, model/timing/ holds every corner
-  parameter real T_ACCESS0      = 1.1436,
-  parameter real T_ACCESS1      = 1.1509,
-  parameter real T_PULSE        = 0.8890,
-  parameter real T_CYCLE        = 2.2540,
-  parameter real T_WRITE0       = 1.5666,
-  parameter real T_WRITE1       = 2.2769,
-  parameter real T_WPERIOD0     = 1.6463,
-  parameter real T_WPERIOD1     = 2.6786,
+  parameter real T_ACCESS0      = 1.1457,
+  parameter real T_ACCESS1      = 1.1521,
+  parameter real T_PULSE        = 0.8523,
+  parameter real T_CYCLE        = 1.9240,
+  parameter real T_WRITE0       = 1.5746,
+  parameter real T_WRITE1       = 2.2746,
+  parameter real T_WPERIOD0     = 1.6541,
+  parameter real T_WPERIOD1     = 2.6774,
 
   // interface rules
   parameter real T_SETUP        = 0.3,

@@ -55,7 +55,7 @@ corner and every value of the row's sweep.
 | same-word collision, bits where port 0 lost | 0 | 0 (`wwl1` peak at most 0.65% of `vdd`) | | extracted core and strips | `collide` |
 | writes with 0.2 ns data setup and hold, wrong bits (project row) | 0 | 0 | | schematic | `wsetup` |
 | keeper droop over 20 ns, `ff` only | at most 20% | 0.0081% | `ff` | schematic | `keeper` |
-| write margin, mean minus 3 sigma of 50 samples, `ss` only | at least 200 mV | WMARGIN | `ss` | schematic | `wmargin` |
+| write margin, mean minus 3 sigma of 50 samples, `ss` only | at least 200 mV | 521.6 mV | `ss` | schematic | `wmargin` |
 | power at 200 MHz, `tt` only | at most 5 mW | 3.97 mW | `tt` | extracted core and strips | `power` |
 | checkerboard, inverse and walking one, wrong bits | 0 | 0 | | extracted core and strips | `pattern` |
 | start-up, idle levels, wordlines before the first edge, first write and read | 0 | 0 | | extracted core and strips | `startup` |
@@ -147,7 +147,9 @@ corner, and every planted fault is caught. The one item still open is the CI wal
 cell's layout (`lvs` of `signoff/rf_col4.toml`), the pull-up width slip in `rf_cell`
 (`write_margin`), and wordline driver PMOS typed 0.42 um instead of 6 um in `rf_rowdec`
 (`tests/faults/fault_model.patch`, `model_access`). With that slip the model misses the cost
-of the slow wordline edge. FAULTTEXT
+of the slow wordline edge. In CI's fault run `model_access` missed at `ss` with 19.1% on port 1
+(model 2.532 ns, transistors 3.128 ns), and the macro run at the model's shortest periods read
+one wrong bit at `tt` and at `ss`, while the `access` bench read every bit right.
 
 The model's shortest read period `T_CYCLE`, write times `T_WRITE0` and `T_WRITE1` and shortest
 write periods `T_WPERIOD0` and `T_WPERIOD1` come from block simulations in the model bench at

@@ -116,7 +116,7 @@ at the other points of the range.
 | first pulse after idle, 30 mismatch samples at `ss` 100 C and at `ff` -40 C | 0.5 to 1.4 ns | 0.573 to 1.310 ns | CI, extracted core |
 | reads at 300 MHz, wrong bits and read bitline at the next edge, every corner | 0, at least 90% | 0, 99.0% or more | CI, extracted core and strips (stretch, not signed off) |
 | power at 200 MHz, two reads and one write a cycle, `tt` | at most 5 mW | 3.97 mW | CI, extracted core and strips |
-| write margin, mean minus 3 sigma, `ss` | at least 200 mV | WMARGIN | CI, schematic |
+| write margin, mean minus 3 sigma, `ss` | at least 200 mV | 521.6 mV | CI, schematic |
 | keeper droop over 20 ns, `ff` | at most 20% | 0.0081% | CI, schematic |
 | read bitline at the next edge, 200 MHz | at least 90% of `vdd` | 98.6% | CI, extracted core and strips |
 | drawn core `rf_col4`, words 12 to 15 of one column with one read port | | 246.6 um2 | layout |
