@@ -140,7 +140,7 @@ stops with a message if it is not.
 
 ## Status
 
-Both configurations end in `SIGNOFF VERDICT` in that CI run. Every row of the specification
+Both configurations end in `SIGNOFF PASS` in that CI run. Every row of the specification
 and every project row is met at every corner, the 300 MHz stretch rows are met at every
 corner, and every planted fault is caught. The one item still open is the CI wall time, in
 `signoff/pending`, which CI prints. Three faults are planted: a missing bitline via in the bit
@@ -165,7 +165,7 @@ present chopper. Its pulse over the whole box is held in CI by `col4` and `rearm
 and by the project rows at `ss` 100 C and `ff` -40 C on the macro. `doc/design_review.rst`
 lists the points and the worst result of each bench.
 
-That CI run took CIWALL s of wall time on an 8-core machine with 7 simulations at once, past
+That CI run took 5,683 s of wall time on an 8-core machine with 7 simulations at once, past
 the 30-minute aim, and this stands in `signoff/pending`. About 80 macro runs are needed,
 each of about 3,500 MOSFETs, and the model bench adds about 20 block simulations and two
 macro runs at each corner, again in its fault run. One `pulse` run at `tt` spent 23 s
