@@ -9,12 +9,13 @@ CORNER ?= tt
 # Run the drawn core's short configuration ahead of the macro
 CONFIGS := signoff/rf_col4.toml signoff/regfile.toml
 
-# Each macro run holds about 2.6 GB, so the job count follows memory as well as cores,
-# with 3 GB a job to leave room for the rest
-JOBS ?= $(shell n=$$(nproc); m=$$(free -g | awk 'NR == 2 {print int($$2/3)}'); \
+# The job count follows memory as well as cores. RUN_MB is the peak of one macro run
+# (ngspice's own figure) with room for the rest.
+RUN_MB ?= 3600
+JOBS ?= $(shell n=$$(nproc); m=$$(free -m | awk 'NR == 2 {print int($$2/$(RUN_MB))}'); \
 	[ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 
-.PHONY: all pattern benches check-benches layout extract picture model model-timing plots crossed test signoff clean
+.PHONY: all pattern benches check-benches layout extract picture model model-timing plots crossed stretch test signoff clean
 
 # Run the main job
 all: pattern
@@ -62,6 +63,10 @@ plots:
 # Run the block benches at the supply and temperature crossings the five corners leave out
 crossed: extract
 	JOBS=$(JOBS) benches/crossed.sh
+
+# Run the 300 MHz reads at the corners other than tt, where no row gates them
+stretch: extract
+	signoff sim -j $(JOBS) --out build/stretch --corner ss,ff,sf,fs --at tcyc=3.3333e-9 signoff/regfile.toml b2b
 
 # Run the project's own tests, then every sign-off configuration
 test: check-benches extract

@@ -156,79 +156,63 @@ vsrc_wd1_14 src_wd1_14 0 pwl(0 {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+
 xdrv_wd1_15 src_wd1_15 0 0 vbench vbench wd1_15 sky130_fd_sc_hd__inv_1
 vsrc_wd1_15 src_wd1_15 0 pwl(0 {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+-0.3n+0+50p} 0)
 
-* idle window latches, which the operating point otherwise finds only by gmin stepping
-.ic v(xrf.xrpgen0.winq)=0 v(xrf.xrpgen0.holdb)={vdd} v(xrf.xrpgen0.setb)={vdd} v(xrf.xrpgen0.arm)={vdd}
-.ic v(xrf.xrpgen1.winq)=0 v(xrf.xrpgen1.holdb)={vdd} v(xrf.xrpgen1.setb)={vdd} v(xrf.xrpgen1.arm)={vdd}
-.ic v(xrf.xwctl.xpg0.winq)=0 v(xrf.xwctl.xpg0.holdb)={vdd} v(xrf.xwctl.xpg0.setb)={vdd} v(xrf.xwctl.xpg0.arm)={vdd}
-.ic v(xrf.xwctl.xpg1.winq)=0 v(xrf.xwctl.xpg1.holdb)={vdd} v(xrf.xwctl.xpg1.setb)={vdd} v(xrf.xwctl.xpg1.arm)={vdd}
+* idle window latches
+.ic v(xrf.xrpgen0.winq)=0
+.ic v(xrf.xrpgen1.winq)=0
+.ic v(xrf.xwctl.xpg0.winq)=0
+.ic v(xrf.xwctl.xpg1.winq)=0
 
 * idle chopper latches, which an operating point can leave midway
-.ic v(xrf.xcol0.xread0.xstrip.xsense_p)=0 v(xrf.xcol0.xread0.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol0.xread1.xstrip.xsense_p)=0 v(xrf.xcol0.xread1.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol1.xread0.xstrip.xsense_p)=0 v(xrf.xcol1.xread0.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol1.xread1.xstrip.xsense_p)=0 v(xrf.xcol1.xread1.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol2.xread0.xstrip.xsense_p)=0 v(xrf.xcol2.xread0.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol2.xread1.xstrip.xsense_p)=0 v(xrf.xcol2.xread1.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol3.xread0.xstrip.xsense_p)=0 v(xrf.xcol3.xread0.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol3.xread1.xstrip.xsense_p)=0 v(xrf.xcol3.xread1.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol4.xread0.xstrip.xsense_p)=0 v(xrf.xcol4.xread0.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol4.xread1.xstrip.xsense_p)=0 v(xrf.xcol4.xread1.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol5.xread0.xstrip.xsense_p)=0 v(xrf.xcol5.xread0.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol5.xread1.xstrip.xsense_p)=0 v(xrf.xcol5.xread1.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol6.xread0.xstrip.xsense_p)=0 v(xrf.xcol6.xread0.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol6.xread1.xstrip.xsense_p)=0 v(xrf.xcol6.xread1.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol7.xread0.xstrip.xsense_p)=0 v(xrf.xcol7.xread0.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol7.xread1.xstrip.xsense_p)=0 v(xrf.xcol7.xread1.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol8.xread0.xstrip.xsense_p)=0 v(xrf.xcol8.xread0.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol8.xread1.xstrip.xsense_p)=0 v(xrf.xcol8.xread1.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol9.xread0.xstrip.xsense_p)=0 v(xrf.xcol9.xread0.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol9.xread1.xstrip.xsense_p)=0 v(xrf.xcol9.xread1.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol10.xread0.xstrip.xsense_p)=0 v(xrf.xcol10.xread0.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol10.xread1.xstrip.xsense_p)=0 v(xrf.xcol10.xread1.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol11.xread0.xstrip.xsense_p)=0 v(xrf.xcol11.xread0.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol11.xread1.xstrip.xsense_p)=0 v(xrf.xcol11.xread1.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol12.xread0.xstrip.xsense_p)=0 v(xrf.xcol12.xread0.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol12.xread1.xstrip.xsense_p)=0 v(xrf.xcol12.xread1.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol13.xread0.xstrip.xsense_p)=0 v(xrf.xcol13.xread0.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol13.xread1.xstrip.xsense_p)=0 v(xrf.xcol13.xread1.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol14.xread0.xstrip.xsense_p)=0 v(xrf.xcol14.xread0.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol14.xread1.xstrip.xsense_p)=0 v(xrf.xcol14.xread1.xstrip.xsense_c)={vdd}
-.ic v(xrf.xcol15.xcore.xsense0_p)=0 v(xrf.xcol15.xcore.xsense0_c)={vdd}
-.ic v(xrf.xcol15.xread1.xstrip.xsense_p)=0 v(xrf.xcol15.xread1.xstrip.xsense_c)={vdd}
+.ic v(xrf.xcol0.xread0.xstrip.xsense_p)=0 v(xrf.xcol0.xread1.xstrip.xsense_p)=0
+.ic v(xrf.xcol1.xread0.xstrip.xsense_p)=0 v(xrf.xcol1.xread1.xstrip.xsense_p)=0
+.ic v(xrf.xcol2.xread0.xstrip.xsense_p)=0 v(xrf.xcol2.xread1.xstrip.xsense_p)=0
+.ic v(xrf.xcol3.xread0.xstrip.xsense_p)=0 v(xrf.xcol3.xread1.xstrip.xsense_p)=0
+.ic v(xrf.xcol4.xread0.xstrip.xsense_p)=0 v(xrf.xcol4.xread1.xstrip.xsense_p)=0
+.ic v(xrf.xcol5.xread0.xstrip.xsense_p)=0 v(xrf.xcol5.xread1.xstrip.xsense_p)=0
+.ic v(xrf.xcol6.xread0.xstrip.xsense_p)=0 v(xrf.xcol6.xread1.xstrip.xsense_p)=0
+.ic v(xrf.xcol7.xread0.xstrip.xsense_p)=0 v(xrf.xcol7.xread1.xstrip.xsense_p)=0
+.ic v(xrf.xcol8.xread0.xstrip.xsense_p)=0 v(xrf.xcol8.xread1.xstrip.xsense_p)=0
+.ic v(xrf.xcol9.xread0.xstrip.xsense_p)=0 v(xrf.xcol9.xread1.xstrip.xsense_p)=0
+.ic v(xrf.xcol10.xread0.xstrip.xsense_p)=0 v(xrf.xcol10.xread1.xstrip.xsense_p)=0
+.ic v(xrf.xcol11.xread0.xstrip.xsense_p)=0 v(xrf.xcol11.xread1.xstrip.xsense_p)=0
+.ic v(xrf.xcol12.xread0.xstrip.xsense_p)=0 v(xrf.xcol12.xread1.xstrip.xsense_p)=0
+.ic v(xrf.xcol13.xread0.xstrip.xsense_p)=0 v(xrf.xcol13.xread1.xstrip.xsense_p)=0
+.ic v(xrf.xcol14.xread0.xstrip.xsense_p)=0 v(xrf.xcol14.xread1.xstrip.xsense_p)=0
+.ic v(xrf.xcol15.xcore.xsense0_p)=0 v(xrf.xcol15.xread1.xstrip.xsense_p)=0
 
 * preloaded cells
-.ic v(xrf.xcol0.xw0.q)=0 v(xrf.xcol0.xw0.qb)={vdd}
-.ic v(xrf.xcol1.xw0.q)=0 v(xrf.xcol1.xw0.qb)={vdd}
-.ic v(xrf.xcol2.xw0.q)=0 v(xrf.xcol2.xw0.qb)={vdd}
-.ic v(xrf.xcol3.xw0.q)=0 v(xrf.xcol3.xw0.qb)={vdd}
-.ic v(xrf.xcol4.xw0.q)=0 v(xrf.xcol4.xw0.qb)={vdd}
-.ic v(xrf.xcol5.xw0.q)=0 v(xrf.xcol5.xw0.qb)={vdd}
-.ic v(xrf.xcol6.xw0.q)=0 v(xrf.xcol6.xw0.qb)={vdd}
-.ic v(xrf.xcol7.xw0.q)=0 v(xrf.xcol7.xw0.qb)={vdd}
-.ic v(xrf.xcol8.xw0.q)=0 v(xrf.xcol8.xw0.qb)={vdd}
-.ic v(xrf.xcol9.xw0.q)=0 v(xrf.xcol9.xw0.qb)={vdd}
-.ic v(xrf.xcol10.xw0.q)=0 v(xrf.xcol10.xw0.qb)={vdd}
-.ic v(xrf.xcol11.xw0.q)=0 v(xrf.xcol11.xw0.qb)={vdd}
-.ic v(xrf.xcol12.xw0.q)=0 v(xrf.xcol12.xw0.qb)={vdd}
-.ic v(xrf.xcol13.xw0.q)=0 v(xrf.xcol13.xw0.qb)={vdd}
-.ic v(xrf.xcol14.xw0.q)=0 v(xrf.xcol14.xw0.qb)={vdd}
-.ic v(xrf.xcol15.xw0.q)=0 v(xrf.xcol15.xw0.qb)={vdd}
-.ic v(xrf.xcol0.xw15.q)=0 v(xrf.xcol0.xw15.qb)={vdd}
-.ic v(xrf.xcol1.xw15.q)=0 v(xrf.xcol1.xw15.qb)={vdd}
-.ic v(xrf.xcol2.xw15.q)=0 v(xrf.xcol2.xw15.qb)={vdd}
-.ic v(xrf.xcol3.xw15.q)=0 v(xrf.xcol3.xw15.qb)={vdd}
-.ic v(xrf.xcol4.xw15.q)=0 v(xrf.xcol4.xw15.qb)={vdd}
-.ic v(xrf.xcol5.xw15.q)=0 v(xrf.xcol5.xw15.qb)={vdd}
-.ic v(xrf.xcol6.xw15.q)=0 v(xrf.xcol6.xw15.qb)={vdd}
-.ic v(xrf.xcol7.xw15.q)=0 v(xrf.xcol7.xw15.qb)={vdd}
-.ic v(xrf.xcol8.xw15.q)=0 v(xrf.xcol8.xw15.qb)={vdd}
-.ic v(xrf.xcol9.xw15.q)=0 v(xrf.xcol9.xw15.qb)={vdd}
-.ic v(xrf.xcol10.xw15.q)=0 v(xrf.xcol10.xw15.qb)={vdd}
-.ic v(xrf.xcol11.xw15.q)=0 v(xrf.xcol11.xw15.qb)={vdd}
-.ic v(xrf.xcol12.xw15.q)=0 v(xrf.xcol12.xw15.qb)={vdd}
-.ic v(xrf.xcol13.xw15.q)=0 v(xrf.xcol13.xw15.qb)={vdd}
-.ic v(xrf.xcol14.xw15.q)=0 v(xrf.xcol14.xw15.qb)={vdd}
-.ic v(xrf.xcol15.xcore.xw15_q)=0 v(xrf.xcol15.xcore.xw15_qb)={vdd}
+.ic v(xrf.xcol0.xw0.q)=0
+.ic v(xrf.xcol1.xw0.q)=0
+.ic v(xrf.xcol2.xw0.q)=0
+.ic v(xrf.xcol3.xw0.q)=0
+.ic v(xrf.xcol4.xw0.q)=0
+.ic v(xrf.xcol5.xw0.q)=0
+.ic v(xrf.xcol6.xw0.q)=0
+.ic v(xrf.xcol7.xw0.q)=0
+.ic v(xrf.xcol8.xw0.q)=0
+.ic v(xrf.xcol9.xw0.q)=0
+.ic v(xrf.xcol10.xw0.q)=0
+.ic v(xrf.xcol11.xw0.q)=0
+.ic v(xrf.xcol12.xw0.q)=0
+.ic v(xrf.xcol13.xw0.q)=0
+.ic v(xrf.xcol14.xw0.q)=0
+.ic v(xrf.xcol15.xw0.q)=0
+.ic v(xrf.xcol0.xw15.q)=0
+.ic v(xrf.xcol1.xw15.q)=0
+.ic v(xrf.xcol2.xw15.q)=0
+.ic v(xrf.xcol3.xw15.q)=0
+.ic v(xrf.xcol4.xw15.q)=0
+.ic v(xrf.xcol5.xw15.q)=0
+.ic v(xrf.xcol6.xw15.q)=0
+.ic v(xrf.xcol7.xw15.q)=0
+.ic v(xrf.xcol8.xw15.q)=0
+.ic v(xrf.xcol9.xw15.q)=0
+.ic v(xrf.xcol10.xw15.q)=0
+.ic v(xrf.xcol11.xw15.q)=0
+.ic v(xrf.xcol12.xw15.q)=0
+.ic v(xrf.xcol13.xw15.q)=0
+.ic v(xrf.xcol14.xw15.q)=0
+.ic v(xrf.xcol15.xcore.xw15_q)=0
 
 .tran 20p {tlead+4*tcyc+0.5n} 0 100p
 

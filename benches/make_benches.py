@@ -263,27 +263,26 @@ class Bench:
             lines.append(f"vsrc_{pin} src_{pin} 0 pwl({self.pwl(initial, events)})")
         lines.append("")
 
+        # Each .ic costs a search of the KLU matrix in every operating-point iteration, so only
+        # one node of each latch is set and the rest follow from it. With both sides of every
+        # latch set, the direct solve failed and gmin stepping took about 36 s a run.
         if not self.ramp:
-            lines.append("* idle window latches, which the operating point otherwise finds only by gmin stepping")
+            lines.append("* idle window latches")
             for pgen in ("xrf.xrpgen0", "xrf.xrpgen1", "xrf.xwctl.xpg0", "xrf.xwctl.xpg1"):
-                lines.append(f".ic v({pgen}.winq)=0 v({pgen}.holdb)={{vdd}} v({pgen}.setb)={{vdd}} "
-                             f"v({pgen}.arm)={{vdd}}")
+                lines.append(f".ic v({pgen}.winq)=0")
             lines.append("")
             lines.append("* idle chopper latches, which an operating point can leave midway")
             for column in range(BITS):
-                for port in (0, 1):
-                    lines.append(f".ic v({sense_net(column, port, 'p')})=0 "
-                                 f"v({sense_net(column, port, 'c')})={{vdd}}")
+                nets = [f"v({sense_net(column, port, 'p')})=0" for port in (0, 1)]
+                lines.append(".ic " + " ".join(nets))
             lines.append("")
 
         if self.preload:
             lines.append("* preloaded cells")
             for word, value in sorted(self.preload.items()):
                 for bit in real_bits(word):
-                    one = (value >> bit) & 1
-                    net = lambda name: cell_net(word, bit, name)
-                    q, qb = ("{vdd}", "0") if one else ("0", "{vdd}")
-                    lines.append(f".ic v({net('q')})={q} v({net('qb')})={qb}")
+                    level = "{vdd}" if (value >> bit) & 1 else "0"
+                    lines.append(f".ic v({cell_net(word, bit, 'q')})={level}")
             lines.append("")
 
         stop = f"{{tlead+{len(self.cycles)}*tcyc+0.5n}}"
