@@ -56,7 +56,9 @@ model:
 model-timing:
 	$(PYTHON) model/collect_timing.py model/timing build/signoff/regfile
 
+# Draw the access and read plots, installing matplotlib from PyPI first where it is missing
 plots:
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) model/plot_access.py doc/access_corners.png build/signoff/regfile
 	$(PYTHON) model/plot_read.py doc/read_column.png build/signoff/regfile
 
