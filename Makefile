@@ -52,7 +52,7 @@ model:
 	iverilog -g2012 -Wall -o build/modeltb.vvp model/modeltb.sv model/rf16x16.sv
 	vvp -n build/modeltb.vvp
 
-# Collect the model's per-corner timing and the access plot from the last signoff run
+# Collect the model's per-corner timing from the last signoff run
 model-timing:
 	$(PYTHON) model/collect_timing.py model/timing build/signoff/regfile
 
