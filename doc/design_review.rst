@@ -388,3 +388,65 @@ on the macro. Nothing failed, so no row was added. The closest approach is the `
 project row at ``ss`` 100 C already holds in CI. The results are from runs of the run
 function of ``benches/crossed.sh`` (``signoff sim -j 1`` one bench and point at a time) on
 this revision's netlists, which leave their logs in ``build/crossed/``.
+
+Review of the plan for the third read port
+------------------------------------------
+
+The plan for the third read port, the scan latch, the whole macro drawn and the cost of the
+sign-off was read once more by reading and arithmetic, against the built two-port design.
+The findings below apply to the third read port and to the sign-off's cost. F5 belongs to
+the scan latch, which is not built yet and stands in ``signoff/pending`` as ``scan_latch``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The two-port sign-off already took 12,020 CPU-s on 8 cores. The third port adds
+       about 780 MOSFETs, about 23% to every macro run, and each run then holds about
+       3.7 GB, past the 3 GB a job that the Makefile assumed. About 4,800 CPU-s went to
+       model expansion and operating points, and the model bench's fault reran its
+       period searches and macro period run at every corner.
+     - serious
+     - One ``.ic`` a latch, so the direct solve converges without gmin stepping
+       (``doc/notes/operating-point-ic-cost.md``). The 300 MHz reads at the four corners
+       other than ``tt`` are ``make stretch``, with results in the README. The period
+       searches and the period macro run are the ``periods`` bench, so the planted model
+       fault reruns only the characterisation and access runs. ``make test`` takes its job
+       count from a run's measured peak memory.
+     - CPU and wall time printed by ``.ci/run``; the README's cost table per bench
+   * - F2
+     - A CPU budget does not bound the wall time on 8 cores, where the longest runs and the
+       fault reruns at the end set it, while on 2 cores the runs pack almost perfectly and
+       12,000 CPU-s is about 6,000 s.
+     - serious
+     - Both budgets are held, CPU time for a machine of 2 cores and wall time on 8 cores.
+       ``ci_wall_time`` stays pending until both are met.
+     - ``.ci/run`` prints both
+   * - F3
+     - With no read enable every ``clk`` edge starts all three ports. The locked power row
+       measured 3.97 mW for two reads and one write, and port 2 reading changing data adds
+       about 6.4 pJ a cycle, past 5 mW.
+     - serious
+     - The locked row keeps its workload of two reads and one write, with port 2 reading a
+       word of zeros. Three reads of changing data are a stretch row.
+     - ``power`` (``p_mw``) and the stretch row ``power_three_reads``
+   * - F4
+     - Port 2 within 5% of port 0 cannot hold, because port 1 is already 6.6 to 8.7% behind
+       port 0 in ``access``, whose all-ones read lets the next column's falling ``rbl1``
+       help ``rbl0``, and ``rbl2`` has supply tracks on both sides.
+     - margin
+     - Port 2 is held within 5% of the slower of ports 0 and 1.
+     - project row ``read_access_port2`` at every corner
+   * - F5
+     - The scan write and the L2 capture fight a PMOS as a write does, and the write margin
+       is lowest at ``fs`` 1.62 V -40 C (439.6 mV against 521.6 mV at ``ss``), a point
+       outside the five corners.
+     - margin
+     - Both are to be sized over mismatch at ``ss`` and at ``fs`` 1.62 V -40 C.
+     - not built yet (``scan_latch`` in ``signoff/pending``)
