@@ -294,8 +294,8 @@ run with ngspice's time accounting. These are the cases that failed or came clos
        ``kfb`` is still high. ``T_CYCLE`` is measured from consecutive reads of a 1.
      - ``rearm`` rows of ``signoff/rf_col4.toml`` (five reads at 5 ns over the 20 supply,
        temperature and process points, at 3.333 ns at every corner, each re-armed pulse
-       within 10% of the first); ``b2b`` cycles 6 to 10 with its 3.333 ns stretch rows at
-       every corner; ``model_periods``
+       within 10% of the first); ``b2b`` cycles 6 to 10, with its 3.333 ns stretch rows at
+       ``tt`` and ``make stretch`` at the other corners; ``model_periods``
    * - E2
      - Port 1's write window closes one ``go1`` delay after a read window, because its
        replica starts on ``go1``, and ``rf_pgen`` drops a ``we1`` edge that arrives while
