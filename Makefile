@@ -15,7 +15,7 @@ RUN_MB ?= 3600
 JOBS ?= $(shell n=$$(nproc); m=$$(free -m | awk 'NR == 2 {print int($$2/$(RUN_MB))}'); \
 	[ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 
-.PHONY: all pattern benches check-benches layout extract picture model model-timing plots crossed stretch test signoff clean
+.PHONY: all pattern benches check-benches layout extract picture model model-timing plots crossed stretch cost test signoff clean
 
 # Run the main job
 all: pattern
@@ -69,6 +69,10 @@ crossed: extract
 # Run the 300 MHz reads at the corners other than tt, where no row gates them
 stretch: extract
 	signoff sim -j $(JOBS) --out build/stretch --corner ss,ff,sf,fs --at tcyc=3.3333e-9 signoff/regfile.toml b2b
+
+# Tabulate the simulation time of the last make test, per bench
+cost:
+	$(PYTHON) benches/cost.py build/signoff/rf_col4 build/signoff/regfile
 
 # Run the project's own tests, then every sign-off configuration
 test: check-benches extract
