@@ -36,13 +36,6 @@ def cell_net(word, bit, net):
     return f"xrf.xcol{bit}.xw{word}.{net}"
 
 
-def sense_net(column, port, net):
-    """A net of a sense stage, in the drawn strip or in the core for read port 0 of column 15."""
-    if column == REAL_COLUMN and port == 0:
-        return f"xrf.xcol{column}.xcore.xsense0_{net}"
-    return f"xrf.xcol{column}.xread{port}.xstrip.xsense_{net}"
-
-
 def checkerboard(word):
     return sum(1 << bit for bit in range(BITS) if (word + bit) % 2 == 0)
 
@@ -263,18 +256,13 @@ class Bench:
             lines.append(f"vsrc_{pin} src_{pin} 0 pwl({self.pwl(initial, events)})")
         lines.append("")
 
-        # Each .ic costs a search of the KLU matrix in every operating-point iteration, so only
-        # one node of each latch is set and the rest follow from it. With both sides of every
-        # latch set, the direct solve failed and gmin stepping took about 36 s a run.
+        # Every .ic costs a search of the KLU matrix in each operating-point iteration, so only
+        # bistable loops get one, on one node. The chopper's pulse latch has a single DC state
+        # (p high discharges c, which resets it), so it needs none.
         if not self.ramp:
             lines.append("* idle window latches")
             for pgen in ("xrf.xrpgen0", "xrf.xrpgen1", "xrf.xwctl.xpg0", "xrf.xwctl.xpg1"):
                 lines.append(f".ic v({pgen}.winq)=0")
-            lines.append("")
-            lines.append("* idle chopper latches, which an operating point can leave midway")
-            for column in range(BITS):
-                nets = [f"v({sense_net(column, port, 'p')})=0" for port in (0, 1)]
-                lines.append(".ic " + " ".join(nets))
             lines.append("")
 
         if self.preload:
