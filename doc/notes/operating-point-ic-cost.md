@@ -1,0 +1,34 @@
+# Cost of the .ic preloads in the operating point
+
+Every macro bench preloaded each latch with `.ic` on both of its nodes: the four window
+latches of `rf_pgen` (four nodes each), `p` and `c` of all 32 chopper latches, and `q` and
+`qb` of every preloaded cell, 144 nodes in `access` and 172 in `pattern`. In ngspice each
+`.ic` node is written into the KLU matrix again in every iteration of the transient
+operating point, and with KLU that costs a few milliseconds a node, so one operating-point
+iteration took 0.2 to 0.7 s, against about 17 ms for a transient iteration of the same
+macro. The direct solve needed 50 to 130 iterations and failed on about half of the runs at
+its limit of 100, and gmin stepping then took 190 more.
+
+Only loops with two DC states now get an `.ic`, on one node: `winq` of each window latch and
+`q` of each preloaded cell. The other node of each loop follows from it. The chopper's
+pulse latch gets none, because it has one DC state: with `p` high, `c` discharges, `db`
+falls and `pb` is pulled up again, so `p` can only rest low. The direct solve also gets 200
+iterations before gmin stepping (`itl1=200` in `signoff/regfile.toml`), since it converged
+in up to 130 where it converged at all.
+
+Operating point alone (the deck of each run cut to a 40 ps transient, ngspice's `rusage`,
+seconds after the model expansion, on a machine running seven other simulations):
+
+| deck | two nodes a latch, chopper set | one node a latch, chopper set | bistable loops only, 200 iterations |
+|---|---|---|---|
+| `access` `tt` | 123.6 (gmin) | 25.3 | 13.8 |
+| `access` `ss` | 51.2 | 45.1 (gmin) | 45.9 (gmin) |
+| `pulse` `tt` | 30.6 | 133.8 (gmin) | 12.8 |
+| `pulse` `ss` | 46.3 (gmin) | 14.9 | 19.1 |
+| `pattern` `ss` | 22.4 | 30.3 (gmin) | 42.2 (gmin) |
+| `pattern` `tt` | 17.5 | 12.5 | |
+
+Some `ss` decks still fall back to gmin stepping, which converges to the same state. Setting
+every node of the macro with `.nodeset` from a solved operating point brought the direct
+solve down to 7 iterations but cost 12 s through the same search. Turning the preloads into
+`.nodeset` alone did not help, since the direct solve then failed at `ss` as well.
