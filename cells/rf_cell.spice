@@ -1,5 +1,5 @@
-* rf_cell 12T register-file bitcell
-.subckt rf_cell wwl0 wwl1 rwl0 rwl1 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss
+* rf_cell 14T register-file bitcell
+.subckt rf_cell wwl0 wwl1 rwl0 rwl1 rwl2 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd vss
 
 * storage pair
 * minimum pull-ups, so a 0.65 um access device overpowers them on a write
@@ -24,4 +24,7 @@ xr0_a   rbl0 rwl0 r0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.18
 xr0_d   r0   q    vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xr1_a   rbl1 rwl1 r1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xr1_d   r1   q    vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* port 2 sized like the others, so every port sees the same bitline and stack
+xr2_a   rbl2 rwl2 r2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xr2_d   r2   q    vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 .ends

@@ -1,12 +1,13 @@
 * rf_col4 drawn read-column core
-.subckt rf_col4 wwl0_12 wwl1_12 rwl0_12 rwl1_12 wwl0_13 wwl1_13 rwl0_13 rwl1_13 wwl0_14 wwl1_14 rwl0_14 rwl1_14 wwl0_15 wwl1_15 rwl0_15 rwl1_15
-+ rbl0 rbl1 wbl0 wblb0 wbl1 wblb1 win0 dout0 vdd vss
+.subckt rf_col4 wwl0_12 wwl1_12 rwl0_12 rwl1_12 rwl2_12 wwl0_13 wwl1_13 rwl0_13 rwl1_13 rwl2_13
++ wwl0_14 wwl1_14 rwl0_14 rwl1_14 rwl2_14 wwl0_15 wwl1_15 rwl0_15 rwl1_15 rwl2_15
++ rbl0 rbl1 rbl2 wbl0 wblb0 wbl1 wblb1 win0 dout0 vdd vss
 
 * words 12 to 15 of the column
-xw12 wwl0_12 wwl1_12 rwl0_12 rwl1_12 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
-xw13 wwl0_13 wwl1_13 rwl0_13 rwl1_13 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
-xw14 wwl0_14 wwl1_14 rwl0_14 rwl1_14 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
-xw15 wwl0_15 wwl1_15 rwl0_15 rwl1_15 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 vdd vss rf_cell
+xw12 wwl0_12 wwl1_12 rwl0_12 rwl1_12 rwl2_12 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd vss rf_cell
+xw13 wwl0_13 wwl1_13 rwl0_13 rwl1_13 rwl2_13 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd vss rf_cell
+xw14 wwl0_14 wwl1_14 rwl0_14 rwl1_14 rwl2_14 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd vss rf_cell
+xw15 wwl0_15 wwl1_15 rwl0_15 rwl1_15 rwl2_15 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd vss rf_cell
 
 * read port 0 precharge, keeper and sense stage
 xpre0 rbl0 win0 kfb0 vdd vss rf_rbl
