@@ -7,18 +7,19 @@ access: read access from clk to data out
 .include cells/rf_sim.spice
 
 * supplies
-vdd vdd 0 {vdd}
+vdd supply 0 {vdd}
 vbench vbench 0 {vdd}
 vtcyc ptcyc 0 {tcyc}
 vtlead ptlead 0 {tlead}
 
 * macro and its data-out loads
-xrf clk we0 we1 ra00 ra01 ra02 ra03 ra10 ra11 ra12 ra13 wa00 wa01 wa02 wa03 wa10 wa11 wa12 wa13
+xrf clk we0 we1 ra00 ra01 ra02 ra03 ra10 ra11 ra12 ra13 ra20 ra21 ra22 ra23 wa00 wa01 wa02 wa03 wa10 wa11 wa12 wa13
 + wd0_0 wd0_1 wd0_2 wd0_3 wd0_4 wd0_5 wd0_6 wd0_7 wd0_8 wd0_9 wd0_10 wd0_11 wd0_12 wd0_13 wd0_14 wd0_15
 + wd1_0 wd1_1 wd1_2 wd1_3 wd1_4 wd1_5 wd1_6 wd1_7 wd1_8 wd1_9 wd1_10 wd1_11 wd1_12 wd1_13 wd1_14 wd1_15
 + dout0_0 dout0_1 dout0_2 dout0_3 dout0_4 dout0_5 dout0_6 dout0_7 dout0_8 dout0_9 dout0_10 dout0_11 dout0_12 dout0_13 dout0_14 dout0_15
 + dout1_0 dout1_1 dout1_2 dout1_3 dout1_4 dout1_5 dout1_6 dout1_7 dout1_8 dout1_9 dout1_10 dout1_11 dout1_12 dout1_13 dout1_14 dout1_15
-+ vdd 0 rf_sim
++ dout2_0 dout2_1 dout2_2 dout2_3 dout2_4 dout2_5 dout2_6 dout2_7 dout2_8 dout2_9 dout2_10 dout2_11 dout2_12 dout2_13 dout2_14 dout2_15
++ supply 0 rf_sim
 cload0_0 dout0_0 0 20f
 cload0_1 dout0_1 0 20f
 cload0_2 dout0_2 0 20f
@@ -51,6 +52,22 @@ cload1_12 dout1_12 0 20f
 cload1_13 dout1_13 0 20f
 cload1_14 dout1_14 0 20f
 cload1_15 dout1_15 0 20f
+cload2_0 dout2_0 0 20f
+cload2_1 dout2_1 0 20f
+cload2_2 dout2_2 0 20f
+cload2_3 dout2_3 0 20f
+cload2_4 dout2_4 0 20f
+cload2_5 dout2_5 0 20f
+cload2_6 dout2_6 0 20f
+cload2_7 dout2_7 0 20f
+cload2_8 dout2_8 0 20f
+cload2_9 dout2_9 0 20f
+cload2_10 dout2_10 0 20f
+cload2_11 dout2_11 0 20f
+cload2_12 dout2_12 0 20f
+cload2_13 dout2_13 0 20f
+cload2_14 dout2_14 0 20f
+cload2_15 dout2_15 0 20f
 
 * inputs through kit inverters
 xdrv_clk src_clk 0 0 vbench vbench clk sky130_fd_sc_hd__inv_2
@@ -67,6 +84,22 @@ xdrv_ra02 src_ra02 0 0 vbench vbench ra02 sky130_fd_sc_hd__inv_1
 vsrc_ra02 src_ra02 0 pwl(0 0 {tlead+0*tcyc+-0.3n+0} 0 {tlead+0*tcyc+-0.3n+0+50p} {vdd} {tlead+1*tcyc+-0.3n+0} {vdd} {tlead+1*tcyc+-0.3n+0+50p} 0 {tlead+1*tcyc+0.3n+0} 0 {tlead+1*tcyc+0.3n+0+50p} {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
 xdrv_ra03 src_ra03 0 0 vbench vbench ra03 sky130_fd_sc_hd__inv_1
 vsrc_ra03 src_ra03 0 pwl(0 0 {tlead+0*tcyc+-0.3n+0} 0 {tlead+0*tcyc+-0.3n+0+50p} {vdd} {tlead+1*tcyc+-0.3n+0} {vdd} {tlead+1*tcyc+-0.3n+0+50p} 0 {tlead+1*tcyc+0.3n+0} 0 {tlead+1*tcyc+0.3n+0+50p} {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_ra10 src_ra10 0 0 vbench vbench ra10 sky130_fd_sc_hd__inv_1
+vsrc_ra10 src_ra10 0 pwl(0 0 {tlead+0*tcyc+-0.3n+0} 0 {tlead+0*tcyc+-0.3n+0+50p} {vdd} {tlead+1*tcyc+-0.3n+0} {vdd} {tlead+1*tcyc+-0.3n+0+50p} 0 {tlead+1*tcyc+0.3n+0} 0 {tlead+1*tcyc+0.3n+0+50p} {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+-0.3n+0+50p} 0 {tlead+2*tcyc+0.3n+0} 0 {tlead+2*tcyc+0.3n+0+50p} {vdd} {tlead+3*tcyc+-0.3n+0} {vdd} {tlead+3*tcyc+-0.3n+0+50p} 0)
+xdrv_ra11 src_ra11 0 0 vbench vbench ra11 sky130_fd_sc_hd__inv_1
+vsrc_ra11 src_ra11 0 pwl(0 0 {tlead+0*tcyc+-0.3n+0} 0 {tlead+0*tcyc+-0.3n+0+50p} {vdd} {tlead+1*tcyc+-0.3n+0} {vdd} {tlead+1*tcyc+-0.3n+0+50p} 0 {tlead+1*tcyc+0.3n+0} 0 {tlead+1*tcyc+0.3n+0+50p} {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+-0.3n+0+50p} 0 {tlead+2*tcyc+0.3n+0} 0 {tlead+2*tcyc+0.3n+0+50p} {vdd} {tlead+3*tcyc+-0.3n+0} {vdd} {tlead+3*tcyc+-0.3n+0+50p} 0)
+xdrv_ra12 src_ra12 0 0 vbench vbench ra12 sky130_fd_sc_hd__inv_1
+vsrc_ra12 src_ra12 0 pwl(0 0 {tlead+0*tcyc+-0.3n+0} 0 {tlead+0*tcyc+-0.3n+0+50p} {vdd} {tlead+1*tcyc+-0.3n+0} {vdd} {tlead+1*tcyc+-0.3n+0+50p} 0 {tlead+1*tcyc+0.3n+0} 0 {tlead+1*tcyc+0.3n+0+50p} {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+-0.3n+0+50p} 0 {tlead+2*tcyc+0.3n+0} 0 {tlead+2*tcyc+0.3n+0+50p} {vdd} {tlead+3*tcyc+-0.3n+0} {vdd} {tlead+3*tcyc+-0.3n+0+50p} 0)
+xdrv_ra13 src_ra13 0 0 vbench vbench ra13 sky130_fd_sc_hd__inv_1
+vsrc_ra13 src_ra13 0 pwl(0 0 {tlead+0*tcyc+-0.3n+0} 0 {tlead+0*tcyc+-0.3n+0+50p} {vdd} {tlead+1*tcyc+-0.3n+0} {vdd} {tlead+1*tcyc+-0.3n+0+50p} 0 {tlead+1*tcyc+0.3n+0} 0 {tlead+1*tcyc+0.3n+0+50p} {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+-0.3n+0+50p} 0 {tlead+2*tcyc+0.3n+0} 0 {tlead+2*tcyc+0.3n+0+50p} {vdd} {tlead+3*tcyc+-0.3n+0} {vdd} {tlead+3*tcyc+-0.3n+0+50p} 0)
+xdrv_ra20 src_ra20 0 0 vbench vbench ra20 sky130_fd_sc_hd__inv_1
+vsrc_ra20 src_ra20 0 pwl(0 0 {tlead+0*tcyc+-0.3n+0} 0 {tlead+0*tcyc+-0.3n+0+50p} {vdd} {tlead+1*tcyc+-0.3n+0} {vdd} {tlead+1*tcyc+-0.3n+0+50p} 0 {tlead+1*tcyc+0.3n+0} 0 {tlead+1*tcyc+0.3n+0+50p} {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_ra21 src_ra21 0 0 vbench vbench ra21 sky130_fd_sc_hd__inv_1
+vsrc_ra21 src_ra21 0 pwl(0 0 {tlead+0*tcyc+-0.3n+0} 0 {tlead+0*tcyc+-0.3n+0+50p} {vdd} {tlead+1*tcyc+-0.3n+0} {vdd} {tlead+1*tcyc+-0.3n+0+50p} 0 {tlead+1*tcyc+0.3n+0} 0 {tlead+1*tcyc+0.3n+0+50p} {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_ra22 src_ra22 0 0 vbench vbench ra22 sky130_fd_sc_hd__inv_1
+vsrc_ra22 src_ra22 0 pwl(0 0 {tlead+0*tcyc+-0.3n+0} 0 {tlead+0*tcyc+-0.3n+0+50p} {vdd} {tlead+1*tcyc+-0.3n+0} {vdd} {tlead+1*tcyc+-0.3n+0+50p} 0 {tlead+1*tcyc+0.3n+0} 0 {tlead+1*tcyc+0.3n+0+50p} {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_ra23 src_ra23 0 0 vbench vbench ra23 sky130_fd_sc_hd__inv_1
+vsrc_ra23 src_ra23 0 pwl(0 0 {tlead+0*tcyc+-0.3n+0} 0 {tlead+0*tcyc+-0.3n+0+50p} {vdd} {tlead+1*tcyc+-0.3n+0} {vdd} {tlead+1*tcyc+-0.3n+0+50p} 0 {tlead+1*tcyc+0.3n+0} 0 {tlead+1*tcyc+0.3n+0+50p} {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
 xdrv_wa00 src_wa00 0 0 vbench vbench wa00 sky130_fd_sc_hd__inv_1
 vsrc_wa00 src_wa00 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0)
 xdrv_wa01 src_wa01 0 0 vbench vbench wa01 sky130_fd_sc_hd__inv_1
@@ -107,14 +140,6 @@ xdrv_wd0_14 src_wd0_14 0 0 vbench vbench wd0_14 sky130_fd_sc_hd__inv_1
 vsrc_wd0_14 src_wd0_14 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0)
 xdrv_wd0_15 src_wd0_15 0 0 vbench vbench wd0_15 sky130_fd_sc_hd__inv_1
 vsrc_wd0_15 src_wd0_15 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0)
-xdrv_ra10 src_ra10 0 0 vbench vbench ra10 sky130_fd_sc_hd__inv_1
-vsrc_ra10 src_ra10 0 pwl(0 0 {tlead+0*tcyc+-0.3n+0} 0 {tlead+0*tcyc+-0.3n+0+50p} {vdd} {tlead+1*tcyc+-0.3n+0} {vdd} {tlead+1*tcyc+-0.3n+0+50p} 0 {tlead+1*tcyc+0.3n+0} 0 {tlead+1*tcyc+0.3n+0+50p} {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+-0.3n+0+50p} 0 {tlead+2*tcyc+0.3n+0} 0 {tlead+2*tcyc+0.3n+0+50p} {vdd} {tlead+3*tcyc+-0.3n+0} {vdd} {tlead+3*tcyc+-0.3n+0+50p} 0)
-xdrv_ra11 src_ra11 0 0 vbench vbench ra11 sky130_fd_sc_hd__inv_1
-vsrc_ra11 src_ra11 0 pwl(0 0 {tlead+0*tcyc+-0.3n+0} 0 {tlead+0*tcyc+-0.3n+0+50p} {vdd} {tlead+1*tcyc+-0.3n+0} {vdd} {tlead+1*tcyc+-0.3n+0+50p} 0 {tlead+1*tcyc+0.3n+0} 0 {tlead+1*tcyc+0.3n+0+50p} {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+-0.3n+0+50p} 0 {tlead+2*tcyc+0.3n+0} 0 {tlead+2*tcyc+0.3n+0+50p} {vdd} {tlead+3*tcyc+-0.3n+0} {vdd} {tlead+3*tcyc+-0.3n+0+50p} 0)
-xdrv_ra12 src_ra12 0 0 vbench vbench ra12 sky130_fd_sc_hd__inv_1
-vsrc_ra12 src_ra12 0 pwl(0 0 {tlead+0*tcyc+-0.3n+0} 0 {tlead+0*tcyc+-0.3n+0+50p} {vdd} {tlead+1*tcyc+-0.3n+0} {vdd} {tlead+1*tcyc+-0.3n+0+50p} 0 {tlead+1*tcyc+0.3n+0} 0 {tlead+1*tcyc+0.3n+0+50p} {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+-0.3n+0+50p} 0 {tlead+2*tcyc+0.3n+0} 0 {tlead+2*tcyc+0.3n+0+50p} {vdd} {tlead+3*tcyc+-0.3n+0} {vdd} {tlead+3*tcyc+-0.3n+0+50p} 0)
-xdrv_ra13 src_ra13 0 0 vbench vbench ra13 sky130_fd_sc_hd__inv_1
-vsrc_ra13 src_ra13 0 pwl(0 0 {tlead+0*tcyc+-0.3n+0} 0 {tlead+0*tcyc+-0.3n+0+50p} {vdd} {tlead+1*tcyc+-0.3n+0} {vdd} {tlead+1*tcyc+-0.3n+0+50p} 0 {tlead+1*tcyc+0.3n+0} 0 {tlead+1*tcyc+0.3n+0+50p} {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+-0.3n+0+50p} 0 {tlead+2*tcyc+0.3n+0} 0 {tlead+2*tcyc+0.3n+0+50p} {vdd} {tlead+3*tcyc+-0.3n+0} {vdd} {tlead+3*tcyc+-0.3n+0+50p} 0)
 xdrv_wa10 src_wa10 0 0 vbench vbench wa10 sky130_fd_sc_hd__inv_1
 vsrc_wa10 src_wa10 0 pwl(0 0 {tlead+2*tcyc+-0.3n+0} 0 {tlead+2*tcyc+-0.3n+0+50p} {vdd})
 xdrv_wa11 src_wa11 0 0 vbench vbench wa11 sky130_fd_sc_hd__inv_1
@@ -159,42 +184,59 @@ vsrc_wd1_15 src_wd1_15 0 pwl(0 {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+
 * idle window latches, which the operating point otherwise finds only by gmin stepping
 .ic v(xrf.xrpgen0.winq)=0 v(xrf.xrpgen0.holdb)={vdd} v(xrf.xrpgen0.setb)={vdd} v(xrf.xrpgen0.arm)={vdd}
 .ic v(xrf.xrpgen1.winq)=0 v(xrf.xrpgen1.holdb)={vdd} v(xrf.xrpgen1.setb)={vdd} v(xrf.xrpgen1.arm)={vdd}
+.ic v(xrf.xrpgen2.winq)=0 v(xrf.xrpgen2.holdb)={vdd} v(xrf.xrpgen2.setb)={vdd} v(xrf.xrpgen2.arm)={vdd}
 .ic v(xrf.xwctl.xpg0.winq)=0 v(xrf.xwctl.xpg0.holdb)={vdd} v(xrf.xwctl.xpg0.setb)={vdd} v(xrf.xwctl.xpg0.arm)={vdd}
 .ic v(xrf.xwctl.xpg1.winq)=0 v(xrf.xwctl.xpg1.holdb)={vdd} v(xrf.xwctl.xpg1.setb)={vdd} v(xrf.xwctl.xpg1.arm)={vdd}
 
 * idle chopper latches, which an operating point can leave midway
 .ic v(xrf.xcol0.xread0.xstrip.xsense_p)=0 v(xrf.xcol0.xread0.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol0.xread1.xstrip.xsense_p)=0 v(xrf.xcol0.xread1.xstrip.xsense_c)={vdd}
+.ic v(xrf.xcol0.xread2.xstrip.xsense_p)=0 v(xrf.xcol0.xread2.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol1.xread0.xstrip.xsense_p)=0 v(xrf.xcol1.xread0.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol1.xread1.xstrip.xsense_p)=0 v(xrf.xcol1.xread1.xstrip.xsense_c)={vdd}
+.ic v(xrf.xcol1.xread2.xstrip.xsense_p)=0 v(xrf.xcol1.xread2.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol2.xread0.xstrip.xsense_p)=0 v(xrf.xcol2.xread0.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol2.xread1.xstrip.xsense_p)=0 v(xrf.xcol2.xread1.xstrip.xsense_c)={vdd}
+.ic v(xrf.xcol2.xread2.xstrip.xsense_p)=0 v(xrf.xcol2.xread2.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol3.xread0.xstrip.xsense_p)=0 v(xrf.xcol3.xread0.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol3.xread1.xstrip.xsense_p)=0 v(xrf.xcol3.xread1.xstrip.xsense_c)={vdd}
+.ic v(xrf.xcol3.xread2.xstrip.xsense_p)=0 v(xrf.xcol3.xread2.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol4.xread0.xstrip.xsense_p)=0 v(xrf.xcol4.xread0.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol4.xread1.xstrip.xsense_p)=0 v(xrf.xcol4.xread1.xstrip.xsense_c)={vdd}
+.ic v(xrf.xcol4.xread2.xstrip.xsense_p)=0 v(xrf.xcol4.xread2.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol5.xread0.xstrip.xsense_p)=0 v(xrf.xcol5.xread0.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol5.xread1.xstrip.xsense_p)=0 v(xrf.xcol5.xread1.xstrip.xsense_c)={vdd}
+.ic v(xrf.xcol5.xread2.xstrip.xsense_p)=0 v(xrf.xcol5.xread2.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol6.xread0.xstrip.xsense_p)=0 v(xrf.xcol6.xread0.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol6.xread1.xstrip.xsense_p)=0 v(xrf.xcol6.xread1.xstrip.xsense_c)={vdd}
+.ic v(xrf.xcol6.xread2.xstrip.xsense_p)=0 v(xrf.xcol6.xread2.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol7.xread0.xstrip.xsense_p)=0 v(xrf.xcol7.xread0.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol7.xread1.xstrip.xsense_p)=0 v(xrf.xcol7.xread1.xstrip.xsense_c)={vdd}
+.ic v(xrf.xcol7.xread2.xstrip.xsense_p)=0 v(xrf.xcol7.xread2.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol8.xread0.xstrip.xsense_p)=0 v(xrf.xcol8.xread0.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol8.xread1.xstrip.xsense_p)=0 v(xrf.xcol8.xread1.xstrip.xsense_c)={vdd}
+.ic v(xrf.xcol8.xread2.xstrip.xsense_p)=0 v(xrf.xcol8.xread2.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol9.xread0.xstrip.xsense_p)=0 v(xrf.xcol9.xread0.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol9.xread1.xstrip.xsense_p)=0 v(xrf.xcol9.xread1.xstrip.xsense_c)={vdd}
+.ic v(xrf.xcol9.xread2.xstrip.xsense_p)=0 v(xrf.xcol9.xread2.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol10.xread0.xstrip.xsense_p)=0 v(xrf.xcol10.xread0.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol10.xread1.xstrip.xsense_p)=0 v(xrf.xcol10.xread1.xstrip.xsense_c)={vdd}
+.ic v(xrf.xcol10.xread2.xstrip.xsense_p)=0 v(xrf.xcol10.xread2.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol11.xread0.xstrip.xsense_p)=0 v(xrf.xcol11.xread0.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol11.xread1.xstrip.xsense_p)=0 v(xrf.xcol11.xread1.xstrip.xsense_c)={vdd}
+.ic v(xrf.xcol11.xread2.xstrip.xsense_p)=0 v(xrf.xcol11.xread2.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol12.xread0.xstrip.xsense_p)=0 v(xrf.xcol12.xread0.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol12.xread1.xstrip.xsense_p)=0 v(xrf.xcol12.xread1.xstrip.xsense_c)={vdd}
+.ic v(xrf.xcol12.xread2.xstrip.xsense_p)=0 v(xrf.xcol12.xread2.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol13.xread0.xstrip.xsense_p)=0 v(xrf.xcol13.xread0.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol13.xread1.xstrip.xsense_p)=0 v(xrf.xcol13.xread1.xstrip.xsense_c)={vdd}
+.ic v(xrf.xcol13.xread2.xstrip.xsense_p)=0 v(xrf.xcol13.xread2.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol14.xread0.xstrip.xsense_p)=0 v(xrf.xcol14.xread0.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol14.xread1.xstrip.xsense_p)=0 v(xrf.xcol14.xread1.xstrip.xsense_c)={vdd}
+.ic v(xrf.xcol14.xread2.xstrip.xsense_p)=0 v(xrf.xcol14.xread2.xstrip.xsense_c)={vdd}
 .ic v(xrf.xcol15.xcore.xsense0_p)=0 v(xrf.xcol15.xcore.xsense0_c)={vdd}
 .ic v(xrf.xcol15.xread1.xstrip.xsense_p)=0 v(xrf.xcol15.xread1.xstrip.xsense_c)={vdd}
+.ic v(xrf.xcol15.xread2.xstrip.xsense_p)=0 v(xrf.xcol15.xread2.xstrip.xsense_c)={vdd}
 
 * preloaded cells
 .ic v(xrf.xcol0.xw0.q)=0 v(xrf.xcol0.xw0.qb)={vdd}
@@ -234,14 +276,14 @@ vsrc_wd1_15 src_wd1_15 0 pwl(0 {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+
 
 .control
 set num_threads=1
-save clk vdd ptcyc ptlead dout0_0 dout0_1 dout0_2 dout0_3 dout0_4 dout0_5 dout0_6 dout0_7 dout0_8 dout0_9 dout0_10 dout0_11 dout0_12 dout0_13 dout0_14 dout0_15 dout1_0 dout1_1 dout1_2 dout1_3 dout1_4 dout1_5 dout1_6 dout1_7 dout1_8 dout1_9 dout1_10 dout1_11 dout1_12 dout1_13 dout1_14 dout1_15
+save clk supply ptcyc ptlead dout0_0 dout0_1 dout0_2 dout0_3 dout0_4 dout0_5 dout0_6 dout0_7 dout0_8 dout0_9 dout0_10 dout0_11 dout0_12 dout0_13 dout0_14 dout0_15 dout1_0 dout1_1 dout1_2 dout1_3 dout1_4 dout1_5 dout1_6 dout1_7 dout1_8 dout1_9 dout1_10 dout1_11 dout1_12 dout1_13 dout1_14 dout1_15 dout2_0 dout2_1 dout2_2 dout2_3 dout2_4 dout2_5 dout2_6 dout2_7 dout2_8 dout2_9 dout2_10 dout2_11 dout2_12 dout2_13 dout2_14 dout2_15
 run
 
 * bench timing and levels
 meas tran tc find v(ptcyc) at=1n
 meas tran tl find v(ptlead) at=1n
 let tend = tl + 4*tc
-meas tran vsup find v(vdd) at=$&tend
+meas tran vsup find v(supply) at=$&tend
 let vone = 0.8*vsup
 let vzero = 0.2*vsup
 let vhalf = 0.5*vsup
@@ -318,6 +360,41 @@ meas tran r0_1_14 max v(dout1_14) from=$&ta to=$&tb
 let errors = errors + (r0_1_14 gt vzero)
 meas tran r0_1_15 max v(dout1_15) from=$&ta to=$&tb
 let errors = errors + (r0_1_15 gt vzero)
+* cycle 0, read port 2, word 0
+let ta = tl + 0*tc + 0.05n
+let tb = tl + 1*tc - 0.05n
+meas tran r0_2_0 max v(dout2_0) from=$&ta to=$&tb
+let errors = errors + (r0_2_0 gt vzero)
+meas tran r0_2_1 max v(dout2_1) from=$&ta to=$&tb
+let errors = errors + (r0_2_1 gt vzero)
+meas tran r0_2_2 max v(dout2_2) from=$&ta to=$&tb
+let errors = errors + (r0_2_2 gt vzero)
+meas tran r0_2_3 max v(dout2_3) from=$&ta to=$&tb
+let errors = errors + (r0_2_3 gt vzero)
+meas tran r0_2_4 max v(dout2_4) from=$&ta to=$&tb
+let errors = errors + (r0_2_4 gt vzero)
+meas tran r0_2_5 max v(dout2_5) from=$&ta to=$&tb
+let errors = errors + (r0_2_5 gt vzero)
+meas tran r0_2_6 max v(dout2_6) from=$&ta to=$&tb
+let errors = errors + (r0_2_6 gt vzero)
+meas tran r0_2_7 max v(dout2_7) from=$&ta to=$&tb
+let errors = errors + (r0_2_7 gt vzero)
+meas tran r0_2_8 max v(dout2_8) from=$&ta to=$&tb
+let errors = errors + (r0_2_8 gt vzero)
+meas tran r0_2_9 max v(dout2_9) from=$&ta to=$&tb
+let errors = errors + (r0_2_9 gt vzero)
+meas tran r0_2_10 max v(dout2_10) from=$&ta to=$&tb
+let errors = errors + (r0_2_10 gt vzero)
+meas tran r0_2_11 max v(dout2_11) from=$&ta to=$&tb
+let errors = errors + (r0_2_11 gt vzero)
+meas tran r0_2_12 max v(dout2_12) from=$&ta to=$&tb
+let errors = errors + (r0_2_12 gt vzero)
+meas tran r0_2_13 max v(dout2_13) from=$&ta to=$&tb
+let errors = errors + (r0_2_13 gt vzero)
+meas tran r0_2_14 max v(dout2_14) from=$&ta to=$&tb
+let errors = errors + (r0_2_14 gt vzero)
+meas tran r0_2_15 max v(dout2_15) from=$&ta to=$&tb
+let errors = errors + (r0_2_15 gt vzero)
 * cycle 1, read port 0, word 15
 let ta = tl + 1*tc + 0.05n
 let tb = tl + 2*tc - 0.05n
@@ -388,6 +465,41 @@ meas tran r1_1_14 max v(dout1_14) from=$&ta to=$&tb
 let errors = errors + (r1_1_14 lt vone)
 meas tran r1_1_15 max v(dout1_15) from=$&ta to=$&tb
 let errors = errors + (r1_1_15 lt vone)
+* cycle 1, read port 2, word 15
+let ta = tl + 1*tc + 0.05n
+let tb = tl + 2*tc - 0.05n
+meas tran r1_2_0 max v(dout2_0) from=$&ta to=$&tb
+let errors = errors + (r1_2_0 lt vone)
+meas tran r1_2_1 max v(dout2_1) from=$&ta to=$&tb
+let errors = errors + (r1_2_1 lt vone)
+meas tran r1_2_2 max v(dout2_2) from=$&ta to=$&tb
+let errors = errors + (r1_2_2 lt vone)
+meas tran r1_2_3 max v(dout2_3) from=$&ta to=$&tb
+let errors = errors + (r1_2_3 lt vone)
+meas tran r1_2_4 max v(dout2_4) from=$&ta to=$&tb
+let errors = errors + (r1_2_4 lt vone)
+meas tran r1_2_5 max v(dout2_5) from=$&ta to=$&tb
+let errors = errors + (r1_2_5 lt vone)
+meas tran r1_2_6 max v(dout2_6) from=$&ta to=$&tb
+let errors = errors + (r1_2_6 lt vone)
+meas tran r1_2_7 max v(dout2_7) from=$&ta to=$&tb
+let errors = errors + (r1_2_7 lt vone)
+meas tran r1_2_8 max v(dout2_8) from=$&ta to=$&tb
+let errors = errors + (r1_2_8 lt vone)
+meas tran r1_2_9 max v(dout2_9) from=$&ta to=$&tb
+let errors = errors + (r1_2_9 lt vone)
+meas tran r1_2_10 max v(dout2_10) from=$&ta to=$&tb
+let errors = errors + (r1_2_10 lt vone)
+meas tran r1_2_11 max v(dout2_11) from=$&ta to=$&tb
+let errors = errors + (r1_2_11 lt vone)
+meas tran r1_2_12 max v(dout2_12) from=$&ta to=$&tb
+let errors = errors + (r1_2_12 lt vone)
+meas tran r1_2_13 max v(dout2_13) from=$&ta to=$&tb
+let errors = errors + (r1_2_13 lt vone)
+meas tran r1_2_14 max v(dout2_14) from=$&ta to=$&tb
+let errors = errors + (r1_2_14 lt vone)
+meas tran r1_2_15 max v(dout2_15) from=$&ta to=$&tb
+let errors = errors + (r1_2_15 lt vone)
 * cycle 2, read port 0, word 15
 let ta = tl + 2*tc + 0.05n
 let tb = tl + 3*tc - 0.05n
@@ -458,6 +570,41 @@ meas tran r2_1_14 max v(dout1_14) from=$&ta to=$&tb
 let errors = errors + (r2_1_14 lt vone)
 meas tran r2_1_15 max v(dout1_15) from=$&ta to=$&tb
 let errors = errors + (r2_1_15 lt vone)
+* cycle 2, read port 2, word 15
+let ta = tl + 2*tc + 0.05n
+let tb = tl + 3*tc - 0.05n
+meas tran r2_2_0 max v(dout2_0) from=$&ta to=$&tb
+let errors = errors + (r2_2_0 lt vone)
+meas tran r2_2_1 max v(dout2_1) from=$&ta to=$&tb
+let errors = errors + (r2_2_1 lt vone)
+meas tran r2_2_2 max v(dout2_2) from=$&ta to=$&tb
+let errors = errors + (r2_2_2 lt vone)
+meas tran r2_2_3 max v(dout2_3) from=$&ta to=$&tb
+let errors = errors + (r2_2_3 lt vone)
+meas tran r2_2_4 max v(dout2_4) from=$&ta to=$&tb
+let errors = errors + (r2_2_4 lt vone)
+meas tran r2_2_5 max v(dout2_5) from=$&ta to=$&tb
+let errors = errors + (r2_2_5 lt vone)
+meas tran r2_2_6 max v(dout2_6) from=$&ta to=$&tb
+let errors = errors + (r2_2_6 lt vone)
+meas tran r2_2_7 max v(dout2_7) from=$&ta to=$&tb
+let errors = errors + (r2_2_7 lt vone)
+meas tran r2_2_8 max v(dout2_8) from=$&ta to=$&tb
+let errors = errors + (r2_2_8 lt vone)
+meas tran r2_2_9 max v(dout2_9) from=$&ta to=$&tb
+let errors = errors + (r2_2_9 lt vone)
+meas tran r2_2_10 max v(dout2_10) from=$&ta to=$&tb
+let errors = errors + (r2_2_10 lt vone)
+meas tran r2_2_11 max v(dout2_11) from=$&ta to=$&tb
+let errors = errors + (r2_2_11 lt vone)
+meas tran r2_2_12 max v(dout2_12) from=$&ta to=$&tb
+let errors = errors + (r2_2_12 lt vone)
+meas tran r2_2_13 max v(dout2_13) from=$&ta to=$&tb
+let errors = errors + (r2_2_13 lt vone)
+meas tran r2_2_14 max v(dout2_14) from=$&ta to=$&tb
+let errors = errors + (r2_2_14 lt vone)
+meas tran r2_2_15 max v(dout2_15) from=$&ta to=$&tb
+let errors = errors + (r2_2_15 lt vone)
 * cycle 3, read port 0, word 0
 let ta = tl + 3*tc + 0.05n
 let tb = tl + 4*tc - 0.05n
@@ -528,6 +675,41 @@ meas tran r3_1_14 max v(dout1_14) from=$&ta to=$&tb
 let errors = errors + (r3_1_14 lt vone)
 meas tran r3_1_15 max v(dout1_15) from=$&ta to=$&tb
 let errors = errors + (r3_1_15 lt vone)
+* cycle 3, read port 2, word 0
+let ta = tl + 3*tc + 0.05n
+let tb = tl + 4*tc - 0.05n
+meas tran r3_2_0 max v(dout2_0) from=$&ta to=$&tb
+let errors = errors + (r3_2_0 lt vone)
+meas tran r3_2_1 max v(dout2_1) from=$&ta to=$&tb
+let errors = errors + (r3_2_1 lt vone)
+meas tran r3_2_2 max v(dout2_2) from=$&ta to=$&tb
+let errors = errors + (r3_2_2 lt vone)
+meas tran r3_2_3 max v(dout2_3) from=$&ta to=$&tb
+let errors = errors + (r3_2_3 lt vone)
+meas tran r3_2_4 max v(dout2_4) from=$&ta to=$&tb
+let errors = errors + (r3_2_4 lt vone)
+meas tran r3_2_5 max v(dout2_5) from=$&ta to=$&tb
+let errors = errors + (r3_2_5 lt vone)
+meas tran r3_2_6 max v(dout2_6) from=$&ta to=$&tb
+let errors = errors + (r3_2_6 lt vone)
+meas tran r3_2_7 max v(dout2_7) from=$&ta to=$&tb
+let errors = errors + (r3_2_7 lt vone)
+meas tran r3_2_8 max v(dout2_8) from=$&ta to=$&tb
+let errors = errors + (r3_2_8 lt vone)
+meas tran r3_2_9 max v(dout2_9) from=$&ta to=$&tb
+let errors = errors + (r3_2_9 lt vone)
+meas tran r3_2_10 max v(dout2_10) from=$&ta to=$&tb
+let errors = errors + (r3_2_10 lt vone)
+meas tran r3_2_11 max v(dout2_11) from=$&ta to=$&tb
+let errors = errors + (r3_2_11 lt vone)
+meas tran r3_2_12 max v(dout2_12) from=$&ta to=$&tb
+let errors = errors + (r3_2_12 lt vone)
+meas tran r3_2_13 max v(dout2_13) from=$&ta to=$&tb
+let errors = errors + (r3_2_13 lt vone)
+meas tran r3_2_14 max v(dout2_14) from=$&ta to=$&tb
+let errors = errors + (r3_2_14 lt vone)
+meas tran r3_2_15 max v(dout2_15) from=$&ta to=$&tb
+let errors = errors + (r3_2_15 lt vone)
 
 * clock edge to data out at 50%
 let te = tl + 1*tc - 0.1n
@@ -537,6 +719,9 @@ print t_access_ns
 meas tran ta1_1 trig v(clk) val=$&vhalf rise=1 td=$&te targ v(dout1_15) val=$&vhalf rise=1 td=$&te
 let t_access_ns = ta1_1*1e9
 print t_access_ns
+meas tran ta1_2 trig v(clk) val=$&vhalf rise=1 td=$&te targ v(dout2_15) val=$&vhalf rise=1 td=$&te
+let t_access_ns = ta1_2*1e9
+print t_access_ns
 let te = tl + 2*tc - 0.1n
 meas tran ta2_0 trig v(clk) val=$&vhalf rise=1 td=$&te targ v(dout0_15) val=$&vhalf rise=1 td=$&te
 let t_access_ns = ta2_0*1e9
@@ -544,6 +729,17 @@ print t_access_ns
 meas tran ta2_1 trig v(clk) val=$&vhalf rise=1 td=$&te targ v(dout1_15) val=$&vhalf rise=1 td=$&te
 let t_access_ns = ta2_1*1e9
 print t_access_ns
+meas tran ta2_2 trig v(clk) val=$&vhalf rise=1 td=$&te targ v(dout2_15) val=$&vhalf rise=1 td=$&te
+let t_access_ns = ta2_2*1e9
+print t_access_ns
+
+* port 2 against the slower of ports 0 and 1, positive when port 2 is later
+let slower = ta1_0 - (ta1_0 - ta1_1)*(ta1_1 gt ta1_0)
+let access2_excess_pct = 100*(ta1_2 - slower)/slower
+print access2_excess_pct
+let slower = ta2_0 - (ta2_0 - ta2_1)*(ta2_1 gt ta2_0)
+let access2_excess_pct = 100*(ta2_2 - slower)/slower
+print access2_excess_pct
 print errors
 .endc
 .end

@@ -11,6 +11,8 @@ FULL = (1 << BITS) - 1
 REAL_WORDS = (0, 15)
 REAL_COLUMN = 15
 CORE_WORDS = range(12, 16)
+READ_PORTS = (0, 1, 2)
+WRITE_PORTS = (0, 1)
 EDGE = "50p"
 HERE = pathlib.Path(__file__).resolve().parent
 
@@ -68,10 +70,10 @@ class Port:
 
 
 class Cycle:
-    def __init__(self, w0=None, w1=None, r0=None, r1=None, skew0="0", skew1="0",
+    def __init__(self, w0=None, w1=None, r0=None, r1=None, r2=None, skew0="0", skew1="0",
                  clock=True, watch_wwl1=None, wiggle=False, note=""):
         self.write = [w0, w1]
-        self.read = [r0, r1]
+        self.read = [r0, r1, r2]
         self.skew = [skew0, skew1]
         self.clock = clock
         self.watch_wwl1 = watch_wwl1
@@ -126,7 +128,7 @@ class Bench:
             if cycle.clock:
                 clock += [(self.time(k, "0"), 1), (self.time(k, "tckh"), 0)]
         pins["clk"] = (0, clock)
-        for port in (0, 1):
+        for port in WRITE_PORTS:
             events = []
             for k, cycle in enumerate(self.cycles):
                 op = cycle.write[port]
@@ -205,8 +207,9 @@ class Bench:
 
         if self.every_bit_moves:
             static = moving
-        for port in (0, 1):
+        for port in READ_PORTS:
             static(f"ra{port}", 4, address(port, False), port, False)
+        for port in WRITE_PORTS:
             static(f"wa{port}", 4, address(port, True), port, True)
             static(f"wd{port}_", BITS, data(port), port, True)
             wiggle(f"wd{port}_", BITS, port)
@@ -234,24 +237,26 @@ class Bench:
         lines += ["", f"* Written by benches/make_benches.py. Edit that script, not this file.",
                   ".include cells/rf_sim.spice", ""]
 
+        # ngspice reads every node from the 100th of an instance line as an expression, so the
+        # macro's supply node must not share its name with the parameter vdd
         lines.append("* supplies")
         if self.ramp:
             ramp = f"pwl(0 0 {self.ramp} {{vdd}})"
-            lines += [f"vdd vdd 0 {ramp}", f"vbench vbench 0 {ramp}"]
+            lines += [f"vdd supply 0 {ramp}", f"vbench vbench 0 {ramp}"]
         else:
-            lines += ["vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}"]
+            lines += ["vdd supply 0 {vdd}", "vbench vbench 0 {vdd}"]
         lines += ["vtcyc ptcyc 0 {tcyc}", "vtlead ptlead 0 {tlead}", ""]
 
-        ports = (["clk", "we0", "we1"] + [f"ra{p}{b}" for p in (0, 1) for b in range(4)]
-                 + [f"wa{p}{b}" for p in (0, 1) for b in range(4)]
-                 + [f"wd{p}_{b}" for p in (0, 1) for b in range(BITS)]
-                 + [f"dout{p}_{b}" for p in (0, 1) for b in range(BITS)])
+        ports = (["clk", "we0", "we1"] + [f"ra{p}{b}" for p in READ_PORTS for b in range(4)]
+                 + [f"wa{p}{b}" for p in WRITE_PORTS for b in range(4)]
+                 + [f"wd{p}_{b}" for p in WRITE_PORTS for b in range(BITS)]
+                 + [f"dout{p}_{b}" for p in READ_PORTS for b in range(BITS)])
         lines.append("* macro and its data-out loads")
-        lines.append("xrf " + " ".join(ports[:19]))
-        for start in range(19, len(ports), 16):
+        lines.append("xrf " + " ".join(ports[:23]))
+        for start in range(23, len(ports), 16):
             lines.append("+ " + " ".join(ports[start:start + 16]))
-        lines.append("+ vdd 0 rf_sim")
-        for p in (0, 1):
+        lines.append("+ supply 0 rf_sim")
+        for p in READ_PORTS:
             for b in range(BITS):
                 lines.append(f"cload{p}_{b} dout{p}_{b} 0 20f")
         lines.append("")
@@ -265,13 +270,13 @@ class Bench:
 
         if not self.ramp:
             lines.append("* idle window latches, which the operating point otherwise finds only by gmin stepping")
-            for pgen in ("xrf.xrpgen0", "xrf.xrpgen1", "xrf.xwctl.xpg0", "xrf.xwctl.xpg1"):
+            for pgen in ("xrf.xrpgen0", "xrf.xrpgen1", "xrf.xrpgen2", "xrf.xwctl.xpg0", "xrf.xwctl.xpg1"):
                 lines.append(f".ic v({pgen}.winq)=0 v({pgen}.holdb)={{vdd}} v({pgen}.setb)={{vdd}} "
                              f"v({pgen}.arm)={{vdd}}")
             lines.append("")
             lines.append("* idle chopper latches, which an operating point can leave midway")
             for column in range(BITS):
-                for port in (0, 1):
+                for port in READ_PORTS:
                     lines.append(f".ic v({sense_net(column, port, 'p')})=0 "
                                  f"v({sense_net(column, port, 'c')})={{vdd}}")
             lines.append("")
@@ -294,7 +299,7 @@ class Bench:
                   "meas tran tc find v(ptcyc) at=1n",
                   "meas tran tl find v(ptlead) at=1n",
                   f"let tend = tl + {len(self.cycles)}*tc",
-                  "meas tran vsup find v(vdd) at=$&tend",
+                  "meas tran vsup find v(supply) at=$&tend",
                   "let vone = 0.8*vsup", "let vzero = 0.2*vsup", "let vhalf = 0.5*vsup",
                   "let errors = 0", ""]
         lines += self.read_checks()
@@ -303,8 +308,8 @@ class Bench:
         return "\n".join(lines)
 
     def saves(self):
-        nodes = ["clk", "vdd", "ptcyc", "ptlead"]
-        nodes += [f"dout{port}_{b}" for port in (0, 1) for b in range(BITS)]
+        nodes = ["clk", "supply", "ptcyc", "ptlead"]
+        nodes += [f"dout{port}_{b}" for port in READ_PORTS for b in range(BITS)]
         nodes += self.extra_saves()
         return sorted(set(nodes), key=nodes.index)
 
@@ -343,7 +348,7 @@ def interval_figure(figure, prefix, cycles, trig, targ, offset=""):
     lines = []
     for k in cycles:
         lines.append(f"let te = tl + {k}*tc{offset}")
-        for port in (0, 1):
+        for port in READ_PORTS:
             name = f"{prefix}{k}_{port}"
             lines.append(f"meas tran {name} trig {trig(port)} td=$&te targ {targ(port)} td=$&te")
             lines.append(f"let {figure} = {name}*1e9")
@@ -355,20 +360,28 @@ def interval_figure(figure, prefix, cycles, trig, targ, offset=""):
 
 def access():
     cycles = [
-        Cycle(w0=Port(15, FULL), r0=0, r1=0),
-        Cycle(r0=15, r1=15),
-        Cycle(w1=Port(0, FULL), r0=15, r1=15),
-        Cycle(r0=0, r1=15),
+        Cycle(w0=Port(15, FULL), r0=0, r1=0, r2=0),
+        Cycle(r0=15, r1=15, r2=15),
+        Cycle(w1=Port(0, FULL), r0=15, r1=15, r2=15),
+        Cycle(r0=0, r1=15, r2=0),
     ]
     bench = Bench("access", "access: read access from clk to data out",
                   cycles, preload={0: 0, 15: 0})
+    timed = (1, 2)
 
     def extra():
         lines = ["* clock edge to data out at 50%"]
-        lines += interval_figure("t_access_ns", "ta", (1, 2),
+        lines += interval_figure("t_access_ns", "ta", timed,
                                  lambda port: "v(clk) val=$&vhalf rise=1",
                                  lambda port: f"v(dout{port}_{REAL_COLUMN}) val=$&vhalf rise=1",
                                  offset=" - 0.1n")
+        lines.append("")
+        lines.append("* port 2 against the slower of ports 0 and 1, positive when port 2 is later")
+        for k in timed:
+            first, second, third = (f"ta{k}_{port}" for port in READ_PORTS)
+            lines.append(f"let slower = {first} - ({first} - {second})*({second} gt {first})")
+            lines.append(f"let access2_excess_pct = 100*({third} - slower)/slower")
+            lines.append("print access2_excess_pct")
         lines.append("print errors")
         return lines
 
@@ -384,36 +397,36 @@ def column_preload(pattern):
 def b2b():
     cycles = [
         # all ones on one port and all zeros on the other, in turn
-        Cycle(r0=15, r1=0),
-        Cycle(r0=0, r1=15),
-        Cycle(r0=15, r1=0),
+        Cycle(r0=15, r1=0, r2=15),
+        Cycle(r0=0, r1=15, r2=0),
+        Cycle(r0=15, r1=0, r2=15),
 
         # checkerboards
-        Cycle(w0=Port(0, checkerboard(1)), w1=Port(15, checkerboard(0)), r0=5, r1=10),
-        Cycle(r0=15, r1=0),
-        Cycle(r0=0, r1=15),
+        Cycle(w0=Port(0, checkerboard(1)), w1=Port(15, checkerboard(0)), r0=5, r1=10, r2=10),
+        Cycle(r0=15, r1=0, r2=0),
+        Cycle(r0=0, r1=15, r2=15),
 
-        # ones from the same bits in consecutive cycles, four on port 0 and six on port 1
-        Cycle(w0=Port(0, FULL), w1=Port(15, FULL), r0=5, r1=10),
-        Cycle(r0=15, r1=15),
-        Cycle(r0=15, r1=15),
-        Cycle(r0=0, r1=0),
-        Cycle(w1=Port(15, 0), r0=0, r1=0),
+        # ones from the same bits in consecutive cycles, four on ports 0 and 2 and six on port 1
+        Cycle(w0=Port(0, FULL), w1=Port(15, FULL), r0=5, r1=10, r2=10),
+        Cycle(r0=15, r1=15, r2=15),
+        Cycle(r0=15, r1=15, r2=15),
+        Cycle(r0=0, r1=0, r2=0),
+        Cycle(w1=Port(15, 0), r0=0, r1=0, r2=0),
 
         # zeros beside falling read bitlines while the write bitlines of the same columns move
-        Cycle(w0=Port(5, 0), w1=Port(10, FULL), r0=15, r1=0),
-        Cycle(r0=15, r1=0, wiggle=True),
-        Cycle(r0=0, r1=15, wiggle=True),
+        Cycle(w0=Port(5, 0), w1=Port(10, FULL), r0=15, r1=0, r2=15),
+        Cycle(r0=15, r1=0, r2=15, wiggle=True),
+        Cycle(r0=0, r1=15, r2=15, wiggle=True),
     ]
     preload = {0: 0, 15: FULL}
     preload.update(column_preload(lambda w: FULL if w % 2 else 0))
-    bench = Bench("b2b", "b2b: back-to-back reads on both ports", cycles, preload=preload)
+    bench = Bench("b2b", "b2b: back-to-back reads on all three ports", cycles, preload=preload)
     bench.ones_start_low = True
     bench.every_bit_moves = True
     count = len(cycles)
 
     def rbl_nets():
-        return [rbl_net(c, p) for c in range(BITS) for p in (0, 1)]
+        return [rbl_net(c, p) for c in range(BITS) for p in READ_PORTS]
 
     bench.extra_saves = rbl_nets
 
@@ -446,13 +459,13 @@ def b2b():
 
 
 def pulse():
-    cycles = [Cycle(r0=15, r1=0) for _ in range(4)]
+    cycles = [Cycle(r0=15, r1=0, r2=15) for _ in range(4)]
     bench = Bench("pulse", "pulse: data-out pulse width against clock high time",
                   cycles, preload={0: FULL, 15: FULL})
     count = len(cycles)
-    outs = [f"dout{p}_{b}" for p in (0, 1) for b in (0, REAL_COLUMN)]
-    selected = ["xrf.rwl0_15", "xrf.rwl1_0"]
-    idle = ["xrf.rwl0_0", "xrf.rwl1_15", "xrf.rwl0_14", "xrf.rwl1_1"]
+    outs = [f"dout{p}_{b}" for p in READ_PORTS for b in (0, REAL_COLUMN)]
+    selected = ["xrf.rwl0_15", "xrf.rwl1_0", "xrf.rwl2_15"]
+    idle = ["xrf.rwl0_0", "xrf.rwl1_15", "xrf.rwl0_14", "xrf.rwl1_1", "xrf.rwl2_0", "xrf.rwl2_14"]
     bench.extra_saves = lambda: outs + selected + idle
 
     def extra():
@@ -485,16 +498,16 @@ def pulse():
 
 def write():
     cycles = [
-        Cycle(w0=Port(0, FULL), w1=Port(15, 0), r0=5, r1=10),
-        Cycle(w0=Port(5, 1 << 15), w1=Port(10, 1 << 15), r0=0, r1=15),
-        Cycle(w0=Port(15, FULL), w1=Port(0, 0), r0=5, r1=10),
-        Cycle(w0=Port(10, 0), w1=Port(5, 0), r0=15, r1=0),
-        Cycle(w0=Port(15, 0), w1=Port(0, FULL), r0=5, r1=10),
-        Cycle(w0=Port(5, 1 << 15), w1=Port(10, 1 << 15), r0=15, r1=0),
-        Cycle(w0=Port(0, 0), w1=Port(15, FULL), r0=5, r1=10),
-        Cycle(w0=Port(10, 0), w1=Port(5, 0), r0=15, r1=0),
-        Cycle(w0=Port(0, checkerboard(0)), w1=Port(15, checkerboard(1)), r0=5, r1=10),
-        Cycle(r0=0, r1=15),
+        Cycle(w0=Port(0, FULL), w1=Port(15, 0), r0=5, r1=10, r2=10),
+        Cycle(w0=Port(5, 1 << 15), w1=Port(10, 1 << 15), r0=0, r1=15, r2=15),
+        Cycle(w0=Port(15, FULL), w1=Port(0, 0), r0=5, r1=10, r2=5),
+        Cycle(w0=Port(10, 0), w1=Port(5, 0), r0=15, r1=0, r2=15),
+        Cycle(w0=Port(15, 0), w1=Port(0, FULL), r0=5, r1=10, r2=10),
+        Cycle(w0=Port(5, 1 << 15), w1=Port(10, 1 << 15), r0=15, r1=0, r2=0),
+        Cycle(w0=Port(0, 0), w1=Port(15, FULL), r0=5, r1=10, r2=5),
+        Cycle(w0=Port(10, 0), w1=Port(5, 0), r0=15, r1=0, r2=0),
+        Cycle(w0=Port(0, checkerboard(0)), w1=Port(15, checkerboard(1)), r0=5, r1=10, r2=10),
+        Cycle(r0=0, r1=15, r2=0),
     ]
     preload = {0: 0, 15: FULL}
     preload.update(column_preload(lambda w: 0))
@@ -509,16 +522,16 @@ def collide():
     port0_data = FULL ^ port1_data
     early, late = "-0.1n", "0.1n"
     cycles = [
-        Cycle(w0=Port(15, port0_data), w1=Port(15, port1_data), r0=5, r1=10,
+        Cycle(w0=Port(15, port0_data), w1=Port(15, port1_data), r0=5, r1=10, r2=10,
               skew0=late, skew1=early, watch_wwl1=15),
-        Cycle(w0=Port(0, FULL), w1=Port(0, 0, enable=False), r0=15, r1=15),
-        Cycle(w0=Port(0, 0, enable=False), w1=Port(5, 1 << 15), r0=0, r1=10),
-        Cycle(w0=Port(15, port1_data), w1=Port(10, 1 << 15), r0=5, r1=0),
-        Cycle(w0=Port(15, port0_data), w1=Port(15, port1_data), r0=10, r1=5,
+        Cycle(w0=Port(0, FULL), w1=Port(0, 0, enable=False), r0=15, r1=15, r2=15),
+        Cycle(w0=Port(0, 0, enable=False), w1=Port(5, 1 << 15), r0=0, r1=10, r2=0),
+        Cycle(w0=Port(15, port1_data), w1=Port(10, 1 << 15), r0=5, r1=0, r2=0),
+        Cycle(w0=Port(15, port0_data), w1=Port(15, port1_data), r0=10, r1=5, r2=10,
               skew0=early, skew1=late, watch_wwl1=15),
-        Cycle(w0=Port(0, 0, enable=False), w1=Port(0, 0), r0=15, r1=15),
-        Cycle(w0=Port(5, 0), w1=Port(10, 0), r0=0, r1=15),
-        Cycle(r0=5, r1=10),
+        Cycle(w0=Port(0, 0, enable=False), w1=Port(0, 0), r0=15, r1=15, r2=15),
+        Cycle(w0=Port(5, 0), w1=Port(10, 0), r0=0, r1=15, r2=0),
+        Cycle(r0=5, r1=10, r2=5),
     ]
     preload = {0: 0, 15: port1_data}
     preload.update(column_preload(lambda w: 0))
@@ -546,23 +559,33 @@ def collide():
 
 
 def power():
+    # Port 2 reads a word of zeros while the locked workload of two reads and one write runs,
+    # then reads the same changing data as the other ports.
+    zeros = 5
     cycles = []
-    for k in range(12):
+    for k in range(POWER_CYCLES + THREE_READ_CYCLES):
         word = 0 if k % 2 == 0 else 15
         value = FULL if (k // 2) % 2 == 0 else 0
         other = 15 - word
-        cycles.append(Cycle(w0=Port(word, value), r0=other, r1=other))
-    bench = Bench("power", "power: two reads and one write every cycle at tcyc", cycles,
-                  preload={0: 0, 15: 0})
+        third = zeros if k < POWER_CYCLES else other
+        cycles.append(Cycle(w0=Port(word, value), r0=other, r1=other, r2=third))
+    bench = Bench("power", "power: two reads and one write every cycle at tcyc, then three reads",
+                  cycles, preload={0: 0, 15: 0, zeros: 0})
     bench.extra_saves = lambda: ["i(vdd)"]
+    end = POWER_CYCLES + THREE_READ_CYCLES
 
     def extra():
-        return ["* macro supply only, cycles 2 to 11",
-                "let ta = tl + 2*tc", "let tb = tl + 12*tc",
+        return [f"* macro supply only, cycles 2 to {POWER_CYCLES - 1}",
+                "let ta = tl + 2*tc", f"let tb = tl + {POWER_CYCLES}*tc",
                 "meas tran iavg avg i(vdd) from=$&ta to=$&tb",
                 "let p_mw = -iavg*vsup*1000",
+                "",
+                f"* three reads of changing data, cycles {POWER_CYCLES} to {end - 1}",
+                f"let ta = tl + {POWER_CYCLES}*tc", f"let tb = tl + {end}*tc",
+                "meas tran iavg3 avg i(vdd) from=$&ta to=$&tb",
+                "let p_three_reads_mw = -iavg3*vsup*1000",
                 "let read_errors = errors",
-                "print read_errors", "print p_mw"]
+                "print read_errors", "print p_mw", "print p_three_reads_mw"]
 
     bench.extra = extra
     return bench
@@ -572,29 +595,33 @@ def pattern():
     cycles = []
     inverse = lambda w: FULL ^ checkerboard(w)
 
-    # checkerboard, each pair read back in the next cycle
+    # checkerboard, each pair read back in the next cycle and port 2 one cycle later
     for k in range(8):
-        reads = (14, 15) if k == 0 else (2 * k - 2, 2 * k - 1)
+        reads = (14, 15, 13) if k == 0 else (2 * k - 2, 2 * k - 1, 2 * k - 4 if k > 1 else 12)
         cycles.append(Cycle(w0=Port(2 * k, checkerboard(2 * k)),
                             w1=Port(2 * k + 1, checkerboard(2 * k + 1)),
-                            r0=reads[0], r1=reads[1]))
+                            r0=reads[0], r1=reads[1], r2=reads[2]))
 
     # inverse checkerboard with the ports swapped
     for j in range(8):
-        reads = (15, 14) if j == 0 else (2 * j - 1, 2 * j - 2)
+        reads = (15, 14, 13) if j == 0 else (2 * j - 1, 2 * j - 2, 2 * j - 4 if j > 1 else 15)
         cycles.append(Cycle(w0=Port(2 * j + 1, inverse(2 * j + 1)),
                             w1=Port(2 * j, inverse(2 * j)),
-                            r0=reads[0], r1=reads[1]))
+                            r0=reads[0], r1=reads[1], r2=reads[2]))
 
     # walking one through words 0 and 15 and down column 15
+    # Port 2 reads word 15 at steps 0, 3, 4, 7 and so on, and word 0 at the others, so it sees
+    # the one at every bit position.
     for step in range(16):
         cycles.append(Cycle(w0=Port(0, 1 << step), w1=Port(15, 1 << (15 - step)),
-                            r0=column_word(step - 1), r1=column_word(step - 2)))
+                            r0=column_word(step - 1), r1=column_word(step - 2),
+                            r2=column_word(step - 1)))
         cycles.append(Cycle(w0=Port(column_word(step), 1 << 15),
-                            w1=Port(column_word(step - 1), 0), r0=0, r1=15))
+                            w1=Port(column_word(step - 1), 0), r0=0, r1=15,
+                            r2=15 if step % 4 in (0, 3) else 0))
 
     preload = {w: 0 for w in range(WORDS)}
-    bench = Bench("pattern", "pattern: checkerboard, inverse and walking one on both ports",
+    bench = Bench("pattern", "pattern: checkerboard, inverse and walking one on all ports",
                   cycles, preload=preload)
     bench.every_bit_moves = True
     return bench
@@ -603,20 +630,21 @@ def pattern():
 def startup():
     cycles = [
         Cycle(w0=Port(15, FULL), w1=Port(0, FULL), clock=False),
-        Cycle(r0=15, r1=0),
-        Cycle(r0=0, r1=15),
-        Cycle(w0=Port(15, 0), w1=Port(0, 0), r0=5, r1=10, clock=False),
+        Cycle(r0=15, r1=0, r2=15),
+        Cycle(r0=0, r1=15, r2=0),
+        Cycle(w0=Port(15, 0), w1=Port(0, 0), r0=5, r1=10, r2=5, clock=False),
     ]
     bench = Bench("startup", "startup: supply ramp, idle levels, first write and read",
                   cycles, lead="1.02u", ramp="1u")
-    wordlines = [f"xrf.{line}_{w}" for line in ("rwl0", "rwl1", "wwl0", "wwl1") for w in range(WORDS)]
-    bench.extra_saves = lambda: [rbl_net(c, p) for c in range(BITS) for p in (0, 1)] + wordlines
+    wordlines = [f"xrf.{line}_{w}" for line in ("rwl0", "rwl1", "rwl2", "wwl0", "wwl1")
+                 for w in range(WORDS)]
+    bench.extra_saves = lambda: [rbl_net(c, p) for c in range(BITS) for p in READ_PORTS] + wordlines
 
     def extra():
         lines = ["* every read bitline high before the first edge", "let te = tl - 1n",
                  "let rbl_low = 0"]
         for c in range(BITS):
-            for p in (0, 1):
+            for p in READ_PORTS:
                 name = f"idle{c}_{p}"
                 lines.append(f"meas tran {name} find v({rbl_net(c, p)}) at=$&te")
                 lines.append(f"let rbl_low = rbl_low + ({name} lt 0.9*vsup)")
@@ -634,6 +662,8 @@ def startup():
     return bench
 
 
+POWER_CYCLES = 12
+THREE_READ_CYCLES = 8
 BENCHES = [access, b2b, pulse, write, collide, power, pattern, startup]
 
 

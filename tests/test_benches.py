@@ -19,10 +19,10 @@ KIT_CELLS = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.sp
 VDD = 1.8
 LEAD = 3e-9
 CYCLE = 5e-9
-PORTS = (["clk", "we0", "we1"] + [f"ra{p}{b}" for p in (0, 1) for b in range(4)]
+PORTS = (["clk", "we0", "we1"] + [f"ra{p}{b}" for p in (0, 1, 2) for b in range(4)]
          + [f"wa{p}{b}" for p in (0, 1) for b in range(4)]
          + [f"wd{p}_{b}" for p in (0, 1) for b in range(mb.BITS)]
-         + [f"dout{p}_{b}" for p in (0, 1) for b in range(mb.BITS)] + ["vdd", "vss"])
+         + [f"dout{p}_{b}" for p in (0, 1, 2) for b in range(mb.BITS)] + ["vdd", "vss"])
 
 
 def header():
@@ -57,21 +57,22 @@ def pwl(points, end):
 class StandIn:
     """An ideal stand-in for rf_sim that answers each read with a known waveform."""
 
-    def __init__(self, bench, delay=1.0e-9, width=0.8e-9):
+    def __init__(self, bench, delay=1.0e-9, width=0.8e-9, delays=None):
         self.bench = bench
-        self.delay = delay
+        self.delays = delays or {port: delay for port in (0, 1, 2)}
         self.width = width
-        self.dout = {f"dout{p}_{b}": [] for p in (0, 1) for b in range(mb.BITS)}
+        self.dout = {f"dout{p}_{b}": [] for p in (0, 1, 2) for b in range(mb.BITS)}
         self.nets = {}
         self.resistor = None
+        self.current = None
         for index, port, word, value in bench.reads():
             for bit in range(mb.BITS):
                 if mb.expected_bit(word, value, bit):
-                    start = LEAD + index * CYCLE + delay
+                    start = LEAD + index * CYCLE + self.delays[port]
                     self.dout[f"dout{port}_{bit}"] += pulse(start, width)
 
     def flip(self, cycle, port, bit):
-        start = LEAD + cycle * CYCLE + self.delay
+        start = LEAD + cycle * CYCLE + self.delays[port]
         name = f"dout{port}_{bit}"
         points = pulse(start, self.width)
         if points[0] in self.dout[name]:
@@ -81,7 +82,9 @@ class StandIn:
             self.dout[name] += points
 
     def netlist(self, end):
-        lines = [".subckt rf_sim " + " ".join(PORTS)]
+        # continue the port list, because ngspice cuts a long .subckt line
+        lines = [".subckt rf_sim " + " ".join(PORTS[:23])]
+        lines += ["+ " + " ".join(PORTS[start:start + 16]) for start in range(23, len(PORTS), 16)]
         for name, points in self.dout.items():
             lines.append(f"v{name} {name} vss pwl({pwl(points, end)})")
         columns = {}
@@ -95,6 +98,8 @@ class StandIn:
             lines.append(f"{column} vss standin_{column}")
         if self.resistor:
             lines.append(f"rload vdd vss {self.resistor}")
+        if self.current:
+            lines.append(f"iload vdd vss pwl({pwl(self.current, end)})")
         lines.append(".ends")
         for column, inner_nets in columns.items():
             lines.append(f".subckt standin_{column} vss")
@@ -139,7 +144,7 @@ class Schedule(unittest.TestCase):
             for index, port, word, value in reads:
                 self.assertIsNotNone(value, f"{bench.name} cycle {index}")
 
-    def test_pattern_has_48_cycles_with_two_writes_and_two_reads(self):
+    def test_pattern_has_48_cycles_with_two_writes_and_three_reads(self):
         bench = mb.pattern()
         self.assertEqual(len(bench.cycles), 48)
         for cycle in bench.cycles:
@@ -169,7 +174,7 @@ class Schedule(unittest.TestCase):
         reads = {(i, p): (w, v) for i, p, w, v in bench.reads()}
         print(f"b2b has {len(bench.cycles)} cycles")
         self.assertLessEqual(len(bench.cycles), 16)
-        for port in (0, 1):
+        for port in (0, 1, 2):
             for word in (0, 15):
                 pairs = [i for i in range(len(bench.cycles) - 1)
                          if reads.get((i, port)) == (word, mb.FULL) == reads.get((i + 1, port))]
@@ -189,19 +194,51 @@ class Schedule(unittest.TestCase):
         bench = mb.b2b()
         reads = {(i, p): v for i, p, w, v in bench.reads()}
         count = len(bench.cycles)
-        for port in (0, 1):
+        for port in (0, 1, 2):
             values = [reads[(i, port)] for i in range(count)]
             turns = [i for i in range(count - 1) if {values[i], values[i + 1]} == {0, mb.FULL}]
             self.assertGreaterEqual(len(turns), 2, f"port {port}")
             self.assertIn(mb.checkerboard(0), values)
             self.assertIn(mb.checkerboard(1), values)
 
-            # zeros on this port beside ones on the other while write bitlines move
-            other = 1 - port
+            # zeros on this port beside ones on another while write bitlines move
             moving = [i for i, cycle in enumerate(bench.cycles)
                       if (cycle.wiggle or any(cycle.write)) and values[i] == 0
-                      and reads[(i, other)] == mb.FULL]
+                      and any(reads[(i, other)] == mb.FULL for other in (0, 1, 2) if other != port)]
+            print(f"b2b port {port} reads zeros beside falling bitlines in cycles {moving}")
             self.assertTrue(moving, f"port {port}")
+
+    def test_every_clock_edge_reads_on_all_three_ports(self):
+        for make in mb.BENCHES:
+            bench = make()
+            for index, cycle in enumerate(bench.cycles):
+                if cycle.clock:
+                    self.assertTrue(all(word is not None for word in cycle.read),
+                                    f"{bench.name} cycle {index}")
+            ports = {port for _, port, _, _ in bench.reads()}
+            print(f"{bench.name} reads on ports {sorted(ports)}")
+            self.assertEqual(ports, {0, 1, 2}, bench.name)
+
+    def test_pattern_reads_words_0_and_15_on_port_2(self):
+        bench = mb.pattern()
+        seen = {(word, value) for _, port, word, value in bench.reads() if port == 2}
+        inverse = lambda w: mb.FULL ^ mb.checkerboard(w)
+        self.assertIn((0, mb.checkerboard(0)), seen)
+        self.assertIn((15, mb.checkerboard(15)), seen)
+        self.assertIn((0, inverse(0)), seen)
+        positions = {value.bit_length() - 1 for word, value in seen
+                     if word in (0, 15) and bin(value).count("1") == 1}
+        print(f"pattern: port 2 reads the walking one at bit positions {sorted(positions)}")
+        self.assertEqual(positions, set(range(mb.BITS)))
+
+    def test_power_keeps_port_2_on_zeros_in_the_locked_window(self):
+        bench = mb.power()
+        for index, port, word, value in bench.reads():
+            if port == 2 and index < mb.POWER_CYCLES:
+                self.assertEqual(value, 0, f"cycle {index}")
+            if port == 2 and index >= mb.POWER_CYCLES:
+                self.assertEqual(word, bench.cycles[index].read[0], f"cycle {index}")
+        self.assertEqual(len(bench.cycles), mb.POWER_CYCLES + mb.THREE_READ_CYCLES)
 
     def test_every_static_input_moves_on_both_sides_of_its_edges(self):
         for make in (mb.b2b, mb.write, mb.collide, mb.pattern):
@@ -209,6 +246,8 @@ class Schedule(unittest.TestCase):
 
     def check_inputs_move(self, bench):
         pins = bench.pin_events()
+        for bit in range(4):
+            self.assertIn(f"ra2{bit}", pins, bench.name)
         checked = 0
         for name, (initial, events) in pins.items():
             if name in ("clk", "we0", "we1"):
@@ -242,12 +281,40 @@ class Measurements(unittest.TestCase):
         bench = mb.access()
         figures, log = run(bench, StandIn(bench, delay=1.2e-9))
         print("access", figures.get("t_access_ns"))
-        self.assertEqual(len(figures.get("t_access_ns", [])), 4, log[-2000:])
+        self.assertEqual(len(figures.get("t_access_ns", [])), 6, log[-2000:])
         for value in figures["t_access_ns"]:
             # the clk pin lags its source by the kit inverter, a few tens of ps
             self.assertGreater(value, 1.1)
             self.assertLess(value, 1.25)
         self.assertEqual(figures["errors"], [0.0])
+
+    def test_port_2_against_the_slower_port_in_both_orders(self):
+        bench = mb.access()
+        for first, second in ((1.0e-9, 1.2e-9), (1.2e-9, 1.0e-9)):
+            stand_in = StandIn(bench, delays={0: first, 1: second, 2: 1.32e-9})
+            figures, log = run(bench, stand_in)
+            print("access", first, second, figures.get("t_access_ns"), figures.get("access2_excess_pct"))
+            self.assertEqual(len(figures.get("access2_excess_pct", [])), 2, log[-2000:])
+            # the clk pin lags its source by about 30 ps, which every port shares
+            for value in figures["access2_excess_pct"]:
+                self.assertAlmostEqual(value, 10.3, delta=0.5)
+
+        # port 2 faster than both gives a negative figure
+        stand_in = StandIn(bench, delays={0: 1.1e-9, 1: 1.2e-9, 2: 0.9e-9})
+        figures, log = run(bench, stand_in)
+        print("access, port 2 faster:", figures.get("access2_excess_pct"))
+        for value in figures.get("access2_excess_pct", [None, None]):
+            self.assertIsNotNone(value, log[-2000:])
+            self.assertAlmostEqual(value, -25.6, delta=1.0)
+
+    def test_missing_port_2_read_voids_its_figures(self):
+        bench = mb.access()
+        stand_in = StandIn(bench)
+        stand_in.dout["dout2_15"] = []
+        figures, log = run(bench, stand_in)
+        self.assertLess(len(figures.get("t_access_ns", [])), 6)
+        self.assertLess(len(figures.get("access2_excess_pct", [])), 2)
+        self.assertRegex(log, r"(?i)error")
 
     def test_one_wrong_bit_is_one_error(self):
         bench = mb.access()
@@ -268,19 +335,19 @@ class Measurements(unittest.TestCase):
         bench = mb.pulse()
 
         def wordlines(stand_in):
-            for net in ("rwl0_15", "rwl1_0"):
+            for net in ("rwl0_15", "rwl1_0", "rwl2_15"):
                 points = []
                 for k in range(4):
                     points += pulse(LEAD + k * CYCLE + 0.5e-9, 0.6e-9)
                 stand_in.nets[net] = points
-            for net in ("rwl0_0", "rwl1_15", "rwl0_14", "rwl1_1"):
+            for net in ("rwl0_0", "rwl1_15", "rwl0_14", "rwl1_1", "rwl2_0", "rwl2_14"):
                 stand_in.nets[net] = []
 
         stand_in = StandIn(bench, width=0.7e-9)
         wordlines(stand_in)
         figures, log = run(bench, stand_in)
         print("pulse", figures.get("pw_ns"), figures.get("extra_pulses"))
-        self.assertEqual(len(figures.get("pw_ns", [])), 8, log[-2000:])
+        self.assertEqual(len(figures.get("pw_ns", [])), 12, log[-2000:])
         for value in figures["pw_ns"]:
             self.assertAlmostEqual(value, 0.7, delta=0.02)
         self.assertEqual(figures["extra_pulses"], [0.0])
@@ -293,6 +360,33 @@ class Measurements(unittest.TestCase):
         figures, log = run(bench, stand_in)
         self.assertEqual(figures.get("extra_pulses"), [2.0], log[-2000:])
 
+        # port 2: a second wordline pulse after one edge, a pulse on an idle wordline and a
+        # second data-out pulse
+        stand_in = StandIn(bench, width=0.7e-9)
+        wordlines(stand_in)
+        stand_in.nets["rwl2_15"] += pulse(LEAD + 1 * CYCLE + 2.0e-9, 0.4e-9)
+        stand_in.nets["rwl2_14"] = pulse(LEAD + 3 * CYCLE + 0.5e-9, 0.6e-9)
+        stand_in.dout["dout2_15"] += pulse(LEAD + 2 * CYCLE + 2.5e-9, 0.5e-9)
+        figures, log = run(bench, stand_in)
+        print("pulse, three port 2 faults:", figures.get("extra_pulses"))
+        self.assertEqual(figures.get("extra_pulses"), [3.0], log[-2000:])
+
+    def test_port_2_pulse_width_known_answer(self):
+        bench = mb.pulse()
+        stand_in = StandIn(bench, width=0.7e-9)
+        for net in ("rwl0_15", "rwl1_0", "rwl2_15"):
+            stand_in.nets[net] = [p for k in range(4) for p in pulse(LEAD + k * CYCLE + 0.5e-9, 0.6e-9)]
+        for net in ("rwl0_0", "rwl1_15", "rwl0_14", "rwl1_1", "rwl2_0", "rwl2_14"):
+            stand_in.nets[net] = []
+        stand_in.dout["dout2_15"] = [p for k in range(4) for p in pulse(LEAD + k * CYCLE + 1e-9, 1.3e-9)]
+        figures, log = run(bench, stand_in)
+        widths = figures.get("pw_ns", [])
+        print("pulse, port 2 at 1.3 ns:", widths)
+        self.assertEqual(len(widths), 12, log[-2000:])
+        # printed cycle by cycle as ports 0, 1 and 2
+        self.assertEqual([round(w, 1) for w in widths[2::3]], [1.3] * 4)
+        self.assertEqual([round(w, 1) for w in widths[0::3] + widths[1::3]], [0.7] * 8)
+
     def test_missing_wordline_voids_the_run(self):
         bench = mb.pulse()
         figures, log = run(bench, StandIn(bench))
@@ -303,7 +397,7 @@ class Measurements(unittest.TestCase):
             bench = mb.b2b()
             stand_in = StandIn(bench)
             for column in range(mb.BITS):
-                for port in (0, 1):
+                for port in (0, 1, 2):
                     net = mb.rbl_net(column, port).replace("xrf.", "")
                     stand_in.nets[net] = [(1e-12, VDD)]
             dip = lambda share, k: [(LEAD + k * CYCLE - 0.2e-9, VDD), (LEAD + k * CYCLE - 0.1e-9, share * VDD),
@@ -318,7 +412,7 @@ class Measurements(unittest.TestCase):
     def b2b_stand_in(self, bench):
         stand_in = StandIn(bench)
         for column in range(mb.BITS):
-            for port in (0, 1):
+            for port in (0, 1, 2):
                 net = mb.rbl_net(column, port).replace("xrf.", "")
                 stand_in.nets[net] = [(1e-12, VDD)]
         return stand_in
@@ -342,6 +436,28 @@ class Measurements(unittest.TestCase):
         figures, log = run(bench, stand_in)
         print("b2b, pulse 8 of port 0 bit 4 missing:", figures.get("errors"))
         self.assertEqual(figures.get("errors"), [1.0], log[-2000:])
+
+    def test_b2b_missing_port_2_pulse_in_a_consecutive_pair_is_an_error(self):
+        bench = mb.b2b()
+        reads = {(i, p): (w, v) for i, p, w, v in bench.reads()}
+        self.assertEqual(reads[(7, 2)], reads[(8, 2)])
+        self.assertEqual(reads[(8, 2)], (15, mb.FULL))
+        stand_in = self.b2b_stand_in(bench)
+        stand_in.flip(8, 2, 11)
+        figures, log = run(bench, stand_in)
+        print("b2b, pulse 8 of port 2 bit 11 missing:", figures.get("errors"))
+        self.assertEqual(figures.get("errors"), [1.0], log[-2000:])
+
+    def test_b2b_port_2_recovery_at_an_edge(self):
+        bench = mb.b2b()
+        stand_in = self.b2b_stand_in(bench)
+        k = 6
+        stand_in.nets["xcol9.rbl2"] += [(LEAD + k * CYCLE - 0.2e-9, VDD), (LEAD + k * CYCLE - 0.1e-9, 0.6 * VDD),
+                                        (LEAD + k * CYCLE + 0.1e-9, 0.6 * VDD), (LEAD + k * CYCLE + 0.2e-9, VDD)]
+        figures, log = run(bench, stand_in)
+        print("b2b, rbl2 of column 9 at 60% at an edge:", figures.get("rbl_min_pct"))
+        self.assertEqual(len(figures.get("rbl_min_pct", [])), 1, log[-2000:])
+        self.assertAlmostEqual(figures["rbl_min_pct"][0], 60.0, delta=0.5)
 
     def test_b2b_one_wrong_bit_is_one_error(self):
         bench = mb.b2b()
@@ -381,6 +497,17 @@ class Measurements(unittest.TestCase):
             self.assertAlmostEqual(figures["rbl_read0_min_pct"][0], 78.0, delta=0.5)
             self.assertAlmostEqual(figures["rbl_min_pct"][0], 100.0, delta=0.01)
 
+        # port 2 reads zeros from word 15 in cycles 11 to 13 beside falling read bitlines
+        self.assertEqual(reads[(12, 2)], (15, 0))
+        for first, second in ((0.76, 0.81), (0.81, 0.76)):
+            stand_in = self.b2b_stand_in(bench)
+            stand_in.nets["xcol15.rbl2"] += dip(first, 12)
+            stand_in.nets["xcol15.rbl0"] += dip(second, 11)
+            figures, log = run(bench, stand_in)
+            print("rbl_read0_min_pct with port 2", first, second, figures.get("rbl_read0_min_pct"))
+            self.assertEqual(len(figures.get("rbl_read0_min_pct", [])), 1, log[-2000:])
+            self.assertAlmostEqual(figures["rbl_read0_min_pct"][0], 76.0, delta=0.5)
+
     def test_power_known_answer(self):
         bench = mb.power()
         stand_in = StandIn(bench)
@@ -389,6 +516,35 @@ class Measurements(unittest.TestCase):
         print("p_mw", figures.get("p_mw"))
         self.assertEqual(len(figures.get("p_mw", [])), 1, log[-2000:])
         self.assertAlmostEqual(figures["p_mw"][0], VDD * VDD / 1.08e3 * 1e3, delta=0.03)
+
+    def test_power_windows_known_answer(self):
+        bench = mb.power()
+        stand_in = StandIn(bench)
+        locked = LEAD + mb.POWER_CYCLES * CYCLE
+        end = LEAD + (mb.POWER_CYCLES + mb.THREE_READ_CYCLES) * CYCLE
+        # 10 mA before the locked window, 2 mA in it, 3 mA after it and 20 mA past the end
+        stand_in.current = [(LEAD + 2 * CYCLE - 1e-12, 10e-3), (LEAD + 2 * CYCLE, 2e-3),
+                            (locked - 1e-12, 2e-3), (locked, 3e-3),
+                            (end - 1e-12, 3e-3), (end, 20e-3)]
+        stand_in.current.insert(0, (1e-12, 10e-3))
+        figures, log = run(bench, stand_in)
+        print("power", figures.get("p_mw"), figures.get("p_three_reads_mw"))
+        self.assertEqual(len(figures.get("p_mw", [])), 1, log[-2000:])
+        self.assertEqual(len(figures.get("p_three_reads_mw", [])), 1, log[-2000:])
+        self.assertAlmostEqual(figures["p_mw"][0], VDD * 2.0, delta=0.02)
+        self.assertAlmostEqual(figures["p_three_reads_mw"][0], VDD * 3.0, delta=0.02)
+
+    def test_power_missing_read_is_an_error(self):
+        bench = mb.power()
+        stand_in = StandIn(bench)
+        stand_in.resistor = "1.08k"
+        index = mb.POWER_CYCLES + 1
+        _, _, word, value = next(r for r in bench.reads() if r[0] == index and r[1] == 2)
+        bit = next(b for b in range(mb.BITS) if mb.expected_bit(word, value, b))
+        stand_in.flip(index, 2, bit)
+        figures, log = run(bench, stand_in)
+        print("power, one port 2 pulse missing:", figures.get("read_errors"))
+        self.assertEqual(figures.get("read_errors"), [1.0], log[-2000:])
 
     def test_port_1_wordline_in_a_collision_counts(self):
         bench = mb.collide()
