@@ -162,7 +162,7 @@ proc settle {} {
 }
 
 # Set the bit cell pitch and rows
-set cellw 5.2
+set cellw 6.16
 set cellh 5.22
 set half [expr {$cellw / 2}]
 set yrwl0 0.45
@@ -173,101 +173,116 @@ set ybridge 2.41
 set ystore 3.045
 set ywwl0 3.65
 set ycross 4.00
+set yrwl2 4.40
 set ypull 4.535
 set ynwell 3.90
 
-# Order the column tracks on metal2, mirrored about the centre line
-set tracks {rbl0 -2.30 vss -1.79 wbl0 -1.28 wbl1 -0.40 vss 0 wblb1 0.40 wblb0 1.28 vss 1.79 rbl1 2.30}
+# Order the column tracks on metal2
+# Port 2's stack shares the right pull-down's source, so rbl2 takes the centre
+# and the storage pair stays mirrored about it.
+set tracks {rbl0 -2.78 vss -2.27 wbl0 -1.76 wbl1 -1.32 vss -0.88 rbl2 0 vss 0.88 wblb1 1.32 wblb0 1.76 vss 2.27 rbl1 2.78}
 
 # Draw the bit cell
 load rf_cell
 foreach s {-1 1} {
     # place devices, read stack and port 1 access
-    device nfet 0.65 0.15 [expr {$s * 2.08}] $yread
-    device nfet 0.65 0.15 [expr {$s * 1.64}] $yread
-    device nfet 0.65 0.15 [expr {$s * 0.62}] $yread
+    device nfet 0.65 0.15 [expr {$s * 2.56}] $yread
+    device nfet 0.65 0.15 [expr {$s * 2.12}] $yread
+    device nfet 0.65 0.15 [expr {$s * 1.10}] $yread
     # place devices, pull-down and port 0 access
-    device nfet 0.65 0.15 [expr {$s * 0.62}] $ystore
-    device nfet 0.65 0.15 [expr {$s * 1.06}] $ystore
+    device nfet 0.65 0.15 [expr {$s * 1.10}] $ystore
+    device nfet 0.65 0.15 [expr {$s * 1.54}] $ystore
     # place devices, pull-up
-    device pfet 0.42 0.15 [expr {$s * 0.62}] $ypull
+    device pfet 0.42 0.15 [expr {$s * 1.10}] $ypull
 
     # run inverter gates from pull-down to pull-up
-    rect poly [expr {$s * 0.545}] [expr {$ystore - 0.325}] [expr {$s * 0.695}] [expr {$ypull + 0.21}]
+    rect poly [expr {$s * 1.025}] [expr {$ystore - 0.325}] [expr {$s * 1.175}] [expr {$ypull + 0.21}]
 
     # contact read and port 1 gates above the read row
-    rect poly [expr {$s * 1.565}] [expr {$yread + 0.325}] [expr {$s * 1.715}] $ywwl1
-    polycon [expr {$s * 1.56}] $ywwl1 h
-    rect poly [expr {$s * 0.545}] [expr {$yread + 0.325}] [expr {$s * 0.695}] [expr {$ywwl1 + 0.135}]
-    polycon [expr {$s * 0.40}] $ywwl1 h
-    licon1 [expr {$s * 0.40}] $ywwl1 0
+    rect poly [expr {$s * 2.045}] [expr {$yread + 0.325}] [expr {$s * 2.195}] $ywwl1
+    polycon [expr {$s * 2.04}] $ywwl1 h
+    rect poly [expr {$s * 1.025}] [expr {$yread + 0.325}] [expr {$s * 1.175}] [expr {$ywwl1 + 0.135}]
+    polycon [expr {$s * 0.88}] $ywwl1 h
+    licon1 [expr {$s * 0.88}] $ywwl1 0
 
     # contact port 0 gates above the storage row
-    rect poly [expr {$s * 0.985}] [expr {$ystore + 0.325}] [expr {$s * 1.135}] [expr {$ywwl0 + 0.135}]
-    polycon [expr {$s * 1.30}] $ywwl0 h
-    licon1 [expr {$s * 1.30}] $ywwl0 0
+    rect poly [expr {$s * 1.465}] [expr {$ystore + 0.325}] [expr {$s * 1.615}] [expr {$ywwl0 + 0.135}]
+    polycon [expr {$s * 1.78}] $ywwl0 h
+    licon1 [expr {$s * 1.78}] $ywwl0 0
 
     # join storage node contacts from pull-up to read row
-    rect li [expr {$s * 0.755}] [expr {$yread - 0.265}] [expr {$s * 0.925}] [expr {$ypull + 0.15}]
+    rect li [expr {$s * 1.235}] [expr {$yread - 0.265}] [expr {$s * 1.405}] [expr {$ypull + 0.15}]
 
     # tie sources to the rails
-    rect li [expr {$s * 1.335}] 0 [expr {$s * 1.505}] $yread
-    rect li [expr {$s * 0.315}] $ypull [expr {$s * 0.485}] $cellh
+    rect li [expr {$s * 1.815}] 0 [expr {$s * 1.985}] $yread
+    rect li [expr {$s * 0.795}] $ypull [expr {$s * 0.965}] $cellh
 
-    # bring bitline contacts up to metal2
-    stack12 [expr {$s * 2.30}] $yread
-    stack12 [expr {$s * 0.40}] $yread
-    stack12 [expr {$s * 1.28}] $ystore
+    # bring bitline and pull-down source contacts up to metal2
+    # The port 1 contact steps out on metal1, because the inner vss track
+    # above it takes the pull-down source.
+    stack12 [expr {$s * 2.78}] $yread
+    licon1 [expr {$s * 0.88}] $yread
+    rect m1 [expr {$s * 0.72}] [expr {$yread - 0.16}] [expr {$s * 1.48}] [expr {$yread + 0.16}]
+    via12 [expr {$s * 1.32}] $yread
+    stack12 [expr {$s * 1.76}] $ystore
+    stack12 [expr {$s * 0.88}] $ystore
 
     # place well and substrate taps
     spot psd [expr {$s * 1.0}] 0 0.205
     spot psc [expr {$s * 1.0}] 0 0.085
-    spot nsd [expr {$s * 1.2}] $cellh 0.205
-    spot nsc [expr {$s * 1.2}] $cellh 0.085
+    spot nsd [expr {$s * 2.0}] $cellh 0.205
+    spot nsc [expr {$s * 2.0}] $cellh 0.085
 }
 spot nsd 0 $cellh 0.205
 spot nsc 0 $cellh 0.085
 
-# contact read word gates below the read row, rwl0 left and rwl1 right
-rect poly -2.155 $yrwl0 -2.005 [expr {$yread - 0.325}]
-polycon -2.10 $yrwl0 h
-licon1 -2.10 $yrwl0 0
-rect poly 2.005 $yrwl1 2.155 [expr {$yread - 0.325}]
-polycon 2.10 $yrwl1 h
-licon1 2.10 $yrwl1 0
+# place port 2's stack beside the right pull-down
+device nfet 0.65 0.15 0.22 $ystore
+device nfet 0.65 0.15 0.66 $ystore
+stack12 0 $ystore
 
-# cross-couple, q to the right gates and qb to the left gates
-rect poly 0.235 [expr {$ywwl0 - 0.135}] 0.695 [expr {$ywwl0 + 0.135}]
-polycon 0.40 $ywwl0 h
-rect li -0.925 [expr {$ywwl0 - 0.085}] 0.565 [expr {$ywwl0 + 0.085}]
-rect poly -0.695 [expr {$ycross - 0.135}] -0.235 [expr {$ycross + 0.135}]
-polycon -0.40 $ycross h
-rect li -0.565 [expr {$ycross - 0.085}] 0.925 [expr {$ycross + 0.085}]
+# contact read word gates below the read row, rwl0 left and rwl1 right
+rect poly -2.635 $yrwl0 -2.485 [expr {$yread - 0.325}]
+polycon -2.58 $yrwl0 h
+licon1 -2.58 $yrwl0 0
+rect poly 2.485 $yrwl1 2.635 [expr {$yread - 0.325}]
+polycon 2.58 $yrwl1 h
+licon1 2.58 $yrwl1 0
+
+# contact the rwl2 gate above the storage pair
+rect poly 0.145 [expr {$ystore + 0.325}] 0.295 $yrwl2
+polycon 0.22 $yrwl2 m
+licon1 0.22 $yrwl2 0
+
+# cross-couple, q to the right gates and port 2's stack, qb to the left gates
+rect poly 0.585 [expr {$ystore + 0.325}] 0.735 $ywwl0
+rect poly 0.585 [expr {$ywwl0 - 0.135}] 1.175 [expr {$ywwl0 + 0.135}]
+polycon 0.88 $ywwl0 h
+rect li -1.405 [expr {$ywwl0 - 0.085}] 1.045 [expr {$ywwl0 + 0.085}]
+rect poly -1.175 [expr {$ycross - 0.135}] -0.715 [expr {$ycross + 0.135}]
+polycon -0.88 $ycross h
+rect li -1.045 [expr {$ycross - 0.085}] 1.405 [expr {$ycross + 0.085}]
 
 # take q to the read gates, left by li and right over a metal1 bridge
-rect li -1.645 [expr {$ywwl1 - 0.085}] -0.755 [expr {$ywwl1 + 0.085}]
-rect li 1.475 $ywwl1 1.645 [expr {$ybridge + 0.085}]
-spot mcon -0.84 $ybridge 0.085
-spot mcon 1.56 $ybridge 0.085
-rect m1 -0.985 [expr {$ybridge - 0.115}] 1.705 [expr {$ybridge + 0.115}]
-
-# join pull-down sources and take them to the centre vss track
-rect li -0.485 [expr {$ystore - 0.085}] 0.485 [expr {$ystore + 0.085}]
-stack12 0 $ystore
+rect li -2.125 [expr {$ywwl1 - 0.085}] -1.235 [expr {$ywwl1 + 0.085}]
+rect li 1.955 $ywwl1 2.125 [expr {$ybridge + 0.085}]
+spot mcon -1.32 $ybridge 0.085
+spot mcon 2.04 $ybridge 0.085
+rect m1 -1.465 [expr {$ybridge - 0.115}] 2.185 [expr {$ybridge + 0.115}]
 
 # draw rails with their taps
 rect li -$half -0.085 $half 0.085
 rect li -$half [expr {$cellh - 0.085}] $half [expr {$cellh + 0.085}]
 rect m1 -$half -0.17 $half 0.17
 rect m1 -$half [expr {$cellh - 0.17}] $half [expr {$cellh + 0.17}]
-foreach x {-2.0 -1.0 0 1.0 2.0} {
+foreach x {-2.5 -1.5 -0.5 0.5 1.5 2.5} {
     spot mcon $x 0 0.085
     spot mcon $x $cellh 0.085
 }
 rect nwell -$half $ynwell $half [expr {$cellh + 0.385}]
 
 # draw word lines on metal1
-foreach y [list $yrwl0 $yrwl1 $ywwl1 $ywwl0] {
+foreach y [list $yrwl0 $yrwl1 $ywwl1 $ywwl0 $yrwl2] {
     rect m1 -$half [expr {$y - 0.115}] $half [expr {$y + 0.115}]
 }
 
@@ -278,10 +293,12 @@ foreach {name x} $tracks {
 }
 
 # label ports
-pin wwl0 m1 -2.4 $ywwl0
-pin wwl1 m1 -2.4 $ywwl1
-pin rwl0 m1 -2.4 $yrwl0
-pin rwl1 m1 -2.4 $yrwl1
+set xpin [expr {0.2 - $half}]
+pin wwl0 m1 $xpin $ywwl0
+pin wwl1 m1 $xpin $ywwl1
+pin rwl0 m1 $xpin $yrwl0
+pin rwl1 m1 $xpin $yrwl1
+pin rwl2 m1 $xpin $yrwl2
 foreach {name x} $tracks {
     if {$name ne "vss"} {pin $name m2 $x [expr {$cellh / 2}]}
 }
@@ -310,10 +327,10 @@ set top [expr {4 * $cellh}]
 # label word lines, mirrored in words 13 and 15
 foreach word {12 13 14 15} {
     set k [expr {$word - 12}]
-    foreach {name y} [list wwl0 $ywwl0 wwl1 $ywwl1 rwl0 $yrwl0 rwl1 $yrwl1] {
+    foreach {name y} [list wwl0 $ywwl0 wwl1 $ywwl1 rwl0 $yrwl0 rwl1 $yrwl1 rwl2 $yrwl2] {
         if {$k % 2 == 0} {set yy [expr {$k * $cellh + $y}]} else {set yy [expr {($k + 1) * $cellh - $y}]}
-        rect m1 -2.55 [expr {$yy - 0.1}] -2.25 [expr {$yy + 0.1}]
-        pin ${name}_$word m1 -2.4 $yy
+        rect m1 [expr {$xpin - 0.15}] [expr {$yy - 0.1}] [expr {$xpin + 0.15}] [expr {$yy + 0.1}]
+        pin ${name}_$word m1 $xpin $yy
     }
 }
 
@@ -329,9 +346,10 @@ load rf_read
 rect li -$half -0.085 $half 0.085
 rect m1 -$half -0.17 $half 0.17
 foreach x {-2.0 -1.0 0 1.0 2.0} {spot mcon $x 0 0.085}
-foreach x {-1.79 1.79} {via12 $x 0}
+foreach x {-2.27 2.27} {via12 $x 0}
 
-# Set the sense strip rows, from the cell rail at y = 0 downwards
+# Set the read bitline's track and the sense strip rows, from the cell rail at y = 0 downwards
+set xrbl -2.78
 set yka -0.45
 set yda -0.85
 set ytopna -1.05
@@ -454,9 +472,9 @@ track $yka -1.10 -0.66
 track $yda -0.22 1.33
 track $ypba 0.22 0.22
 track $ykfa -0.66 1.30
-track $yrba -2.30 -1.10
+track $yrba $xrbl -1.10
 track $ywin -1.76 -0.44
-track $yrbv -2.30 1.94
+track $yrbv $xrbl 1.94
 track $ykfv -1.10 -0.22
 rail $yvddv
 track $ypbv -1.98 0.22
@@ -602,14 +620,19 @@ rail $yvssc
 tap p 2.20 $yvssc
 
 # Join the strip with metal2 jumpers
-strap -2.30 [expr {$yrba + 0.16}] 0
-rect m2 -2.37 $ybottom -2.23 $yrbv
-jumper -2.30 $yrba $yrbv
-strap 1.79 [expr {$yvssn + 0.16}] 0
+strap $xrbl [expr {$yrba + 0.16}] 0
+rect m2 [expr {$xrbl - 0.07}] $ybottom [expr {$xrbl + 0.07}] $yrbv
+jumper $xrbl $yrba $yrbv
+jumper 2.27 $yvssn 0
 jumper 1.79 $yvssn $yvssc
 jumper 0.84 $yvddv $yvddb
 # keep kfb between p and pb, which swing in opposite directions
-jumper -0.66 $yka $ykfa
+# The via on yka takes a flat metal2 pad to clear the cell's vss via above it.
+jumper -0.66 $ykfa
+rect m2 -0.73 $yka -0.59 $ykfa
+spot via1 -0.66 $yka 0.13
+rect m1 -0.82 [expr {$yka - 0.13}] -0.50 [expr {$yka + 0.13}]
+rect m2 -0.82 [expr {$yka - 0.13}] -0.50 [expr {$yka + 0.13}]
 jumper -0.22 $ykfa $ykfv $ykfb $ytk
 jumper -1.79 $yarm $ytc $yarmp
 jumper -0.66 $ypv $ypb $ypn $ylnc
@@ -620,7 +643,7 @@ jumper 1.33 $yda $ydov
 jumper 0.22 $ytc $ycp $ycc
 
 # label the strip ports
-pin rbl m2 -2.30 -0.30
+pin rbl m2 $xrbl -0.30
 pin win m1 -1.60 $ywin
 pin dout m1 0.50 $yda
 pin vdd m1 -1.20 $yvddv
@@ -636,20 +659,29 @@ box values 0 0 0 0
 getcell rf_read child 0 0 parent [format %.3fum $shift] 0
 
 # join the vdd rails of the cells to the strip's
-jumper 0.84 $yvdd2 $yvdd
-rect m2 0.77 $yvddv 0.91 $yvdd
+# The strap steps in below the cells, because the cell's inner vss track
+# lies over the strip's vdd jumper.
+jumper 0.44 $yvdd2 $yvdd
+rect m2 0.77 $yvddv 0.91 -0.32
+rect m2 0.37 -0.58 0.91 -0.32
+rect m2 0.37 -0.58 0.51 $yvdd
 
 # carry the other column tracks through the strip on metal3
+# Tracks closer than the metal3 pitch step out on metal3 above the strip,
+# so their lower ends lie further out than their upper ones. rbl1's via sits
+# off its track, which its metal2 pad still covers.
 set ythru [expr {$ybottom + 0.19}]
-foreach x {-1.28 -0.40 0.40 1.28 2.30} {
-    via23 $x 0.6
-    rect m3 [expr {$x - 0.15}] $ythru [expr {$x + 0.15}] 0.6
-    via23 $x $ythru
-    rect m2 [expr {$x - 0.07}] $ybottom [expr {$x + 0.07}] $ythru
+foreach {x xlow yvia} {-1.76 -2.22 1.30 -1.32 -1.32 0.50 0 0 0.50 1.32 1.32 0.50 1.76 2.22 1.30 2.86 2.86 0.50} {
+    via23 $x $yvia
+    rect m3 [expr {min($x, $xlow) - 0.165}] [expr {$yvia - 0.165}] [expr {max($x, $xlow) + 0.165}] [expr {$yvia + 0.165}]
+    rect m3 [expr {$xlow - 0.15}] $ythru [expr {$xlow + 0.15}] $yvia
+    via23 $xlow $ythru
+    rect m2 [expr {$xlow - 0.07}] $ybottom [expr {$xlow + 0.07}] $ythru
 }
 
 # label the column tracks at the top and the strip ports
-foreach {name x} {rbl0 -2.30 wbl0 -1.28 wbl1 -0.40 wblb1 0.40 wblb0 1.28 rbl1 2.30} {
+foreach {name x} $tracks {
+    if {$name eq "vss"} continue
     rect m2 [expr {$x - 0.07}] [expr {$top - 0.3}] [expr {$x + 0.07}] $top
     pin $name m2 $x [expr {$top - 0.15}]
 }
