@@ -13,9 +13,9 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vss vss 0 0
 
-* core on read port 0, other wordlines and the write bitlines idle
-xcore vss vss vss vss vss vss vss vss vss vss rwl14 vss vss vss rwl15 vss
-+ rbl0 vdd vdd vdd vdd vdd win dout vdd vss rf_col4
+* core on read port 0, other wordlines, ports 1 and 2 and the write bitlines idle
+xcore vss vss vss vss vss vss vss vss vss vss vss vss rwl14 vss vss vss vss rwl15 vss vss
++ rbl0 vdd vdd vdd vdd vdd vdd win dout vdd vss rf_col4
 cload dout 0 20f
 
 * window through a kit inverter, open for each read

@@ -17,8 +17,8 @@ vbench vbench 0 {vdd}
 vss vss 0 0
 
 * core on read port 0, word 15 read once, other wordlines and the write bitlines idle
-xcore vss vss vss vss vss vss vss vss vss vss vss vss vss vss rwl15 vss
-+ rbl0 vdd vdd vdd vdd vdd win dout vdd vss rf_col4
+xcore vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rwl15 vss vss
++ rbl0 vdd vdd vdd vdd vdd vdd win dout vdd vss rf_col4
 cload dout 0 20f
 
 * window and wordline through kit inverters
