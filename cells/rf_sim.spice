@@ -7,14 +7,16 @@
 
 * per-cell wire of the bit cell, one cell's share of each line
 * From the extraction of the drawn rf_cell alone (signoff extract signoff/rf_col4.toml, cell
-* pitch 5.20 x 5.22 um). Couplings between write bitlines are kept, everything else goes to
+* pitch 6.16 x 5.22 um). Couplings between write bitlines are kept, everything else goes to
 * ground. tests/test_loads.py compares these with the current extraction.
-* The tracks run rbl0 vss wbl0 wbl1 vss wblb1 wblb0 vss rbl1, so a read bitline sees a supply
-* track on its inner side and the next column's other read bitline on its outer side.
-.param cell_rbl0=0.9599f cell_rbl1=0.9632f
-+ cell_wbl0=0.8483f cell_wblb0=0.8720f cell_wbl1=0.9055f cell_wblb1=0.9069f
-+ cell_wbl0_wbl1=0.2555f cell_wblb0_wblb1=0.2555f cell_wbl1_wblb1=0.0449f
-+ cell_wwl0=1.3898f cell_wwl1=1.5434f cell_rwl0=1.7580f cell_rwl1=1.4732f
+* The tracks run rbl0 vss wbl0 wbl1 vss rbl2 vss wblb1 wblb0 vss rbl1, so rbl0 and rbl1 see a
+* supply track on their inner side and the next column's rbl1 or rbl0 on their outer side, and
+* rbl2 has supply tracks on both sides. Each read bitline couples to the write
+* bitlines by under 0.011 fF a cell and to the other read bitlines of its column not at all.
+.param cell_rbl0=0.9817f cell_rbl1=0.9840f cell_rbl2=1.0457f
++ cell_wbl0=0.8241f cell_wblb0=0.8476f cell_wbl1=0.9786f cell_wblb1=0.9827f
++ cell_wbl0_wbl1=0.4476f cell_wblb0_wblb1=0.4476f cell_wbl1_wblb1=0.0193f
++ cell_wwl0=1.7010f cell_wwl1=1.7964f cell_rwl0=2.0320f cell_rwl1=1.7099f cell_rwl2=1.6057f
 
 * wire capacitance factor, 1 in every sign-off run
 * The kit's cap corners move only its capacitor devices, so the crossed-corner sweep sets this

@@ -7,7 +7,8 @@ import unittest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "rf_cell.spice"
 MACRO = ROOT / "cells" / "rf_sim.spice"
-LINES = ["rbl0", "rbl1", "wbl0", "wblb0", "wbl1", "wblb1", "wwl0", "wwl1", "rwl0", "rwl1"]
+LINES = ["rbl0", "rbl1", "rbl2", "wbl0", "wblb0", "wbl1", "wblb1",
+         "wwl0", "wwl1", "rwl0", "rwl1", "rwl2"]
 PAIRS = [("wbl0", "wbl1"), ("wblb0", "wblb1"), ("wbl1", "wblb1")]
 TOLERANCE = 0.10
 SCALE = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
@@ -74,6 +75,8 @@ class Lumping(unittest.TestCase):
             "C3 rbl0 q 0.5f",
             "C4 rbl0 wbl0 250a",
             "C5 rwl0 rwl1 4f",
+            "C8 rbl2 vss 1.2f",
+            "C9 rwl2 rbl2 300a",
         ])
         loads = cell_loads(capacitors(netlist))
         self.assertAlmostEqual(loads["wbl0"], 3.25e-15)
@@ -81,6 +84,8 @@ class Lumping(unittest.TestCase):
         self.assertAlmostEqual(loads["rbl0"], 3.75e-15)
         self.assertAlmostEqual(loads["rwl0"], 4e-15)
         self.assertAlmostEqual(loads["rwl1"], 4e-15)
+        self.assertAlmostEqual(loads["rbl2"], 1.5e-15)
+        self.assertAlmostEqual(loads["rwl2"], 0.3e-15)
         self.assertAlmostEqual(loads["wbl0_wbl1"], 2e-15)
         self.assertEqual(loads["wbl1_wblb1"], 0.0)
 
