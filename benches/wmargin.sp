@@ -1,8 +1,8 @@
 wmargin write margin of rf_cell, low-side bitline swept down from vdd
-x1 wwl0 wwl1 rwl 0 wbl0 wblb0 vdd vdd vdd vdd vdd 0 rf_cell
+x1 wwl0 wwl1 rwl 0 0 wbl0 wblb0 vdd vdd vdd vdd vdd vdd 0 rf_cell
 vdd vdd 0 {vdd}
 
-* port 0 on, port 1 and both reads off
+* port 0 on, port 1 and every read port off
 vwl0 wwl0 0 {vdd}
 vwl1 wwl1 0 0
 vrwl rwl 0 0

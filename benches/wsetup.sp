@@ -47,40 +47,40 @@ xwin15 wdidle win wblidle wblbidle vdd 0 rf_wrdrv
 cwin_ctl win 0 16f
 
 * selected word, one real cell
-* port 1 and both read ports stay idle, read bitlines precharged
-xcell wl0 0 0 0 wbl wblb vdd 0 vdd vdd vdd 0 rf_cell
+* port 1 and every read port stay idle, read bitlines precharged
+xcell wl0 0 0 0 0 wbl wblb vdd 0 vdd vdd vdd vdd 0 rf_cell
 
-* load the selected wordline with 15 cells and the wire of 16, 1.39 fF a cell as extracted
+* load the selected wordline with 15 cells and the wire of 16, 1.70 fF a cell as extracted
 cwl0_gate wl0 0 34.5f
-cwl0_wire wl0 0 22.2f
+cwl0_wire wl0 0 27.2f
 
 * load the other wordlines as lumped capacitors
-* 22.2 fF of wire and 16 cells of two 1.15 fF access gates each
-cwl1  wl1  0 59f
-cwl2  wl2  0 59f
-cwl3  wl3  0 59f
-cwl4  wl4  0 59f
-cwl5  wl5  0 59f
-cwl6  wl6  0 59f
-cwl7  wl7  0 59f
-cwl8  wl8  0 59f
-cwl9  wl9  0 59f
-cwl10 wl10 0 59f
-cwl11 wl11 0 59f
-cwl12 wl12 0 59f
-cwl13 wl13 0 59f
-cwl14 wl14 0 59f
-cwl15 wl15 0 59f
+* 27.2 fF of wire and 16 cells of two 1.15 fF access gates each
+cwl1  wl1  0 64f
+cwl2  wl2  0 64f
+cwl3  wl3  0 64f
+cwl4  wl4  0 64f
+cwl5  wl5  0 64f
+cwl6  wl6  0 64f
+cwl7  wl7  0 64f
+cwl8  wl8  0 64f
+cwl9  wl9  0 64f
+cwl10 wl10 0 64f
+cwl11 wl11 0 64f
+cwl12 wl12 0 64f
+cwl13 wl13 0 64f
+cwl14 wl14 0 64f
+cwl15 wl15 0 64f
 
 * load the bitline pair with 15 access junctions and the wire of 16 cells
-* per-cell wire as in rf_sim.spice, 0.85 and 0.87 fF to ground and supply tracks
-* the other port's bitline beside each line is quiet, so its 0.26 fF a cell goes to ground
+* per-cell wire as in rf_sim.spice, 0.82 and 0.85 fF to ground and supply tracks
+* the other port's bitline beside each line is quiet, so its 0.45 fF a cell goes to ground
 xload_wbl  wbl  0 0 0 sky130_fd_pr__nfet_01v8 w=9.75 l=0.15 ad=2.8275 as=0.1885 pd=28.2 ps=1.88
 xload_wblb wblb 0 0 0 sky130_fd_pr__nfet_01v8 w=9.75 l=0.15 ad=2.8275 as=0.1885 pd=28.2 ps=1.88
-cg_wbl  wbl  0 13.6f
-cg_wblb wblb 0 14.0f
-cc_wbl1  wbl  0 4.1f
-cc_wblb1 wblb 0 4.1f
+cg_wbl  wbl  0 13.2f
+cg_wblb wblb 0 13.6f
+cc_wbl1  wbl  0 7.2f
+cc_wblb1 wblb 0 7.2f
 
 * fix the address to word 0 and hold kill low
 xdrv_a0 vbench 0 0 vbench vbench a0 sky130_fd_sc_hd__inv_1

@@ -1,27 +1,27 @@
 * rf_column read column slice
 .subckt rf_column rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 win dout agg vdd vss
 
-* cells on read port 0, writes and read port 1 idle
-xc0 vss vss rwl0 vss vdd vdd vdd vdd rbl vdd vdd vss rf_cell
-xc1 vss vss rwl1 vss vdd vdd vdd vdd rbl vdd vdd vss rf_cell
-xc2 vss vss rwl2 vss vdd vdd vdd vdd rbl vdd vdd vss rf_cell
-xc3 vss vss rwl3 vss vdd vdd vdd vdd rbl vdd vdd vss rf_cell
-xc4 vss vss rwl4 vss vdd vdd vdd vdd rbl vdd vdd vss rf_cell
-xc5 vss vss rwl5 vss vdd vdd vdd vdd rbl vdd vdd vss rf_cell
-xc6 vss vss rwl6 vss vdd vdd vdd vdd rbl vdd vdd vss rf_cell
-xc7 vss vss rwl7 vss vdd vdd vdd vdd rbl vdd vdd vss rf_cell
-xc8 vss vss rwl8 vss vdd vdd vdd vdd rbl vdd vdd vss rf_cell
-xc9 vss vss rwl9 vss vdd vdd vdd vdd rbl vdd vdd vss rf_cell
-xc10 vss vss rwl10 vss vdd vdd vdd vdd rbl vdd vdd vss rf_cell
-xc11 vss vss rwl11 vss vdd vdd vdd vdd rbl vdd vdd vss rf_cell
-xc12 vss vss rwl12 vss vdd vdd vdd vdd rbl vdd vdd vss rf_cell
-xc13 vss vss rwl13 vss vdd vdd vdd vdd rbl vdd vdd vss rf_cell
-xc14 vss vss rwl14 vss vdd vdd vdd vdd rbl vdd vdd vss rf_cell
-xc15 vss vss rwl15 vss vdd vdd vdd vdd rbl vdd vdd vss rf_cell
+* cells on read port 0, writes and read ports 1 and 2 idle
+xc0 vss vss rwl0 vss vss vdd vdd vdd vdd rbl vdd vdd vdd vss rf_cell
+xc1 vss vss rwl1 vss vss vdd vdd vdd vdd rbl vdd vdd vdd vss rf_cell
+xc2 vss vss rwl2 vss vss vdd vdd vdd vdd rbl vdd vdd vdd vss rf_cell
+xc3 vss vss rwl3 vss vss vdd vdd vdd vdd rbl vdd vdd vdd vss rf_cell
+xc4 vss vss rwl4 vss vss vdd vdd vdd vdd rbl vdd vdd vdd vss rf_cell
+xc5 vss vss rwl5 vss vss vdd vdd vdd vdd rbl vdd vdd vdd vss rf_cell
+xc6 vss vss rwl6 vss vss vdd vdd vdd vdd rbl vdd vdd vdd vss rf_cell
+xc7 vss vss rwl7 vss vss vdd vdd vdd vdd rbl vdd vdd vdd vss rf_cell
+xc8 vss vss rwl8 vss vss vdd vdd vdd vdd rbl vdd vdd vdd vss rf_cell
+xc9 vss vss rwl9 vss vss vdd vdd vdd vdd rbl vdd vdd vdd vss rf_cell
+xc10 vss vss rwl10 vss vss vdd vdd vdd vdd rbl vdd vdd vdd vss rf_cell
+xc11 vss vss rwl11 vss vss vdd vdd vdd vdd rbl vdd vdd vdd vss rf_cell
+xc12 vss vss rwl12 vss vss vdd vdd vdd vdd rbl vdd vdd vdd vss rf_cell
+xc13 vss vss rwl13 vss vss vdd vdd vdd vdd rbl vdd vdd vdd vss rf_cell
+xc14 vss vss rwl14 vss vss vdd vdd vdd vdd rbl vdd vdd vdd vss rf_cell
+xc15 vss vss rwl15 vss vss vdd vdd vdd vdd rbl vdd vdd vdd vss rf_cell
 
 * bitline wire of 16 cells, from the macro's per-cell loads
-* ground and supply tracks 16 x 0.96 fF, the next column's read bitline on agg 16 x 0.59 fF
-cwire rbl vss 15.4f
+* ground and supply tracks 16 x 0.98 fF, the next column's read bitline on agg 16 x 0.59 fF
+cwire rbl vss 15.7f
 ccouple rbl agg 9.4f
 
 * data-out route inside the macro

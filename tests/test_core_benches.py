@@ -15,8 +15,8 @@ KIT_CELLS = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.sp
 VDD = 1.8
 LEAD = 2e-9
 CYCLE = 5e-9
-PORTS = ("wwl0_12 wwl1_12 rwl0_12 rwl1_12 wwl0_13 wwl1_13 rwl0_13 rwl1_13 wwl0_14 wwl1_14 rwl0_14 "
-         "rwl1_14 wwl0_15 wwl1_15 rwl0_15 rwl1_15 rbl0 rbl1 wbl0 wblb0 wbl1 wblb1 win0 dout0 vdd vss")
+PORTS = " ".join([f"wwl0_{w} wwl1_{w} rwl0_{w} rwl1_{w} rwl2_{w}" for w in range(12, 16)]
+                 + ["rbl0 rbl1 rbl2 wbl0 wblb0 wbl1 wblb1 win0 dout0 vdd vss"])
 
 
 def header():
