@@ -102,16 +102,22 @@ poly (red), local interconnect and metal1 (blue), metal2 (magenta) and metal3 (o
 
 | item | drawn | plan |
 |---|---|---|
-| bit cell pitch | 5.20 by 5.22 um | 5.0 by 5.0 um |
-| `rf_cell` | 30.9 um2 with rail and well overhang | |
-| `rf_read` | 137.2 um2 | |
-| `rf_col4` | 246.6 um2 | |
-| read bitline wire, one cell | 0.96 fF | 1.5 fF |
+| bit cell pitch | 6.16 by 5.22 um (32.2 um2) | at most 6.4 by 5.22 um |
+| `rf_cell` | 36.6 um2 with rail and well overhang | |
+| `rf_read` | 162.6 um2 | |
+| `rf_col4` | 292.2 um2 | |
+| read bitline wire, one cell | 0.98 fF (`rbl0`, `rbl1`), 1.05 fF (`rbl2`) | 1.5 fF |
 
-The metal2 tracks of a column run `rbl0 vss wbl0 wbl1 vss wblb1 wblb0 vss rbl1`, so a
-supply track lies between each read bitline and any write bitline, and each read bitline
-faces the other read port's bitline of the next column on its outer side. The wordlines
-run on metal1. Through the strip the five tracks other than `rbl0` change to metal3.
+The bit cell has 14 transistors. Port 2's read stack shares the source of the right-hand
+pull-down in the storage row, its gate on `q` joins the cross-coupling poly, and its
+wordline `rwl2` runs on metal1 between `wwl0` and the `vdd` rail. The metal2 tracks of a
+column run `rbl0 vss wbl0 wbl1 vss rbl2 vss wblb1 wblb0 vss rbl1`, so a supply track lies
+between each read bitline and any write bitline, `rbl2` has a supply track on both sides,
+and `rbl0` and `rbl1` face the other outer read bitline of the next column. The wordlines
+run on metal1. Through the strip the six tracks other than `rbl0` change to metal3. The
+metal3 pitch is wider than that of the write bitline pairs, so `wbl0` and `wblb0` step
+out by 0.46 um and `rbl1` by 0.08 um, and their lower ends lie that much further out than
+their upper ones.
 
 ## Commands
 
