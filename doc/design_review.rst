@@ -180,7 +180,7 @@ two neighbouring columns. These are the cases that failed or came close.
        port passes ``wd`` to ``wbl``, and ``rbl0`` faced ``wbl0``. The lowest ``rbl0`` was
        61.3% of ``vdd`` at ``fs`` against a sense trip of 64%.
      - serious
-     - The tracks run ``rbl0 vss wbl0 wbl1 vss wblb1 wblb0 vss rbl1``, drawn in the core
+     - The tracks run ``rbl0 vss wbl0 wbl1 vss rbl2 vss wblb1 wblb0 vss rbl1``, drawn in the core
        and carried into the macro's wire loads, so a supply track lies between each read
        bitline and any write bitline.
      - ``b2b`` cycles 11 to 13 and the row ``b2b_read0_margin`` (75% or more at every

@@ -119,8 +119,8 @@ at the other points of the range.
 | write margin, mean minus 3 sigma, `ss` | at least 200 mV | 521.6 mV | CI, schematic |
 | keeper droop over 20 ns, `ff` | at most 20% | 0.0081% | CI, schematic |
 | read bitline at the next edge, 200 MHz | at least 90% of `vdd` | 98.6% | CI, extracted core and strips |
-| drawn core `rf_col4`, words 12 to 15 of one column with one read port | | 246.6 um2 | layout |
-| bit cell pitch | | 5.20 by 5.22 um | layout |
+| drawn core `rf_col4`, words 12 to 15 of one column with one read port | | 292.2 um2 | layout |
+| bit cell pitch, 14T cell | | 6.16 by 5.22 um | layout |
 
 Only the core `rf_col4` is drawn, so the macro's area is not known yet.
 

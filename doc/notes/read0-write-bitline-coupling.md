@@ -8,7 +8,9 @@ the read window and `rbl1` of the column to the left discharging, a read bitline
 moved a write bitline during a read.
 
 The tracks now run `rbl0 vss wbl0 wbl1 vss wblb1 wblb0 vss rbl1`, so each read bitline has
-a supply track on its inner side, and the macro's wire loads follow that order. `b2b` gained
+a supply track on its inner side, and the macro's wire loads follow that order. The 14T cell
+keeps the rule with `rbl0 vss wbl0 wbl1 vss rbl2 vss wblb1 wblb0 vss rbl1`, where `rbl2` has a
+supply track on both sides and couples to the write bitlines by under 0.003 fF a cell. `b2b` gained
 four cycles that read 0s beside falling read bitlines while the write bitlines of the same
 columns move, once from a write to other words and twice from idle ports whose `wd` falls
 0.5 ns into the window. It prints the lowest read bitline during any read of 0
