@@ -701,13 +701,13 @@ meas tran ta2_2 trig v(clk) val=$&vhalf rise=1 td=$&te targ v(dout2_15) val=$&vh
 let t_access_ns = ta2_2*1e9
 print t_access_ns
 
-* port 2 against the slower of ports 0 and 1, positive when port 2 is later
+* port 2 as a share of the slower of ports 0 and 1
 let slower = ta1_0 - (ta1_0 - ta1_1)*(ta1_1 gt ta1_0)
-let access2_excess_pct = 100*(ta1_2 - slower)/slower
-print access2_excess_pct
+let access2_share_pct = 100*ta1_2/slower
+print access2_share_pct
 let slower = ta2_0 - (ta2_0 - ta2_1)*(ta2_1 gt ta2_0)
-let access2_excess_pct = 100*(ta2_2 - slower)/slower
-print access2_excess_pct
+let access2_share_pct = 100*ta2_2/slower
+print access2_share_pct
 print errors
 .endc
 .end

@@ -375,12 +375,12 @@ def access():
                                  lambda port: f"v(dout{port}_{REAL_COLUMN}) val=$&vhalf rise=1",
                                  offset=" - 0.1n")
         lines.append("")
-        lines.append("* port 2 against the slower of ports 0 and 1, positive when port 2 is later")
+        lines.append("* port 2 as a share of the slower of ports 0 and 1")
         for k in timed:
             first, second, third = (f"ta{k}_{port}" for port in READ_PORTS)
             lines.append(f"let slower = {first} - ({first} - {second})*({second} gt {first})")
-            lines.append(f"let access2_excess_pct = 100*({third} - slower)/slower")
-            lines.append("print access2_excess_pct")
+            lines.append(f"let access2_share_pct = 100*{third}/slower")
+            lines.append("print access2_share_pct")
         lines.append("print errors")
         return lines
 

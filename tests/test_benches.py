@@ -293,19 +293,19 @@ class Measurements(unittest.TestCase):
         for first, second in ((1.0e-9, 1.2e-9), (1.2e-9, 1.0e-9)):
             stand_in = StandIn(bench, delays={0: first, 1: second, 2: 1.32e-9})
             figures, log = run(bench, stand_in)
-            print("access", first, second, figures.get("t_access_ns"), figures.get("access2_excess_pct"))
-            self.assertEqual(len(figures.get("access2_excess_pct", [])), 2, log[-2000:])
+            print("access", first, second, figures.get("t_access_ns"), figures.get("access2_share_pct"))
+            self.assertEqual(len(figures.get("access2_share_pct", [])), 2, log[-2000:])
             # the clk pin lags its source by about 30 ps, which every port shares
-            for value in figures["access2_excess_pct"]:
-                self.assertAlmostEqual(value, 10.3, delta=0.5)
+            for value in figures["access2_share_pct"]:
+                self.assertAlmostEqual(value, 110.3, delta=0.5)
 
-        # port 2 faster than both gives a negative figure
+        # port 2 faster than both stays below 100%
         stand_in = StandIn(bench, delays={0: 1.1e-9, 1: 1.2e-9, 2: 0.9e-9})
         figures, log = run(bench, stand_in)
-        print("access, port 2 faster:", figures.get("access2_excess_pct"))
-        for value in figures.get("access2_excess_pct", [None, None]):
+        print("access, port 2 faster:", figures.get("access2_share_pct"))
+        for value in figures.get("access2_share_pct", [None, None]):
             self.assertIsNotNone(value, log[-2000:])
-            self.assertAlmostEqual(value, -25.6, delta=1.0)
+            self.assertAlmostEqual(value, 74.4, delta=1.0)
 
     def test_missing_port_2_read_voids_its_figures(self):
         bench = mb.access()
@@ -313,7 +313,7 @@ class Measurements(unittest.TestCase):
         stand_in.dout["dout2_15"] = []
         figures, log = run(bench, stand_in)
         self.assertLess(len(figures.get("t_access_ns", [])), 6)
-        self.assertLess(len(figures.get("access2_excess_pct", [])), 2)
+        self.assertLess(len(figures.get("access2_share_pct", [])), 2)
         self.assertRegex(log, r"(?i)error")
 
     def test_one_wrong_bit_is_one_error(self):
