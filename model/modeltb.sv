@@ -14,10 +14,12 @@ module modeltb;
   localparam real MARGIN    = 0.01;
   localparam real TOLERANCE = 0.001;
   localparam int  REPORTS   = 20;
+  localparam int  PORTS     = 3;
 
   logic        clk = 0;
   logic [3:0]  ra0 = 0;
   logic [3:0]  ra1 = 0;
+  logic [3:0]  ra2 = 0;
   logic        we0 = 0;
   logic        we1 = 0;
   logic [3:0]  wa0 = 0;
@@ -26,26 +28,49 @@ module modeltb;
   logic [15:0] wd1 = 0;
   wire  [15:0] dout0;
   wire  [15:0] dout1;
+  wire  [15:0] dout2;
 
   rf16x16 dut (.*);
 
   logic [15:0] expected [16];
-  logic [15:0] got [2];
-  logic [15:0] extra [2];
+  logic [15:0] got [PORTS];
+  logic [15:0] extra [PORTS];
   real         clk_edge;
-  real         rose [2];
-  real         fell [2];
+  real         rose [PORTS];
+  real         fell [PORTS];
   bit          check_idle = 1;
   int          errors = 0;
   int          reports = 0;
 
   function automatic real access(input int p);
-    return p == 0 ? dut.T_ACCESS0 : dut.T_ACCESS1;
+    return p == 0 ? dut.T_ACCESS0 : p == 1 ? dut.T_ACCESS1 : dut.T_ACCESS2;
   endfunction
 
   function automatic logic [15:0] dout(input int p);
-    return p == 0 ? dout0 : dout1;
+    return p == 0 ? dout0 : p == 1 ? dout1 : dout2;
   endfunction
+
+  function automatic real slowest_access();
+    real slowest = 0.0;
+    for (int p = 0; p < PORTS; p++)
+      if (access(p) > slowest)
+        slowest = access(p);
+    return slowest;
+  endfunction
+
+  task automatic set_read(input int p, input logic [3:0] address);
+    case (p)
+      0: ra0 = address;
+      1: ra1 = address;
+      default: ra2 = address;
+    endcase
+  endtask
+
+  task automatic set_reads(input logic [3:0] address);
+    ra0 = address;
+    ra1 = address;
+    ra2 = address;
+  endtask
 
   // Count errors, and print only the first few failures
   function automatic void fail(input int count, input string what);
@@ -93,6 +118,12 @@ module modeltb;
     else if (!$isunknown(dout1))
       rose[1] = $realtime;
 
+  always @(dout2)
+    if (dout2 === '0)
+      fell[2] = $realtime;
+    else if (!$isunknown(dout2))
+      rose[2] = $realtime;
+
   // Sample a read port at the middle of its pulse, and check it idles low before and after
   task automatic sample(input int p, input bit idle_checks);
     fork
@@ -112,7 +143,7 @@ module modeltb;
     real slowest;
     real finish;
     start = $realtime;
-    slowest = access(0) > access(1) ? access(0) : access(1);
+    slowest = slowest_access();
     finish = start + settle + slowest + dut.T_PULSE + TOLERANCE;
     if (finish < start + settle + SETTLE)
       finish = start + settle + SETTLE;
@@ -135,6 +166,7 @@ module modeltb;
         fork
           sample(0, check_idle);
           sample(1, check_idle);
+          sample(2, check_idle);
         join
       end
     join
@@ -183,37 +215,40 @@ module modeltb;
       wd1 = data;
   endtask
 
-  // Write one word through one port while both read ports look elsewhere
+  // Write one word through one port while every read port looks elsewhere
   task automatic write_word(input int port, input logic [3:0] address, input logic [15:0] data);
     set_address(port, address);
     set_data(port, data);
-    ra0 = address ^ 4'd8;
-    ra1 = address ^ 4'd8;
+    set_reads(address ^ 4'd8);
     cycle(.write0(port == 0), .write1(port == 1));
     expected[address] = data;
   endtask
 
-  // Read every word through both ports, port 1 going down while port 0 goes up
+  // Read every word through every port, port 0 going up, port 1 down and port 2 half the array ahead
   task automatic read_all(input string what);
+    logic [3:0] word [PORTS];
     for (int w = 0; w < 16; w++) begin
-      ra0 = w;
-      ra1 = 15 - w;
+      word[0] = w;
+      word[1] = 15 - w;
+      word[2] = w + 8;
+      ra0 = word[0];
+      ra1 = word[1];
+      ra2 = word[2];
       cycle();
-      check_read(0, expected[w], $sformatf("%s, word %0d", what, w));
-      check_read(1, expected[15 - w], $sformatf("%s, word %0d", what, 15 - w));
+      for (int p = 0; p < PORTS; p++)
+        check_read(p, expected[word[p]], $sformatf("%s, word %0d", what, word[p]));
     end
   endtask
 
   task automatic read_word(input logic [3:0] address);
-    ra0 = address;
-    ra1 = address;
+    set_reads(address);
     cycle();
   endtask
 
   task automatic check_word(input logic [3:0] address, input logic [15:0] want, input string what);
     read_word(address);
-    check_read(0, want, $sformatf("%s, word %0d", what, address));
-    check_read(1, want, $sformatf("%s, word %0d", what, address));
+    for (int p = 0; p < PORTS; p++)
+      check_read(p, want, $sformatf("%s, word %0d", what, address));
   endtask
 
   task automatic check_timing(input int p, input string what);
@@ -236,8 +271,8 @@ module modeltb;
   task automatic power_up();
     for (int k = 0; k < 10; k++) begin
       #(SETTLE / 10);
-      idle(0, "before the first edge");
-      idle(1, "before the first edge");
+      for (int p = 0; p < PORTS; p++)
+        idle(p, "before the first edge");
     end
     for (int w = 0; w < 16; w++)
       expected[w] = 'x;
@@ -273,18 +308,21 @@ module modeltb;
     write_word(0, 5, 16'h5555);
     for (int w = 3; w < 6; w++) begin
       read_word(w);
-      check_timing(0, $sformatf("read of word %0d", w));
-      check_timing(1, $sformatf("read of word %0d", w));
-      check_read(0, expected[w], $sformatf("timed read of word %0d", w));
-      check_read(1, expected[w], $sformatf("timed read of word %0d", w));
+      for (int p = 0; p < PORTS; p++) begin
+        check_timing(p, $sformatf("read of word %0d", w));
+        check_read(p, expected[w], $sformatf("timed read of word %0d", w));
+      end
     end
 
-    // Read two different words at once
+    // Read three different words at once
     ra0 = 3;
     ra1 = 5;
+    ra2 = 4;
     cycle();
-    check_timing(0, "read of word 3 beside word 5");
-    check_timing(1, "read of word 5 beside word 3");
+    check_timing(0, "read of word 3 beside words 4 and 5");
+    check_timing(1, "read of word 5 beside words 3 and 4");
+    check_timing(2, "read of word 4 beside words 3 and 5");
+    check_read(2, 16'h8001, "read of word 4 beside words 3 and 5");
     section("access and pulse timing");
   endtask
 
@@ -294,8 +332,7 @@ module modeltb;
     wd0 = 16'h0f0f;
     wa1 = 6;
     wd1 = 16'hf0f0;
-    ra0 = 0;
-    ra1 = 0;
+    set_reads(0);
     cycle(.write0(1), .write1(1), .we1_skew(-SKEW));
     check_word(6, 16'h0f0f, "both ports, we1 early");
 
@@ -322,56 +359,50 @@ module modeltb;
     section("port priority");
   endtask
 
+  task automatic check_reads(input logic [15:0] want, input string what);
+    for (int p = 0; p < PORTS; p++)
+      check_read(p, want, what);
+  endtask
+
   task automatic clock_rules();
     // Read with clk high too short
     write_word(0, 9, 16'hc3c3);
-    ra0 = 9;
-    ra1 = 9;
+    set_reads(9);
     cycle(.clk_high(0.3));
-    check_read(0, 'x, "clk high 0.3 ns");
-    check_read(1, 'x, "clk high 0.3 ns");
+    check_reads('x, "clk high 0.3 ns");
     cycle();
-    check_read(0, 16'hc3c3, "normal read after clk high 0.3 ns");
-    check_read(1, 16'hc3c3, "normal read after clk high 0.3 ns");
+    check_reads(16'hc3c3, "normal read after clk high 0.3 ns");
 
     // Read with clk high too long, then sample after the limit
     fork
       cycle(.clk_high(3.0));
-      #(SETTLE + dut.T_CLK_HIGH_MAX + dut.T_PULSE / 2) begin
-        extra[0] = dout0;
-        extra[1] = dout1;
-      end
+      #(SETTLE + dut.T_CLK_HIGH_MAX + dut.T_PULSE / 2)
+        for (int p = 0; p < PORTS; p++)
+          extra[p] = dout(p);
     join
-    check_read(0, 16'hc3c3, "read with clk high 3 ns");
-    check_read(1, 16'hc3c3, "read with clk high 3 ns");
-    check_value(extra[0], 'x, "dout0 once clk high passes the limit");
-    check_value(extra[1], 'x, "dout1 once clk high passes the limit");
+    check_reads(16'hc3c3, "read with clk high 3 ns");
+    for (int p = 0; p < PORTS; p++)
+      check_value(extra[p], 'x, $sformatf("dout%0d once clk high passes the limit", p));
     cycle();
-    check_read(0, 16'hc3c3, "normal read after clk high 3 ns");
-    check_read(1, 16'hc3c3, "normal read after clk high 3 ns");
+    check_reads(16'hc3c3, "normal read after clk high 3 ns");
 
     // Read twice with the clock period short of T_CYCLE
     write_word(0, 1, 16'hbeef);
     write_word(0, 0, 16'h4d2e);
-    ra0 = 1;
-    ra1 = 1;
+    set_reads(1);
     fork
       cycle(.clk_high((dut.T_CYCLE - SHORT) / 2));
       #(SETTLE + access(0) + dut.T_PULSE / 2) extra[0] = dout0;
       #(SETTLE + access(1) + dut.T_PULSE / 2) extra[1] = dout1;
-      #(SETTLE + (dut.T_CYCLE - SHORT) / 2) begin
-        ra0 = 0;
-        ra1 = 0;
-      end
+      #(SETTLE + access(2) + dut.T_PULSE / 2) extra[2] = dout2;
+      #(SETTLE + (dut.T_CYCLE - SHORT) / 2) set_reads(0);
       #(dut.T_CYCLE - SHORT) cycle(.clk_high((dut.T_CYCLE - SHORT) / 2));
     join
-    check_value(extra[0], 16'hbeef, "read port 0 before the short period");
-    check_value(extra[1], 16'hbeef, "read port 1 before the short period");
-    check_read(0, 'x, "clk period short of T_CYCLE");
-    check_read(1, 'x, "clk period short of T_CYCLE");
+    for (int p = 0; p < PORTS; p++)
+      check_value(extra[p], 16'hbeef, $sformatf("read port %0d before the short period", p));
+    check_reads('x, "clk period short of T_CYCLE");
     cycle();
-    check_read(0, 16'h4d2e, "normal read after the short period");
-    check_read(1, 16'h4d2e, "normal read after the short period");
+    check_reads(16'h4d2e, "normal read after the short period");
   endtask
 
   task automatic read_address_rules();
@@ -379,31 +410,78 @@ module modeltb;
     write_word(0, 12, 16'hf00f);
 
     // Change the read addresses just before the edge
-    ra0 = 11;
-    ra1 = 11;
+    set_reads(11);
     fork
       cycle();
-      #(SETTLE - EARLY) begin
-        ra0 = 12;
-        ra1 = 12;
-      end
+      #(SETTLE - EARLY) set_reads(12);
     join
-    check_read(0, 'x, "ra setup 0.2 ns");
-    check_read(1, 'x, "ra setup 0.2 ns");
+    check_reads('x, "ra setup 0.2 ns");
 
     // Change them just after the edge
-    ra0 = 11;
-    ra1 = 11;
+    set_reads(11);
     fork
       cycle();
-      #(SETTLE + LATE) begin
-        ra0 = 12;
-        ra1 = 12;
-      end
+      #(SETTLE + LATE) set_reads(12);
     join
-    check_read(0, 'x, "ra hold 0.1 ns");
-    check_read(1, 'x, "ra hold 0.1 ns");
+    check_reads('x, "ra hold 0.1 ns");
     check_word(12, 16'hf00f, "normal read after the address violations");
+  endtask
+
+  // Move one port's read address from word 11 to word 12 at the given time from the edge
+  // The other ports stay on word 12 and must read it whatever the moving port does.
+  task automatic address_move(input int port, input real offset, input bit good, input string what);
+    int seen;
+    set_reads(12);
+    set_read(port, offset < 0 ? 4'd11 : 4'd12);
+    seen = dut.warnings;
+    fork
+      cycle();
+      #(SETTLE + offset) set_read(port, offset < 0 ? 4'd12 : 4'd11);
+    join
+    check_warnings(seen, !good, what);
+    for (int p = 0; p < PORTS; p++)
+      check_read(p, p != port || good ? 16'hf00f : 'x, what);
+  endtask
+
+  // Read word 12 with clk high for the given time, and look for an X pulse past T_CLK_HIGH_MAX
+  task automatic clock_high(input real high, input bit good, input bit long_rule, input string what);
+    int seen;
+    set_reads(12);
+    seen = dut.warnings;
+    fork
+      cycle(.clk_high(high));
+      #(SETTLE + dut.T_CLK_HIGH_MAX + dut.T_PULSE / 2)
+        for (int p = 0; p < PORTS; p++)
+          extra[p] = dout(p);
+    join
+    check_warnings(seen, !good, what);
+    for (int p = 0; p < PORTS; p++) begin
+      check_read(p, good || long_rule ? 16'hf00f : 'x, what);
+      if (long_rule)
+        check_value(extra[p], good ? '0 : 'x, $sformatf("%s, dout%0d past the limit", what, p));
+    end
+  endtask
+
+  // Check each read rule on every port just inside and just outside its bound
+  task automatic read_rule_bounds();
+    write_word(0, 11, 16'h0ff0);
+    write_word(0, 12, 16'hf00f);
+    for (int p = 0; p < PORTS; p++) begin
+      address_move(p, -(dut.T_SETUP + MARGIN), 1,
+                   $sformatf("ra%0d %0.3f ns before clk", p, dut.T_SETUP + MARGIN));
+      address_move(p, -(dut.T_SETUP - MARGIN), 0,
+                   $sformatf("ra%0d %0.3f ns before clk", p, dut.T_SETUP - MARGIN));
+      address_move(p, dut.T_HOLD + MARGIN, 1,
+                   $sformatf("ra%0d %0.3f ns after clk", p, dut.T_HOLD + MARGIN));
+      address_move(p, dut.T_HOLD - MARGIN, 0,
+                   $sformatf("ra%0d %0.3f ns after clk", p, dut.T_HOLD - MARGIN));
+    end
+    clock_high(dut.T_CLK_HIGH_MIN + MARGIN, 1, 0, "clk high just above T_CLK_HIGH_MIN");
+    clock_high(dut.T_CLK_HIGH_MIN - MARGIN, 0, 0, "clk high just below T_CLK_HIGH_MIN");
+    clock_high(dut.T_CLK_HIGH_MAX - MARGIN, 1, 1, "clk high just below T_CLK_HIGH_MAX");
+    clock_high(dut.T_CLK_HIGH_MAX + MARGIN, 0, 1, "clk high just above T_CLK_HIGH_MAX");
+    check_word(12, 16'hf00f, "normal read after the bounds of the read rules");
+    section("read rules on every port at their bounds");
   endtask
 
   task automatic write_rules(input int port);
@@ -453,16 +531,27 @@ module modeltb;
     check_word(13, 'x, $sformatf("wd%0d hold 0.1 ns", port));
     check_word(15, 16'h4444, $sformatf("wd%0d violations, other word", port));
 
-    // Read the word being written
+    // Read the word being written on every port
     write_word(port, 2, 16'h6666);
     set_address(port, 2);
     set_data(port, 16'h9999);
-    ra0 = 2;
-    ra1 = 2;
+    set_reads(2);
     cycle(.write0(port == 0), .write1(port == 1));
-    check_read(0, 'x, $sformatf("read of the word write port %0d is writing", port));
-    check_read(1, 'x, $sformatf("read of the word write port %0d is writing", port));
+    check_reads('x, $sformatf("read of the word write port %0d is writing", port));
     check_word(2, 16'h9999, $sformatf("read after write port %0d wrote", port));
+
+    // Read it on one port while the others read word 15
+    for (int reader = 0; reader < PORTS; reader++) begin
+      write_word(port, 2, 16'h6666);
+      set_address(port, 2);
+      set_data(port, 16'h9999);
+      set_reads(15);
+      set_read(reader, 2);
+      cycle(.write0(port == 0), .write1(port == 1));
+      for (int p = 0; p < PORTS; p++)
+        check_read(p, p == reader ? 'x : 16'h4444,
+                   $sformatf("read port %0d on the word write port %0d is writing", reader, port));
+    end
   endtask
 
   // Read twice, the second edge one period after the first
@@ -472,24 +561,21 @@ module modeltb;
     what = $sformatf("reads %0.3f ns apart, T_CYCLE %0.3f ns", period, dut.T_CYCLE);
     write_word(0, 1, 16'hbeef);
     write_word(0, 0, 16'h4d2e);
-    ra0 = 1;
-    ra1 = 1;
+    set_reads(1);
     seen = dut.warnings;
     fork
       cycle(.clk_high(period / 2));
       #(SETTLE + access(0) + dut.T_PULSE / 2) extra[0] = dout0;
       #(SETTLE + access(1) + dut.T_PULSE / 2) extra[1] = dout1;
-      #(SETTLE + period / 2) begin
-        ra0 = 0;
-        ra1 = 0;
-      end
+      #(SETTLE + access(2) + dut.T_PULSE / 2) extra[2] = dout2;
+      #(SETTLE + period / 2) set_reads(0);
       #(period) cycle(.clk_high(period / 2));
     join
     check_warnings(seen, !good, what);
-    check_value(extra[0], 16'hbeef, {what, ", first read, port 0"});
-    check_value(extra[1], 16'hbeef, {what, ", first read, port 1"});
-    check_read(0, good ? 16'h4d2e : 'x, {what, ", second read"});
-    check_read(1, good ? 16'h4d2e : 'x, {what, ", second read"});
+    for (int p = 0; p < PORTS; p++) begin
+      check_value(extra[p], 16'hbeef, $sformatf("%s, first read, port %0d", what, p));
+      check_read(p, good ? 16'h4d2e : 'x, {what, ", second read"});
+    end
   endtask
 
   // Write words 3 and 4 through one port, the second edge one period after the first
@@ -546,16 +632,14 @@ module modeltb;
     write_word(port, 2, 16'h6666);
     set_address(port, 2);
     set_data(port, 16'h9999);
-    ra0 = 2;
-    ra1 = 2;
+    set_reads(2);
     seen = dut.warnings;
     fork
       #(SETTLE) enable_pulse(port, CLK_HIGH);
       cycle(.settle(SETTLE + delay));
     join
     check_warnings(seen, !good, what);
-    check_read(0, good ? 16'h9999 : 'x, what);
-    check_read(1, good ? 16'h9999 : 'x, what);
+    check_reads(good ? 16'h9999 : 'x, what);
   endtask
 
   // Check each period and window rule just inside and just outside its bound
@@ -597,6 +681,7 @@ module modeltb;
     check_idle = 0;
     clock_rules();
     read_address_rules();
+    read_rule_bounds();
     write_rules(0);
     write_rules(1);
     period_rules();

@@ -6,6 +6,7 @@ module rf16x16 #(
   // typical corner as characterised, model/timing/ holds every corner
   parameter real T_ACCESS0      = 1.1457,
   parameter real T_ACCESS1      = 1.1521,
+  parameter real T_ACCESS2      = 1.1521,
   parameter real T_PULSE        = 0.8523,
   parameter real T_CYCLE        = 1.9240,
   parameter real T_WRITE0       = 1.5746,
@@ -24,8 +25,10 @@ module rf16x16 #(
   input  logic        clk,
   input  logic [3:0]  ra0,
   input  logic [3:0]  ra1,
+  input  logic [3:0]  ra2,
   output logic [15:0] dout0,
   output logic [15:0] dout1,
+  output logic [15:0] dout2,
   input  logic        we0,
   input  logic        we1,
   input  logic [3:0]  wa0,
@@ -38,11 +41,11 @@ module rf16x16 #(
   localparam real TIME_STEP = 0.001;
   localparam real SLACK     = TIME_STEP / 2;
 
-  wire  [1:0][3:0]  ra = {ra1, ra0};
+  wire  [2:0][3:0]  ra = {ra2, ra1, ra0};
   wire  [1:0]       we = {we1, we0};
   wire  [1:0][3:0]  wa = {wa1, wa0};
   wire  [1:0][15:0] wd = {wd1, wd0};
-  wire  [1:0][15:0] dout;
+  wire  [2:0][15:0] dout;
 
   logic [15:0] cells [16];
   real         write_start [2][16];
@@ -50,6 +53,7 @@ module rf16x16 #(
 
   assign dout0 = dout[0];
   assign dout1 = dout[1];
+  assign dout2 = dout[2];
 
   initial
     for (int w = 0; w < 16; w++) begin
@@ -84,9 +88,9 @@ module rf16x16 #(
     return {"words ", list};
   endfunction
 
-  // Read ports
-  for (genvar p = 0; p < 2; p++) begin : read_port
-    localparam real T_ACCESS = (p == 0) ? T_ACCESS0 : T_ACCESS1;
+  // Read ports, all three started by every clk edge
+  for (genvar p = 0; p < 3; p++) begin : read_port
+    localparam real T_ACCESS = (p == 0) ? T_ACCESS0 : (p == 1) ? T_ACCESS1 : T_ACCESS2;
 
     logic [15:0] level = '0;
     int          reads = 0;
