@@ -1,10 +1,11 @@
-char_cycle: column 15 of both read ports, five reads of a stored 1 in consecutive cycles
+char_cycle: column 15 of the three read ports, five reads of a stored 1 in consecutive cycles
 
 * defaults, overridden by the model bench
 * Window and wordline times follow the row block, counted from a clock edge at tlead plus k periods.
-.param tlead=3n tper0=5n tper1=5n
+.param tlead=3n tper0=5n tper1=5n tper2=5n
 .param twin0=0.2n trow0=0.44n trowoff0=1.18n tclose0=1.56n
 .param twin1=0.2n trow1=0.43n trowoff1=1.17n tclose1=1.56n
+.param twin2=0.2n trow2=0.43n trowoff2=1.17n tclose2=1.56n
 
 .include cells/rf_sim.spice
 
@@ -14,30 +15,36 @@ vbench vbench 0 {vdd}
 vtlead ptlead 0 {tlead}
 vtper0 ptper0 0 {tper0}
 vtper1 ptper1 0 {tper1}
+vtper2 ptper2 0 {tper2}
 
 * windows and wordlines of word 15 through kit inverters, one train a port
 xdrv_win0 src_win0 0 0 vbench vbench win0 sky130_fd_sc_hd__inv_4
 xdrv_win1 src_win1 0 0 vbench vbench win1 sky130_fd_sc_hd__inv_4
 vsrc_win0 src_win0 0 pulse({vdd} 0 {tlead+twin0-25p} 50p 50p {tclose0-twin0-50p} {tper0})
 vsrc_win1 src_win1 0 pulse({vdd} 0 {tlead+twin1-25p} 50p 50p {tclose1-twin1-50p} {tper1})
+xdrv_win2 src_win2 0 0 vbench vbench win2 sky130_fd_sc_hd__inv_4
+vsrc_win2 src_win2 0 pulse({vdd} 0 {tlead+twin2-25p} 50p 50p {tclose2-twin2-50p} {tper2})
 xdrv_rwl0 src_rwl0 0 0 vbench vbench rwl0 sky130_fd_sc_hd__inv_4
 xdrv_rwl1 src_rwl1 0 0 vbench vbench rwl1 sky130_fd_sc_hd__inv_4
 vsrc_rwl0 src_rwl0 0 pulse({vdd} 0 {tlead+trow0-25p} 50p 50p {trowoff0-trow0-50p} {tper0})
 vsrc_rwl1 src_rwl1 0 pulse({vdd} 0 {tlead+trow1-25p} 50p 50p {trowoff1-trow1-50p} {tper1})
+xdrv_rwl2 src_rwl2 0 0 vbench vbench rwl2 sky130_fd_sc_hd__inv_4
+vsrc_rwl2 src_rwl2 0 pulse({vdd} 0 {tlead+trow2-25p} 50p 50p {trowoff2-trow2-50p} {tper2})
 
 .include model/column_block.sp
 
-.tran 10p {tlead+max(5*max(tper0,tper1)+0.2n,4*max(tper0,tper1)+4n)} 0 50p
+.tran 10p {tlead+max(5*max(tper0,tper1,tper2)+0.2n,4*max(tper0,tper1,tper2)+4n)} 0 50p
 
 .control
 set num_threads=1
-save vdd ptlead ptper0 ptper1 win0 win1 rwl0 rwl1 rbl0 rbl1 dout0 dout1
+save vdd ptlead ptper0 ptper1 ptper2 win0 win1 win2 rwl0 rwl1 rwl2 rbl0 rbl1 rbl2 dout0 dout1 dout2
 run
 
 meas tran vsup find v(vdd) at=1n
 meas tran tl find v(ptlead) at=1n
 meas tran tp0 find v(ptper0) at=1n
 meas tran tp1 find v(ptper1) at=1n
+meas tran tp2 find v(ptper2) at=1n
 let vhalf = 0.5*vsup
 
 * port 0, read 0: data-out pulse and the read bitline at the next edge
@@ -159,5 +166,65 @@ let peak1_4 = h1_4/vsup
 let rbl1_4 = b1_4/vsup
 echo "cycle_s e1_4=$&e1_4 n1_4=$&n1_4 r1_4=$&r1_4 f1_4=$&f1_4"
 echo "cycle_v peak1_4=$&peak1_4 rbl1_4=$&rbl1_4"
+
+* port 2, read 0: data-out pulse and the read bitline at the next edge
+let e2_0 = tl + 0*tp2
+let n2_0 = tl + 1*tp2
+meas tran r2_0 when v(dout2)=$&vhalf rise=1 td=$&e2_0
+meas tran f2_0 when v(dout2)=$&vhalf fall=1 td=$&r2_0
+meas tran h2_0 max v(dout2) from=$&r2_0 to=$&f2_0
+meas tran b2_0 find v(rbl2) at=$&n2_0
+let peak2_0 = h2_0/vsup
+let rbl2_0 = b2_0/vsup
+echo "cycle_s e2_0=$&e2_0 n2_0=$&n2_0 r2_0=$&r2_0 f2_0=$&f2_0"
+echo "cycle_v peak2_0=$&peak2_0 rbl2_0=$&rbl2_0"
+
+* port 2, read 1: data-out pulse and the read bitline at the next edge
+let e2_1 = tl + 1*tp2
+let n2_1 = tl + 2*tp2
+meas tran r2_1 when v(dout2)=$&vhalf rise=1 td=$&e2_1
+meas tran f2_1 when v(dout2)=$&vhalf fall=1 td=$&r2_1
+meas tran h2_1 max v(dout2) from=$&r2_1 to=$&f2_1
+meas tran b2_1 find v(rbl2) at=$&n2_1
+let peak2_1 = h2_1/vsup
+let rbl2_1 = b2_1/vsup
+echo "cycle_s e2_1=$&e2_1 n2_1=$&n2_1 r2_1=$&r2_1 f2_1=$&f2_1"
+echo "cycle_v peak2_1=$&peak2_1 rbl2_1=$&rbl2_1"
+
+* port 2, read 2: data-out pulse and the read bitline at the next edge
+let e2_2 = tl + 2*tp2
+let n2_2 = tl + 3*tp2
+meas tran r2_2 when v(dout2)=$&vhalf rise=1 td=$&e2_2
+meas tran f2_2 when v(dout2)=$&vhalf fall=1 td=$&r2_2
+meas tran h2_2 max v(dout2) from=$&r2_2 to=$&f2_2
+meas tran b2_2 find v(rbl2) at=$&n2_2
+let peak2_2 = h2_2/vsup
+let rbl2_2 = b2_2/vsup
+echo "cycle_s e2_2=$&e2_2 n2_2=$&n2_2 r2_2=$&r2_2 f2_2=$&f2_2"
+echo "cycle_v peak2_2=$&peak2_2 rbl2_2=$&rbl2_2"
+
+* port 2, read 3: data-out pulse and the read bitline at the next edge
+let e2_3 = tl + 3*tp2
+let n2_3 = tl + 4*tp2
+meas tran r2_3 when v(dout2)=$&vhalf rise=1 td=$&e2_3
+meas tran f2_3 when v(dout2)=$&vhalf fall=1 td=$&r2_3
+meas tran h2_3 max v(dout2) from=$&r2_3 to=$&f2_3
+meas tran b2_3 find v(rbl2) at=$&n2_3
+let peak2_3 = h2_3/vsup
+let rbl2_3 = b2_3/vsup
+echo "cycle_s e2_3=$&e2_3 n2_3=$&n2_3 r2_3=$&r2_3 f2_3=$&f2_3"
+echo "cycle_v peak2_3=$&peak2_3 rbl2_3=$&rbl2_3"
+
+* port 2, read 4: data-out pulse and the read bitline at the next edge
+let e2_4 = tl + 4*tp2
+let n2_4 = tl + 5*tp2
+meas tran r2_4 when v(dout2)=$&vhalf rise=1 td=$&e2_4
+meas tran f2_4 when v(dout2)=$&vhalf fall=1 td=$&r2_4
+meas tran h2_4 max v(dout2) from=$&r2_4 to=$&f2_4
+meas tran b2_4 find v(rbl2) at=$&n2_4
+let peak2_4 = h2_4/vsup
+let rbl2_4 = b2_4/vsup
+echo "cycle_s e2_4=$&e2_4 n2_4=$&n2_4 r2_4=$&r2_4 f2_4=$&f2_4"
+echo "cycle_v peak2_4=$&peak2_4 rbl2_4=$&rbl2_4"
 .endc
 .end

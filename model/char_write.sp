@@ -71,74 +71,74 @@ xwd1_12 0 wwin1 wbl1_12 wblb1_12 vdd 0 rf_wrdrv
 xwd1_13 0 wwin1 wbl1_13 wblb1_13 vdd 0 rf_wrdrv
 xwd1_14 0 wwin1 wbl1_14 wblb1_14 vdd 0 rf_wrdrv
 xwd1_15 0 wwin1 wbl1_15 wblb1_15 vdd 0 rf_wrdrv
-xwire0  0 wbl0_0 wblb0_0 wblb1_0 wbl1_0 0 0 rf_sim_colwire cells=16
-xwire1  0 wbl0_1 wblb0_1 wblb1_1 wbl1_1 0 0 rf_sim_colwire cells=16
-xwire2  0 wbl0_2 wblb0_2 wblb1_2 wbl1_2 0 0 rf_sim_colwire cells=16
-xwire3  0 wbl0_3 wblb0_3 wblb1_3 wbl1_3 0 0 rf_sim_colwire cells=16
-xwire4  0 wbl0_4 wblb0_4 wblb1_4 wbl1_4 0 0 rf_sim_colwire cells=16
-xwire5  0 wbl0_5 wblb0_5 wblb1_5 wbl1_5 0 0 rf_sim_colwire cells=16
-xwire6  0 wbl0_6 wblb0_6 wblb1_6 wbl1_6 0 0 rf_sim_colwire cells=16
-xwire7  0 wbl0_7 wblb0_7 wblb1_7 wbl1_7 0 0 rf_sim_colwire cells=16
-xwire8  0 wbl0_8 wblb0_8 wblb1_8 wbl1_8 0 0 rf_sim_colwire cells=16
-xwire9  0 wbl0_9 wblb0_9 wblb1_9 wbl1_9 0 0 rf_sim_colwire cells=16
-xwire10 0 wbl0_10 wblb0_10 wblb1_10 wbl1_10 0 0 rf_sim_colwire cells=16
-xwire11 0 wbl0_11 wblb0_11 wblb1_11 wbl1_11 0 0 rf_sim_colwire cells=16
-xwire12 0 wbl0_12 wblb0_12 wblb1_12 wbl1_12 0 0 rf_sim_colwire cells=16
-xwire13 0 wbl0_13 wblb0_13 wblb1_13 wbl1_13 0 0 rf_sim_colwire cells=16
-xwire14 0 wbl0_14 wblb0_14 wblb1_14 wbl1_14 0 0 rf_sim_colwire cells=16
-xwire15 0 wbl0_15 wblb0_15 wblb1_15 wbl1_15 0 0 rf_sim_colwire cells=16
+xwire0  0 wbl0_0 wblb0_0 wblb1_0 wbl1_0 0 0 0 rf_sim_colwire cells=16
+xwire1  0 wbl0_1 wblb0_1 wblb1_1 wbl1_1 0 0 0 rf_sim_colwire cells=16
+xwire2  0 wbl0_2 wblb0_2 wblb1_2 wbl1_2 0 0 0 rf_sim_colwire cells=16
+xwire3  0 wbl0_3 wblb0_3 wblb1_3 wbl1_3 0 0 0 rf_sim_colwire cells=16
+xwire4  0 wbl0_4 wblb0_4 wblb1_4 wbl1_4 0 0 0 rf_sim_colwire cells=16
+xwire5  0 wbl0_5 wblb0_5 wblb1_5 wbl1_5 0 0 0 rf_sim_colwire cells=16
+xwire6  0 wbl0_6 wblb0_6 wblb1_6 wbl1_6 0 0 0 rf_sim_colwire cells=16
+xwire7  0 wbl0_7 wblb0_7 wblb1_7 wbl1_7 0 0 0 rf_sim_colwire cells=16
+xwire8  0 wbl0_8 wblb0_8 wblb1_8 wbl1_8 0 0 0 rf_sim_colwire cells=16
+xwire9  0 wbl0_9 wblb0_9 wblb1_9 wbl1_9 0 0 0 rf_sim_colwire cells=16
+xwire10 0 wbl0_10 wblb0_10 wblb1_10 wbl1_10 0 0 0 rf_sim_colwire cells=16
+xwire11 0 wbl0_11 wblb0_11 wblb1_11 wbl1_11 0 0 0 rf_sim_colwire cells=16
+xwire12 0 wbl0_12 wblb0_12 wblb1_12 wbl1_12 0 0 0 rf_sim_colwire cells=16
+xwire13 0 wbl0_13 wblb0_13 wblb1_13 wbl1_13 0 0 0 rf_sim_colwire cells=16
+xwire14 0 wbl0_14 wblb0_14 wblb1_14 wbl1_14 0 0 0 rf_sim_colwire cells=16
+xwire15 0 wbl0_15 wblb0_15 wblb1_15 wbl1_15 0 0 0 rf_sim_colwire cells=16
 
 * words 0 and 15, 16 cells each storing 1 on bitlines at vdd, with their wire
-xw0_0  wl0_0 wl1_0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_1  wl0_0 wl1_0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_2  wl0_0 wl1_0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_3  wl0_0 wl1_0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_4  wl0_0 wl1_0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_5  wl0_0 wl1_0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_6  wl0_0 wl1_0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_7  wl0_0 wl1_0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_8  wl0_0 wl1_0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_9  wl0_0 wl1_0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_10 wl0_0 wl1_0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_11 wl0_0 wl1_0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_12 wl0_0 wl1_0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_13 wl0_0 wl1_0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_14 wl0_0 wl1_0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_15 wl0_0 wl1_0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xrow0  wl0_0 wl1_0 0 0 0 rf_sim_rowwire cells=16
-xw15_0  wl0_15 wl1_15 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_1  wl0_15 wl1_15 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_2  wl0_15 wl1_15 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_3  wl0_15 wl1_15 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_4  wl0_15 wl1_15 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_5  wl0_15 wl1_15 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_6  wl0_15 wl1_15 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_7  wl0_15 wl1_15 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_8  wl0_15 wl1_15 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_9  wl0_15 wl1_15 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_10 wl0_15 wl1_15 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_11 wl0_15 wl1_15 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_12 wl0_15 wl1_15 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_13 wl0_15 wl1_15 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_14 wl0_15 wl1_15 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_15 wl0_15 wl1_15 0 0 vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xrow15 wl0_15 wl1_15 0 0 0 rf_sim_rowwire cells=16
+xw0_0  wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_1  wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_2  wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_3  wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_4  wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_5  wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_6  wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_7  wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_8  wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_9  wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_10 wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_11 wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_12 wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_13 wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_14 wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_15 wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xrow0  wl0_0 wl1_0 0 0 0 0 rf_sim_rowwire cells=16
+xw15_0  wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_1  wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_2  wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_3  wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_4  wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_5  wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_6  wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_7  wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_8  wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_9  wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_10 wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_11 wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_12 wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_13 wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_14 wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_15 wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xrow15 wl0_15 wl1_15 0 0 0 0 rf_sim_rowwire cells=16
 
 * other words as wire and gate loads
-xrow1  wl0_1 wl1_1 0 0 0 rf_sim_rowload cells=16
-xrow2  wl0_2 wl1_2 0 0 0 rf_sim_rowload cells=16
-xrow3  wl0_3 wl1_3 0 0 0 rf_sim_rowload cells=16
-xrow4  wl0_4 wl1_4 0 0 0 rf_sim_rowload cells=16
-xrow5  wl0_5 wl1_5 0 0 0 rf_sim_rowload cells=16
-xrow6  wl0_6 wl1_6 0 0 0 rf_sim_rowload cells=16
-xrow7  wl0_7 wl1_7 0 0 0 rf_sim_rowload cells=16
-xrow8  wl0_8 wl1_8 0 0 0 rf_sim_rowload cells=16
-xrow9  wl0_9 wl1_9 0 0 0 rf_sim_rowload cells=16
-xrow10 wl0_10 wl1_10 0 0 0 rf_sim_rowload cells=16
-xrow11 wl0_11 wl1_11 0 0 0 rf_sim_rowload cells=16
-xrow12 wl0_12 wl1_12 0 0 0 rf_sim_rowload cells=16
-xrow13 wl0_13 wl1_13 0 0 0 rf_sim_rowload cells=16
-xrow14 wl0_14 wl1_14 0 0 0 rf_sim_rowload cells=16
+xrow1  wl0_1 wl1_1 0 0 0 0 rf_sim_rowload cells=16
+xrow2  wl0_2 wl1_2 0 0 0 0 rf_sim_rowload cells=16
+xrow3  wl0_3 wl1_3 0 0 0 0 rf_sim_rowload cells=16
+xrow4  wl0_4 wl1_4 0 0 0 0 rf_sim_rowload cells=16
+xrow5  wl0_5 wl1_5 0 0 0 0 rf_sim_rowload cells=16
+xrow6  wl0_6 wl1_6 0 0 0 0 rf_sim_rowload cells=16
+xrow7  wl0_7 wl1_7 0 0 0 0 rf_sim_rowload cells=16
+xrow8  wl0_8 wl1_8 0 0 0 0 rf_sim_rowload cells=16
+xrow9  wl0_9 wl1_9 0 0 0 0 rf_sim_rowload cells=16
+xrow10 wl0_10 wl1_10 0 0 0 0 rf_sim_rowload cells=16
+xrow11 wl0_11 wl1_11 0 0 0 0 rf_sim_rowload cells=16
+xrow12 wl0_12 wl1_12 0 0 0 0 rf_sim_rowload cells=16
+xrow13 wl0_13 wl1_13 0 0 0 0 rf_sim_rowload cells=16
+xrow14 wl0_14 wl1_14 0 0 0 0 rf_sim_rowload cells=16
 
 * idle window latches and stored ones
 .ic v(xwctl.xpg0.winq)=0 v(xwctl.xpg0.holdb)={vdd} v(xwctl.xpg0.setb)={vdd} v(xwctl.xpg0.arm)={vdd}

@@ -10,6 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import collect_timing  # noqa: E402
 import model_bench as mbench  # noqa: E402
+import period_bench as pbench  # noqa: E402
 import periods  # noqa: E402
 
 VDD = 1.8
@@ -53,11 +54,11 @@ def stand_in(deck, waves, params, end):
     return result.stdout
 
 
-def row_waves(port0, port1):
+def row_waves(*ports):
     """clk edge at 8 ns; each port's window and wordline at the given delays in ns."""
     edge = 8e-9
     waves = {"clk": [(3e-9, VDD), (4e-9, 0), (edge, VDD), (edge + 1e-9, 0)]}
-    for port, (win, row, rowoff, close) in ((0, port0), (1, port1)):
+    for port, (win, row, rowoff, close) in enumerate(ports):
         waves[f"win{port}"] = [(edge + win * 1e-9, VDD), (edge + close * 1e-9, 0)]
         waves[f"wl{port}_15"] = [(edge + row * 1e-9, VDD), (edge + rowoff * 1e-9, 0)]
     return waves
@@ -68,22 +69,24 @@ class RowMeasures(unittest.TestCase):
     def measure(self, waves):
         print("running char_row measurements on a stand-in", flush=True)
         text = stand_in("char_row.sp", waves, {"ptcyc": "5e-9", "ptlead": "3e-9"}, 12e-9)
-        return mbench.tagged_values(text, "row_ns", ["t_win0", "t_win1", "t_row0", "t_row1",
-                                                     "t_rowoff0", "t_rowoff1", "t_close0",
-                                                     "t_close1"])
+        names = [f"{key}{p}" for p in (0, 1, 2) for key in ("t_win", "t_row", "t_rowoff", "t_close")]
+        return mbench.tagged_values(text, "row_ns", names)
 
     def test_known_delays(self):
-        values = self.measure(row_waves((0.2, 0.45, 1.2, 1.6), (0.3, 0.7, 1.9, 2.4)))
+        values = self.measure(row_waves((0.2, 0.45, 1.2, 1.6), (0.3, 0.7, 1.9, 2.4),
+                                        (0.25, 0.9, 1.5, 2.1)))
         expected = {"t_win0": 0.2, "t_row0": 0.45, "t_rowoff0": 1.2, "t_close0": 1.6,
-                    "t_win1": 0.3, "t_row1": 0.7, "t_rowoff1": 1.9, "t_close1": 2.4}
+                    "t_win1": 0.3, "t_row1": 0.7, "t_rowoff1": 1.9, "t_close1": 2.4,
+                    "t_win2": 0.25, "t_row2": 0.9, "t_rowoff2": 1.5, "t_close2": 2.1}
         for name, value in expected.items():
             self.assertAlmostEqual(values[name], value, delta=0.003, msg=name)
 
     def test_missing_wordline_fails(self):
-        waves = row_waves((0.2, 0.45, 1.2, 1.6), (0.3, 0.7, 1.9, 2.4))
-        waves["wl1_15"] = [(20e-9, VDD)]
-        with self.assertRaises(SystemExit):
-            self.measure(waves)
+        for node in ("wl1_15", "wl2_15", "win2"):
+            waves = row_waves((0.2, 0.45, 1.2, 1.6), (0.3, 0.7, 1.9, 2.4), (0.25, 0.9, 1.5, 2.1))
+            waves[node] = [(20e-9, VDD)]
+            with self.assertRaises(SystemExit, msg=node):
+                self.measure(waves)
 
 
 class ColumnMeasures(unittest.TestCase):
@@ -91,35 +94,40 @@ class ColumnMeasures(unittest.TestCase):
     def measure(self, waves):
         print("running char_column measurements on a stand-in", flush=True)
         text = stand_in("char_column.sp", waves, {"ptlead": "3e-9"}, 10e-9)
-        return mbench.tagged_values(text, "column_ns", ["t_col0", "t_col1", "pw0", "pw1",
-                                                        "t_rec0", "t_rec1"])
+        names = [f"{key}{p}" for p in (0, 1, 2) for key in ("t_col", "pw", "t_rec")]
+        return mbench.tagged_values(text, "column_ns", names)
 
     def waves(self):
         lead = 3e-9
         return {
             "rwl0": [(lead, VDD), (lead + 2e-9, 0)],
             "rwl1": [(lead, VDD), (lead + 2e-9, 0)],
+            "rwl2": [(lead + 0.1e-9, VDD), (lead + 2e-9, 0)],
             "dout0": [(lead + 0.6e-9, VDD), (lead + 1.5e-9, 0)],
             "dout1": [(lead + 0.8e-9, VDD), (lead + 1.5e-9, 0)],
+            "dout2": [(lead + 1.2e-9, VDD), (lead + 2.3e-9, 0)],
             "win0": [(lead - 0.3e-9, VDD), (lead + 2.5e-9, 0)],
             "win1": [(lead - 0.3e-9, VDD), (lead + 2.6e-9, 0)],
+            "win2": [(lead - 0.3e-9, VDD), (lead + 2.7e-9, 0)],
             "rbl0": [(1e-9, VDD), (lead + 0.4e-9, 0), (lead + 2.8e-9, VDD)],
             "rbl1": [(1e-9, VDD), (lead + 0.4e-9, 0), (lead + 3.0e-9, VDD)],
+            "rbl2": [(1e-9, VDD), (lead + 0.6e-9, 0), (lead + 3.5e-9, VDD)],
         }
 
     def test_known_delays(self):
         values = self.measure(self.waves())
         # a 50 ps edge reaches 90% 20 ps after its midpoint
-        expected = {"t_col0": 0.6, "t_col1": 0.8, "pw0": 0.9, "pw1": 0.7, "t_rec0": 0.32,
-                    "t_rec1": 0.42}
+        expected = {"t_col0": 0.6, "t_col1": 0.8, "t_col2": 1.1, "pw0": 0.9, "pw1": 0.7,
+                    "pw2": 1.1, "t_rec0": 0.32, "t_rec1": 0.42, "t_rec2": 0.82}
         for name, value in expected.items():
             self.assertAlmostEqual(values[name], value, delta=0.003, msg=name)
 
     def test_missing_pulse_fails(self):
-        waves = self.waves()
-        waves["dout1"] = [(20e-9, VDD)]
-        with self.assertRaises(SystemExit):
-            self.measure(waves)
+        for node in ("dout1", "dout2", "rbl2"):
+            waves = self.waves()
+            waves[node] = [(20e-9, VDD)]
+            with self.assertRaises(SystemExit, msg=node):
+                self.measure(waves)
 
 
 class CycleMeasures(unittest.TestCase):
@@ -130,7 +138,7 @@ class CycleMeasures(unittest.TestCase):
     def waves(self, width=0.8, level=VDD, skip=None):
         lead, period = 3e-9, self.period * 1e-9
         waves = {}
-        for port in (0, 1):
+        for port in (0, 1, 2):
             dout = []
             rbl = []
             for k in range(6):
@@ -145,49 +153,54 @@ class CycleMeasures(unittest.TestCase):
 
     def measure(self, waves):
         print("running char_cycle measurements on a stand-in", flush=True)
-        params = {"ptlead": "3e-9", "ptper0": f"{self.period}e-9", "ptper1": f"{self.period}e-9"}
+        params = {"ptlead": "3e-9", **{f"ptper{p}": f"{self.period}e-9" for p in (0, 1, 2)}}
         text = stand_in("char_cycle.sp", waves, params, 20e-9)
         return mbench.lenient_values(text, "cycle_s", "cycle_v")
 
     def test_known_reads(self):
         values = self.measure(self.waves())
-        for port in (0, 1):
+        for port in (0, 1, 2):
             for k in range(5):
                 self.assertAlmostEqual(values[f"r{port}_{k}"] - values[f"e{port}_{k}"],
                                        1.0 + 0.1 * port, delta=0.003)
                 self.assertAlmostEqual(values[f"f{port}_{k}"] - values[f"r{port}_{k}"], 0.8,
                                        delta=0.003)
                 self.assertGreater(values[f"peak{port}_{k}"], 0.99)
-            self.assertEqual(mbench.cycle_check(values, port, self.period), [])
+            self.assertEqual(pbench.cycle_check(values, port, self.period), [])
 
     def test_short_pulse_fails(self):
         values = self.measure(self.waves(width=0.45))
-        self.assertTrue(mbench.cycle_check(values, 0, self.period))
-        self.assertTrue(mbench.cycle_check(values, 1, self.period))
+        for port in (0, 1, 2):
+            self.assertTrue(pbench.cycle_check(values, port, self.period))
 
     def test_missing_read_fails_its_port_only(self):
-        values = self.measure(self.waves(skip=(1, 2)))
-        self.assertEqual(mbench.cycle_check(values, 0, self.period), [])
-        self.assertIn("read 2 gave no pulse of its own", mbench.cycle_check(values, 1, self.period))
+        for missing in (1, 2):
+            values = self.measure(self.waves(skip=(missing, 2)))
+            for port in (0, 1, 2):
+                reasons = pbench.cycle_check(values, port, self.period)
+                if port == missing:
+                    self.assertIn("read 2 gave no pulse of its own", reasons)
+                else:
+                    self.assertEqual(reasons, [])
 
     def test_low_pulse_fails(self):
         values = self.measure(self.waves(level=0.7 * VDD))
-        self.assertTrue(mbench.cycle_check(values, 0, self.period))
+        self.assertTrue(pbench.cycle_check(values, 0, self.period))
 
     def test_slow_bitline_fails(self):
         values = {}
         for k in range(5):
             values.update({f"e0_{k}": 2.5 * k, f"r0_{k}": 2.5 * k + 1.0,
                            f"f0_{k}": 2.5 * k + 1.8, f"peak0_{k}": 1.0, f"rbl0_{k}": 0.95})
-        self.assertEqual(mbench.cycle_check(values, 0, 2.5), [])
+        self.assertEqual(pbench.cycle_check(values, 0, 2.5), [])
         values["rbl0_3"] = 0.89
-        self.assertEqual(mbench.cycle_check(values, 0, 2.5),
+        self.assertEqual(pbench.cycle_check(values, 0, 2.5),
                          ["read 3 bitline at 89.0% at the next edge"])
         values["rbl0_3"] = 0.95
         values["f0_4"] = values["r0_4"] + 1.45
-        self.assertEqual(mbench.cycle_check(values, 0, 2.5), ["read 4 pulse 1.450 ns"])
+        self.assertEqual(pbench.cycle_check(values, 0, 2.5), ["read 4 pulse 1.450 ns"])
         values["f0_4"] = None
-        self.assertEqual(mbench.cycle_check(values, 0, 2.5), ["read 4 not measured"])
+        self.assertEqual(pbench.cycle_check(values, 0, 2.5), ["read 4 not measured"])
 
 
 class WriteMeasures(unittest.TestCase):
@@ -228,33 +241,33 @@ class WriteMeasures(unittest.TestCase):
             self.assertAlmostEqual(values[name] - values[f"a1_{port}"], value, delta=0.003, msg=name)
         self.assertAlmostEqual(values["a2_1"] - values["a1_1"], 2.9, delta=0.003)
         self.assertAlmostEqual(values["peak1_0"], 1.0, delta=0.01)
-        self.assertEqual(mbench.write_check(values, 0), [])
-        self.assertEqual(mbench.write_check(values, 1), [])
+        self.assertEqual(pbench.write_check(values, 0), [])
+        self.assertEqual(pbench.write_check(values, 1), [])
 
     def test_early_go1_fails(self):
         values = self.measure(self.waves(early=0.3))
-        self.assertEqual(mbench.write_check(values, 0), [])
-        self.assertEqual(mbench.write_check(values, 1),
+        self.assertEqual(pbench.write_check(values, 0), [])
+        self.assertEqual(pbench.write_check(values, 1),
                          ["go1 rose 0.650 ns after we, first write 0.950 ns"])
 
     def test_dropped_write_fails(self):
         waves = self.waves()
         waves["wwin1"] = waves["wwin1"][:2]
         values = self.measure(waves)
-        self.assertEqual(mbench.write_check(values, 0), [])
-        self.assertEqual(mbench.write_check(values, 1), ["second write not measured"])
+        self.assertEqual(pbench.write_check(values, 0), [])
+        self.assertEqual(pbench.write_check(values, 1), ["second write not measured"])
 
     def test_tolerance_both_ways(self):
         first = {"a1_1": 0.0, "c1_1": 2.0, "g1_1": 1.0, "peak1_1": 1.0}
         for shift, good in ((0.015, True), (-0.015, True), (0.025, False), (-0.025, False)):
             values = dict(first, a2_1=3.0, c2_1=5.0, g2_1=4.0 + shift, peak2_1=1.0)
-            self.assertEqual(mbench.write_check(values, 1) == [], good, shift)
+            self.assertEqual(pbench.write_check(values, 1) == [], good, shift)
             values = dict(first, a2_1=3.0, c2_1=5.0 + 2 * shift, g2_1=4.0, peak2_1=1.0)
-            self.assertEqual(mbench.write_check(values, 1) == [], good, shift)
+            self.assertEqual(pbench.write_check(values, 1) == [], good, shift)
         values = dict(first, a2_1=3.0, c2_1=5.0, g2_1=4.0, peak2_1=0.9)
-        self.assertEqual(mbench.write_check(values, 1), ["wordline peaks at 90%, first write 100%"])
+        self.assertEqual(pbench.write_check(values, 1), ["wordline peaks at 90%, first write 100%"])
         values["peak1_1"] = 0.92
-        self.assertEqual(mbench.write_check(values, 1), [])
+        self.assertEqual(pbench.write_check(values, 1), [])
 
 
 class Search(unittest.TestCase):
@@ -267,7 +280,7 @@ class Search(unittest.TestCase):
             runs.append(dict(periods))
             return {p: [] if periods[p] >= thresholds[p] else ["too short"] for p in periods}
 
-        found, resolution = mbench.bisect("test", {0: 1.0, 1: 1.0}, {0: 5.0, 1: 5.0}, 6, trial)
+        found, resolution = pbench.bisect("test", {0: 1.0, 1: 1.0}, {0: 5.0, 1: 5.0}, 6, trial)
         self.assertEqual(len(runs), 7)
         for port in (0, 1):
             self.assertAlmostEqual(resolution[port], 4.0 / 64)
@@ -278,7 +291,7 @@ class Search(unittest.TestCase):
         def trial(periods):
             return {0: [], 1: ["too short"]}
         with self.assertRaises(SystemExit):
-            mbench.bisect("test", {0: 1.0, 1: 1.0}, {0: 5.0, 1: 5.0}, 3, trial)
+            pbench.bisect("test", {0: 1.0, 1: 1.0}, {0: 5.0, 1: 5.0}, 3, trial)
 
     def test_earlier_top_run_is_reused(self):
         runs = []
@@ -286,7 +299,7 @@ class Search(unittest.TestCase):
         def trial(periods):
             runs.append(periods)
             return {0: [], 1: []}
-        found, _ = mbench.bisect("test", {0: 1.0, 1: 2.0}, {0: 5.0, 1: 5.0}, 2, trial,
+        found, _ = pbench.bisect("test", {0: 1.0, 1: 2.0}, {0: 5.0, 1: 5.0}, 2, trial,
                                  {0: [], 1: []})
         self.assertEqual(len(runs), 2)
         self.assertEqual(found, {0: 2.0, 1: 2.75})
@@ -363,61 +376,124 @@ class PeriodDeck(unittest.TestCase):
 
 class TimingFile(unittest.TestCase):
 
-    def write(self, text):
-        folder = tempfile.mkdtemp()
-        path = pathlib.Path(folder) / "timing.svh"
+    def write(self, text, folder=None, name="timing.svh"):
+        folder = pathlib.Path(folder or tempfile.mkdtemp())
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / name
         path.write_text(text)
         return path
 
-    def full(self):
-        return "".join(f"`define {name} 1.2345\n" for name in collect_timing.NAMES)
+    def full(self, names=collect_timing.NAMES, value="1.2345"):
+        return "".join(f"`define {name} {value}\n" for name in names)
 
     def test_reads_every_name(self):
         values = collect_timing.read_timing(self.write(self.full()))
         self.assertEqual(values["RF_T_WPERIOD1"], "1.2345")
+        self.assertEqual(values["RF_T_ACCESS2"], "1.2345")
 
     def test_missing_name_fails(self):
-        with self.assertRaises(SystemExit):
-            collect_timing.read_timing(self.write(self.full().replace("RF_T_WRITE1", "RF_T_OTHER")))
+        for name in ("RF_T_WRITE1", "RF_T_ACCESS2"):
+            with self.assertRaises(SystemExit, msg=name):
+                collect_timing.read_timing(self.write(self.full().replace(name, "RF_T_OTHER")))
 
     def test_garbled_value_fails(self):
         with self.assertRaises(SystemExit):
             collect_timing.read_timing(self.write(self.full().replace("1.2345", "abc", 1)))
 
+    def runs(self, skip=None):
+        """A run folder with each bench's timing at every corner, values telling bench and corner."""
+        folder = pathlib.Path(tempfile.mkdtemp())
+        for bench, names in collect_timing.BENCH_NAMES.items():
+            for k, corner in enumerate(collect_timing.CORNERS):
+                if (bench, corner) != skip:
+                    value = f"{1 + k}.{1 if bench == 'model' else 2}"
+                    self.write(self.full(names, value), folder / "spec" / bench / corner)
+        return folder
+
+    def test_both_benches_per_corner(self):
+        print("collecting timing from a stand-in run folder", flush=True)
+        runs = self.runs()
+        out = pathlib.Path(tempfile.mkdtemp()) / "timing"
+        subprocess.run([sys.executable, str(ROOT / "model" / "collect_timing.py"), str(out),
+                        str(runs)], check=True, stdout=subprocess.PIPE)
+        for k, corner in enumerate(collect_timing.CORNERS):
+            values = collect_timing.read_timing(out / f"{corner}.svh")
+            self.assertEqual(values["RF_T_ACCESS2"], f"{1 + k}.1")
+            self.assertEqual(values["RF_T_PULSE"], f"{1 + k}.1")
+            self.assertEqual(values["RF_T_CYCLE"], f"{1 + k}.2")
+            self.assertEqual(values["RF_T_WPERIOD1"], f"{1 + k}.2")
+
+    def test_missing_bench_run_fails(self):
+        for skip in (("periods", "ss"), ("model", "fs")):
+            with self.assertRaises(SystemExit, msg=str(skip)):
+                collect_timing.find_runs([self.runs(skip)])
+
+    def test_bench_must_write_its_own_names(self):
+        folder = self.runs()
+        path = folder / "spec" / "periods" / "tt" / "timing.svh"
+        path.write_text(self.full(collect_timing.BENCH_NAMES["model"]))
+        runs = collect_timing.find_runs([folder])
+        with self.assertRaises(SystemExit):
+            collect_timing.read_timing(runs[("periods", "tt")], collect_timing.BENCH_NAMES["periods"])
+
 
 class Composition(unittest.TestCase):
 
-    def blocks(self, close, recover):
-        row = {"t_row0": 0.4, "t_row1": 0.5, "t_close0": close[0], "t_close1": close[1]}
-        column = {"t_col0": 0.7, "t_col1": 0.6, "pw0": 0.8, "pw1": 1.0, "t_rec0": recover[0],
-                  "t_rec1": recover[1]}
-        return mbench.timing(row, column)
+    def blocks(self, rows, columns, pulses=(0.8, 1.0, 0.9)):
+        row = {f"t_row{p}": value for p, value in enumerate(rows)}
+        column = {f"t_col{p}": value for p, value in enumerate(columns)}
+        column.update({f"pw{p}": value for p, value in enumerate(pulses)})
+        return mbench.access_timing(row, column)
 
     def test_sums_per_port(self):
-        delays = self.blocks((1.5, 1.5), (0.3, 0.3))
+        delays = self.blocks((0.4, 0.5, 0.45), (0.7, 0.6, 0.9))
         self.assertAlmostEqual(delays["RF_T_ACCESS0"], 1.1)
         self.assertAlmostEqual(delays["RF_T_ACCESS1"], 1.1)
+        self.assertAlmostEqual(delays["RF_T_ACCESS2"], 1.35)
         self.assertAlmostEqual(delays["RF_T_PULSE"], 0.9)
 
-    def test_cycle_takes_the_slower_port_in_both_orders(self):
-        self.assertAlmostEqual(self.blocks((1.5, 1.7), (0.3, 0.4))["RF_T_CYCLE"], 2.1)
-        self.assertAlmostEqual(self.blocks((1.7, 1.5), (0.4, 0.3))["RF_T_CYCLE"], 2.1)
+    def test_each_port_takes_its_own_blocks(self):
+        for slow in (0, 1, 2):
+            rows = [0.4, 0.4, 0.4]
+            columns = [0.6, 0.6, 0.6]
+            rows[slow] = 0.8
+            columns[slow] = 1.2
+            delays = self.blocks(rows, columns)
+            for port in (0, 1, 2):
+                want = 2.0 if port == slow else 1.0
+                self.assertAlmostEqual(delays[f"RF_T_ACCESS{port}"], want, msg=(slow, port))
+
+    def test_pulse_is_the_mean_of_every_port(self):
+        self.assertAlmostEqual(self.blocks((0.4,) * 3, (0.6,) * 3, (0.6, 0.6, 1.2))["RF_T_PULSE"], 0.8)
+        self.assertAlmostEqual(self.blocks((0.4,) * 3, (0.6,) * 3, (1.2, 0.6, 0.6))["RF_T_PULSE"], 0.8)
+
+    def test_missing_port_fails(self):
+        with self.assertRaises(KeyError):
+            self.blocks((0.4, 0.5), (0.7, 0.6, 0.9))
+
+    def test_cycle_takes_the_slowest_port_in_every_order(self):
+        write = {"t_wclose0": 1.55, "t_wclose1": 2.3}
+        wperiod = {0: 1.6, 1: 3.0}
+        for slow in (0, 1, 2):
+            floor = {p: 2.0 for p in (0, 1, 2)}
+            cycle = {p: 2.2 for p in (0, 1, 2)}
+            cycle[slow] = 2.6
+            self.assertAlmostEqual(pbench.timing(floor, cycle, write, wperiod)["RF_T_CYCLE"], 2.6,
+                                   msg=slow)
+            floor[slow] = 2.9
+            self.assertAlmostEqual(pbench.timing(floor, cycle, write, wperiod)["RF_T_CYCLE"], 2.9,
+                                   msg=slow)
 
     def test_searched_periods(self):
-        row = {"t_row0": 0.4, "t_row1": 0.5, "t_close0": 1.5, "t_close1": 1.7}
-        column = {"t_col0": 0.7, "t_col1": 0.6, "pw0": 0.8, "pw1": 1.0, "t_rec0": 0.3,
-                  "t_rec1": 0.4}
+        floor = {0: 1.8, 1: 2.1, 2: 1.9}
         write = {"t_wclose0": 1.55, "t_wclose1": 2.3}
-        for cycle in ({0: 2.6, 1: 2.41}, {0: 2.41, 1: 2.6}):
-            delays = mbench.timing(row, column, write, cycle, {0: 1.6, 1: 3.0})
-            self.assertAlmostEqual(delays["RF_T_CYCLE"], 2.6)
-        delays = mbench.timing(row, column, write, {0: 1.9, 1: 2.0}, {0: 1.6, 1: 3.00001})
+        delays = pbench.timing(floor, {0: 1.9, 1: 2.0, 2: 1.95}, write, {0: 1.6, 1: 3.00001})
         self.assertAlmostEqual(delays["RF_T_CYCLE"], 2.1)
         self.assertAlmostEqual(delays["RF_T_WRITE0"], 1.55)
         self.assertAlmostEqual(delays["RF_T_WRITE1"], 2.3)
         self.assertAlmostEqual(delays["RF_T_WPERIOD0"], 1.6)
         self.assertAlmostEqual(delays["RF_T_WPERIOD1"], 3.0001)
-        delays = mbench.timing(row, column, write, {0: 1.9, 1: 2.0}, {0: 1.2, 1: 2.0})
+        delays = pbench.timing(floor, {0: 1.9, 1: 2.0, 2: 1.95}, write, {0: 1.2, 1: 2.0})
         self.assertAlmostEqual(delays["RF_T_WPERIOD0"], 1.55)
         self.assertAlmostEqual(delays["RF_T_WPERIOD1"], 2.3)
 
@@ -435,6 +511,64 @@ class Composition(unittest.TestCase):
     def test_printed_values_in_order(self):
         text = "t_access_ns = 1.0e+00\nerrors = 0\nt_access_ns = 2.5e+00\n"
         self.assertEqual(mbench.printed_values(text, "t_access_ns"), [1.0, 2.5])
+
+
+class AccessComparison(unittest.TestCase):
+    """The model's access bench, the transistor path's printout and the error per read."""
+
+    def model_run(self, delays):
+        print("running the model's access bench in Icarus", flush=True)
+        with tempfile.TemporaryDirectory() as folder:
+            mbench.write_timing(folder, delays)
+            binary = pathlib.Path(folder) / "access_tb.vvp"
+            subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", str(binary),
+                            str(ROOT / "model" / "access_tb.sv"), str(ROOT / "model" / "rf16x16.sv")],
+                           check=True)
+            result = subprocess.run(["vvp", "-n", str(binary)], stdout=subprocess.PIPE, text=True)
+        return mbench.model_access(result.stdout)
+
+    def test_model_gives_each_port_its_own_access(self):
+        for order in ((1.1, 1.3, 1.7), (1.7, 1.3, 1.1)):
+            delays = {f"RF_T_ACCESS{p}": value for p, value in enumerate(order)}
+            delays["RF_T_PULSE"] = 0.8
+            access = self.model_run(delays)
+            self.assertEqual(len(access), 6)
+            for (port, cycle), value in access.items():
+                self.assertAlmostEqual(value, order[port], delta=0.001, msg=(port, cycle))
+
+    def printout(self, times, errors="0"):
+        return "".join(f"t_access_ns = {value}\n" for value in times) + f"errors = {errors}\n"
+
+    def test_path_order(self):
+        path = mbench.path_access(self.printout([1.0, 1.1, 1.2, 2.0, 2.1, 2.2]))
+        self.assertEqual(path, {(0, 1): 1.0, (1, 1): 1.1, (2, 1): 1.2,
+                                (0, 2): 2.0, (1, 2): 2.1, (2, 2): 2.2})
+
+    def test_path_missing_or_wrong_fails(self):
+        for text in (self.printout([1.0, 1.1, 1.2, 2.0, 2.1]),
+                     self.printout([1.0, 1.1, 1.2, 2.0, 2.1, 2.2, 2.3]),
+                     self.printout([1.0, 1.1, 1.2, 2.0, 2.1, 2.2], errors="1"),
+                     self.printout([1.0, 1.1, 1.2, 2.0, 2.1, "x"]),
+                     self.printout([1.0, 1.1, 1.2, 2.0, 2.1, 2.2]).replace("errors = 0\n", "")):
+            with self.assertRaises(SystemExit):
+                mbench.path_access(text)
+
+    def test_model_printout_missing_or_garbled_fails(self):
+        lines = [f"model_access_ns port={p} cycle={c} value=1.2000" for c in (1, 2) for p in (0, 1, 2)]
+        self.assertEqual(len(mbench.model_access("\n".join(lines))), 6)
+        for broken in ("\n".join(lines[:-1]),
+                       "\n".join(lines).replace("port=2 cycle=2 value=1.2000", "port=2 cycle=2 value=abc"),
+                       "\n".join(lines + lines[:1])):
+            with self.assertRaises(SystemExit):
+                mbench.model_access(broken)
+
+    def test_error_per_read(self):
+        path = {(0, 1): 1.0, (1, 1): 2.0, (2, 1): 1.25}
+        model = {(0, 1): 1.1, (1, 1): 1.0, (2, 1): 1.25}
+        errors = mbench.access_errors(model, path)
+        self.assertAlmostEqual(errors[(0, 1)], 10.0)
+        self.assertAlmostEqual(errors[(1, 1)], 50.0)
+        self.assertAlmostEqual(errors[(2, 1)], 0.0)
 
 
 if __name__ == "__main__":
