@@ -119,6 +119,17 @@ metal3 pitch is wider than that of the write bitline pairs, so `wbl0` and `wblb0
 out by 0.46 um and `rbl1` by 0.08 um, and their lower ends lie that much further out than
 their upper ones.
 
+With the 14T cell, `signoff run signoff/rf_col4.toml` ends in `SIGNOFF PASS`, and the
+cell-level benches were run again on the schematic through `signoff sim` (not in CI):
+
+| bench | point | result | limit |
+|---|---|---|---|
+| `wmargin`, mean minus 3 sigma of 50 samples | `ss` | 521.6 mV (mean 620.3 mV, sigma 32.9 mV) | at least 200 mV |
+| `wmargin`, mean minus 3 sigma of 50 samples | `fs`, 1.62 V, -40 C | 439.6 mV (mean 537.7 mV, sigma 32.7 mV) | at least 200 mV |
+| `wsetup`, wrong bits at 0.2 ns setup and hold | every corner, and `ss` and `ff` at -40 and 100 C | 0 | 0 |
+| `wsetup`, shortest setup that writes both values | `ss` and `sf` | 0.075 ns (0.05 ns fails), as with the 12T cell | |
+| `keeper`, droop over 20 ns | `ff` | 0.0081% | at most 20% |
+
 ## Commands
 
 You need the sign-off tool `signoff` on the PATH, with ngspice, Magic, Netgen, KLayout and
