@@ -71,22 +71,22 @@ xwd1_12 0 wwin1 wbl1_12 wblb1_12 vdd 0 rf_wrdrv
 xwd1_13 0 wwin1 wbl1_13 wblb1_13 vdd 0 rf_wrdrv
 xwd1_14 0 wwin1 wbl1_14 wblb1_14 vdd 0 rf_wrdrv
 xwd1_15 0 wwin1 wbl1_15 wblb1_15 vdd 0 rf_wrdrv
-xwire0  0 wbl0_0 wblb0_0 wblb1_0 wbl1_0 0 0 0 rf_sim_colwire cells=16
-xwire1  0 wbl0_1 wblb0_1 wblb1_1 wbl1_1 0 0 0 rf_sim_colwire cells=16
-xwire2  0 wbl0_2 wblb0_2 wblb1_2 wbl1_2 0 0 0 rf_sim_colwire cells=16
-xwire3  0 wbl0_3 wblb0_3 wblb1_3 wbl1_3 0 0 0 rf_sim_colwire cells=16
-xwire4  0 wbl0_4 wblb0_4 wblb1_4 wbl1_4 0 0 0 rf_sim_colwire cells=16
-xwire5  0 wbl0_5 wblb0_5 wblb1_5 wbl1_5 0 0 0 rf_sim_colwire cells=16
-xwire6  0 wbl0_6 wblb0_6 wblb1_6 wbl1_6 0 0 0 rf_sim_colwire cells=16
-xwire7  0 wbl0_7 wblb0_7 wblb1_7 wbl1_7 0 0 0 rf_sim_colwire cells=16
-xwire8  0 wbl0_8 wblb0_8 wblb1_8 wbl1_8 0 0 0 rf_sim_colwire cells=16
-xwire9  0 wbl0_9 wblb0_9 wblb1_9 wbl1_9 0 0 0 rf_sim_colwire cells=16
-xwire10 0 wbl0_10 wblb0_10 wblb1_10 wbl1_10 0 0 0 rf_sim_colwire cells=16
-xwire11 0 wbl0_11 wblb0_11 wblb1_11 wbl1_11 0 0 0 rf_sim_colwire cells=16
-xwire12 0 wbl0_12 wblb0_12 wblb1_12 wbl1_12 0 0 0 rf_sim_colwire cells=16
-xwire13 0 wbl0_13 wblb0_13 wblb1_13 wbl1_13 0 0 0 rf_sim_colwire cells=16
-xwire14 0 wbl0_14 wblb0_14 wblb1_14 wbl1_14 0 0 0 rf_sim_colwire cells=16
-xwire15 0 wbl0_15 wblb0_15 wblb1_15 wbl1_15 0 0 0 rf_sim_colwire cells=16
+xwire0  0 wbl0_0 wblb0_0 0 wblb1_0 wbl1_0 0 0 rf_sim_colwire cells=16
+xwire1  0 wbl0_1 wblb0_1 0 wblb1_1 wbl1_1 0 0 rf_sim_colwire cells=16
+xwire2  0 wbl0_2 wblb0_2 0 wblb1_2 wbl1_2 0 0 rf_sim_colwire cells=16
+xwire3  0 wbl0_3 wblb0_3 0 wblb1_3 wbl1_3 0 0 rf_sim_colwire cells=16
+xwire4  0 wbl0_4 wblb0_4 0 wblb1_4 wbl1_4 0 0 rf_sim_colwire cells=16
+xwire5  0 wbl0_5 wblb0_5 0 wblb1_5 wbl1_5 0 0 rf_sim_colwire cells=16
+xwire6  0 wbl0_6 wblb0_6 0 wblb1_6 wbl1_6 0 0 rf_sim_colwire cells=16
+xwire7  0 wbl0_7 wblb0_7 0 wblb1_7 wbl1_7 0 0 rf_sim_colwire cells=16
+xwire8  0 wbl0_8 wblb0_8 0 wblb1_8 wbl1_8 0 0 rf_sim_colwire cells=16
+xwire9  0 wbl0_9 wblb0_9 0 wblb1_9 wbl1_9 0 0 rf_sim_colwire cells=16
+xwire10 0 wbl0_10 wblb0_10 0 wblb1_10 wbl1_10 0 0 rf_sim_colwire cells=16
+xwire11 0 wbl0_11 wblb0_11 0 wblb1_11 wbl1_11 0 0 rf_sim_colwire cells=16
+xwire12 0 wbl0_12 wblb0_12 0 wblb1_12 wbl1_12 0 0 rf_sim_colwire cells=16
+xwire13 0 wbl0_13 wblb0_13 0 wblb1_13 wbl1_13 0 0 rf_sim_colwire cells=16
+xwire14 0 wbl0_14 wblb0_14 0 wblb1_14 wbl1_14 0 0 rf_sim_colwire cells=16
+xwire15 0 wbl0_15 wblb0_15 0 wblb1_15 wbl1_15 0 0 rf_sim_colwire cells=16
 
 * words 0 and 15, 16 cells each storing 1 on bitlines at vdd, with their wire
 xw0_0  wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell

@@ -31,7 +31,7 @@ xwd1 0 0 wbl1 wblb1 vdd 0 rf_wrdrv
 
 * wire of the twelve cells outside the core, and the next columns' read bitlines
 * rbl2 runs between two supply tracks, so it has no neighbour in the next column.
-xwire rbl0 wbl0 wblb0 wblb1 wbl1 rbl1 rbl2 0 rf_sim_colwire cells=12
+xwire rbl0 wbl0 wblb0 rbl2 wblb1 wbl1 rbl1 0 rf_sim_colwire cells=12
 cc_next rbl0 0 {16*cell_next}
 cc_edge rbl1 0 {16*cell_next}
 

@@ -6,26 +6,27 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from make_benches import BITS, FULL, Bench, Cycle, Port, expected_bit  # noqa: E402
 
-# One line a cycle: its period, port 0 write, port 1 write, port 0 read, port 1 read.
+# One line a cycle: its period, port 0 write, port 1 write, port 0 read, port 1 read, port 2 read.
 # The first four cycles store the ones of word 15 and the old contents of the words under test by
 # writes, because the operating point by a short transient does not keep the .ic of the cells.
 # Port 1 then writes three words back to back at its shortest write period, port 0 alongside it
-# on other words, each write changing its cells. Both ports read the stored ones of word 15 at the
-# shortest read period, and read every written word back at that period.
+# on other words, each write changing its cells. Every read port reads the stored ones of word 15
+# at the shortest read period, and the written words are read back at that period, each of them
+# by two ports where the schedule allows.
 CYCLES = (
-    ("twp", Port(15, FULL), Port(0, 0xA5A5), None, None),
-    ("twp", Port(4, 0), Port(1, 0), None, None),
-    ("twp", Port(5, 1 << 15), Port(2, 1 << 15), None, None),
-    ("twp", None, Port(6, 0), None, None),
-    ("twp", Port(4, 1 << 15), Port(0, 0x5A5A), None, None),
-    ("twp", Port(5, 0), Port(1, 1 << 15), None, None),
-    ("twp", Port(6, 1 << 15), Port(2, 0), None, None),
-    ("tcyc", None, None, 15, 15),
-    ("tcyc", None, None, 15, 15),
-    ("tcyc", None, None, 15, 15),
-    ("tcyc", None, None, 0, 1),
-    ("tcyc", None, None, 2, 4),
-    ("tcyc", None, None, 5, 6),
+    ("twp", Port(15, FULL), Port(0, 0xA5A5), None, None, None),
+    ("twp", Port(4, 0), Port(1, 0), None, None, None),
+    ("twp", Port(5, 1 << 15), Port(2, 1 << 15), None, None, None),
+    ("twp", None, Port(6, 0), None, None, None),
+    ("twp", Port(4, 1 << 15), Port(0, 0x5A5A), None, None, None),
+    ("twp", Port(5, 0), Port(1, 1 << 15), None, None, None),
+    ("twp", Port(6, 1 << 15), Port(2, 0), None, None, None),
+    ("tcyc", None, None, 15, 15, 15),
+    ("tcyc", None, None, 15, 15, 15),
+    ("tcyc", None, None, 15, 15, 15),
+    ("tcyc", None, None, 0, 1, 2),
+    ("tcyc", None, None, 2, 4, 6),
+    ("tcyc", None, None, 5, 6, 0),
 )
 
 # A read's window opens after the previous read's pulse has ended and closes before the next read's pulse.
@@ -37,8 +38,9 @@ class PeriodBench(Bench):
 
     def __init__(self, rows, tcyc, twp):
         self.periods = [row[0] for row in rows]
-        cycles = [Cycle(w0=w0, w1=w1, r0=r0, r1=r1, clock=r0 is not None or r1 is not None)
-                  for _, w0, w1, r0, r1 in rows]
+        cycles = [Cycle(w0=w0, w1=w1, r0=r0, r1=r1, r2=r2,
+                        clock=any(read is not None for read in (r0, r1, r2)))
+                  for _, w0, w1, r0, r1, r2 in rows]
         super().__init__("periods", "periods: reads and port 1 writes at the model's shortest periods",
                          cycles, params={"tcyc": f"{tcyc:.4f}n", "twp": f"{twp:.4f}n"})
 
@@ -70,7 +72,8 @@ class PeriodBench(Bench):
             for bit in range(BITS):
                 name = f"r{index}_{port}_{bit}"
                 lines.append(f"meas tran {name} max v(dout{port}_{bit}) from=$&ta to=$&tb")
-                lines.append(f"let measured = measured + ({name} ge 0)*(tb le tstop)")
+                # the level test keeps a missing supply measure from passing as no error
+                lines.append(f"let measured = measured + ({name} ge 0)*(tb le tstop)*(vone gt 0)")
                 self.measures += 1
                 if expected_bit(word, value, bit):
                     lines.append(f"let errors = errors + ({name} lt vone)")

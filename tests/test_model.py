@@ -36,9 +36,11 @@ def ramp(events, end):
     return " ".join(points)
 
 
-def stand_in(deck, waves, params, end):
+def stand_in(deck, waves, params, end, supply=True):
     """Run a deck's measurements on ideal waveforms with known crossings."""
     lines = ["stand-in for " + deck.splitlines()[0], "vdd vdd 0 " + str(VDD)]
+    if supply:
+        lines.append("vsupply supply 0 " + str(VDD))
     for name, value in params.items():
         lines.append(f"v{name} {name} 0 {value}")
     for node, events in waves.items():
@@ -320,7 +322,7 @@ class PeriodDeck(unittest.TestCase):
 
     def waves(self, flip=None):
         reads, starts = self.reads()
-        waves = {f"dout{p}_{b}": [] for p in (0, 1) for b in range(16)}
+        waves = {f"dout{p}_{b}": [] for p in (0, 1, 2) for b in range(16)}
         for index, port, word, value in reads:
             for bit in range(16):
                 one = periods.expected_bit(word, value, bit)
@@ -341,7 +343,9 @@ class PeriodDeck(unittest.TestCase):
         deck = periods.deck(self.tcyc, self.twp)
         reads, _ = self.reads()
         self.assertEqual(deck.count("meas tran r"), 16 * len(reads))
-        self.assertEqual(len(reads), 12)
+        self.assertEqual(len(reads), 18)
+        for port in (0, 1, 2):
+            self.assertEqual(sum(1 for _, p, word, _ in reads if p == port and word == 15), 3)
         self.assertNotIn(".q)=", deck)
         self.assertNotIn("_q)=", deck)
         self.assertIn(".param tcyc=2.4000n tckh=1n twe=1n tlead=3n twp=2.9000n", deck)
@@ -349,7 +353,7 @@ class PeriodDeck(unittest.TestCase):
     def test_writes_change_their_cells(self):
         memory = {}
         changed = 0
-        for _, write0, write1, _, _ in periods.CYCLES:
+        for _, write0, write1, _, _, _ in periods.CYCLES:
             for write in (write1, write0):
                 if write is not None and write.addr in memory:
                     self.assertNotEqual(memory[write.addr] & (1 << 15), write.data & (1 << 15))
@@ -364,9 +368,17 @@ class PeriodDeck(unittest.TestCase):
         self.assertEqual(mbench.printed_values(text, "period_errors"), [0.0])
 
     def test_one_wrong_bit_counts(self):
+        for flip in ((11, 1, 15), (9, 2, 15), (12, 2, 15)):
+            waves, starts = self.waves(flip=flip)
+            text = self.measure(waves, (starts[-1] + self.tcyc + 1.0) * 1e-9)
+            self.assertEqual(mbench.printed_values(text, "period_errors"), [1.0], flip)
+
+    def test_missing_supply_voids_the_run(self):
         waves, starts = self.waves(flip=(11, 1, 15))
-        text = self.measure(waves, (starts[-1] + self.tcyc + 1.0) * 1e-9)
-        self.assertEqual(mbench.printed_values(text, "period_errors"), [1.0])
+        deck = periods.deck(self.tcyc, self.twp)
+        params = {"ptlead": f"{self.lead}e-9", "ptcyc": f"{self.tcyc}e-9", "ptwp": f"{self.twp}e-9"}
+        text = stand_in(deck, waves, params, (starts[-1] + self.tcyc + 1.0) * 1e-9, supply=False)
+        self.assertEqual(mbench.printed_values(text, "period_errors"), [])
 
     def test_missing_read_voids_the_run(self):
         waves, starts = self.waves()
