@@ -33,7 +33,7 @@ vsrc_rwl2 src_rwl2 0 pulse({vdd} 0 {tlead+trow2-25p} 50p 50p {trowoff2-trow2-50p
 
 .include model/column_block.sp
 
-.tran 10p {tlead+max(5*max(tper0,tper1,tper2)+0.2n,4*max(tper0,tper1,tper2)+4n)} 0 50p
+.tran 10p {tlead+max(5*max(max(tper0,tper1),tper2)+0.2n,4*max(max(tper0,tper1),tper2)+4n)} 0 50p
 
 .control
 set num_threads=1

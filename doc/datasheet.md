@@ -134,14 +134,15 @@ testbench selects a corner by including one of them:
 ```systemverilog
 `include "timing/ss.svh"
 
-rf16x16 #(.T_ACCESS0(`RF_T_ACCESS0), .T_ACCESS1(`RF_T_ACCESS1), .T_PULSE(`RF_T_PULSE),
-          .T_CYCLE(`RF_T_CYCLE), .T_WRITE0(`RF_T_WRITE0), .T_WRITE1(`RF_T_WRITE1),
-          .T_WPERIOD0(`RF_T_WPERIOD0), .T_WPERIOD1(`RF_T_WPERIOD1)) register_file (.*);
+rf16x16 #(.T_ACCESS0(`RF_T_ACCESS0), .T_ACCESS1(`RF_T_ACCESS1), .T_ACCESS2(`RF_T_ACCESS2),
+          .T_PULSE(`RF_T_PULSE), .T_CYCLE(`RF_T_CYCLE), .T_WRITE0(`RF_T_WRITE0),
+          .T_WRITE1(`RF_T_WRITE1), .T_WPERIOD0(`RF_T_WPERIOD0),
+          .T_WPERIOD1(`RF_T_WPERIOD1)) register_file (.*);
 ```
 
 | parameter | meaning |
 |---|---|
-| `T_ACCESS0`, `T_ACCESS1` | `clk` edge to the rise of `dout` on a read of 1, per port |
+| `T_ACCESS0`, `T_ACCESS1`, `T_ACCESS2` | `clk` edge to the rise of `dout` on a read of 1, per port |
 | `T_PULSE` | `dout` pulse width |
 | `T_CYCLE` | shortest `clk` period: five reads of a stored 1 in consecutive cycles each give their own pulse of 0.5 to 1.4 ns, and every read bitline is back above 90% of `vdd` at the next edge |
 | `T_WRITE0`, `T_WRITE1` | `we` edge to the close of that port's write window, by which its wordline has fallen |
@@ -149,8 +150,9 @@ rf16x16 #(.T_ACCESS0(`RF_T_ACCESS0), .T_ACCESS1(`RF_T_ACCESS1), .T_PULSE(`RF_T_P
 | `T_SETUP`, `T_HOLD` | 0.3 ns setup and hold of the static inputs |
 | `T_CLK_HIGH_MIN`, `T_CLK_HIGH_MAX`, `T_WE_MIN`, `T_WE_MAX` | the pulse rules above |
 
-A read drives each `dout` bit that reads 1 high at `T_ACCESSp` after the edge for
-`T_PULSE`. The model returns X, and prints a warning, where the macro's behaviour is not
+Every `clk` edge starts all three read ports (`ra0` to `ra2`, `dout0` to `dout2`), and each
+port keeps every read rule on its own. A read drives each `dout` bit that reads 1 high at
+`T_ACCESSp` after the edge for `T_PULSE`. The model returns X, and prints a warning, where the macro's behaviour is not
 defined:
 
 | case | model |
@@ -158,7 +160,7 @@ defined:
 | `ra` changes inside the setup or hold window, or is unknown | that read's data X |
 | `clk` high below 0.4 ns or period below `T_CYCLE` | that read's data X |
 | `clk` high past 2.5 ns | `dout` X for `T_PULSE` from that moment |
-| read of a word whose write through port p started within `T_WRITEp` before the edge or before the data appears | that word's data X |
+| read of a word whose write through port p started within `T_WRITEp` before the edge or before the data appears | that word's data X on every read port that reads it |
 | `we` of port p rising within `T_WPERIODp` of that port's previous edge | the word it addresses X |
 | `wd` inside the setup or hold window | the written word X |
 | `wa` inside the setup or hold window, or unknown | every word it may have selected X |
