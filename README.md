@@ -73,6 +73,8 @@ corner and every value of the row's sweep.
 The model is slower than the transistors at every corner, because its column delay is
 taken with the next column's read bitline quiet while the `access` bench reads all ones
 (see the datasheet).
+The row `model_periods` has since moved from the `model` bench to the `periods` bench, with
+the same limit, and the figures of the third read port are under Status.
 
 The core's configuration `signoff/rf_col4.toml` ends in `SIGNOFF PASS`: `rf_cell`, `rf_read`
 and `rf_col4` have no DRC error in KLayout's and Magic's rules, match their schematics and
@@ -145,7 +147,7 @@ each figure against the locked limits. Only a last line of `SIGNOFF PASS` is sig
 | `make picture` | renders `doc/rf_col4.png` from the built GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make benches` | writes the macro benches again from `benches/make_benches.py` |
 | `make model` | runs the model's own testbench `model/modeltb.sv` in Icarus |
-| `make model-timing` | writes `model/timing/CORNER.svh` from the model bench runs of the last `make test` |
+| `make model-timing` | writes `model/timing/CORNER.svh` from the model and period bench runs of the last `make test` |
 | `make plots` | draws `doc/access_corners.png` from the same runs (needs matplotlib) |
 | `make crossed` | runs each block's shortest bench at the supply, temperature and wire points that the five corners leave out (`benches/crossed.sh`, results in `build/crossed/`) |
 
@@ -169,10 +171,44 @@ of the slow wordline edge. In CI's fault run `model_access` missed at `ss` with 
 one wrong bit at `tt` and at `ss`, while the `access` bench read every bit right.
 
 The model's shortest read period `T_CYCLE`, write times `T_WRITE0` and `T_WRITE1` and shortest
-write periods `T_WPERIOD0` and `T_WPERIOD1` come from block simulations in the model bench at
-each corner, and the same bench reads a stored 1 on both ports at `T_CYCLE` and writes on
-port 1 at `T_WPERIOD1` on the macro, with no wrong bit at any corner (row `model_periods`).
-`model/timing/CORNER.svh` holds the values of that CI run.
+write periods `T_WPERIOD0` and `T_WPERIOD1` come from block simulations at each corner, and a
+macro run reads a stored 1 at `T_CYCLE` and writes on port 1 at `T_WPERIOD1`, with no wrong bit
+at any corner in that CI run (row `model_periods`). `model/timing/CORNER.svh` holds the values
+of that CI run. These searches and the macro run now form a bench of their own, `periods`
+(`model/period_bench.py`), which characterises the row and column blocks for itself, so the
+`model` bench runs only the row and column blocks, the `access` deck and the model, and the
+planted wordline fault reruns only those.
+
+The model has the third read port (`ra2`, `dout2` and `T_ACCESS2`), and the model and period
+benches characterise and check port 2 through its own window, decoder and strip. Port 2's
+column block has no coupling to the next column, because its read bitline runs between two
+supply tracks. These benches were run with `signoff sim` on the three-port macro and the
+redrawn core at `tt` and `ss` only, outside CI. `model/timing/CORNER.svh` still holds the
+two-port values of 41f90f6 and has no `RF_T_ACCESS2`, until `make model-timing` is run on a
+full sign-off run.
+
+| figure | limit | `tt` | `ss` | bench |
+|---|---|---|---|---|
+| model's read access against the transistors, port 0 | within 15% | 9.47 to 9.58% | 10.27 to 10.94% | `model` |
+| the same, port 1 | within 15% | 2.79 to 2.81% | 1.85 to 2.80% | `model` |
+| the same, port 2 | within 15% | 1.93 to 2.47% | 1.66 to 2.81% | `model` |
+| model's access, ports 0, 1 and 2 | | 1.159, 1.163, 1.107 ns | 1.708, 1.713, 1.624 ns | `model` |
+| transistor access in the same run, ports 0, 1 and 2, slower of two reads | | 1.059, 1.131, 1.086 ns | 1.549, 1.682, 1.598 ns | `model` |
+| reads of a 1 on every read port at `T_CYCLE` and port 1 writes at `T_WPERIOD1`, wrong bits (project row) | 0 | 0 at 1.933 and 2.681 ns | 0 at 2.835 and 3.886 ns | `periods` |
+| shortest read period of ports 0, 1 and 2 | | 1.909, 1.933, 1.885 ns | 2.794, 2.835, 2.757 ns | `periods` |
+
+Before the split, one run of the two-port model bench (commit 7da7bbd) took 533 CPU-s at `tt`
+and 547 CPU-s at `ss` on this machine, user and system time together. After it, with the
+third port, the model bench took 183 CPU-s at `tt` and 306 CPU-s at `ss`, and the period bench
+446 and 618 CPU-s. The machine was shared with other simulations, so these times vary by a
+few tens of percent from run to run, and the `ss` run of the period bench was slowed by memory
+pressure. A fault rerun now repeats only the model bench.
+
+Port 2 is the fastest port on transistors as in the model, 4.0 to 5.2% ahead of the slower of
+ports 0 and 1. With the planted wordline slip the model bench at `ss` missed `model_access` on
+five of its six reads, with 14.8 and 15.0% on port 0, 18.9 and 19.1% on port 1 and 19.0 and
+19.1% on port 2 (model 2.514 ns, transistors 3.109 ns on port 2), while the `access` deck read
+every bit right.
 
 Each block's shortest bench and the model bench were run outside CI at the supply and
 temperature points that the five corners leave out, and the wire-dependent macro benches
@@ -184,8 +220,9 @@ lists the points and the worst result of each bench.
 
 That CI run took 5,683 s of wall time on an 8-core machine with 7 simulations at once, past
 the 30-minute aim, and this stands in `signoff/pending`. About 80 macro runs are needed,
-each of about 3,500 MOSFETs, and the model bench adds about 20 block simulations and two
-macro runs at each corner, again in its fault run. One `pulse` run at `tt` spent 23 s
+each of about 3,500 MOSFETs, and the model and period benches add about 20 block
+simulations and two macro runs at each corner. The fault run repeats only the model bench's
+two block simulations and one macro run. One `pulse` run at `tt` spent 23 s
 expanding the kit's models, 36 s on its operating point and 73 s in its transient
 (`doc/notes/optran-ic-preload.md`). The `pattern` bench has 48 cycles.
 
@@ -204,7 +241,7 @@ The pins, the timing rules and the characterised figures per corner are in
 | `cells/rf_column.spice` | a read column slice for the `keeper` bench |
 | `layout/` | the Magic script of the core and the script of its picture |
 | `benches/` | plain ngspice decks; `make_benches.py` writes the macro benches; `col4.sp`, `rearm.sp` and `first.sp` run the drawn core alone; `crossed.sh` runs the crossed-corner sweep |
-| `model/` | the timed model `rf16x16.sv`, its testbench `modeltb.sv`, the model bench (`model_bench.py` with the block decks `char_row.sp`, `char_column.sp`, `char_cycle.sp` and `char_write.sp`, the macro period deck written by `periods.py`, and `access_tb.sv`), and the per-corner timing in `timing/`, written by `collect_timing.py` |
+| `model/` | the timed model `rf16x16.sv`, its testbench `modeltb.sv`, the model bench (`model_bench.py` with the block decks `char_row.sp` and `char_column.sp` and `access_tb.sv`), the period bench (`period_bench.py` with `char_cycle.sp`, `char_write.sp` and the macro period deck written by `periods.py`), and the per-corner timing in `timing/`, written by `collect_timing.py` |
 | `doc/datasheet.md` | the datasheet |
 | `signoff/` | the two sign-off configurations, their locked limits and the pending list |
 | `tests/` | tests of the bench writer and its measurements, of the per-cell loads and of paths; `tests/faults/` holds the planted faults |

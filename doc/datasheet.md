@@ -170,27 +170,41 @@ Port 1's write to a word is dropped, and port 0's data kept, when port 0 starts 
 the same word less than `T_WRITE0` before port 1 or less than `T_WRITE1` after it. The
 model does not check that `we` rises within 100 ps of `clk`.
 
-The model takes its delays from block simulations at the corner. The row block is
-`rf_pgen` and `rf_rowdec` of both ports, their windows loaded by 16 precharge devices and
-the wordline of word 15 by its 16 cells and wire (`model/char_row.sp`). The column block is
-column 15 with the extracted core, 12 more cells, the extracted port 1 strip and the
-write drivers, its wordlines driven through kit inverters and its `dout` lines loaded with
-10 fF of route and 20 fF (`model/char_column.sp`). The model's access is the sum of `clk`
-to wordline and wordline to `dout`. In the column block the next column's read bitline
-stays quiet, which is the slowest case for port 0. The `access` bench reads all ones, so
-there the neighbour falls together with port 0's bitline, and the model is 7.5 to 11.1%
-slower than the transistors on port 0 and 0.85 to 3.4% slower on port 1. The specification allows 15%.
+The model takes its delays from block simulations at the corner, in the model bench
+(`signoff sim signoff/regfile.toml model --corner CORNER`). The row block is `rf_pgen` and
+`rf_rowdec` of the three read ports, their windows loaded by 16 precharge devices and the
+wordline of word 15 by its 16 cells and wire (`model/char_row.sp`). The column block is
+column 15 with the extracted core, 12 more cells, the extracted strips of ports 1 and 2 and
+the write drivers, its wordlines driven through kit inverters and its `dout` lines loaded
+with 10 fF of route and 20 fF (`model/char_column.sp`). Each port's access is the sum of `clk`
+to wordline and wordline to `dout`, and `T_PULSE` is the mean of the three ports' pulses. In
+the column block the next column's read bitline stays quiet, which is the slowest case for
+port 0. Port 2's bitline runs between two supply tracks, so it has no neighbour in the next
+column. The `access` bench reads all ones, so there the neighbour falls together with port
+0's bitline.
 
-`T_CYCLE` comes from the same column with five reads of a stored 1 in consecutive cycles,
-each window and wordline placed as the row block gives them (`model/char_cycle.sp`). A run
-at 3 ns above the window close plus the bitline recovery, then six bisection steps down to
-that floor, find the shortest period of each port, and `T_CYCLE` is the longer of the two.
-The write block is `rf_wrctl` with both write decoders, each window loaded by 16 data
-latches and every write wordline by its cells or their gate and wire loads, with two
-enables a port one period apart (`model/char_write.sp`). Its first run, at twice the read
-window's close plus 1 ns, gives `T_WRITE0` and `T_WRITE1`, and five bisection steps take
-each port's period down towards its window close. A search whose longest period fails
-stops the model bench.
+| port | model against transistors, `tt` | model against transistors, `ss` |
+|---|---|---|
+| 0 | 9.5 to 9.6% slower | 10.3 to 10.9% slower |
+| 1 | 2.8% slower | 1.9 to 2.8% slower |
+| 2 | 1.9 to 2.5% slower | 1.7 to 2.8% slower |
+
+The specification allows 15%. These figures are from `signoff sim` runs of the model bench
+at `tt` and `ss` with the three-port macro. The other corners have not been run with it.
+
+The periods come from the period bench (`model/period_bench.py`), which runs the row and
+column blocks again for itself. `T_CYCLE` comes from the same column with five reads of a
+stored 1 in consecutive cycles, each window and wordline placed as the row block gives them
+(`model/char_cycle.sp`). A run at 3 ns above the window close plus the bitline recovery, then
+six bisection steps down to that floor, find the shortest period of each read port, and
+`T_CYCLE` is the longest of the three. The write block is `rf_wrctl` with both write
+decoders, each window loaded by 16 data latches and every write wordline by its cells or
+their gate and wire loads, with two enables a port one period apart (`model/char_write.sp`).
+Its first run, at twice the read window's close plus 1 ns, gives `T_WRITE0` and `T_WRITE1`,
+and five bisection steps take each port's period down towards its window close. A search
+whose longest period fails stops the period bench. The bench then reads a stored 1 on every
+read port at `T_CYCLE` and writes on port 1 at `T_WPERIOD1` on the macro, and reads every
+written word back (row `model_periods`).
 
 ## Verification
 
