@@ -183,7 +183,7 @@ The model has the third read port (`ra2`, `dout2` and `T_ACCESS2`), and the mode
 benches characterise and check port 2 through its own window, decoder and strip. Port 2's
 column block has no coupling to the next column, because its read bitline runs between two
 supply tracks. These benches were run with `signoff sim` on the three-port macro and the
-redrawn core at `tt` and `ss` only, outside CI. `model/timing/CORNER.svh` still holds the
+redrawn core outside CI, the period bench at `tt` and `ss` and the model bench at every corner. `model/timing/CORNER.svh` still holds the
 two-port values of 41f90f6 and has no `RF_T_ACCESS2`, until `make model-timing` is run on a
 full sign-off run.
 
@@ -196,6 +196,9 @@ full sign-off run.
 | transistor access in the same run, ports 0, 1 and 2, slower of two reads | | 1.059, 1.131, 1.086 ns | 1.549, 1.682, 1.598 ns | `model` |
 | reads of a 1 on every read port at `T_CYCLE` and port 1 writes at `T_WPERIOD1`, wrong bits (project row) | 0 | 0 at 1.933 and 2.681 ns | 0 at 2.835 and 3.886 ns | `periods` |
 | shortest read period of ports 0, 1 and 2 | | 1.909, 1.933, 1.885 ns | 2.794, 2.835, 2.757 ns | `periods` |
+
+At the other corners the model bench's largest error on ports 0, 1 and 2 was 9.60, 2.68 and
+2.65% at `ff`, 10.66, 3.61 and 3.88% at `sf`, and 8.23, 1.09 and 1.60% at `fs`.
 
 Before the split, one run of the two-port model bench (commit 7da7bbd) took 533 CPU-s at `tt`
 and 547 CPU-s at `ss` on this machine, user and system time together. After it, with the

@@ -190,7 +190,8 @@ column. The `access` bench reads all ones, so there the neighbour falls together
 | 2 | 1.9 to 2.5% slower | 1.7 to 2.8% slower |
 
 The specification allows 15%. These figures are from `signoff sim` runs of the model bench
-at `tt` and `ss` with the three-port macro. The other corners have not been run with it.
+with the three-port macro. At `ff`, `sf` and `fs` the largest error was 9.6, 10.7 and 8.2% on
+port 0, 2.7, 3.6 and 1.1% on port 1 and 2.6, 3.9 and 1.6% on port 2.
 
 The periods come from the period bench (`model/period_bench.py`), which runs the row and
 column blocks again for itself. `T_CYCLE` comes from the same column with five reads of a
