@@ -24,7 +24,7 @@ wire_points=(
 )
 
 # shortest bench of each block, and the macro benches that the wire moves
-benches=(wmargin keeper wsetup access startup collide model)
+benches=(wmargin keeper wsetup access startup collide model periods)
 wire_benches=(access pulse b2b collide)
 
 # Write one line per run
