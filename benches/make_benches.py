@@ -38,6 +38,13 @@ def cell_net(word, bit, net):
     return f"xrf.xcol{bit}.xw{word}.{net}"
 
 
+def sense_net(column, port, net):
+    """A net of a sense stage, in the drawn strip or in the core for read port 0 of column 15."""
+    if column == REAL_COLUMN and port == 0:
+        return f"xrf.xcol{column}.xcore.xsense0_{net}"
+    return f"xrf.xcol{column}.xread{port}.xstrip.xsense_{net}"
+
+
 def checkerboard(word):
     return sum(1 << bit for bit in range(BITS) if (word + bit) % 2 == 0)
 
@@ -261,13 +268,17 @@ class Bench:
             lines.append(f"vsrc_{pin} src_{pin} 0 pwl({self.pwl(initial, events)})")
         lines.append("")
 
-        # Every .ic costs a search of the KLU matrix in each operating-point iteration, so only
-        # bistable loops get one, on one node. The chopper's pulse latch has a single DC state
-        # (p high discharges c, which resets it), so it needs none.
+        # Every .ic costs a search of the KLU matrix in each operating-point iteration, so each
+        # loop gets one, on one node, and the other nodes follow from it.
         if not self.ramp:
             lines.append("* idle window latches")
             for pgen in ("xrf.xrpgen0", "xrf.xrpgen1", "xrf.xrpgen2", "xrf.xwctl.xpg0", "xrf.xwctl.xpg1"):
                 lines.append(f".ic v({pgen}.winq)=0")
+            lines.append("")
+            lines.append("* idle chopper latches, whose loop also has a DC state at mid-supply")
+            for column in range(BITS):
+                nets = [f"v({sense_net(column, port, 'p')})=0" for port in READ_PORTS]
+                lines.append(".ic " + " ".join(nets))
             lines.append("")
 
         if self.preload:

@@ -188,6 +188,24 @@ vsrc_wd1_15 src_wd1_15 0 pwl(0 {vdd})
 .ic v(xrf.xwctl.xpg0.winq)=0
 .ic v(xrf.xwctl.xpg1.winq)=0
 
+* idle chopper latches, whose loop also has a DC state at mid-supply
+.ic v(xrf.xcol0.xread0.xstrip.xsense_p)=0 v(xrf.xcol0.xread1.xstrip.xsense_p)=0 v(xrf.xcol0.xread2.xstrip.xsense_p)=0
+.ic v(xrf.xcol1.xread0.xstrip.xsense_p)=0 v(xrf.xcol1.xread1.xstrip.xsense_p)=0 v(xrf.xcol1.xread2.xstrip.xsense_p)=0
+.ic v(xrf.xcol2.xread0.xstrip.xsense_p)=0 v(xrf.xcol2.xread1.xstrip.xsense_p)=0 v(xrf.xcol2.xread2.xstrip.xsense_p)=0
+.ic v(xrf.xcol3.xread0.xstrip.xsense_p)=0 v(xrf.xcol3.xread1.xstrip.xsense_p)=0 v(xrf.xcol3.xread2.xstrip.xsense_p)=0
+.ic v(xrf.xcol4.xread0.xstrip.xsense_p)=0 v(xrf.xcol4.xread1.xstrip.xsense_p)=0 v(xrf.xcol4.xread2.xstrip.xsense_p)=0
+.ic v(xrf.xcol5.xread0.xstrip.xsense_p)=0 v(xrf.xcol5.xread1.xstrip.xsense_p)=0 v(xrf.xcol5.xread2.xstrip.xsense_p)=0
+.ic v(xrf.xcol6.xread0.xstrip.xsense_p)=0 v(xrf.xcol6.xread1.xstrip.xsense_p)=0 v(xrf.xcol6.xread2.xstrip.xsense_p)=0
+.ic v(xrf.xcol7.xread0.xstrip.xsense_p)=0 v(xrf.xcol7.xread1.xstrip.xsense_p)=0 v(xrf.xcol7.xread2.xstrip.xsense_p)=0
+.ic v(xrf.xcol8.xread0.xstrip.xsense_p)=0 v(xrf.xcol8.xread1.xstrip.xsense_p)=0 v(xrf.xcol8.xread2.xstrip.xsense_p)=0
+.ic v(xrf.xcol9.xread0.xstrip.xsense_p)=0 v(xrf.xcol9.xread1.xstrip.xsense_p)=0 v(xrf.xcol9.xread2.xstrip.xsense_p)=0
+.ic v(xrf.xcol10.xread0.xstrip.xsense_p)=0 v(xrf.xcol10.xread1.xstrip.xsense_p)=0 v(xrf.xcol10.xread2.xstrip.xsense_p)=0
+.ic v(xrf.xcol11.xread0.xstrip.xsense_p)=0 v(xrf.xcol11.xread1.xstrip.xsense_p)=0 v(xrf.xcol11.xread2.xstrip.xsense_p)=0
+.ic v(xrf.xcol12.xread0.xstrip.xsense_p)=0 v(xrf.xcol12.xread1.xstrip.xsense_p)=0 v(xrf.xcol12.xread2.xstrip.xsense_p)=0
+.ic v(xrf.xcol13.xread0.xstrip.xsense_p)=0 v(xrf.xcol13.xread1.xstrip.xsense_p)=0 v(xrf.xcol13.xread2.xstrip.xsense_p)=0
+.ic v(xrf.xcol14.xread0.xstrip.xsense_p)=0 v(xrf.xcol14.xread1.xstrip.xsense_p)=0 v(xrf.xcol14.xread2.xstrip.xsense_p)=0
+.ic v(xrf.xcol15.xcore.xsense0_p)=0 v(xrf.xcol15.xread1.xstrip.xsense_p)=0 v(xrf.xcol15.xread2.xstrip.xsense_p)=0
+
 * preloaded cells
 .ic v(xrf.xcol0.xw0.q)={vdd}
 .ic v(xrf.xcol1.xw0.q)={vdd}

@@ -9,17 +9,24 @@ iteration took 0.2 to 0.7 s, against about 17 ms for a transient iteration of th
 macro. The direct solve needed 50 to 130 iterations and failed on about half of the runs at
 its limit of 100, and gmin stepping then took 190 more.
 
-Only loops with two DC states now get an `.ic`, on one node: `winq` of each window latch and
-`q` of each preloaded cell. The other node of each loop follows from it. The chopper's
-pulse latch gets none, because it has one DC state: with `p` high, `c` discharges, `db`
-falls and `pb` is pulled up again, so `p` can only rest low. The direct solve also gets 200
-iterations before gmin stepping (`itl1=200` in `signoff/regfile.toml`), since it converged
-in up to 130 where it converged at all.
+Each loop now gets one `.ic`, on one node: `winq` of each window latch, `p` of each
+chopper latch and `q` of each preloaded cell. The other nodes of each loop follow from it.
+The direct solve also gets 200 iterations before gmin stepping (`itl1=200` in
+`signoff/regfile.toml`), since it converged in up to 130 where it converged at all.
 
-Operating point alone (the deck of each run cut to a 40 ps transient, ngspice's `rusage`,
-seconds after the model expansion, on a machine running seven other simulations):
+The chopper's `.ic` was dropped for a while, on the reasoning that its loop has one DC state
+(with `p` high, `c` discharges, `db` falls and `pb` is pulled up again). It has a second one:
+the odd loop from `p` through `c`, `d` and `db` back to `pb` balances at mid-supply. At `sf`
+(1.62 V, -40 C) gmin stepping found that state in every strip (`p` 0.68 V, `pb` 0.70 V, `c`
+0.72 V, `db` 0.81 V), every `dout` sat at 0.46 V, and `b2b` at 3.333 ns counted 80 wrong bits,
+all in its first cycle (`make stretch`). With `p` set to 0 the same operating point comes out
+idle.
 
-| deck | two nodes a latch, chopper set | one node a latch, chopper set | bistable loops only, 200 iterations |
+Operating point alone on the two-port macro (the deck of each run cut to a 40 ps transient,
+ngspice's `rusage`, seconds after the model expansion, on a machine running seven other
+simulations):
+
+| deck | two nodes a latch | one node a latch | one node a latch, chopper not set, 200 iterations |
 |---|---|---|---|
 | `access` `tt` | 123.6 (gmin) | 25.3 | 13.8 |
 | `access` `ss` | 51.2 | 45.1 (gmin) | 45.9 (gmin) |
@@ -28,7 +35,9 @@ seconds after the model expansion, on a machine running seven other simulations)
 | `pattern` `ss` | 22.4 | 30.3 (gmin) | 42.2 (gmin) |
 | `pattern` `tt` | 17.5 | 12.5 | |
 
-Some `ss` decks still fall back to gmin stepping, which converges to the same state. Setting
+Some `ss` decks still fall back to gmin stepping, which converges to the same state. On the
+three-port macro at `sf` the direct solve failed as well, and gmin stepping took 130 to 190 s
+with or without the chopper's `.ic`. Setting
 every node of the macro with `.nodeset` from a solved operating point brought the direct
 solve down to 7 iterations but cost 12 s through the same search. Turning the preloads into
 `.nodeset` alone did not help, since the direct solve then failed at `ss` as well.
