@@ -1,6 +1,6 @@
 # rf16x16
 
-rf16x16 is a 16-word by 16-bit register file with two write ports and two single-ended
+rf16x16 is a 16-word by 16-bit register file with two write ports and three single-ended
 read ports, for the integer core of a SKY130 microcontroller. It is built from
 `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` only and works from 1.62 to 1.98 V
 and -40 to 100 C. Reads use self-resetting CMOS, so every read pulse ends by itself and an
@@ -20,14 +20,16 @@ rules and characterised figures.
 ## Block diagram
 
 ```
- clk --> rf_pgen x2 --> rwin0, rwin1 --> rf_rowdec x2 (latched) --> rwl0[15:0], rwl1[15:0] --+
- ra0, ra1 ---------------------------------^        replica row --> rdone --> rf_pgen         |
- we0, we1 --> rf_wrctl (rf_pgen x2) --> wwin0, wwin1, go1, kill1 --> rf_rowdec x2 --> wwl -----+
- wa0, wa1 --> rf_wrctl comparator (eq sampled as go1 rises)                                   v
- wd0, wd1 --> rf_wrdrv x16 x2 (latched while the window is open) --> wbl, wblb --> 16 x 16 rf_cell
- rwin0, rwin1 --> rf_read x16 x2: rf_rbl (precharge while the window is closed, keeper) --> rbl0, rbl1
-                                  rf_sense (sense inverter, chopper, driver) --> dout0, dout1
+ clk --> rf_pgen x3 --> rwin0..2 --> rf_rowdec x3 (latched) --> rwl0[15:0], rwl1[15:0], rwl2[15:0] --+
+ ra0, ra1, ra2 -----------------------^      replica row --> rdone --> rf_pgen                         |
+ we0, we1 --> rf_wrctl (rf_pgen x2) --> wwin0, wwin1, go1, kill1 --> rf_rowdec x2 --> wwl --------------+
+ wa0, wa1 --> rf_wrctl comparator (eq sampled as go1 rises)                                            v
+ wd0, wd1 --> rf_wrdrv x16 x2 (latched while the window is open) --> wbl, wblb --> 16 x 16 rf_cell (14T)
+ rwin0..2 --> rf_read x16 x3: rf_rbl (precharge while the window is closed, keeper) --> rbl0, rbl1, rbl2
+                              rf_sense (sense inverter, chopper, driver) --> dout0, dout1, dout2
 ```
+
+Every rising edge of `clk` starts all three read ports, since there is no read enable.
 
 ## Results
 
@@ -148,14 +150,17 @@ each figure against the locked limits. Only a last line of `SIGNOFF PASS` is sig
 | `make benches` | writes the macro benches again from `benches/make_benches.py` |
 | `make model` | runs the model's own testbench `model/modeltb.sv` in Icarus |
 | `make model-timing` | writes `model/timing/CORNER.svh` from the model and period bench runs of the last `make test` |
-| `make plots` | draws `doc/access_corners.png` from the same runs (needs matplotlib) |
+| `make plots` | draws `doc/access_corners.png` and `doc/read_column.png` from the same runs, and installs matplotlib from PyPI first if it is missing |
+| `make stretch` | runs `b2b` at 300 MHz at `ss`, `ff`, `sf` and `fs`, where no row gates it (results in `build/stretch/`) |
+| `make cost` | tabulates the simulation time of the last `make test` per bench (`benches/cost.py`) |
 | `make crossed` | runs each block's shortest bench at the supply, temperature and wire points that the five corners leave out (`benches/crossed.sh`, results in `build/crossed/`) |
 
 `make test` runs as many simulations at once as both the cores and the memory allow, at
-3 GB a run (each macro run holds about 2.6 GB). `.ci/run` installs Netgen, KLayout and Icarus
-Verilog from Debian if they are missing, calls `make test`, prints `signoff/pending` and the wall time of
-the run. Debian 13 packages no Magic, so Magic must already be on the PATH, and `.ci/run`
-stops with a message if it is not.
+4 GB a run (each three-port macro run peaks at about 3.7 GB). `.ci/run` installs Netgen,
+KLayout and Icarus Verilog from Debian if they are missing, calls `make test`, prints
+`signoff/pending`, and ends with the wall time and the CPU time of the whole run. Debian 13
+packages no Magic, so Magic must already be on the PATH, and `.ci/run` stops with a message
+if it is not.
 
 ## Status
 

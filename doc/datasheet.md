@@ -1,9 +1,9 @@
 # rf16x16 datasheet
 
-rf16x16 is a 16-word by 16-bit register file with two write ports and two single-ended
+rf16x16 is a 16-word by 16-bit register file with two write ports and three single-ended
 read ports, for the integer core of a SKY130 microcontroller. It uses only
 `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` and works from 1.62 to 1.98 V and
--40 to 100 C. Reads are self-resetting: a rising `clk` starts both read ports, each read
+-40 to 100 C. Reads are self-resetting: a rising `clk` starts all three read ports, each read
 ends by itself, and each data-out line carries a 1 as one pulse of fixed width. Writes are
 input-isolated: the rising edge of `we0` or `we1` starts a write that completes whatever
 the width of the enable pulse.
@@ -12,9 +12,9 @@ the width of the enable pulse.
 
 | pin | direction | function |
 |---|---|---|
-| `clk` | input | Rising edge starts a read on both read ports. |
-| `ra0[3:0]`, `ra1[3:0]` | input | Read addresses of ports 0 and 1. |
-| `dout0[15:0]`, `dout1[15:0]` | output | Read data. A 1 is one high pulse, a 0 leaves the line low. Lines are low when idle. Each line drives 20 fF. |
+| `clk` | input | Rising edge starts a read on all three read ports. |
+| `ra0[3:0]`, `ra1[3:0]`, `ra2[3:0]` | input | Read addresses of ports 0, 1 and 2. |
+| `dout0[15:0]`, `dout1[15:0]`, `dout2[15:0]` | output | Read data. A 1 is one high pulse, a 0 leaves the line low. Lines are low when idle. Each line drives 20 fF. |
 | `we0`, `we1` | input | Write enables. The rising edge starts that port's write. |
 | `wa0[3:0]`, `wa1[3:0]` | input | Write addresses. |
 | `wd0[15:0]`, `wd1[15:0]` | input | Write data. |
@@ -67,13 +67,13 @@ Inputs can change while `clk` or `we` is still high, because each port closes it
 as its window opens and opens them again only after its wordline has fallen. The read
 window opens 0.14 to 0.28 ns after the `clk` edge over the five corners and the crossed
 points (row block of the model bench), inside the 0.3 ns hold time. Reads at
-300 MHz (3.33 ns period) gave no wrong bit at any of the five corners in CI, as stretch rows
-that are printed but not signed off. Port 1's shortest write period is longer than 3.33 ns
+300 MHz (3.33 ns period) are a stretch goal, printed but not signed off: CI runs them at `tt`,
+and `make stretch` at the other four corners (results in the README). Port 1's shortest write period is longer than 3.33 ns
 at `ss` and `sf`, so at those corners port 1 cannot write in every cycle of a 300 MHz clock.
 
 The signed-off read period is 5 ns. The shorter periods of the model are characterised at
-each corner and shown on transistors by one run of the model bench at that corner, which
-reads a stored 1 on both ports in consecutive cycles at `T_CYCLE` and writes on port 1 at
+each corner and shown on transistors by one run of the period bench at that corner, which
+reads a stored 1 on every read port in consecutive cycles at `T_CYCLE` and writes on port 1 at
 `T_WPERIOD1`. Port 0's shortest write period comes from the write block alone, and on
 transistors port 0 has written only at port 1's period. A write edge that arrives while its
 own port's window is still open is ignored by the macro. Port 1's window closes later than

@@ -41,3 +41,23 @@ with or without the chopper's `.ic`. Setting
 every node of the macro with `.nodeset` from a solved operating point brought the direct
 solve down to 7 iterations but cost 12 s through the same search. Turning the preloads into
 `.nodeset` alone did not help, since the direct solve then failed at `ss` as well.
+
+## Figures before and after
+
+The two-port macro was run at `tt` and `ss` with the decks of 7da7bbd and with one `.ic` a
+loop (`signoff sim -j 1`, one bench and point a run, extracted core and strips; `pulse` at
+`tckh` 0.4 ns and at -40 and 100 C, `b2b` at 5 ns, `write` and `collide` at `twe` 0.4 ns).
+Every count came out equal and every time within 0.07 ps:
+
+| bench | figures compared | largest difference |
+|---|---|---|
+| `access` | `t_access_ns`, 4 reads at `tt` and at `ss` | 0.064 ps |
+| `pulse` | `pw_ns`, 8 pulses at each of 5 points, `extra_pulses`, `errors` | 0.028 ps, counts equal |
+| `b2b` | `errors`, `rbl_min_pct`, `rbl_read0_min_pct` | equal |
+| `pattern`, `write` | `errors` | equal |
+| `collide` | `errors`, `wwl1_peak_pct` | equal |
+| `power` | `p_mw` | 0.0016 mW of 3.974 mW |
+
+`b2b` at `tt` and `collide` were compared on the decks without the chopper's `.ic`, which
+matched as well. Those decks moved the first pulse at `tt` -40 C by up to 24 ps, the mid-supply
+state above, and with the chopper's `.ic` back the same point moved by 0.01 ps.
