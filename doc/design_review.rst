@@ -419,7 +419,10 @@ the scan latch, which is not built yet and stands in ``signoff/pending`` as ``sc
        searches and the period macro run are the ``periods`` bench, so the planted model
        fault reruns only the characterisation and access runs. ``make test`` takes its job
        count from a run's measured peak memory.
-     - CPU and wall time printed by ``.ci/run``; the README's cost table per bench
+     - CPU and wall time printed by ``.ci/run``; the README's cost table per bench. Not
+       met yet: the CI run of 077cc52 took 5,196 s and 27,566 CPU-s, because every
+       three-port macro run took two to three times its two-port time (``ci_wall_time`` in
+       ``signoff/pending``)
    * - F2
      - A CPU budget does not bound the wall time on 8 cores, where the longest runs and the
        fault reruns at the end set it, while on 2 cores the runs pack almost perfectly and
@@ -427,7 +430,7 @@ the scan latch, which is not built yet and stands in ``signoff/pending`` as ``sc
      - serious
      - Both budgets are held, CPU time for a machine of 2 cores and wall time on 8 cores.
        ``ci_wall_time`` stays pending until both are met.
-     - ``.ci/run`` prints both
+     - ``.ci/run`` prints both; both missed in the CI run of 077cc52
    * - F3
      - With no read enable every ``clk`` edge starts all three ports. The locked power row
        measured 3.97 mW for two reads and one write, and port 2 reading changing data adds
@@ -435,14 +438,16 @@ the scan latch, which is not built yet and stands in ``signoff/pending`` as ``sc
      - serious
      - The locked row keeps its workload of two reads and one write, with port 2 reading a
        word of zeros. Three reads of changing data are a stretch row.
-     - ``power`` (``p_mw``) and the stretch row ``power_three_reads``
+     - ``power`` (``p_mw``, 4.43 mW in the CI run of 077cc52) and the stretch row
+       ``power_three_reads`` (5.45 mW, missed)
    * - F4
      - Port 2 within 5% of port 0 cannot hold, because port 1 is already 6.6 to 8.7% behind
        port 0 in ``access``, whose all-ones read lets the next column's falling ``rbl1``
        help ``rbl0``, and ``rbl2`` has supply tracks on both sides.
      - margin
      - Port 2 is held within 5% of the slower of ports 0 and 1.
-     - project row ``read_access_port2`` at every corner
+     - project row ``read_access_port2`` at every corner (94.7 to 96.0% in the CI run of
+       077cc52)
    * - F5
      - The scan write and the L2 capture fight a PMOS as a write does, and the write margin
        is lowest at ``fs`` 1.62 V -40 C (439.6 mV against 521.6 mV at ``ss``), a point

@@ -82,21 +82,27 @@ leaves time for the collision check, and that delay must also recover before the
 
 ## Characteristics
 
-The figures per corner below are from the model bench of the CI run of commit 41f90f6
-(`.ci/run` on a clean clone).
-Their transistor read path is the `access` bench with the extracted core in column 15 and the
-extracted read strip on every other read port, and the other blocks are schematics. The model
-figures are the block characterisation that the model uses. The last column counts the wrong
-bits of the macro run at the model's shortest periods (reads of a stored 1 on both ports at
-`T_CYCLE`, port 1 writing at `T_WPERIOD1`, every word read back).
+The figures per corner below are from the model and period benches of the CI run of commit
+077cc52 (`.ci/run` on a clean clone). Their transistor read path is the `access` deck with the
+extracted core in column 15 and the extracted read strip on every other read port, and the
+other blocks are schematics. The model figures are the block characterisation that the model
+uses. The last column counts the wrong bits of the macro run at the model's shortest periods
+(reads of a stored 1 on every read port at `T_CYCLE`, port 1 writing at `T_WPERIOD1`, every
+word read back).
 
-| corner | process | supply | temperature | read access, transistors, port 0 / port 1 | read access, model, port 0 / port 1 | `dout` pulse, model | shortest read period `T_CYCLE`, model | write complete `T_WRITE0` / `T_WRITE1`, model | shortest write period `T_WPERIOD0` / `T_WPERIOD1`, model | wrong bits at those periods, transistors |
+| corner | process | supply | temperature | read access, transistors, port 0 / 1 / 2 | read access, model, port 0 / 1 / 2 | `dout` pulse, model | shortest read period `T_CYCLE`, model | write complete `T_WRITE0` / `T_WRITE1`, model | shortest write period `T_WPERIOD0` / `T_WPERIOD1`, model | wrong bits at those periods, transistors |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `tt` | tt | 1.80 V | 27 C | 1.055 / 1.125 ns | 1.146 / 1.152 ns | 0.852 ns | 1.924 ns | 1.575 / 2.275 ns | 1.654 / 2.677 ns | 0 |
-| `ss` | ss | 1.62 V | -40 C | 1.528 / 1.661 ns | 1.691 / 1.698 ns | 1.125 ns | 2.823 ns | 2.310 / 3.334 ns | 2.412 / 3.895 ns | 0 |
-| `ff` | ff | 1.98 V | 100 C | 0.826 / 0.884 ns | 0.888 / 0.892 ns | 0.670 ns | 1.515 ns | 1.234 / 1.800 ns | 1.852 / 2.105 ns | 0 |
-| `sf` | sf | 1.62 V | -40 C | 1.262 / 1.353 ns | 1.391 / 1.391 ns | 0.965 ns | 2.522 ns | 1.994 / 2.962 ns | 2.087 / 3.525 ns | 0 |
-| `fs` | fs | 1.62 V | 100 C | 1.369 / 1.475 ns | 1.484 / 1.492 ns | 1.074 ns | 2.292 ns | 1.935 / 2.842 ns | 2.026 / 3.281 ns | 0 |
+| `tt` | tt | 1.80 V | 27 C | 1.059 / 1.131 / 1.086 ns | 1.159 / 1.163 / 1.107 ns | 0.851 ns | 1.933 ns | 1.576 / 2.276 ns | 1.655 / 2.680 ns | 0 |
+| `ss` | ss | 1.62 V | -40 C | 1.549 / 1.682 / 1.597 ns | 1.708 / 1.713 / 1.624 ns | 1.122 ns | 2.835 ns | 2.303 / 3.315 ns | 2.406 / 3.886 ns | 0 |
+| `ff` | ff | 1.98 V | 100 C | 0.836 / 0.894 / 0.853 ns | 0.909 / 0.911 / 0.869 ns | 0.673 ns | 1.528 ns | 1.236 / 1.801 ns | 1.858 / 2.110 ns | 0 |
+| `sf` | sf | 1.62 V | -40 C | 1.288 / 1.379 / 1.315 ns | 1.411 / 1.412 / 1.344 ns | 0.962 ns | 2.536 ns | 1.998 / 2.957 ns | 2.091 / 3.526 ns | 0 |
+| `fs` | fs | 1.62 V | 100 C | 1.385 / 1.488 / 1.417 ns | 1.498 / 1.504 / 1.432 ns | 1.069 ns | 2.297 ns | 1.935 / 2.842 ns | 2.026 / 3.282 ns | 2 |
+
+At `fs` the run at the model's periods read two bits wrong: two reads of 0 (port 0 bit 0 and
+port 2 bit 15) rose to 0.362 and 0.324 V, against 20% of `vdd` (0.324 V). The period search
+reads only ones, so it does not see a read of 0 disturbed at its shortest period. The row
+stands open in `signoff/pending`, and at `fs` a period of at least the signed-off 5 ns is the
+safe one until the search covers it.
 
 The read periods were searched with a resolution of 0.047 ns and the write periods with
 0.05 to 0.10 ns, and each figure is the shortest period of its search that passed.
@@ -108,17 +114,19 @@ at the other points of the range.
 
 | item | limit | result | source |
 |---|---|---|---|
-| read access, `clk` to `dout` at 50% | at most 3.0 ns | 0.823 to 1.661 ns | CI, extracted core and strips |
-| `dout` pulse width, `clk` high 0.4 to 2.5 ns | 0.5 to 1.4 ns | 0.665 to 1.150 ns | CI, extracted core and strips |
-| `dout` pulse width at `ss` 100 C and `ff` -40 C | 0.5 to 1.4 ns | 0.569 to 1.302 ns | CI, extracted core and strips |
-| `dout` pulse width of the core alone, every process corner at 1.62 and 1.98 V and -40 and 100 C | 0.5 to 1.4 ns | 0.578 to 1.288 ns | CI, extracted core |
-| five reads of a stored 1 back to back at 5 ns, core alone, the same 20 points | 0.5 to 1.4 ns, within 10% of the first | 0.580 to 1.289 ns, within 0.09% | CI, extracted core |
-| first pulse after idle, 30 mismatch samples at `ss` 100 C and at `ff` -40 C | 0.5 to 1.4 ns | 0.573 to 1.310 ns | CI, extracted core |
-| reads at 300 MHz, wrong bits and read bitline at the next edge, every corner | 0, at least 90% | 0, 99.0% or more | CI, extracted core and strips (stretch, not signed off) |
-| power at 200 MHz, two reads and one write a cycle, `tt` | at most 5 mW | 3.97 mW | CI, extracted core and strips |
+| read access, `clk` to `dout` at 50%, ports 0, 1 and 2 | at most 3.0 ns | 0.829 to 1.682 ns | CI, extracted core and strips |
+| port 2's access as a share of the slower of ports 0 and 1 | at most 105% | 94.7 to 96.0% | CI, extracted core and strips |
+| `dout` pulse width, `clk` high 0.4 to 2.5 ns | 0.5 to 1.4 ns | 0.667 to 1.139 ns | CI, extracted core and strips |
+| `dout` pulse width at `ss` 100 C and `ff` -40 C | 0.5 to 1.4 ns | 0.564 to 1.308 ns | CI, extracted core and strips |
+| `dout` pulse width of the core alone, every process corner at 1.62 and 1.98 V and -40 and 100 C | 0.5 to 1.4 ns | 0.576 to 1.287 ns | CI, extracted core |
+| five reads of a stored 1 back to back at 5 ns, core alone, the same 20 points | 0.5 to 1.4 ns, within 10% of the first | 0.577 to 1.287 ns, within 0.09% | CI, extracted core |
+| first pulse after idle, 30 mismatch samples at `ss` 100 C and at `ff` -40 C | 0.5 to 1.4 ns | 0.569 to 1.316 ns | CI, extracted core |
+| reads at 300 MHz at `tt`, wrong bits and read bitline at the next edge | 0, at least 90% | 0, 99.6% | CI, extracted core and strips (stretch, not signed off) |
+| power at 200 MHz, two reads and one write a cycle, port 2 on a word of zeros, `tt` | at most 5 mW | 4.43 mW | CI, extracted core and strips |
+| power at 200 MHz, three reads of changing data and one write a cycle, `tt` | at most 5 mW | 5.45 mW | CI, extracted core and strips (stretch, missed) |
 | write margin, mean minus 3 sigma, `ss` | at least 200 mV | 521.6 mV | CI, schematic |
 | keeper droop over 20 ns, `ff` | at most 20% | 0.0081% | CI, schematic |
-| read bitline at the next edge, 200 MHz | at least 90% of `vdd` | 98.6% | CI, extracted core and strips |
+| read bitline at the next edge, 200 MHz | at least 90% of `vdd` | 97.3% | CI, extracted core and strips |
 | drawn core `rf_col4`, words 12 to 15 of one column with one read port | | 292.2 um2 | layout |
 | bit cell pitch, 14T cell | | 6.16 by 5.22 um | layout |
 
@@ -189,8 +197,8 @@ column. The `access` bench reads all ones, so there the neighbour falls together
 | 1 | 2.8% slower | 1.9 to 2.8% slower |
 | 2 | 1.9 to 2.5% slower | 1.7 to 2.8% slower |
 
-The specification allows 15%. These figures are from `signoff sim` runs of the model bench
-with the three-port macro. At `ff`, `sf` and `fs` the largest error was 9.6, 10.7 and 8.2% on
+The specification allows 15%. These figures are from the model bench in the CI run of
+077cc52, whose `signoff sim` runs before CI gave the same values. At `ff`, `sf` and `fs` the largest error was 9.6, 10.7 and 8.2% on
 port 0, 2.7, 3.6 and 1.1% on port 1 and 2.6, 3.9 and 1.6% on port 2.
 
 The periods come from the period bench (`model/period_bench.py`), which runs the row and
