@@ -198,7 +198,10 @@ disturbed at its shortest period. This is the first recorded attempt at this row
 ports, and it stays open until the search also covers a read of 0.
 
 Reads at 300 MHz are gated by no row at the corners other than `tt`, so they run as `make
-stretch` rather than in CI. @@STRETCH
+stretch` rather than in CI. `make stretch` on commit 7b2ff75 (whose netlists and decks are
+those of 077cc52), extracted core and strips, read every bit right at `ss`, `ff`, `sf` and
+`fs`, with the lowest read bitline at an edge at 98.3% (`ss`) and the lowest during a read of
+0 at 81.1% (`sf`). At `tt` CI gave 0 wrong bits and 99.6%.
 
 Each block's shortest bench and the model bench were run outside CI at the supply and
 temperature points that the five corners leave out, and the wire-dependent macro benches
