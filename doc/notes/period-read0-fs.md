@@ -8,9 +8,9 @@ read every bit right, and at the signed-off 5 ns period every corner did.
 
 The period search in `model/char_cycle.sp` reads a stored 1 in consecutive cycles and checks
 the pulses and the bitline's recovery, so it never sees a read of 0 that follows a read of 1
-at its period. At `fs` the NMOS are slow and the keeper PMOS fast, and the search lands within
-one resolution step (0.047 ns) of the bitline's recovery, where a read of 0 starts on a
-bitline that has not settled.
+at its period. No run has yet shown why the two reads of 0 rose. At `fs` the period found is
+within one resolution step (0.047 ns) of the window close plus the bitline's recovery, so a
+read of 0 that starts on a bitline not fully settled is the first case to look at.
 
 Not fixed yet. The row `model_periods` stands in `signoff/pending` with this figure. The fix
 is to let the search also read a 0 after a 1 and require its `dout` to stay below 20% of `vdd`,
