@@ -35,8 +35,8 @@ Every rising edge of `clk` starts all three read ports, since there is no read e
 
 The figures below were made by the CI run of commit 077cc52 (`.ci/run` on a clean clone with
 an empty HOME, which runs `make test`, so `signoff run` on `signoff/rf_col4.toml` and
-`signoff/regfile.toml`). The later commits of this revision change only documents, the plots
-and the model's timing files written from that run. In the macro benches the drawn core
+`signoff/regfile.toml`). The later commits of this revision change only documents, the plots,
+the model's timing files written from that run, and `signoff/pending`. In the macro benches the drawn core
 `rf_col4` in column 15 and the read port strip `rf_read` on every other read port are their
 extracted netlists (capacitance only), and every other block is its schematic with the
 extracted per-cell loads of the 14T bit cell. signoff labels these rows "met on the schematic"
@@ -168,7 +168,8 @@ if it is not.
 
 In that CI run `signoff/rf_col4.toml` ends in `SIGNOFF PASS`. `signoff/regfile.toml` ended in
 `SIGNOFF FAIL` on one project row, `model_periods`, which read two bits wrong at `fs` (below),
-and that row now stands in `signoff/pending`, so the configuration ends in `SIGNOFF OPEN`.
+and that row now stands in `signoff/pending`. With it there the configuration should end in
+`SIGNOFF OPEN`, but the whole sign-off has not been run again since.
 Every row of the specification holds on all three read ports at every corner, with the
 redrawn core extracted, and every planted fault is caught. Three items stay open in
 `signoff/pending`, which CI prints: `model_periods` at `fs`, the sign-off's cost (below), and
