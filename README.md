@@ -71,7 +71,7 @@ covers every corner, every value of the row's sweep and all three read ports.
 | core alone: first pulse after idle, 30 mismatch samples at `ss` 1.62 V 100 C, every sample and mean plus 3 sigma (project rows) | 0.5 to 1.4 ns | 1.259 to 1.316 ns, 1.333 ns | | extracted core | `first` |
 | core alone: first pulse after idle, 30 mismatch samples at `ff` 1.98 V -40 C, every sample and mean minus 3 sigma (project rows) | 0.5 to 1.4 ns | 0.569 to 0.597 ns, 0.562 ns | | extracted core | `first` |
 | model's read access against the transistor read path, every port | within 15% | 1.05 to 10.9% | `ss`, port 0 | model, extracted core and strips | `model` |
-| reads of a 1 on every read port at the model's `T_CYCLE` and port 1 writes at its `T_WPERIOD1`, wrong bits (project row) | 0 | 0 | | extracted core and strips | `periods` |
+| reads of a 1 on every read port at the model's `T_CYCLE` and port 1 writes at its `T_WPERIOD1`, wrong bits (project row) | 0 | 0 at `tt`, `ss`, `ff` and `sf`, 2 at `fs` (missed, pending) | `fs` | extracted core and strips | `periods` |
 | model over the whole array, failed checks | 0 | 0 | | model | `modeltb` |
 
 The model is slower than the transistors at every corner, most on port 0, because its column
