@@ -14,7 +14,10 @@ vbench vbench 0 {vdd}
 vss vss 0 0
 
 * core on read port 0, other wordlines, ports 1 and 2 and the write bitlines idle
-xcore vss vss vss vss vss vss vss vss vss vss vss vss rwl14 vss vss vss vss rwl15 vss vss
+xcore vss vss vss vss vss vss vss vss vss vss
++ vss vss rwl14 vss vss vss vss rwl15 vss vss
++ vss vss vss vss vss vss vss vss vss vdd vss vdd vss vdd vss vdd
++ so12_xcore sob12_xcore so13_xcore sob13_xcore so14_xcore sob14_xcore so15_xcore sob15_xcore
 + rbl0 vdd vdd vdd vdd vdd vdd win dout vdd vss rf_col4
 cload dout 0 20f
 

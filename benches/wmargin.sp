@@ -1,5 +1,5 @@
 wmargin write margin of rf_cell, low-side bitline swept down from vdd
-x1 wwl0 wwl1 rwl 0 0 wbl0 wblb0 vdd vdd vdd vdd vdd vdd 0 rf_cell
+x1 wwl0 wwl1 rwl 0 0 0 0 0 vdd so_x1 sob_x1 wbl0 wblb0 vdd vdd vdd vdd vdd vdd 0 rf_cell
 vdd vdd 0 {vdd}
 
 * port 0 on, port 1 and every read port off

@@ -48,7 +48,7 @@ cwin_ctl win 0 16f
 
 * selected word, one real cell
 * port 1 and every read port stay idle, read bitlines precharged
-xcell wl0 0 0 0 0 wbl wblb vdd 0 vdd vdd vdd vdd 0 rf_cell
+xcell wl0 0 0 0 0 0 0 0 vdd so_xcell sob_xcell wbl wblb vdd 0 vdd vdd vdd vdd 0 rf_cell
 
 * load the selected wordline with 15 cells and the wire of 16, 1.70 fF a cell as extracted
 cwl0_gate wl0 0 34.5f

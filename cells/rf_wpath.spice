@@ -23,8 +23,8 @@ cc_wbl1_wblb1  wbl1  wblb1 {cells*cell_wbl1_wblb1*wire_scale}
 * column slice, words 0 and 15 real
 * read wordlines at vss and read bitlines at vdd, as between reads in the macro
 .subckt rf_wpath_column wwl0_0 wwl1_0 wwl0_15 wwl1_15 wwin0 wwin1 wd0 wd1 vdd vss
-xw0  wwl0_0  wwl1_0  vss vss vss wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
-xw15 wwl0_15 wwl1_15 vss vss vss wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
+xw0  wwl0_0 wwl1_0 vss vss vss vss vss vss vdd so_xw0 sob_xw0 wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
+xw15 wwl0_15 wwl1_15 vss vss vss vss vss vss vdd so_xw15 sob_xw15 wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
 
 * words 1 to 14 as one off access device a write bitline, as in rf_sim
 xload_wbl0   wbl0   vss vss vss sky130_fd_pr__nfet_01v8 w=9.1 l=0.15 ad=2.639 as=0.1885 pd=26.32 ps=1.88
@@ -46,20 +46,22 @@ xwire wbl0 wblb0 wblb1 wbl1 vss rf_wpath_colwire cells=16
 .subckt rf_wpath_column15 wwl0_0 wwl0_1 wwl0_2 wwl0_3 wwl0_4 wwl0_5 wwl0_6 wwl0_7 wwl0_8 wwl0_9 wwl0_10 wwl0_11 wwl0_12 wwl0_13 wwl0_14 wwl0_15
 + wwl1_0 wwl1_1 wwl1_2 wwl1_3 wwl1_4 wwl1_5 wwl1_6 wwl1_7 wwl1_8 wwl1_9 wwl1_10 wwl1_11 wwl1_12 wwl1_13 wwl1_14 wwl1_15
 + wwin0 wwin1 wd0 wd1 vdd vss
-xw0 wwl0_0 wwl1_0 vss vss vss wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
-xw1 wwl0_1 wwl1_1 vss vss vss wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
-xw2 wwl0_2 wwl1_2 vss vss vss wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
-xw3 wwl0_3 wwl1_3 vss vss vss wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
-xw4 wwl0_4 wwl1_4 vss vss vss wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
-xw5 wwl0_5 wwl1_5 vss vss vss wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
-xw6 wwl0_6 wwl1_6 vss vss vss wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
-xw7 wwl0_7 wwl1_7 vss vss vss wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
-xw8 wwl0_8 wwl1_8 vss vss vss wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
-xw9 wwl0_9 wwl1_9 vss vss vss wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
-xw10 wwl0_10 wwl1_10 vss vss vss wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
-xw11 wwl0_11 wwl1_11 vss vss vss wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
+xw0 wwl0_0 wwl1_0 vss vss vss vss vss vss vdd so_xw0 sob_xw0 wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
+xw1 wwl0_1 wwl1_1 vss vss vss vss vss vss vdd so_xw1 sob_xw1 wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
+xw2 wwl0_2 wwl1_2 vss vss vss vss vss vss vdd so_xw2 sob_xw2 wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
+xw3 wwl0_3 wwl1_3 vss vss vss vss vss vss vdd so_xw3 sob_xw3 wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
+xw4 wwl0_4 wwl1_4 vss vss vss vss vss vss vdd so_xw4 sob_xw4 wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
+xw5 wwl0_5 wwl1_5 vss vss vss vss vss vss vdd so_xw5 sob_xw5 wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
+xw6 wwl0_6 wwl1_6 vss vss vss vss vss vss vdd so_xw6 sob_xw6 wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
+xw7 wwl0_7 wwl1_7 vss vss vss vss vss vss vdd so_xw7 sob_xw7 wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
+xw8 wwl0_8 wwl1_8 vss vss vss vss vss vss vdd so_xw8 sob_xw8 wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
+xw9 wwl0_9 wwl1_9 vss vss vss vss vss vss vdd so_xw9 sob_xw9 wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
+xw10 wwl0_10 wwl1_10 vss vss vss vss vss vss vdd so_xw10 sob_xw10 wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
+xw11 wwl0_11 wwl1_11 vss vss vss vss vss vss vdd so_xw11 sob_xw11 wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
 xcore wwl0_12 wwl1_12 vss vss vss wwl0_13 wwl1_13 vss vss vss
 + wwl0_14 wwl1_14 vss vss vss wwl0_15 wwl1_15 vss vss vss
++ vss vss vss vss vss vss vss vss vss vdd vss vdd vss vdd vss vdd
++ so12_xcore sob12_xcore so13_xcore sob13_xcore so14_xcore sob14_xcore so15_xcore sob15_xcore
 + vdd vdd vdd wbl0 wblb0 wbl1 wblb1 vss dout0 vdd vss rf_col4
 * the core's data-out route, without the bench's 20 fF
 cdout0 dout0 vss {10e-15*wire_scale}

@@ -79,22 +79,22 @@ xpre2_14 vdd win2 vdd vdd 0 rf_rbl
 xpre2_15 vdd win2 vdd vdd 0 rf_rbl
 
 * word 15, 16 cells storing 1 on precharged read bitlines, with its wire
-xw15_0  0 0 wl0_15 wl1_15 wl2_15 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_1  0 0 wl0_15 wl1_15 wl2_15 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_2  0 0 wl0_15 wl1_15 wl2_15 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_3  0 0 wl0_15 wl1_15 wl2_15 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_4  0 0 wl0_15 wl1_15 wl2_15 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_5  0 0 wl0_15 wl1_15 wl2_15 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_6  0 0 wl0_15 wl1_15 wl2_15 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_7  0 0 wl0_15 wl1_15 wl2_15 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_8  0 0 wl0_15 wl1_15 wl2_15 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_9  0 0 wl0_15 wl1_15 wl2_15 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_10 0 0 wl0_15 wl1_15 wl2_15 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_11 0 0 wl0_15 wl1_15 wl2_15 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_12 0 0 wl0_15 wl1_15 wl2_15 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_13 0 0 wl0_15 wl1_15 wl2_15 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_14 0 0 wl0_15 wl1_15 wl2_15 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_15 0 0 wl0_15 wl1_15 wl2_15 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_0  0 0 wl0_15 wl1_15 wl2_15 0 0 0 vdd so_xw15_0 sob_xw15_0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_1  0 0 wl0_15 wl1_15 wl2_15 0 0 0 vdd so_xw15_1 sob_xw15_1 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_2  0 0 wl0_15 wl1_15 wl2_15 0 0 0 vdd so_xw15_2 sob_xw15_2 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_3  0 0 wl0_15 wl1_15 wl2_15 0 0 0 vdd so_xw15_3 sob_xw15_3 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_4  0 0 wl0_15 wl1_15 wl2_15 0 0 0 vdd so_xw15_4 sob_xw15_4 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_5  0 0 wl0_15 wl1_15 wl2_15 0 0 0 vdd so_xw15_5 sob_xw15_5 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_6  0 0 wl0_15 wl1_15 wl2_15 0 0 0 vdd so_xw15_6 sob_xw15_6 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_7  0 0 wl0_15 wl1_15 wl2_15 0 0 0 vdd so_xw15_7 sob_xw15_7 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_8  0 0 wl0_15 wl1_15 wl2_15 0 0 0 vdd so_xw15_8 sob_xw15_8 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_9  0 0 wl0_15 wl1_15 wl2_15 0 0 0 vdd so_xw15_9 sob_xw15_9 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_10 0 0 wl0_15 wl1_15 wl2_15 0 0 0 vdd so_xw15_10 sob_xw15_10 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_11 0 0 wl0_15 wl1_15 wl2_15 0 0 0 vdd so_xw15_11 sob_xw15_11 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_12 0 0 wl0_15 wl1_15 wl2_15 0 0 0 vdd so_xw15_12 sob_xw15_12 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_13 0 0 wl0_15 wl1_15 wl2_15 0 0 0 vdd so_xw15_13 sob_xw15_13 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_14 0 0 wl0_15 wl1_15 wl2_15 0 0 0 vdd so_xw15_14 sob_xw15_14 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_15 0 0 wl0_15 wl1_15 wl2_15 0 0 0 vdd so_xw15_15 sob_xw15_15 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
 xrow15 0 0 wl0_15 wl1_15 wl2_15 0 rf_sim_rowwire cells=16
 
 * other words as wire and gate loads

@@ -89,39 +89,39 @@ xwire14 0 wbl0_14 wblb0_14 0 wblb1_14 wbl1_14 0 0 rf_sim_colwire cells=16
 xwire15 0 wbl0_15 wblb0_15 0 wblb1_15 wbl1_15 0 0 rf_sim_colwire cells=16
 
 * words 0 and 15, 16 cells each storing 1 on bitlines at vdd, with their wire
-xw0_0  wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_1  wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_2  wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_3  wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_4  wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_5  wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_6  wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_7  wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_8  wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_9  wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_10 wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_11 wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_12 wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_13 wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_14 wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw0_15 wl0_0 wl1_0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_0  wl0_0 wl1_0 0 0 0 0 0 0 vdd so_xw0_0 sob_xw0_0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_1  wl0_0 wl1_0 0 0 0 0 0 0 vdd so_xw0_1 sob_xw0_1 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_2  wl0_0 wl1_0 0 0 0 0 0 0 vdd so_xw0_2 sob_xw0_2 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_3  wl0_0 wl1_0 0 0 0 0 0 0 vdd so_xw0_3 sob_xw0_3 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_4  wl0_0 wl1_0 0 0 0 0 0 0 vdd so_xw0_4 sob_xw0_4 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_5  wl0_0 wl1_0 0 0 0 0 0 0 vdd so_xw0_5 sob_xw0_5 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_6  wl0_0 wl1_0 0 0 0 0 0 0 vdd so_xw0_6 sob_xw0_6 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_7  wl0_0 wl1_0 0 0 0 0 0 0 vdd so_xw0_7 sob_xw0_7 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_8  wl0_0 wl1_0 0 0 0 0 0 0 vdd so_xw0_8 sob_xw0_8 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_9  wl0_0 wl1_0 0 0 0 0 0 0 vdd so_xw0_9 sob_xw0_9 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_10 wl0_0 wl1_0 0 0 0 0 0 0 vdd so_xw0_10 sob_xw0_10 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_11 wl0_0 wl1_0 0 0 0 0 0 0 vdd so_xw0_11 sob_xw0_11 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_12 wl0_0 wl1_0 0 0 0 0 0 0 vdd so_xw0_12 sob_xw0_12 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_13 wl0_0 wl1_0 0 0 0 0 0 0 vdd so_xw0_13 sob_xw0_13 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_14 wl0_0 wl1_0 0 0 0 0 0 0 vdd so_xw0_14 sob_xw0_14 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw0_15 wl0_0 wl1_0 0 0 0 0 0 0 vdd so_xw0_15 sob_xw0_15 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
 xrow0  wl0_0 wl1_0 0 0 0 0 rf_sim_rowwire cells=16
-xw15_0  wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_1  wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_2  wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_3  wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_4  wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_5  wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_6  wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_7  wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_8  wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_9  wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_10 wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_11 wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_12 wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_13 wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_14 wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xw15_15 wl0_15 wl1_15 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_0  wl0_15 wl1_15 0 0 0 0 0 0 vdd so_xw15_0 sob_xw15_0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_1  wl0_15 wl1_15 0 0 0 0 0 0 vdd so_xw15_1 sob_xw15_1 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_2  wl0_15 wl1_15 0 0 0 0 0 0 vdd so_xw15_2 sob_xw15_2 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_3  wl0_15 wl1_15 0 0 0 0 0 0 vdd so_xw15_3 sob_xw15_3 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_4  wl0_15 wl1_15 0 0 0 0 0 0 vdd so_xw15_4 sob_xw15_4 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_5  wl0_15 wl1_15 0 0 0 0 0 0 vdd so_xw15_5 sob_xw15_5 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_6  wl0_15 wl1_15 0 0 0 0 0 0 vdd so_xw15_6 sob_xw15_6 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_7  wl0_15 wl1_15 0 0 0 0 0 0 vdd so_xw15_7 sob_xw15_7 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_8  wl0_15 wl1_15 0 0 0 0 0 0 vdd so_xw15_8 sob_xw15_8 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_9  wl0_15 wl1_15 0 0 0 0 0 0 vdd so_xw15_9 sob_xw15_9 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_10 wl0_15 wl1_15 0 0 0 0 0 0 vdd so_xw15_10 sob_xw15_10 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_11 wl0_15 wl1_15 0 0 0 0 0 0 vdd so_xw15_11 sob_xw15_11 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_12 wl0_15 wl1_15 0 0 0 0 0 0 vdd so_xw15_12 sob_xw15_12 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_13 wl0_15 wl1_15 0 0 0 0 0 0 vdd so_xw15_13 sob_xw15_13 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_14 wl0_15 wl1_15 0 0 0 0 0 0 vdd so_xw15_14 sob_xw15_14 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
+xw15_15 wl0_15 wl1_15 0 0 0 0 0 0 vdd so_xw15_15 sob_xw15_15 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
 xrow15 wl0_15 wl1_15 0 0 0 0 rf_sim_rowwire cells=16
 
 * other words as wire and gate loads

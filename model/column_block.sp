@@ -4,21 +4,24 @@
 xrow15 0 0 rwl0 rwl1 rwl2 0 rf_sim_rowload cells=15
 
 * words 0 to 11, idle
-xw0  0 0 0 0 0 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
-xw1  0 0 0 0 0 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
-xw2  0 0 0 0 0 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
-xw3  0 0 0 0 0 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
-xw4  0 0 0 0 0 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
-xw5  0 0 0 0 0 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
-xw6  0 0 0 0 0 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
-xw7  0 0 0 0 0 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
-xw8  0 0 0 0 0 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
-xw9  0 0 0 0 0 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
-xw10 0 0 0 0 0 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
-xw11 0 0 0 0 0 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
+xw0  0 0 0 0 0 0 0 0 vdd so_xw0 sob_xw0 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
+xw1  0 0 0 0 0 0 0 0 vdd so_xw1 sob_xw1 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
+xw2  0 0 0 0 0 0 0 0 vdd so_xw2 sob_xw2 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
+xw3  0 0 0 0 0 0 0 0 vdd so_xw3 sob_xw3 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
+xw4  0 0 0 0 0 0 0 0 vdd so_xw4 sob_xw4 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
+xw5  0 0 0 0 0 0 0 0 vdd so_xw5 sob_xw5 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
+xw6  0 0 0 0 0 0 0 0 vdd so_xw6 sob_xw6 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
+xw7  0 0 0 0 0 0 0 0 vdd so_xw7 sob_xw7 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
+xw8  0 0 0 0 0 0 0 0 vdd so_xw8 sob_xw8 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
+xw9  0 0 0 0 0 0 0 0 vdd so_xw9 sob_xw9 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
+xw10 0 0 0 0 0 0 0 0 vdd so_xw10 sob_xw10 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
+xw11 0 0 0 0 0 0 0 0 vdd so_xw11 sob_xw11 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
 
 * drawn core, words 12 to 15 with read port 0
-xcore 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl0 rwl1 rwl2
+xcore 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 rwl0 rwl1 rwl2
++ 0 0 0 0 0 0 0 0 0 vdd 0 vdd 0 vdd 0 vdd
++ so12_xcore sob12_xcore so13_xcore sob13_xcore so14_xcore sob14_xcore so15_xcore sob15_xcore
 + rbl0 rbl1 rbl2 wbl0 wblb0 wbl1 wblb1 win0 dout0 vdd 0 rf_col4
 
 * read port strips 1 and 2
