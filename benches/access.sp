@@ -19,6 +19,7 @@ xrf clk we0 we1 ra00 ra01 ra02 ra03 ra10 ra11 ra12 ra13 ra20 ra21 ra22 ra23 wa00
 + dout0_0 dout0_1 dout0_2 dout0_3 dout0_4 dout0_5 dout0_6 dout0_7 dout0_8 dout0_9 dout0_10 dout0_11 dout0_12 dout0_13 dout0_14 dout0_15
 + dout1_0 dout1_1 dout1_2 dout1_3 dout1_4 dout1_5 dout1_6 dout1_7 dout1_8 dout1_9 dout1_10 dout1_11 dout1_12 dout1_13 dout1_14 dout1_15
 + dout2_0 dout2_1 dout2_2 dout2_3 dout2_4 dout2_5 dout2_6 dout2_7 dout2_8 dout2_9 dout2_10 dout2_11 dout2_12 dout2_13 dout2_14 dout2_15
++ sca scb si so sxi sxib
 + supply 0 rf_sim
 cload0_0 dout0_0 0 20f
 cload0_1 dout0_1 0 20f
@@ -68,6 +69,7 @@ cload2_12 dout2_12 0 20f
 cload2_13 dout2_13 0 20f
 cload2_14 dout2_14 0 20f
 cload2_15 dout2_15 0 20f
+cload_so so 0 20f
 
 * inputs through kit inverters
 xdrv_clk src_clk 0 0 vbench vbench clk sky130_fd_sc_hd__inv_2
@@ -180,6 +182,16 @@ xdrv_wd1_14 src_wd1_14 0 0 vbench vbench wd1_14 sky130_fd_sc_hd__inv_1
 vsrc_wd1_14 src_wd1_14 0 pwl(0 {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+-0.3n+0+50p} 0)
 xdrv_wd1_15 src_wd1_15 0 0 vbench vbench wd1_15 sky130_fd_sc_hd__inv_1
 vsrc_wd1_15 src_wd1_15 0 pwl(0 {vdd} {tlead+2*tcyc+-0.3n+0} {vdd} {tlead+2*tcyc+-0.3n+0+50p} 0)
+xdrv_sca src_sca 0 0 vbench vbench sca sky130_fd_sc_hd__inv_1
+vsrc_sca src_sca 0 pwl(0 {vdd})
+xdrv_scb src_scb 0 0 vbench vbench scb sky130_fd_sc_hd__inv_1
+vsrc_scb src_scb 0 pwl(0 {vdd})
+xdrv_si src_si 0 0 vbench vbench si sky130_fd_sc_hd__inv_1
+vsrc_si src_si 0 pwl(0 {vdd})
+xdrv_sxi src_sxi 0 0 vbench vbench sxi sky130_fd_sc_hd__inv_1
+vsrc_sxi src_sxi 0 pwl(0 {vdd})
+xdrv_sxib src_sxib 0 0 vbench vbench sxib sky130_fd_sc_hd__inv_1
+vsrc_sxib src_sxib 0 pwl(0 0)
 
 * presets
 vpreset preset 0 pwl(0 1 10p 1 20p 0)
@@ -239,39 +251,86 @@ spreset49 xrf.xcol14.xread2.xstrip.xsense_p 0 preset 0 rf_preset
 spreset50 xrf.xcol15.xcore.xsense0_p 0 preset 0 rf_preset
 spreset51 xrf.xcol15.xread1.xstrip.xsense_p 0 preset 0 rf_preset
 spreset52 xrf.xcol15.xread2.xstrip.xsense_p 0 preset 0 rf_preset
+* scan latches
+spreset53 xrf.so0_0 0 preset 0 rf_preset
+spreset54 xrf.so0_1 0 preset 0 rf_preset
+spreset55 xrf.so0_2 0 preset 0 rf_preset
+spreset56 xrf.so0_3 0 preset 0 rf_preset
+spreset57 xrf.so0_4 0 preset 0 rf_preset
+spreset58 xrf.so0_5 0 preset 0 rf_preset
+spreset59 xrf.so0_6 0 preset 0 rf_preset
+spreset60 xrf.so0_7 0 preset 0 rf_preset
+spreset61 xrf.so0_8 0 preset 0 rf_preset
+spreset62 xrf.so0_9 0 preset 0 rf_preset
+spreset63 xrf.so0_10 0 preset 0 rf_preset
+spreset64 xrf.so0_11 0 preset 0 rf_preset
+spreset65 xrf.so0_12 0 preset 0 rf_preset
+spreset66 xrf.so0_13 0 preset 0 rf_preset
+spreset67 xrf.so0_14 0 preset 0 rf_preset
+spreset68 xrf.so0_15 0 preset 0 rf_preset
+spreset69 xrf.sol_1 0 preset 0 rf_preset
+spreset70 xrf.sol_2 0 preset 0 rf_preset
+spreset71 xrf.sol_3 0 preset 0 rf_preset
+spreset72 xrf.sol_4 0 preset 0 rf_preset
+spreset73 xrf.sol_5 0 preset 0 rf_preset
+spreset74 xrf.sol_6 0 preset 0 rf_preset
+spreset75 xrf.sol_7 0 preset 0 rf_preset
+spreset76 xrf.sol_8 0 preset 0 rf_preset
+spreset77 xrf.sol_9 0 preset 0 rf_preset
+spreset78 xrf.sol_10 0 preset 0 rf_preset
+spreset79 xrf.sol_11 0 preset 0 rf_preset
+spreset80 xrf.sol_12 0 preset 0 rf_preset
+spreset81 xrf.sol_13 0 preset 0 rf_preset
+spreset82 xrf.sol_14 0 preset 0 rf_preset
+spreset83 xrf.so15_0 0 preset 0 rf_preset
+spreset84 xrf.so15_1 0 preset 0 rf_preset
+spreset85 xrf.so15_2 0 preset 0 rf_preset
+spreset86 xrf.so15_3 0 preset 0 rf_preset
+spreset87 xrf.so15_4 0 preset 0 rf_preset
+spreset88 xrf.so15_5 0 preset 0 rf_preset
+spreset89 xrf.so15_6 0 preset 0 rf_preset
+spreset90 xrf.so15_7 0 preset 0 rf_preset
+spreset91 xrf.so15_8 0 preset 0 rf_preset
+spreset92 xrf.so15_9 0 preset 0 rf_preset
+spreset93 xrf.so15_10 0 preset 0 rf_preset
+spreset94 xrf.so15_11 0 preset 0 rf_preset
+spreset95 xrf.so15_12 0 preset 0 rf_preset
+spreset96 xrf.so15_13 0 preset 0 rf_preset
+spreset97 xrf.so15_14 0 preset 0 rf_preset
+spreset98 xrf.so15_15 0 preset 0 rf_preset
 * preloaded cells
-spreset53 xrf.xcol0.xw0.q 0 preset 0 rf_preset
-spreset54 xrf.xcol1.xw0.q 0 preset 0 rf_preset
-spreset55 xrf.xcol2.xw0.q 0 preset 0 rf_preset
-spreset56 xrf.xcol3.xw0.q 0 preset 0 rf_preset
-spreset57 xrf.xcol4.xw0.q 0 preset 0 rf_preset
-spreset58 xrf.xcol5.xw0.q 0 preset 0 rf_preset
-spreset59 xrf.xcol6.xw0.q 0 preset 0 rf_preset
-spreset60 xrf.xcol7.xw0.q 0 preset 0 rf_preset
-spreset61 xrf.xcol8.xw0.q 0 preset 0 rf_preset
-spreset62 xrf.xcol9.xw0.q 0 preset 0 rf_preset
-spreset63 xrf.xcol10.xw0.q 0 preset 0 rf_preset
-spreset64 xrf.xcol11.xw0.q 0 preset 0 rf_preset
-spreset65 xrf.xcol12.xw0.q 0 preset 0 rf_preset
-spreset66 xrf.xcol13.xw0.q 0 preset 0 rf_preset
-spreset67 xrf.xcol14.xw0.q 0 preset 0 rf_preset
-spreset68 xrf.xcol15.xw0.q 0 preset 0 rf_preset
-spreset69 xrf.xcol0.xw15.q 0 preset 0 rf_preset
-spreset70 xrf.xcol1.xw15.q 0 preset 0 rf_preset
-spreset71 xrf.xcol2.xw15.q 0 preset 0 rf_preset
-spreset72 xrf.xcol3.xw15.q 0 preset 0 rf_preset
-spreset73 xrf.xcol4.xw15.q 0 preset 0 rf_preset
-spreset74 xrf.xcol5.xw15.q 0 preset 0 rf_preset
-spreset75 xrf.xcol6.xw15.q 0 preset 0 rf_preset
-spreset76 xrf.xcol7.xw15.q 0 preset 0 rf_preset
-spreset77 xrf.xcol8.xw15.q 0 preset 0 rf_preset
-spreset78 xrf.xcol9.xw15.q 0 preset 0 rf_preset
-spreset79 xrf.xcol10.xw15.q 0 preset 0 rf_preset
-spreset80 xrf.xcol11.xw15.q 0 preset 0 rf_preset
-spreset81 xrf.xcol12.xw15.q 0 preset 0 rf_preset
-spreset82 xrf.xcol13.xw15.q 0 preset 0 rf_preset
-spreset83 xrf.xcol14.xw15.q 0 preset 0 rf_preset
-spreset84 xrf.xcol15.xcore.xw15_q 0 preset 0 rf_preset
+spreset99 xrf.xcol0.xw0.q 0 preset 0 rf_preset
+spreset100 xrf.xcol1.xw0.q 0 preset 0 rf_preset
+spreset101 xrf.xcol2.xw0.q 0 preset 0 rf_preset
+spreset102 xrf.xcol3.xw0.q 0 preset 0 rf_preset
+spreset103 xrf.xcol4.xw0.q 0 preset 0 rf_preset
+spreset104 xrf.xcol5.xw0.q 0 preset 0 rf_preset
+spreset105 xrf.xcol6.xw0.q 0 preset 0 rf_preset
+spreset106 xrf.xcol7.xw0.q 0 preset 0 rf_preset
+spreset107 xrf.xcol8.xw0.q 0 preset 0 rf_preset
+spreset108 xrf.xcol9.xw0.q 0 preset 0 rf_preset
+spreset109 xrf.xcol10.xw0.q 0 preset 0 rf_preset
+spreset110 xrf.xcol11.xw0.q 0 preset 0 rf_preset
+spreset111 xrf.xcol12.xw0.q 0 preset 0 rf_preset
+spreset112 xrf.xcol13.xw0.q 0 preset 0 rf_preset
+spreset113 xrf.xcol14.xw0.q 0 preset 0 rf_preset
+spreset114 xrf.xcol15.xw0.q 0 preset 0 rf_preset
+spreset115 xrf.xcol0.xw15.q 0 preset 0 rf_preset
+spreset116 xrf.xcol1.xw15.q 0 preset 0 rf_preset
+spreset117 xrf.xcol2.xw15.q 0 preset 0 rf_preset
+spreset118 xrf.xcol3.xw15.q 0 preset 0 rf_preset
+spreset119 xrf.xcol4.xw15.q 0 preset 0 rf_preset
+spreset120 xrf.xcol5.xw15.q 0 preset 0 rf_preset
+spreset121 xrf.xcol6.xw15.q 0 preset 0 rf_preset
+spreset122 xrf.xcol7.xw15.q 0 preset 0 rf_preset
+spreset123 xrf.xcol8.xw15.q 0 preset 0 rf_preset
+spreset124 xrf.xcol9.xw15.q 0 preset 0 rf_preset
+spreset125 xrf.xcol10.xw15.q 0 preset 0 rf_preset
+spreset126 xrf.xcol11.xw15.q 0 preset 0 rf_preset
+spreset127 xrf.xcol12.xw15.q 0 preset 0 rf_preset
+spreset128 xrf.xcol13.xw15.q 0 preset 0 rf_preset
+spreset129 xrf.xcol14.xw15.q 0 preset 0 rf_preset
+spreset130 xrf.xcol15.xcore.xw15_q 0 preset 0 rf_preset
 
 .tran 20p {tlead+4*tcyc+0.5n} 0 100p
 

@@ -49,6 +49,15 @@ def sense_net(column, port, net):
     return f"xrf.xcol{column}.xread{port}.xstrip.xsense_{net}"
 
 
+def scan_out_net(word, bit):
+    """The L2 node so of a real cell, named by the net it drives in the macro."""
+    if bit < REAL_COLUMN:
+        return f"xrf.so{word}_{bit}"
+    if word in REAL_WORDS:
+        return f"xrf.so{word}_{bit}"
+    return f"xrf.sol_{word}"
+
+
 def checkerboard(word):
     return sum(1 << bit for bit in range(BITS) if (word + bit) % 2 == 0)
 
@@ -217,7 +226,13 @@ class Bench:
             static(f"wa{port}", 4, address(port, True), port, True)
             static(f"wd{port}_", BITS, data(port), port, True)
             wiggle(f"wd{port}_", BITS, port)
+
+        # scan clocks low, and the scan inputs of cells whose predecessor is not simulated at 0
+        pins.update(self.scan_events())
         return pins
+
+    def scan_events(self):
+        return {"sca": (0, []), "scb": (0, []), "si": (0, []), "sxi": (0, []), "sxib": (1, [])}
 
     def pwl(self, initial, events):
         low, high = "0", "{vdd}"
@@ -277,6 +292,9 @@ class Bench:
             # the chopper loop also has a DC state at mid-supply
             for net in self.chopper_latches():
                 presets.append(("idle chopper latches", net, 0))
+            # L2 has a DC state at mid-supply that draws current in every real cell
+            for net in self.scan_latches():
+                presets.append(("scan latches", net, 0))
         if self.preload:
             for word, value in sorted(self.preload.items()):
                 for bit in real_bits(word):
@@ -315,16 +333,21 @@ class Bench:
         return (["clk", "we0", "we1"] + [f"ra{p}{b}" for p in READ_PORTS for b in range(4)]
                 + [f"wa{p}{b}" for p in WRITE_PORTS for b in range(4)]
                 + [f"wd{p}_{b}" for p in WRITE_PORTS for b in range(BITS)]
-                + [f"dout{p}_{b}" for p in READ_PORTS for b in range(BITS)])
+                + [f"dout{p}_{b}" for p in READ_PORTS for b in range(BITS)]
+                + ["sca", "scb", "si", "so", "sxi", "sxib"])
 
     def loads(self):
-        return [f"cload{p}_{b} dout{p}_{b} 0 20f" for p in READ_PORTS for b in range(BITS)]
+        return ([f"cload{p}_{b} dout{p}_{b} 0 20f" for p in READ_PORTS for b in range(BITS)]
+                + ["cload_so so 0 20f"])
 
     def window_latches(self):
         return ("xrf.xrpgen0", "xrf.xrpgen1", "xrf.xrpgen2", "xrf.xwctl.xpg0", "xrf.xwctl.xpg1")
 
     def chopper_latches(self):
         return [sense_net(column, port, "p") for column in range(BITS) for port in READ_PORTS]
+
+    def scan_latches(self):
+        return [scan_out_net(word, bit) for word in range(WORDS) for bit in real_bits(word)]
 
     def stop(self):
         return f"{{tlead+{len(self.cycles)}*tcyc+0.5n}}"
@@ -397,6 +420,9 @@ class BlockBench(Bench):
 
     def chopper_latches(self):
         return [sense_net(REAL_COLUMN, 0, "p")]
+
+    def scan_latches(self):
+        return []
 
     # expected contents
 
@@ -793,7 +819,101 @@ def startup():
 
 POWER_CYCLES = 12
 THREE_READ_CYCLES = 8
-BENCHES = [access, b2b, pulse, write, collide, power, pattern, startup]
+
+class ScanBench(Bench):
+    """A macro bench with a scan phase of idle cycles: a capture, then one shift a line of
+    its table, each clock 1 ns high with 0.5 ns between clocks."""
+
+    def __init__(self, name, title, cycles, scan_start, shifts, preload=None):
+        super().__init__(name, title, cycles, preload=preload)
+        self.scan_start = scan_start
+        self.shifts = shifts
+        needed = 1.5 + 3 * len(shifts)
+        idle = [k for k in range(scan_start, len(cycles)) if not cycles[k].clock]
+        if len(idle) * 5 < needed or idle[:1] != [scan_start]:
+            sys.exit(f"{name}: the scan phase needs {needed} ns of idle cycles from cycle {scan_start}")
+
+    def scan_time(self, offset_ns):
+        return self.time(self.scan_start, f"{offset_ns:g}n")
+
+    def sca_rise(self, shift):
+        return 1.5 + 3 * shift
+
+    def scan_events(self):
+        events = super().scan_events()
+        scb = [(self.scan_time(0), 1), (self.scan_time(1), 0)]
+        sca, si = [], []
+        for k, value in enumerate(self.shifts):
+            rise = self.sca_rise(k)
+            sca += [(self.scan_time(rise), 1), (self.scan_time(rise + 1), 0)]
+            scb += [(self.scan_time(rise + 1.5), 1), (self.scan_time(rise + 2.5), 0)]
+            # scan data moves in the middle of the gap before each sca pulse
+            si.append((self.scan_time(rise - 0.25), value))
+        events["sca"] = (0, sca)
+        events["scb"] = (0, scb)
+        events["si"] = (0, si)
+        return events
+
+    def scan_contents(self, memory):
+        """The words 0 and 15 after the scan phase, with every unsimulated scan input at 0."""
+        # after the shifts word 0 holds the scan data, first bit furthest along
+        count = len(self.shifts)
+        if count != BITS:
+            sys.exit(f"{self.name}: the macro scan bench shifts exactly one word")
+        word0 = sum(value << (BITS - 1 - k) for k, value in enumerate(self.shifts))
+        # word 15 takes the captured bit 15 of word 14 followed by zeros from sxi
+        word15 = ((memory[14] >> REAL_COLUMN) & 1) << (BITS - 1)
+        return {0: word0, 15: word15}
+
+    def reads(self):
+        memory = dict(self.preload) if self.preload else {}
+        for index, cycle in enumerate(self.cycles):
+            if index == self.scan_start:
+                self.captured = memory[15]
+                memory.update(self.scan_contents(memory))
+            written = [p.addr for p in cycle.write if p is not None and p.enable]
+            for port, word in enumerate(cycle.read):
+                if word is None or not cycle.clock:
+                    continue
+                if word in written:
+                    sys.exit(f"{self.name}: cycle {index} reads word {word} while writing it")
+                yield index, port, word, memory.get(word)
+            for port in (1, 0):
+                op = cycle.write[port]
+                if op is not None and op.enable:
+                    memory[op.addr] = op.data
+
+    def extra(self):
+        lines = ["* so before each scan clock A, bit 15 of word 15 first"]
+        for k in range(len(self.shifts)):
+            name = f"so{k}"
+            at = f"tl + {self.scan_start}*tc + {self.sca_rise(k) - 0.05:g}n"
+            lines.append(f"let ts = {at}")
+            lines.append(f"meas tran {name} find v(so) at=$&ts")
+            if (self.captured >> (BITS - 1 - k)) & 1:
+                lines.append(f"let errors = errors + ({name} lt vone)")
+            else:
+                lines.append(f"let errors = errors + ({name} gt vzero)")
+        lines += ["", "print errors"]
+        return lines
+
+    def extra_saves(self):
+        return ["so", "sca", "scb", "si"]
+
+
+def scan():
+    written = 0xA5C3
+    shifted = 0x3C5A
+    cycles = [Cycle(w1=Port(15, written), r0=0, r1=0, r2=0)]
+    cycles += [Cycle(clock=False) for _ in range(10)]
+    cycles += [Cycle(r0=0, r1=15, r2=0), Cycle(r0=15, r1=0, r2=15)]
+    shifts = [(shifted >> (BITS - 1 - k)) & 1 for k in range(BITS)]
+    preload = {0: 0, 15: 0}
+    preload.update(column_preload(lambda w: FULL if w % 2 == 0 else 0))
+    return ScanBench("scan", "scan: a word written, captured and shifted out while another is shifted in and read",
+                     cycles, scan_start=1, shifts=shifts, preload=preload)
+
+BENCHES = [access, b2b, pulse, write, collide, power, pattern, startup, scan]
 
 
 def main():

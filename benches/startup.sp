@@ -19,6 +19,7 @@ xrf clk we0 we1 ra00 ra01 ra02 ra03 ra10 ra11 ra12 ra13 ra20 ra21 ra22 ra23 wa00
 + dout0_0 dout0_1 dout0_2 dout0_3 dout0_4 dout0_5 dout0_6 dout0_7 dout0_8 dout0_9 dout0_10 dout0_11 dout0_12 dout0_13 dout0_14 dout0_15
 + dout1_0 dout1_1 dout1_2 dout1_3 dout1_4 dout1_5 dout1_6 dout1_7 dout1_8 dout1_9 dout1_10 dout1_11 dout1_12 dout1_13 dout1_14 dout1_15
 + dout2_0 dout2_1 dout2_2 dout2_3 dout2_4 dout2_5 dout2_6 dout2_7 dout2_8 dout2_9 dout2_10 dout2_11 dout2_12 dout2_13 dout2_14 dout2_15
++ sca scb si so sxi sxib
 + supply 0 rf_sim
 cload0_0 dout0_0 0 20f
 cload0_1 dout0_1 0 20f
@@ -68,6 +69,7 @@ cload2_12 dout2_12 0 20f
 cload2_13 dout2_13 0 20f
 cload2_14 dout2_14 0 20f
 cload2_15 dout2_15 0 20f
+cload_so so 0 20f
 
 * inputs through kit inverters
 xdrv_clk src_clk 0 0 vbench vbench clk sky130_fd_sc_hd__inv_2
@@ -180,6 +182,16 @@ xdrv_wd1_14 src_wd1_14 0 0 vbench vbench wd1_14 sky130_fd_sc_hd__inv_1
 vsrc_wd1_14 src_wd1_14 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
 xdrv_wd1_15 src_wd1_15 0 0 vbench vbench wd1_15 sky130_fd_sc_hd__inv_1
 vsrc_wd1_15 src_wd1_15 0 pwl(0 {vdd} {tlead+0*tcyc+-0.3n+0} {vdd} {tlead+0*tcyc+-0.3n+0+50p} 0 {tlead+3*tcyc+-0.3n+0} 0 {tlead+3*tcyc+-0.3n+0+50p} {vdd})
+xdrv_sca src_sca 0 0 vbench vbench sca sky130_fd_sc_hd__inv_1
+vsrc_sca src_sca 0 pwl(0 {vdd})
+xdrv_scb src_scb 0 0 vbench vbench scb sky130_fd_sc_hd__inv_1
+vsrc_scb src_scb 0 pwl(0 {vdd})
+xdrv_si src_si 0 0 vbench vbench si sky130_fd_sc_hd__inv_1
+vsrc_si src_si 0 pwl(0 {vdd})
+xdrv_sxi src_sxi 0 0 vbench vbench sxi sky130_fd_sc_hd__inv_1
+vsrc_sxi src_sxi 0 pwl(0 {vdd})
+xdrv_sxib src_sxib 0 0 vbench vbench sxib sky130_fd_sc_hd__inv_1
+vsrc_sxib src_sxib 0 pwl(0 0)
 
 .tran 20p {tlead+4*tcyc+0.5n} 0 1n
 

@@ -22,7 +22,9 @@ CYCLE = 5e-9
 PORTS = (["clk", "we0", "we1"] + [f"ra{p}{b}" for p in (0, 1, 2) for b in range(4)]
          + [f"wa{p}{b}" for p in (0, 1) for b in range(4)]
          + [f"wd{p}_{b}" for p in (0, 1) for b in range(mb.BITS)]
-         + [f"dout{p}_{b}" for p in (0, 1, 2) for b in range(mb.BITS)] + ["vdd", "vss"])
+         + [f"dout{p}_{b}" for p in (0, 1, 2) for b in range(mb.BITS)]
+         + ["sca", "scb", "si", "so", "sxi", "sxib", "vdd", "vss"])
+SCAN_PINS = ("sca", "scb", "si", "sxi", "sxib")
 
 
 def header():
@@ -350,7 +352,7 @@ class Schedule(unittest.TestCase):
                 self.assertIn(f"ra2{bit}", pins, bench.name)
         checked = 0
         for name, (initial, events) in pins.items():
-            if name in ("clk", "we0", "we1"):
+            if name in ("clk", "we0", "we1") or name in SCAN_PINS:
                 continue
             changes = set()
             level = initial
@@ -451,6 +453,9 @@ class Presets(unittest.TestCase):
                 for column in range(mb.BITS):
                     for port in mb.READ_PORTS:
                         expected[mb.sense_net(column, port, "p")] = "0"
+                for word in range(mb.WORDS):
+                    for bit in mb.real_bits(word):
+                        expected[mb.scan_out_net(word, bit)] = "0"
             for word, value in (bench.preload or {}).items():
                 for bit in mb.real_bits(word):
                     expected[mb.cell_net(word, bit, "q")] = "supply" if (value >> bit) & 1 else "0"

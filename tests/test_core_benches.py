@@ -16,6 +16,9 @@ VDD = 1.8
 LEAD = 2e-9
 CYCLE = 5e-9
 PORTS = " ".join([f"wwl0_{w} wwl1_{w} rwl0_{w} rwl1_{w} rwl2_{w}" for w in range(12, 16)]
+                 + [f"sca_{w} scb_{w}" for w in range(12, 16)]
+                 + [f"si_{w} sib_{w}" for w in range(12, 16)]
+                 + [f"so_{w} sob_{w}" for w in range(12, 16)]
                  + ["rbl0 rbl1 rbl2 wbl0 wblb0 wbl1 wblb1 win0 dout0 vdd vss"])
 
 
