@@ -40,6 +40,7 @@ module modeltb;
   real         fell [PORTS];
   bit          check_idle = 1;
   int          errors = 0;
+  int          checks = 0;
   int          reports = 0;
 
   function automatic real access(input int p);
@@ -92,6 +93,7 @@ module modeltb;
 
   task automatic check_value(input logic [15:0] value, input logic [15:0] want, input string what);
     int count;
+    checks++;
     count = wrong_bits(value, want);
     if (count)
       fail(count, $sformatf("%s, got %h, expected %h", what, value, want));
@@ -202,6 +204,7 @@ module modeltb;
   endfunction
 
   task automatic check_warnings(input int count, input bit warned, input string what);
+    checks++;
     if (warned && dut.warnings == count)
       fail(1, {what, ", no warning"});
     else if (!warned && dut.warnings != count)
@@ -252,6 +255,7 @@ module modeltb;
   endtask
 
   task automatic check_timing(input int p, input string what);
+    checks++;
     if (!(rose[p] > clk_edge && fell[p] > rose[p])) begin
       fail(1, $sformatf("%s, no pulse on dout%0d", what, p));
       return;
@@ -689,6 +693,7 @@ module modeltb;
     check_word(0, 16'h4d2e, "normal read with idle checks");
     section("pulse and timing rules");
 
+    $display("%0d checks", checks);
     $display("errors = %0d", errors);
     $finish(0);
   end
