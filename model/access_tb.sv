@@ -25,6 +25,10 @@ module access_tb;
   wire  [15:0] dout0;
   wire  [15:0] dout1;
   wire  [15:0] dout2;
+  logic        sca = 0;
+  logic        scb = 0;
+  logic        si = 0;
+  wire         so;
 
   // The reads are 5 ns apart and long after the writes, so the period and write rules keep
   // the model's defaults.

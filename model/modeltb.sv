@@ -13,6 +13,11 @@ module modeltb;
   localparam real SHORT     = 0.5;
   localparam real MARGIN    = 0.01;
   localparam real TOLERANCE = 0.001;
+  localparam real SCAN_MARGIN = 0.02;
+  localparam int  SEED_IN    = 1;
+  localparam int  SEED_WORDS = 2;
+  localparam int  SEED_OUT   = 3;
+  localparam int  SEED_RULES = 4;
   localparam int  REPORTS   = 20;
   localparam int  PORTS     = 3;
 
@@ -29,6 +34,10 @@ module modeltb;
   wire  [15:0] dout0;
   wire  [15:0] dout1;
   wire  [15:0] dout2;
+  logic        sca = 0;
+  logic        scb = 0;
+  logic        si = 0;
+  wire         so;
 
   rf16x16 dut (.*);
 
@@ -670,6 +679,377 @@ module modeltb;
     section("period and window rules");
   endtask
 
+  // Scan chain, stage 16 * word + bit
+  function automatic logic [255:0] expected_chain();
+    logic [255:0] chain;
+    for (int w = 0; w < 16; w++)
+      chain[16 * w +: 16] = expected[w];
+    return chain;
+  endfunction
+
+  function automatic void expect_chain(input logic [255:0] chain);
+    for (int w = 0; w < 16; w++)
+      expected[w] = chain[16 * w +: 16];
+  endfunction
+
+  function automatic logic [255:0] random_chain(input int seed);
+    logic [255:0] chain;
+    int state;
+    state = seed;
+    for (int k = 0; k < 8; k++)
+      chain[32 * k +: 32] = $random(state);
+    return chain;
+  endfunction
+
+  function automatic logic [255:0] shifted(input logic [255:0] chain, input logic data);
+    return {chain[254:0], data};
+  endfunction
+
+  function automatic string clock_name(input bit clock_b);
+    return clock_b ? "scb" : "sca";
+  endfunction
+
+  task automatic set_scan_clock(input bit clock_b, input logic value);
+    if (clock_b)
+      scb = value;
+    else
+      sca = value;
+  endtask
+
+  task automatic pulse(input bit clock_b, input real high);
+    set_scan_clock(clock_b, 1);
+    #(high) set_scan_clock(clock_b, 0);
+  endtask
+
+  // Shift one stage at the shortest pulses and gaps the model allows
+  task automatic shift(input logic data);
+    si = data;
+    #(dut.T_SCAN_GAP_MIN) pulse(0, dut.T_SCAN_HIGH_MIN);
+    #(dut.T_SCAN_GAP_MIN) pulse(1, dut.T_SCAN_HIGH_MIN);
+  endtask
+
+  task automatic capture();
+    #(dut.T_SCAN_GAP_MIN) pulse(1, dut.T_SCAN_HIGH_MIN);
+  endtask
+
+  // Sample so on both sides of T_SCAN_OUT from the rise of scb
+  task automatic sample_so(input real rise, output logic so_early, output logic so_late);
+    #(rise + dut.T_SCAN_OUT - SCAN_MARGIN) so_early = so;
+    #(2 * SCAN_MARGIN) so_late = so;
+  endtask
+
+  task automatic check_bit(input logic value, input logic want, input string what);
+    checks++;
+    if (value !== want)
+      fail(1, $sformatf("%s, got %b, expected %b", what, value, want));
+  endtask
+
+  task automatic check_so(input logic so_early, input logic so_late, input logic old, input logic want,
+                          input string what);
+    check_bit(so_early, old, $sformatf("%s, so %0.3f ns after scb", what, dut.T_SCAN_OUT - SCAN_MARGIN));
+    check_bit(so_late, want, $sformatf("%s, so %0.3f ns after scb", what, dut.T_SCAN_OUT + SCAN_MARGIN));
+  endtask
+
+  // Look at the L2 latches inside the model, which reach no pin but so
+  task automatic check_l2(input logic [255:0] want, input string what);
+    for (int w = 0; w < 16; w++)
+      check_value(dut.l2[w], want[16 * w +: 16], $sformatf("%s, L2 of word %0d", what, w));
+    check_bit(so, want[255], {what, ", so"});
+  endtask
+
+  // Write a chain into L1 through both write ports, then capture it into L2
+  task automatic prime(input logic [255:0] chain);
+    for (int w = 0; w < 16; w++)
+      write_word(w % 2, w, chain[16 * w +: 16]);
+    capture();
+    #(dut.T_SCAN_OUT + SCAN_MARGIN);
+  endtask
+
+  // Prime, then invert word 15 of L1 alone, so that a capture shows on so
+  task automatic prime_apart(input logic [255:0] chain, output logic [255:0] l1);
+    prime(chain);
+    write_word(0, 15, ~chain[255:240]);
+    l1 = expected_chain();
+  endtask
+
+  task automatic scan_in();
+    logic [255:0] chain;
+    int seen;
+    chain = random_chain(SEED_IN);
+    seen = dut.warnings;
+    for (int k = 255; k >= 0; k--)
+      shift(chain[k]);
+    #(dut.T_SCAN_GAP_MIN);
+    expect_chain(chain);
+    check_l2(chain, "256 shifts in");
+    read_all("256 bits shifted in");
+    check_warnings(seen, 0, "256 shifts in, then reads");
+    section("shift of 256 bits into the array");
+  endtask
+
+  task automatic scan_out();
+    logic [255:0] written;
+    logic [255:0] chain;
+    logic         so_early;
+    logic         so_late;
+    logic         old;
+    logic         want;
+    int           seen;
+    written = random_chain(SEED_WORDS);
+    chain = random_chain(SEED_OUT);
+    for (int w = 0; w < 16; w++)
+      write_word(w % 2, w, written[16 * w +: 16]);
+    old = so;
+    seen = dut.warnings;
+
+    // Capture the written words
+    fork
+      capture();
+      sample_so(dut.T_SCAN_GAP_MIN, so_early, so_late);
+    join
+    check_so(so_early, so_late, old, written[255], "capture");
+
+    // Shift them out while the second chain goes in
+    old = written[255];
+    for (int k = 1; k <= 256; k++) begin
+      fork
+        shift(chain[256 - k]);
+        sample_so(2 * dut.T_SCAN_GAP_MIN + dut.T_SCAN_HIGH_MIN, so_early, so_late);
+      join
+      want = k < 256 ? written[255 - k] : chain[255];
+      check_so(so_early, so_late, old, want, $sformatf("shift %0d out", k));
+      old = want;
+    end
+    #(dut.T_SCAN_GAP_MIN);
+    expect_chain(chain);
+    check_l2(chain, "256 shifts out");
+    read_all("second chain shifted in");
+    check_warnings(seen, 0, "capture, 256 shifts out, then reads");
+    section("capture and shift of every written bit out");
+  endtask
+
+  // Pulse one scan clock for the given time
+  task automatic scan_width(input bit clock_b, input real high, input bit good);
+    logic [255:0] base;
+    logic [255:0] l1;
+    string        what;
+    int           seen;
+    what = $sformatf("%s high %0.3f ns", clock_name(clock_b), high);
+    base = random_chain(SEED_RULES);
+    prime_apart(base, l1);
+    si = 1;
+    seen = dut.warnings;
+    #(dut.T_SCAN_GAP_MIN) pulse(clock_b, high);
+    #(dut.T_SCAN_OUT + SCAN_MARGIN);
+    check_warnings(seen, !good, what);
+    if (clock_b) begin
+      expect_chain(l1);
+      check_l2(good ? l1 : 'x, what);
+    end else begin
+      expect_chain(good ? shifted(base, 1) : 'x);
+      check_l2(base, what);
+    end
+    read_all(what);
+  endtask
+
+  // Pulse one scan clock, then the other the given gap after its fall
+  task automatic scan_gap(input bit b_first, input real gap, input bit good);
+    logic [255:0] base;
+    logic [255:0] l1;
+    string        what;
+    int           seen;
+    what = $sformatf("%s %0.3f ns after %s", clock_name(!b_first), gap, clock_name(b_first));
+    base = random_chain(SEED_RULES);
+    prime_apart(base, l1);
+    si = 1;
+    seen = dut.warnings;
+    #(dut.T_SCAN_GAP_MIN) pulse(b_first, dut.T_SCAN_HIGH_MIN);
+    #(gap) pulse(!b_first, dut.T_SCAN_HIGH_MIN);
+    #(dut.T_SCAN_OUT + SCAN_MARGIN);
+    check_warnings(seen, !good, what);
+    if (!good) begin
+      expect_chain('x);
+      check_l2('x, what);
+    end else if (b_first) begin
+      expect_chain(shifted(l1, 1));
+      check_l2(l1, what);
+    end else begin
+      expect_chain(shifted(base, 1));
+      check_l2(shifted(base, 1), what);
+    end
+    read_all(what);
+  endtask
+
+  // Raise the second clock the given time after the first, while the first is still high
+  task automatic scan_overlap(input bit b_first, input real delay);
+    logic [255:0] l1;
+    string        what;
+    int           seen;
+    what = $sformatf("%s rising %0.3f ns after %s", clock_name(!b_first), delay, clock_name(b_first));
+    prime_apart(random_chain(SEED_RULES), l1);
+    si = 1;
+    seen = dut.warnings;
+    fork
+      #(dut.T_SCAN_GAP_MIN) pulse(b_first, dut.T_SCAN_HIGH_MIN);
+      #(dut.T_SCAN_GAP_MIN + delay) pulse(!b_first, dut.T_SCAN_HIGH_MIN);
+    join
+    #(dut.T_SCAN_OUT + SCAN_MARGIN);
+    check_warnings(seen, 1, what);
+    expect_chain('x);
+    check_l2('x, what);
+    read_all(what);
+  endtask
+
+  // Read word 15 with a scan pulse starting the given time after the clk edge
+  task automatic scan_read(input bit clock_b, input real offset);
+    logic [255:0] base;
+    logic [255:0] l1;
+    logic [255:0] loaded;
+    bit           spoiled;
+    string        what;
+    int           seen;
+    what = $sformatf("read with %s rising %0.3f ns after clk", clock_name(clock_b), offset);
+    base = random_chain(SEED_RULES);
+    prime_apart(base, l1);
+    loaded = clock_b ? l1 : shifted(base, 1);
+    si = 1;
+    set_reads(15);
+    seen = dut.warnings;
+    fork
+      cycle();
+      #(SETTLE + offset) pulse(clock_b, dut.T_SCAN_HIGH_MIN);
+    join
+    spoiled = 0;
+    for (int p = 0; p < PORTS; p++)
+      if (offset + dut.T_SCAN_HIGH_MIN < 0)
+        check_read(p, loaded[255:240], what);
+      else if (offset > access(p))
+        check_read(p, l1[255:240], what);
+      else begin
+        check_read(p, 'x, what);
+        spoiled = 1;
+      end
+    check_warnings(seen, spoiled, what);
+    check_word(15, loaded[255:240], {what, ", read again"});
+  endtask
+
+  // Write word 5 through one port with a scan pulse starting the given time after the we edge
+  task automatic scan_write(input int port, input bit clock_b, input real offset);
+    logic [255:0] base;
+    logic [255:0] l1;
+    logic [255:0] l2;
+    logic [15:0]  data;
+    bit           ahead;
+    bit           good;
+    string        what;
+    int           seen;
+    what = $sformatf("write through port %0d with %s rising %0.3f ns after we%0d",
+                     port, clock_name(clock_b), offset, port);
+    ahead = offset + dut.T_SCAN_HIGH_MIN < 0;
+    good = ahead || offset > write_time(port);
+    base = random_chain(SEED_RULES);
+    prime_apart(base, l1);
+    data = ~l1[95:80];
+    set_address(port, 5);
+    set_data(port, data);
+    si = 1;
+    seen = dut.warnings;
+    fork
+      #(SETTLE) enable_pulse(port, CLK_HIGH);
+      #(SETTLE + offset) pulse(clock_b, dut.T_SCAN_HIGH_MIN);
+    join
+    #(SETTLE + write_time(port));
+    check_warnings(seen, !good, what);
+
+    // Work out the latches that the pulse and the write leave
+    if (clock_b) begin
+      l2 = l1;
+      l1[95:80] = good ? data : 'x;
+      if (!ahead)
+        l2 = l1;
+    end else begin
+      l2 = base;
+      l1 = good ? shifted(base, 1) : 'x;
+      if (ahead)
+        l1[95:80] = data;
+    end
+    expect_chain(l1);
+    check_l2(l2, what);
+    read_all(what);
+  endtask
+
+  // Change si the given time after the rise of sca, last in its time step if asked
+  task automatic scan_data_move(input real offset, input bit good, input bit last = 0);
+    logic [255:0] base;
+    string        what;
+    int           seen;
+    what = $sformatf("si changing %0.3f ns after sca rises", offset);
+    if (last)
+      what = {what, ", last in its time step"};
+    base = random_chain(SEED_RULES);
+    prime(base);
+    si = 0;
+    seen = dut.warnings;
+    fork
+      #(SETTLE) pulse(0, dut.T_SCAN_HIGH_MIN);
+      begin
+        #(SETTLE + offset);
+        // Let the edge of sca in the same step go first
+        if (last)
+          #0;
+        si = 1;
+      end
+    join
+    #(SETTLE);
+    check_warnings(seen, !good, what);
+    expect_chain(shifted(base, !good ? 1'bx : offset < 0 ? 1'b1 : 1'b0));
+    check_l2(base, what);
+    read_all(what);
+  endtask
+
+  // Check each scan rule just inside and just outside its bound
+  task automatic scan_rules();
+    for (int clock_b = 0; clock_b < 2; clock_b++) begin
+      scan_width(clock_b, dut.T_SCAN_HIGH_MIN, 1);
+      scan_width(clock_b, dut.T_SCAN_HIGH_MIN - SCAN_MARGIN, 0);
+      scan_gap(clock_b, dut.T_SCAN_GAP_MIN, 1);
+      scan_gap(clock_b, dut.T_SCAN_GAP_MIN - SCAN_MARGIN, 0);
+      scan_overlap(clock_b, dut.T_SCAN_HIGH_MIN / 2);
+      scan_overlap(clock_b, 0.0);
+    end
+    section("scan clock width, gap and overlap");
+
+    scan_data_move(-SCAN_MARGIN, 1);
+    scan_data_move(0.0, 0);
+    scan_data_move(dut.T_SCAN_HIGH_MIN / 2, 0);
+    scan_data_move(dut.T_SCAN_HIGH_MIN, 0);
+    scan_data_move(dut.T_SCAN_HIGH_MIN, 0, 1);
+    scan_data_move(dut.T_SCAN_HIGH_MIN + SCAN_MARGIN, 1);
+    section("si against sca");
+
+    for (int clock_b = 0; clock_b < 2; clock_b++) begin
+      scan_read(clock_b, -(dut.T_SCAN_HIGH_MIN + SCAN_MARGIN));
+      scan_read(clock_b, -(dut.T_SCAN_HIGH_MIN - SCAN_MARGIN));
+      scan_read(clock_b, -dut.T_SCAN_HIGH_MIN / 2);
+      for (int p = 0; p < PORTS; p++) begin
+        scan_read(clock_b, access(p) - SCAN_MARGIN);
+        scan_read(clock_b, access(p) + SCAN_MARGIN);
+      end
+    end
+    section("reads against scan clocks");
+
+    for (int port = 0; port < 2; port++)
+      for (int clock_b = 0; clock_b < 2; clock_b++) begin
+        scan_write(port, clock_b, -(dut.T_SCAN_HIGH_MIN + SCAN_MARGIN));
+        scan_write(port, clock_b, -(dut.T_SCAN_HIGH_MIN - SCAN_MARGIN));
+        scan_write(port, clock_b, -dut.T_SCAN_HIGH_MIN / 2);
+        scan_write(port, clock_b, write_time(port) - SCAN_MARGIN);
+        scan_write(port, clock_b, write_time(port));
+        scan_write(port, clock_b, write_time(port) + SCAN_MARGIN);
+      end
+    section("writes against scan clocks");
+  endtask
+
   initial begin
     power_up();
 
@@ -692,6 +1072,10 @@ module modeltb;
     check_idle = 1;
     check_word(0, 16'h4d2e, "normal read with idle checks");
     section("pulse and timing rules");
+
+    scan_in();
+    scan_out();
+    scan_rules();
 
     $display("%0d checks", checks);
     $display("errors = %0d", errors);

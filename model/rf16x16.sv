@@ -20,7 +20,12 @@ module rf16x16 #(
   parameter real T_CLK_HIGH_MIN = 0.4,
   parameter real T_CLK_HIGH_MAX = 2.5,
   parameter real T_WE_MIN       = 0.4,
-  parameter real T_WE_MAX       = 3.0
+  parameter real T_WE_MAX       = 3.0,
+
+  // scan rules, T_SCAN_OUT not yet characterised
+  parameter real T_SCAN_OUT      = 0.6,
+  parameter real T_SCAN_HIGH_MIN = 1.0,
+  parameter real T_SCAN_GAP_MIN  = 0.5
 ) (
   input  logic        clk,
   input  logic [3:0]  ra0,
@@ -34,7 +39,11 @@ module rf16x16 #(
   input  logic [3:0]  wa0,
   input  logic [3:0]  wa1,
   input  logic [15:0] wd0,
-  input  logic [15:0] wd1
+  input  logic [15:0] wd1,
+  input  logic        sca,
+  input  logic        scb,
+  input  logic        si,
+  output logic        so
 );
 
   localparam real LONG_AGO  = -1.0e9;
@@ -51,15 +60,34 @@ module rf16x16 #(
   real         write_start [2][16];
   int          warnings = 0;
 
+  // L1 is the stored word in cells, and each cell's L2 stands beside it
+  logic [15:0] l2 [16];
+  bit          sca_high;
+  bit          scb_high;
+  bit          sca_spoiled;
+  bit          scb_spoiled;
+  logic [15:0] scb_spoiled_words;
+  real         sca_rise;
+  real         sca_fall;
+  real         scb_rise;
+  real         scb_fall;
+  real         si_change;
+
   assign dout0 = dout[0];
   assign dout1 = dout[1];
   assign dout2 = dout[2];
 
-  initial
+  initial begin
     for (int w = 0; w < 16; w++) begin
       write_start[0][w] = LONG_AGO;
       write_start[1][w] = LONG_AGO;
     end
+    sca_rise = LONG_AGO;
+    sca_fall = LONG_AGO;
+    scb_rise = LONG_AGO;
+    scb_fall = LONG_AGO;
+    si_change = LONG_AGO;
+  end
 
   // Compare spans with half a time step of slack, because real time differences carry rounding errors
   function automatic bit below(input real span, input real limit);
@@ -86,6 +114,15 @@ module rf16x16 #(
     if ($countones(words) == 1)
       return {"word ", list};
     return {"words ", list};
+  endfunction
+
+  // Tell whether a scan clock was high at the given time or since
+  function automatic bit sca_since(input real start);
+    return sca_high || !below(sca_fall, start);
+  endfunction
+
+  function automatic bit scb_since(input real start);
+    return scb_high || !below(scb_fall, start);
   endfunction
 
   // Read ports, all three started by every clk edge
@@ -125,6 +162,11 @@ module rf16x16 #(
                                               input logic [3:0] address);
       if (number != reads || read_spoiled)
         return 'x;
+      // A scan pulse anywhere from the edge to the data spoils the read
+      if (sca_since(clk_edge) || scb_since(clk_edge)) begin
+        warn("sca or scb high between clk and the data, data X");
+        return 'x;
+      end
       if (at_most(clk_edge - write_start[0][address], T_WRITE0)
           || at_most(clk_edge - write_start[1][address], T_WRITE1)) begin
         warn($sformatf("word %0d written during the read, data X", address));
@@ -251,7 +293,7 @@ module rf16x16 #(
                                input logic [15:0] data);
       #(T_WRITE);
       if (!overruled(address, we_edge))
-        cells[address] = data;
+        cells[address] = sca_since(we_edge) || scb_since(we_edge) ? 'x : data;
       completed = number;
       -> write_done;
     endtask
@@ -310,6 +352,7 @@ module rf16x16 #(
                        p, $realtime - data_change, p, T_SETUP, word_list(word_mask(write_address))));
         spoiled |= word_mask(write_address);
       end
+      scan_collision(word_mask(write_address));
 
       fork
         write_cycle(writes, write_edge, write_address, wd[p]);
@@ -365,5 +408,162 @@ module rf16x16 #(
       data_change = $realtime;
     end
   end
+
+  // Scan chain
+  // Stage 16 * word + bit. Each latch is transparent while its clock is high, so the model copies
+  // at the rise and again at the fall, and a spoiled pulse leaves X at its fall. A scan clock
+  // counts as high whenever it is not 0, so an unknown clock is taken as a pulse.
+  function automatic void scan_warn(input string rule);
+    warnings++;
+    $display("Warning: %0.3f ns, rf16x16 scan, %s", $realtime, rule);
+  endfunction
+
+  // Load every L1 from the L2 before it, the first from si
+  function automatic void load_l1(input logic data);
+    for (int w = 0; w < 16; w++)
+      cells[w] = {l2[w][14:0], w == 0 ? data : l2[w - 1][15]};
+  endfunction
+
+  function automatic void capture_l2();
+    for (int w = 0; w < 16; w++)
+      l2[w] = scb_spoiled_words[w] ? 'x : cells[w];
+  endfunction
+
+  function automatic void spoil_l1();
+    for (int w = 0; w < 16; w++)
+      cells[w] = 'x;
+  endfunction
+
+  function automatic void spoil_l2();
+    for (int w = 0; w < 16; w++)
+      l2[w] = 'x;
+  endfunction
+
+  // Race the whole chain when both clocks are high or too close
+  function automatic void race(input string rule);
+    scan_warn({rule, ", every L1 and L2 X"});
+    sca_spoiled = 1;
+    scb_spoiled = 1;
+    spoil_l1();
+    spoil_l2();
+  endfunction
+
+  // Words whose write window is open now
+  function automatic logic [15:0] open_writes();
+    logic [15:0] words;
+    for (int w = 0; w < 16; w++)
+      words[w] = at_most($realtime - write_start[0][w], T_WRITE0)
+                 || at_most($realtime - write_start[1][w], T_WRITE1);
+    return words;
+  endfunction
+
+  // Spoil the latches that a write window and a scan pulse both reach
+  // A write under sca fights the load of every L1, so every L1 goes X. Under scb the written
+  // word's L1 and L2 go X. The write itself lands X in write_cycle, whichever started first.
+  function automatic void scan_collision(input logic [15:0] words);
+    if (words == '0)
+      return;
+    if (sca_since($realtime)) begin
+      scan_warn($sformatf("write of %s with sca high, every L1 X", word_list(words)));
+      sca_spoiled = 1;
+      spoil_l1();
+    end
+    if (scb_since($realtime)) begin
+      scan_warn($sformatf("write of %s with scb high, its L1 and L2 X", word_list(words)));
+      scb_spoiled_words |= words;
+      for (int w = 0; w < 16; w++)
+        if (words[w]) begin
+          cells[w] = 'x;
+          l2[w] = 'x;
+        end
+    end
+  endfunction
+
+  // Start a load
+  always @(sca)
+    if (sca !== 1'b0 && !sca_high) begin
+      sca_high = 1;
+      sca_rise = $realtime;
+      sca_spoiled = 0;
+      if (scb_high)
+        race("sca rose with scb high");
+      else if (below($realtime - scb_fall, T_SCAN_GAP_MIN))
+        race($sformatf("sca rose %0.3f ns after scb fell, T_SCAN_GAP_MIN %0.3f ns",
+                       $realtime - scb_fall, T_SCAN_GAP_MIN));
+      if (!sca_spoiled)
+        load_l1(si);
+      scan_collision(open_writes());
+    end
+
+  // End a load
+  // si must hold from the rise of sca to its fall, because no setup to the fall is characterised.
+  always @(sca)
+    if (sca === 1'b0 && sca_high) begin
+      logic data;
+      sca_high = 0;
+      sca_fall = $realtime;
+      data = si;
+      if (below($realtime - sca_rise, T_SCAN_HIGH_MIN)) begin
+        scan_warn($sformatf("sca high %0.3f ns below T_SCAN_HIGH_MIN %0.3f ns, every L1 X",
+                            $realtime - sca_rise, T_SCAN_HIGH_MIN));
+        sca_spoiled = 1;
+      end
+      if (!below(si_change, sca_rise)) begin
+        scan_warn("si changed with sca high, L1 of stage 0 X");
+        data = 'x;
+      end
+      if (sca_spoiled)
+        spoil_l1();
+      else
+        load_l1(data);
+    end
+
+  // Check si against the fall of sca in the same time step
+  always @(si) begin
+    si_change = $realtime;
+    if (!sca_high && at_most($realtime - sca_fall, 0.0)) begin
+      scan_warn("si changed as sca fell, L1 of stage 0 X");
+      cells[0][0] = 'x;
+    end
+  end
+
+  // Start a capture
+  always @(scb)
+    if (scb !== 1'b0 && !scb_high) begin
+      scb_high = 1;
+      scb_rise = $realtime;
+      scb_spoiled = 0;
+      scb_spoiled_words = '0;
+      if (sca_high)
+        race("scb rose with sca high");
+      else if (below($realtime - sca_fall, T_SCAN_GAP_MIN))
+        race($sformatf("scb rose %0.3f ns after sca fell, T_SCAN_GAP_MIN %0.3f ns",
+                       $realtime - sca_fall, T_SCAN_GAP_MIN));
+      if (!scb_spoiled)
+        capture_l2();
+      scan_collision(open_writes());
+    end
+
+  // End a capture
+  always @(scb)
+    if (scb === 1'b0 && scb_high) begin
+      scb_high = 0;
+      scb_fall = $realtime;
+      if (below($realtime - scb_rise, T_SCAN_HIGH_MIN)) begin
+        scan_warn($sformatf("scb high %0.3f ns below T_SCAN_HIGH_MIN %0.3f ns, every L2 X",
+                            $realtime - scb_rise, T_SCAN_HIGH_MIN));
+        scb_spoiled = 1;
+      end
+      if (scb_spoiled)
+        spoil_l2();
+      else
+        capture_l2();
+    end
+
+  // Drive so from the last L2
+  wire last_l2 = l2[15][15];
+
+  always @(last_l2)
+    so <= #(T_SCAN_OUT) last_l2;
 
 endmodule
