@@ -78,7 +78,9 @@ cc_next rbl1_left rbl0 {16*cell_next*wire_scale}
 .ends
 
 * column 15, every word real, words 12 to 15 and read port 0 drawn
-.subckt rf_sim_column15 wwl0_0 wwl0_1 wwl0_2 wwl0_3 wwl0_4 wwl0_5 wwl0_6 wwl0_7 wwl0_8 wwl0_9 wwl0_10 wwl0_11 wwl0_12 wwl0_13 wwl0_14 wwl0_15
+* The supplies come first, because ngspice reads every node from the 100th of an instance
+* line as an expression and would take vdd for the parameter.
+.subckt rf_sim_column15 vdd vss wwl0_0 wwl0_1 wwl0_2 wwl0_3 wwl0_4 wwl0_5 wwl0_6 wwl0_7 wwl0_8 wwl0_9 wwl0_10 wwl0_11 wwl0_12 wwl0_13 wwl0_14 wwl0_15
 + wwl1_0 wwl1_1 wwl1_2 wwl1_3 wwl1_4 wwl1_5 wwl1_6 wwl1_7 wwl1_8 wwl1_9 wwl1_10 wwl1_11 wwl1_12 wwl1_13 wwl1_14 wwl1_15
 + rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15
 + rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15
@@ -87,7 +89,7 @@ cc_next rbl1_left rbl0 {16*cell_next*wire_scale}
 + scb_0 scb_1 scb_2 scb_3 scb_4 scb_5 scb_6 scb_7 scb_8 scb_9 scb_10 scb_11 scb_12 scb_13 scb_14 scb_15
 + si_0 sib_0 si_1 sib_1 si_2 sib_2 si_3 sib_3 si_4 sib_4 si_5 sib_5 si_6 sib_6 si_7 sib_7 si_8 sib_8 si_9 sib_9 si_10 sib_10 si_11 sib_11 si_12 sib_12 si_13 sib_13 si_14 sib_14 si_15 sib_15
 + so_0 sob_0 so_1 sob_1 so_2 sob_2 so_3 sob_3 so_4 sob_4 so_5 sob_5 so_6 sob_6 so_7 sob_7 so_8 sob_8 so_9 sob_9 so_10 sob_10 so_11 sob_11 so_12 sob_12 so_13 sob_13 so_14 sob_14 so_15 sob_15
-+ rwin0 rwin1 rwin2 wwin0 wwin1 wd0 wd1 dout0 dout1 dout2 rbl1_left vdd vss
++ rwin0 rwin1 rwin2 wwin0 wwin1 wd0 wd1 dout0 dout1 dout2 rbl1_left
 xw0 wwl0_0 wwl1_0 rwl0_0 rwl1_0 rwl2_0 sca_0 scb_0 si_0 sib_0 so_0 sob_0 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd vss rf_cell
 xw1 wwl0_1 wwl1_1 rwl0_1 rwl1_1 rwl2_1 sca_1 scb_1 si_1 sib_1 so_1 sob_1 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd vss rf_cell
 xw2 wwl0_2 wwl1_2 rwl0_2 rwl1_2 rwl2_2 sca_2 scb_2 si_2 sib_2 so_2 sob_2 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd vss rf_cell
@@ -306,7 +308,7 @@ xcol13 wwl0_0 wwl1_0 rwl0_0 rwl1_0 rwl2_0 wwl0_15 wwl1_15 rwl0_15 rwl1_15 rwl2_1
 xcol14 wwl0_0 wwl1_0 rwl0_0 rwl1_0 rwl2_0 wwl0_15 wwl1_15 rwl0_15 rwl1_15 rwl2_15
 + sca_0 scb_0 sca_15 scb_15 so0_13 sob0_13 so0_14 sob0_14 so15_13 sob15_13 so15_14 sob15_14
 + rwin0 rwin1 rwin2 wwin0 wwin1 wd0_14 wd1_14 dout0_14 dout1_14 dout2_14 rbl1_13 rbl1_14 vdd vss rf_sim_column
-xcol15 wwl0_0 wwl0_1 wwl0_2 wwl0_3 wwl0_4 wwl0_5 wwl0_6 wwl0_7 wwl0_8 wwl0_9 wwl0_10 wwl0_11 wwl0_12 wwl0_13 wwl0_14 wwl0_15
+xcol15 vdd vss wwl0_0 wwl0_1 wwl0_2 wwl0_3 wwl0_4 wwl0_5 wwl0_6 wwl0_7 wwl0_8 wwl0_9 wwl0_10 wwl0_11 wwl0_12 wwl0_13 wwl0_14 wwl0_15
 + wwl1_0 wwl1_1 wwl1_2 wwl1_3 wwl1_4 wwl1_5 wwl1_6 wwl1_7 wwl1_8 wwl1_9 wwl1_10 wwl1_11 wwl1_12 wwl1_13 wwl1_14 wwl1_15
 + rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15
 + rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15
@@ -315,5 +317,5 @@ xcol15 wwl0_0 wwl0_1 wwl0_2 wwl0_3 wwl0_4 wwl0_5 wwl0_6 wwl0_7 wwl0_8 wwl0_9 wwl
 + scb_0 scb_1 scb_2 scb_3 scb_4 scb_5 scb_6 scb_7 scb_8 scb_9 scb_10 scb_11 scb_12 scb_13 scb_14 scb_15
 + so0_14 sob0_14 sxi sxib sxi sxib sxi sxib sxi sxib sxi sxib sxi sxib sxi sxib sxi sxib sxi sxib sxi sxib sxi sxib sxi sxib sxi sxib sxi sxib so15_14 sob15_14
 + so0_15 sob0_15 sol_1 sobl_1 sol_2 sobl_2 sol_3 sobl_3 sol_4 sobl_4 sol_5 sobl_5 sol_6 sobl_6 sol_7 sobl_7 sol_8 sobl_8 sol_9 sobl_9 sol_10 sobl_10 sol_11 sobl_11 sol_12 sobl_12 sol_13 sobl_13 sol_14 sobl_14 so15_15 sob15_15
-+ rwin0 rwin1 rwin2 wwin0 wwin1 wd0_15 wd1_15 dout0_15 dout1_15 dout2_15 rbl1_14 vdd vss rf_sim_column15
++ rwin0 rwin1 rwin2 wwin0 wwin1 wd0_15 wd1_15 dout0_15 dout1_15 dout2_15 rbl1_14 rf_sim_column15
 .ends

@@ -43,9 +43,9 @@ xwire wbl0 wblb0 wblb1 wbl1 vss rf_wpath_colwire cells=16
 * column 15, every word real, words 12 to 15 drawn
 * The core's read wordlines and read window sit at vss and its read bitlines at vdd, so its
 * sense stage idles as between reads in the macro.
-.subckt rf_wpath_column15 wwl0_0 wwl0_1 wwl0_2 wwl0_3 wwl0_4 wwl0_5 wwl0_6 wwl0_7 wwl0_8 wwl0_9 wwl0_10 wwl0_11 wwl0_12 wwl0_13 wwl0_14 wwl0_15
+.subckt rf_wpath_column15 vdd vss wwl0_0 wwl0_1 wwl0_2 wwl0_3 wwl0_4 wwl0_5 wwl0_6 wwl0_7 wwl0_8 wwl0_9 wwl0_10 wwl0_11 wwl0_12 wwl0_13 wwl0_14 wwl0_15
 + wwl1_0 wwl1_1 wwl1_2 wwl1_3 wwl1_4 wwl1_5 wwl1_6 wwl1_7 wwl1_8 wwl1_9 wwl1_10 wwl1_11 wwl1_12 wwl1_13 wwl1_14 wwl1_15
-+ wwin0 wwin1 wd0 wd1 vdd vss
++ wwin0 wwin1 wd0 wd1
 xw0 wwl0_0 wwl1_0 vss vss vss vss vss vss vdd so_xw0 sob_xw0 wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
 xw1 wwl0_1 wwl1_1 vss vss vss vss vss vss vdd so_xw1 sob_xw1 wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
 xw2 wwl0_2 wwl1_2 vss vss vss vss vss vss vdd so_xw2 sob_xw2 wbl0 wblb0 wbl1 wblb1 vdd vdd vdd vdd vss rf_cell
@@ -133,7 +133,7 @@ xcol11 wwl0_0 wwl1_0 wwl0_15 wwl1_15 wwin0 wwin1 wd0_11 wd1_11 vdd vss rf_wpath_
 xcol12 wwl0_0 wwl1_0 wwl0_15 wwl1_15 wwin0 wwin1 wd0_12 wd1_12 vdd vss rf_wpath_column
 xcol13 wwl0_0 wwl1_0 wwl0_15 wwl1_15 wwin0 wwin1 wd0_13 wd1_13 vdd vss rf_wpath_column
 xcol14 wwl0_0 wwl1_0 wwl0_15 wwl1_15 wwin0 wwin1 wd0_14 wd1_14 vdd vss rf_wpath_column
-xcol15 wwl0_0 wwl0_1 wwl0_2 wwl0_3 wwl0_4 wwl0_5 wwl0_6 wwl0_7 wwl0_8 wwl0_9 wwl0_10 wwl0_11 wwl0_12 wwl0_13 wwl0_14 wwl0_15
+xcol15 vdd vss wwl0_0 wwl0_1 wwl0_2 wwl0_3 wwl0_4 wwl0_5 wwl0_6 wwl0_7 wwl0_8 wwl0_9 wwl0_10 wwl0_11 wwl0_12 wwl0_13 wwl0_14 wwl0_15
 + wwl1_0 wwl1_1 wwl1_2 wwl1_3 wwl1_4 wwl1_5 wwl1_6 wwl1_7 wwl1_8 wwl1_9 wwl1_10 wwl1_11 wwl1_12 wwl1_13 wwl1_14 wwl1_15
-+ wwin0 wwin1 wd0_15 wd1_15 vdd vss rf_wpath_column15
++ wwin0 wwin1 wd0_15 wd1_15 rf_wpath_column15
 .ends

@@ -14,6 +14,11 @@ READ_SIDE = re.compile(r"xread\d|xload_rbl\d|cg_rbl\d|cc_next|crbl1_edge|c_rwl\d
 READ_SUBCIRCUITS = {"rf_sim_read"}
 READ_NET = re.compile(r"rwl|rbl|rwin|dout|ra\d|clk$")
 
+# the scan chain is left out too, its clocks low and its data inputs at a fixed level
+SCAN_SIDE = re.compile(r"xscpin|xscdrv\d+|xscedge\d+|cwire_sc[ab]_g|cload_sib?e_\d+|cwire_sib?e_15"
+                       r"|c_sc[ab]|cgate_sc[ab]")
+SCAN_NET = re.compile(r"(sca|scb|si|sib|so|sob|sie|sibe|sol|sobl|sxi|sxib)\d*(_\d+)?$")
+
 
 def statements(text):
     """Lines of a netlist with continuations joined and comments dropped."""
@@ -59,13 +64,24 @@ def split(fields):
 
 
 def tie(node):
-    """What the block connects where the macro has a read net: read wordlines and windows
-    at vss, read bitlines at vdd. Data-out routes stay local."""
+    """What the block connects where the macro has a read or scan net: read wordlines, windows,
+    scan clocks and true scan inputs at vss, read bitlines and complement scan inputs at vdd.
+    Data-out routes and L2 outputs stay local, given as None."""
     if re.match(r"rwl\d|rwin\d", node):
         return "vss"
     if node.startswith("rbl"):
         return "vdd"
+    if SCAN_NET.match(node):
+        if re.match(r"sc[ab]|si\d|si_|sie|sxi$", node):
+            return "vss"
+        if re.match(r"sib|sxib", node):
+            return "vdd"
+        return None
     return node
+
+
+def same(block_node, tied):
+    return tied is None or block_node == tied
 
 
 def counterpart(name):
@@ -94,13 +110,13 @@ class InStep(unittest.TestCase):
             self.assertIsNotNone(block, f"{counterpart(name)} is missing")
 
             # ports: the macro's less its read nets
-            expected = [p for p in macro["ports"] if not READ_NET.match(p)]
+            expected = [p for p in macro["ports"] if not READ_NET.match(p) and not SCAN_NET.match(p)]
             self.assertEqual(block["ports"], expected, name)
 
             extra = set(block["elements"]) - set(macro["elements"])
             self.assertFalse(extra, f"{counterpart(name)} has elements the macro lacks: {extra}")
             for element, fields in macro["elements"].items():
-                if READ_SIDE.fullmatch(element):
+                if READ_SIDE.fullmatch(element) or SCAN_SIDE.fullmatch(element):
                     self.assertNotIn(element, block["elements"], f"{name} {element}")
                     left += 1
                     continue
@@ -124,9 +140,11 @@ class InStep(unittest.TestCase):
             self.assertEqual(len(block_nodes), len(block_ports), where)
             by_port = dict(zip(macro_ports, macro_nodes))
             for port, node in zip(block_ports, block_nodes):
-                self.assertEqual(node, tie(by_port[port]), f"{where} port {port}")
+                self.assertTrue(same(node, tie(by_port[port])), f"{where} port {port}")
         else:
-            self.assertEqual(block_nodes, [tie(node) for node in macro_nodes], where)
+            self.assertEqual(len(block_nodes), len(macro_nodes), where)
+            for node, macro_node in zip(block_nodes, macro_nodes):
+                self.assertTrue(same(node, tie(macro_node)), f"{where} node {macro_node}")
 
     def test_every_read_net_of_a_real_cell_is_tied(self):
         cells = {}
@@ -134,11 +152,12 @@ class InStep(unittest.TestCase):
             for element, fields in block["elements"].items():
                 nodes, model, _ = split(fields)
                 if model == "rf_cell":
-                    # rwl0 rwl1 rwl2 and rbl0 rbl1 rbl2 among the cell's ports
+                    # rwl0 rwl1 rwl2, sca scb si sib and rbl0 rbl1 rbl2 among the cell's ports
                     self.assertEqual(nodes[2:5], ["vss"] * 3, f"{name} {element}")
-                    self.assertEqual(nodes[9:12], ["vdd"] * 3, f"{name} {element}")
+                    self.assertEqual(nodes[5:9], ["vss", "vss", "vss", "vdd"], f"{name} {element}")
+                    self.assertEqual(nodes[15:18], ["vdd"] * 3, f"{name} {element}")
                     cells[name] = cells.get(name, 0) + 1
-        print(f"hand cells with their read lines tied: {cells}")
+        print(f"hand cells with their read and scan lines tied: {cells}")
         self.assertEqual(cells, {"rf_wpath_column": 2, "rf_wpath_column15": 12})
 
     def test_no_read_block_is_left(self):
