@@ -95,24 +95,24 @@ xw15_12 0 0 wl0_15 wl1_15 wl2_15 0 0 0 vdd so_xw15_12 sob_xw15_12 vdd vdd vdd vd
 xw15_13 0 0 wl0_15 wl1_15 wl2_15 0 0 0 vdd so_xw15_13 sob_xw15_13 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
 xw15_14 0 0 wl0_15 wl1_15 wl2_15 0 0 0 vdd so_xw15_14 sob_xw15_14 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
 xw15_15 0 0 wl0_15 wl1_15 wl2_15 0 0 0 vdd so_xw15_15 sob_xw15_15 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xrow15 0 0 wl0_15 wl1_15 wl2_15 0 rf_sim_rowwire cells=16
+xrow15 0 0 wl0_15 wl1_15 wl2_15 0 0 0 rf_sim_rowwire cells=16
 
 * other words as wire and gate loads
-xrow0  0 0 wl0_0  wl1_0  wl2_0  0 rf_sim_rowload cells=16
-xrow1  0 0 wl0_1  wl1_1  wl2_1  0 rf_sim_rowload cells=16
-xrow2  0 0 wl0_2  wl1_2  wl2_2  0 rf_sim_rowload cells=16
-xrow3  0 0 wl0_3  wl1_3  wl2_3  0 rf_sim_rowload cells=16
-xrow4  0 0 wl0_4  wl1_4  wl2_4  0 rf_sim_rowload cells=16
-xrow5  0 0 wl0_5  wl1_5  wl2_5  0 rf_sim_rowload cells=16
-xrow6  0 0 wl0_6  wl1_6  wl2_6  0 rf_sim_rowload cells=16
-xrow7  0 0 wl0_7  wl1_7  wl2_7  0 rf_sim_rowload cells=16
-xrow8  0 0 wl0_8  wl1_8  wl2_8  0 rf_sim_rowload cells=16
-xrow9  0 0 wl0_9  wl1_9  wl2_9  0 rf_sim_rowload cells=16
-xrow10 0 0 wl0_10 wl1_10 wl2_10 0 rf_sim_rowload cells=16
-xrow11 0 0 wl0_11 wl1_11 wl2_11 0 rf_sim_rowload cells=16
-xrow12 0 0 wl0_12 wl1_12 wl2_12 0 rf_sim_rowload cells=16
-xrow13 0 0 wl0_13 wl1_13 wl2_13 0 rf_sim_rowload cells=16
-xrow14 0 0 wl0_14 wl1_14 wl2_14 0 rf_sim_rowload cells=16
+xrow0 0 0 wl0_0 wl1_0 wl2_0 0 0 0 rf_sim_rowload cells=16
+xrow1 0 0 wl0_1 wl1_1 wl2_1 0 0 0 rf_sim_rowload cells=16
+xrow2 0 0 wl0_2 wl1_2 wl2_2 0 0 0 rf_sim_rowload cells=16
+xrow3 0 0 wl0_3 wl1_3 wl2_3 0 0 0 rf_sim_rowload cells=16
+xrow4 0 0 wl0_4 wl1_4 wl2_4 0 0 0 rf_sim_rowload cells=16
+xrow5 0 0 wl0_5 wl1_5 wl2_5 0 0 0 rf_sim_rowload cells=16
+xrow6 0 0 wl0_6 wl1_6 wl2_6 0 0 0 rf_sim_rowload cells=16
+xrow7 0 0 wl0_7 wl1_7 wl2_7 0 0 0 rf_sim_rowload cells=16
+xrow8 0 0 wl0_8 wl1_8 wl2_8 0 0 0 rf_sim_rowload cells=16
+xrow9 0 0 wl0_9 wl1_9 wl2_9 0 0 0 rf_sim_rowload cells=16
+xrow10 0 0 wl0_10 wl1_10 wl2_10 0 0 0 rf_sim_rowload cells=16
+xrow11 0 0 wl0_11 wl1_11 wl2_11 0 0 0 rf_sim_rowload cells=16
+xrow12 0 0 wl0_12 wl1_12 wl2_12 0 0 0 rf_sim_rowload cells=16
+xrow13 0 0 wl0_13 wl1_13 wl2_13 0 0 0 rf_sim_rowload cells=16
+xrow14 0 0 wl0_14 wl1_14 wl2_14 0 0 0 rf_sim_rowload cells=16
 
 * idle window latches and stored ones
 .ic v(xpgen0.winq)=0 v(xpgen0.holdb)={vdd} v(xpgen0.setb)={vdd} v(xpgen0.arm)={vdd}

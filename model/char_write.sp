@@ -105,7 +105,7 @@ xw0_12 wl0_0 wl1_0 0 0 0 0 0 0 vdd so_xw0_12 sob_xw0_12 vdd vdd vdd vdd vdd vdd 
 xw0_13 wl0_0 wl1_0 0 0 0 0 0 0 vdd so_xw0_13 sob_xw0_13 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
 xw0_14 wl0_0 wl1_0 0 0 0 0 0 0 vdd so_xw0_14 sob_xw0_14 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
 xw0_15 wl0_0 wl1_0 0 0 0 0 0 0 vdd so_xw0_15 sob_xw0_15 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xrow0  wl0_0 wl1_0 0 0 0 0 rf_sim_rowwire cells=16
+xrow0 wl0_0 wl1_0 0 0 0 0 0 0 rf_sim_rowwire cells=16
 xw15_0  wl0_15 wl1_15 0 0 0 0 0 0 vdd so_xw15_0 sob_xw15_0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
 xw15_1  wl0_15 wl1_15 0 0 0 0 0 0 vdd so_xw15_1 sob_xw15_1 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
 xw15_2  wl0_15 wl1_15 0 0 0 0 0 0 vdd so_xw15_2 sob_xw15_2 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
@@ -122,23 +122,23 @@ xw15_12 wl0_15 wl1_15 0 0 0 0 0 0 vdd so_xw15_12 sob_xw15_12 vdd vdd vdd vdd vdd
 xw15_13 wl0_15 wl1_15 0 0 0 0 0 0 vdd so_xw15_13 sob_xw15_13 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
 xw15_14 wl0_15 wl1_15 0 0 0 0 0 0 vdd so_xw15_14 sob_xw15_14 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
 xw15_15 wl0_15 wl1_15 0 0 0 0 0 0 vdd so_xw15_15 sob_xw15_15 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
-xrow15 wl0_15 wl1_15 0 0 0 0 rf_sim_rowwire cells=16
+xrow15 wl0_15 wl1_15 0 0 0 0 0 0 rf_sim_rowwire cells=16
 
 * other words as wire and gate loads
-xrow1  wl0_1 wl1_1 0 0 0 0 rf_sim_rowload cells=16
-xrow2  wl0_2 wl1_2 0 0 0 0 rf_sim_rowload cells=16
-xrow3  wl0_3 wl1_3 0 0 0 0 rf_sim_rowload cells=16
-xrow4  wl0_4 wl1_4 0 0 0 0 rf_sim_rowload cells=16
-xrow5  wl0_5 wl1_5 0 0 0 0 rf_sim_rowload cells=16
-xrow6  wl0_6 wl1_6 0 0 0 0 rf_sim_rowload cells=16
-xrow7  wl0_7 wl1_7 0 0 0 0 rf_sim_rowload cells=16
-xrow8  wl0_8 wl1_8 0 0 0 0 rf_sim_rowload cells=16
-xrow9  wl0_9 wl1_9 0 0 0 0 rf_sim_rowload cells=16
-xrow10 wl0_10 wl1_10 0 0 0 0 rf_sim_rowload cells=16
-xrow11 wl0_11 wl1_11 0 0 0 0 rf_sim_rowload cells=16
-xrow12 wl0_12 wl1_12 0 0 0 0 rf_sim_rowload cells=16
-xrow13 wl0_13 wl1_13 0 0 0 0 rf_sim_rowload cells=16
-xrow14 wl0_14 wl1_14 0 0 0 0 rf_sim_rowload cells=16
+xrow1 wl0_1 wl1_1 0 0 0 0 0 0 rf_sim_rowload cells=16
+xrow2 wl0_2 wl1_2 0 0 0 0 0 0 rf_sim_rowload cells=16
+xrow3 wl0_3 wl1_3 0 0 0 0 0 0 rf_sim_rowload cells=16
+xrow4 wl0_4 wl1_4 0 0 0 0 0 0 rf_sim_rowload cells=16
+xrow5 wl0_5 wl1_5 0 0 0 0 0 0 rf_sim_rowload cells=16
+xrow6 wl0_6 wl1_6 0 0 0 0 0 0 rf_sim_rowload cells=16
+xrow7 wl0_7 wl1_7 0 0 0 0 0 0 rf_sim_rowload cells=16
+xrow8 wl0_8 wl1_8 0 0 0 0 0 0 rf_sim_rowload cells=16
+xrow9 wl0_9 wl1_9 0 0 0 0 0 0 rf_sim_rowload cells=16
+xrow10 wl0_10 wl1_10 0 0 0 0 0 0 rf_sim_rowload cells=16
+xrow11 wl0_11 wl1_11 0 0 0 0 0 0 rf_sim_rowload cells=16
+xrow12 wl0_12 wl1_12 0 0 0 0 0 0 rf_sim_rowload cells=16
+xrow13 wl0_13 wl1_13 0 0 0 0 0 0 rf_sim_rowload cells=16
+xrow14 wl0_14 wl1_14 0 0 0 0 0 0 rf_sim_rowload cells=16
 
 * idle window latches and stored ones
 .ic v(xwctl.xpg0.winq)=0 v(xwctl.xpg0.holdb)={vdd} v(xwctl.xpg0.setb)={vdd} v(xwctl.xpg0.arm)={vdd}
