@@ -1,7 +1,7 @@
 * column 15 of the three read ports, word 15 storing 1
 
 * the 15 cells of word 15 outside column 15 stand as their gate and wire loads
-xrow15 0 0 rwl0 rwl1 rwl2 0 rf_sim_rowload cells=15
+xrow15 0 0 rwl0 rwl1 rwl2 0 0 0 rf_sim_rowload cells=15
 
 * words 0 to 11, idle
 xw0  0 0 0 0 0 0 0 0 vdd so_xw0 sob_xw0 wbl0 wblb0 wbl1 wblb1 rbl0 rbl1 rbl2 vdd 0 rf_cell
