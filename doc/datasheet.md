@@ -18,6 +18,9 @@ the width of the enable pulse.
 | `we0`, `we1` | input | Write enables. The rising edge starts that port's write. |
 | `wa0[3:0]`, `wa1[3:0]` | input | Write addresses. |
 | `wd0[15:0]`, `wd1[15:0]` | input | Write data. |
+| `sca`, `scb` | input | Scan clocks A and B. Low in normal operation. |
+| `si` | input | Scan data in. |
+| `so` | output | Scan data out, driving 20 fF. |
 | `vdd`, `vss` | supply | One supply, 1.62 to 1.98 V. |
 
 ## Operation
@@ -49,6 +52,32 @@ writes normally.
 A read of a word that is written in the same cycle is undefined. The cell contents are
 unknown after power-up, there is no reset, and every read port comes up idle with its
 `dout` lines low.
+
+## Scan
+
+Every cell is a stage of a level-sensitive scan design (LSSD) shift register. The cell's
+storage pair is its L1 latch, which reads return and writes set, and each cell has an L2
+latch beside it. While `scb` is high every L2 takes its own L1 (a capture). While `sca` is
+high every L1 takes the L2 of the stage before it, and the first stage takes `si`. `so`
+shows the L2 of the last stage. A shift is a pulse of `sca` followed by a pulse of `scb`.
+
+Stage `16 * word + bit` follows stage `16 * word + bit - 1`, so the chain runs from bit 0 to
+bit 15 of word 0, then from bit 0 of word 1, up to bit 15 of word 15. To load the array you
+shift in 256 bits, the bit for bit 15 of word 15 first. To read it out you capture with a
+pulse of `scb` alone, so that `so` shows bit 15 of word 15, and 255 more shifts bring out
+bit 14 of word 15 and so on down to bit 0 of word 0. A capture leaves every stored word as
+it was. A shift rewrites every word.
+
+| rule | min | unit |
+|---|---|---|
+| `sca`, `scb` high time | 1.0 | ns |
+| fall of one scan clock to the rise of the other | 0.5 | ns |
+| `si` stable, from before the rise of `sca` to after its fall | | |
+| `sca` and `scb` low from a `clk` edge until that read's data, and through every write window | | |
+
+`sca` and `scb` must never be high together. In the cell the capture and the scan write are
+NMOS stacks against the latches' pull-ups, with no clock of their own, so an overlap races
+the whole chain. The timed model gives X and a warning for every broken rule (section below).
 
 ## Timing rules
 
