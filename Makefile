@@ -23,13 +23,15 @@ all: pattern
 pattern: benches extract
 	signoff sim signoff/regfile.toml pattern --corner $(CORNER)
 
-# Write the macro benches
+# Write the macro benches and the scan word bench
 benches:
 	$(PYTHON) benches/make_benches.py
+	$(PYTHON) benches/make_scan.py
 
 # Check the committed benches against their writer
 check-benches:
 	$(PYTHON) benches/make_benches.py --check
+	$(PYTHON) benches/make_scan.py --check
 
 # Draw the core and its bit cell
 layout: build/gds/rf_col4.gds

@@ -1,11 +1,19 @@
 * rf_scedge scan step from bit 15 of one word to bit 0 of the next
 .subckt rf_scedge so sob si sib vdd vss
 
-* drive the crossing from the last cell's L2
-* The L2 latch sees one gate on each node. Each output runs back across the array, about
-* 100 um and 30 fF, to two 0.84 um gates, and settles well inside the 0.5 ns clock gap.
-xsi_p  si  sob vdd vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xsi_n  si  sob vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xsib_p sib so  vdd vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xsib_n sib so  vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* buffer each L2 node with a minimum stage
+* L2 pulls up through weak devices, so its nodes see no more than 0.84 um of gate here. The
+* weak pull-up also sets a low switching point for the slow rising edge.
+xs1_p   son  so  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_n   son  so  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsb1_p  sobn sob vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsb1_n  sobn sob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* drive the crossing
+* Each output runs back across the array, about 100 um and 30 fF, to one 0.84 um gate, and
+* settles well before the next scan clock A.
+xsi_p   si   son  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsi_n   si   son  vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsib_p  sib  sobn vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsib_n  sib  sobn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
