@@ -24,6 +24,7 @@ FIRST_EDGE = 100
 SAMPLE_BEFORE = 50
 # the delay trigger looks for scan clock B from inside the gap before it
 TRIGGER_BEFORE = 100
+# 50 ps steps read the so delay 10 ps late against 10 ps steps, for half the time
 TMAX = "50p"
 
 # loads in fF
@@ -122,7 +123,7 @@ class Schedule:
 # schedule
 
 def parse_time(text, where):
-    match = re.fullmatch(r"(\d+(?:\.\d+)?)([fpnu])", text)
+    match = re.fullmatch(r"(-?\d+(?:\.\d+)?)([fpnu])", text)
     if not match:
         raise ScheduleError(f"{where}: '{text}' is not a time such as 1n or 50p")
     value = float(match.group(1)) * UNITS[match.group(2)]
@@ -186,7 +187,7 @@ def parse(text, name="schedule"):
 
     # hold every pulse to the scan clock rules
     if timing["gap"] <= 0:
-        raise ScheduleError(f"{name}: scan clocks A and B overlap (gap {timing['gap']} ps)")
+        raise ScheduleError(f"{name}: scan clocks A and B overlap, gap of {timing['gap']} ps")
     if timing["gap"] < SHORTEST_GAP:
         raise ScheduleError(f"{name}: gap of {timing['gap']} ps between the scan clocks, "
                             f"at least {SHORTEST_GAP} ps required")
