@@ -2,8 +2,8 @@
 .subckt rf_scedge so sob si sib vdd vss
 
 * buffer each L2 node with a minimum stage
-* L2 pulls up through weak devices, so its nodes see no more than 0.84 um of gate here. The
-* weak pull-up also sets a low switching point for the slow rising edge.
+* L2 pulls up through weak devices, so each of its nodes sees only 0.84 um of gate here.
+* Equal 0.42 um devices switch below half supply, early on the slow rising edge.
 xs1_p   son  so  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs1_n   son  so  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsb1_p  sobn sob vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
