@@ -2,9 +2,9 @@
 
 The first `scanword` runs, on the first-cut scan periphery, counted 19 wrong bits at `ss`, 17
 at `sf` and 17 at `ss` 100 C. At `ss` 16 of them were bits on `so`, and the other three were
-latches fed by the last cell's L2: that L2 itself at the last check, and the L2 of the next
-word's bit 0 at two checks. The bench samples `so` 50 ps before the next rise of scan clock A, 1.45 ns after the
-rise of scan clock B with every pulse at the rule's bounds. From the `scb` pin to `so` took
+the last cell's L2 at the last check and the L2 of the next word's bit 0 at two checks. The
+bench samples `so` 50 ps before the next rise of scan clock A, 1.45 ns after the rise of scan
+clock B with every pulse at the rule's bounds. From the `scb` pin to `so` took
 1.06 ns at `tt` and 1.72 ns at `ss` for a rising `so`:
 
 | stage, `ss` | ps |
