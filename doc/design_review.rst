@@ -394,8 +394,7 @@ Review of the plan for the third read port
 
 The plan for the third read port, the scan latch, the whole macro drawn and the cost of the
 sign-off was read once more by reading and arithmetic, against the built two-port design.
-The findings below apply to the third read port and to the sign-off's cost. F5 belongs to
-the scan latch, which is not built yet and stands in ``signoff/pending`` as ``scan_latch``.
+The findings below apply to the third read port, the sign-off's cost and the scan latch.
 
 .. list-table::
    :header-rows: 1
@@ -456,5 +455,10 @@ the scan latch, which is not built yet and stands in ``signoff/pending`` as ``sc
        is lowest at ``fs`` 1.62 V -40 C (439.6 mV against 521.6 mV at ``ss``), a point
        outside the five corners.
      - margin
-     - Both are to be sized over mismatch at ``ss`` and at ``fs`` 1.62 V -40 C.
-     - not built yet (``scan_latch`` in ``signoff/pending``)
+     - Both stacks are sized over 30 mismatch samples (scan write 0.84 um, capture 0.65 um,
+       L2 pull-ups 0.42/0.30 um). The margin is how far below ``vdd`` the scan clock may
+       stay and still flip the latch. It is lowest at ``fs`` 1.62 V 100 C rather than at
+       -40 C, where the first sizing (capture 0.42 um, scan write 0.65 um) left 184 and
+       218 mV (``doc/notes/scan-margin-fs-hot.md``), so the rows hold ``ss`` and ``fs`` at
+       both ends of the temperature range.
+     - project rows ``scan_write_margin`` and ``scan_capture_margin`` (``smargin``)

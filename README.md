@@ -24,10 +24,16 @@ rules and characterised figures.
  ra0, ra1, ra2 -----------------------^      replica row --> rdone --> rf_pgen                         |
  we0, we1 --> rf_wrctl (rf_pgen x2) --> wwin0, wwin1, go1, kill1 --> rf_rowdec x2 --> wwl --------------+
  wa0, wa1 --> rf_wrctl comparator (eq sampled as go1 rises)                                            v
- wd0, wd1 --> rf_wrdrv x16 x2 (latched while the window is open) --> wbl, wblb --> 16 x 16 rf_cell (14T)
+ wd0, wd1 --> rf_wrdrv x16 x2 (latched while the window is open) --> wbl, wblb --> 16 x 16 rf_cell (26T)
  rwin0..2 --> rf_read x16 x3: rf_rbl (precharge while the window is closed, keeper) --> rbl0, rbl1, rbl2
                               rf_sense (sense inverter, chopper, driver) --> dout0, dout1, dout2
+ sca, scb --> rf_scpin --> sca_g, scb_g --> rf_scdrv x16 --> sca, scb of each word --> L1 <- L2 of the cell before, L2 <- L1
+ si --> rf_scpin --> bit 0 .. bit 15 of word 0 --> rf_scedge --> bit 0 .. bit 15 of word 1 --> ... word 15 --> rf_scpin --> so
 ```
+
+Every cell is also a stage of a level-sensitive scan chain: its storage pair is the L1 latch,
+an L2 latch sits beside it, `scb` copies L1 into L2 and `sca` copies the L2 of the cell
+before into L1.
 
 Every rising edge of `clk` starts all three read ports, since there is no read enable.
 
