@@ -3,7 +3,9 @@
 * Words 0 and 15 and column 15 are real cells, and words 12 to 15 of column 15 with
 * read port 0's precharge and sense stage are the drawn core rf_col4. Every other read
 * port is the drawn strip rf_read. Every other cell stands as a load on its lines. Wire
-* resistance is under 100 ohm a line and is left out.
+* resistance is under 100 ohm a line and is left out. The scan chain runs through every real
+* cell, and the real cells of column 15 in words 1 to 14, whose predecessors are not
+* simulated, take their scan input from the ports sxi and sxib.
 
 * per-cell wire of the bit cell, one cell's share of each line
 * From the extraction of the drawn rf_cell alone (signoff extract signoff/rf_col4.toml, cell

@@ -279,13 +279,13 @@ The pins, the timing rules and the characterised figures per corner are in
 
 | path | contents |
 |---|---|
-| `cells/rf_*.spice` | one leaf block a file: `rf_cell`, `rf_pgen`, `rf_rowdec`, `rf_rbl`, `rf_sense`, `rf_wrdrv`, `rf_wrctl` |
+| `cells/rf_*.spice` | one leaf block a file: `rf_cell`, `rf_pgen`, `rf_rowdec`, `rf_rbl`, `rf_sense`, `rf_wrdrv`, `rf_wrctl`, and the scan periphery `rf_scpin` (pin buffers), `rf_scdrv` (one word's scan clock drivers) and `rf_scedge` (the step from one word to the next) |
 | `cells/rf_read.spice`, `cells/rf_col4.spice` | the drawn read port strip (`rf_rbl` and `rf_sense`) and the drawn core (four `rf_cell` and one `rf_read`'s blocks) |
 | `cells/rf_sim.spice` | the simulated macro: words 0 and 15 and column 15 real, all periphery real, other cells as loads |
 | `cells/rf_wpath.spice` | the write-path block of the `write` and `collide` benches: the write side of `rf_sim` with its real cells, read lines held at their idle levels |
 | `cells/rf_column.spice` | a read column slice for the `keeper` bench |
 | `layout/` | the Magic script of the core and the script of its picture |
-| `benches/` | plain ngspice decks; `make_benches.py` writes the macro benches; `col4.sp`, `rearm.sp` and `first.sp` run the drawn core alone; `crossed.sh` runs the crossed-corner sweep |
+| `benches/` | plain ngspice decks; `make_benches.py` writes the macro benches (`scan.sp` among them); `make_scan.py` writes the scan word block bench `scanword.sp` from the table `scanword.schedule`; `smargin.sp` holds the scan margins; `col4.sp`, `rearm.sp` and `first.sp` run the drawn core alone; `crossed.sh` runs the crossed-corner sweep |
 | `model/` | the timed model `rf16x16.sv`, its testbench `modeltb.sv`, the model bench (`model_bench.py` with the block decks `char_row.sp` and `char_column.sp` and `access_tb.sv`), the period bench (`period_bench.py` with `char_cycle.sp`, `char_write.sp` and the macro period deck written by `periods.py`), and the per-corner timing in `timing/`, written by `collect_timing.py` |
 | `doc/datasheet.md` | the datasheet |
 | `signoff/` | the two sign-off configurations, their locked limits and the pending list |
@@ -293,8 +293,10 @@ The pins, the timing rules and the characterised figures per corner are in
 | `doc/design_review.rst` | the findings of the plan's reviews and what covers each |
 | `doc/notes/` | design failures met on the way, with cause and fix |
 
-In the simulated macro every cell other than words 0 and 15 and column 15 stands as a load
-on each of its lines: its access junctions as one off device a line, its gates as
+In the simulated macro the scan chain runs through every real cell, and the scan input of a
+real cell whose predecessor is not simulated (column 15 of words 1 to 14) is a macro port,
+`sxi` and `sxib`, that the bench drives through kit inverters. Every cell other than words 0
+and 15 and column 15 stands as a load on each of its lines: its access junctions as one off device a line, its gates as
 capacitance on the wordlines, and its wire as the per-cell capacitance of the drawn bit
 cell, typed into `cells/rf_sim.spice` from the extraction and checked against it within
 10% by `tests/test_loads.py`. The coupling of a read bitline to the next column's read
