@@ -9,9 +9,9 @@ CORNER ?= tt
 # Run the drawn core's short configuration ahead of the macro
 CONFIGS := signoff/rf_col4.toml signoff/regfile.toml
 
-# The job count follows memory as well as cores. A three-port macro run holds about 3.7 GB,
-# and RUN_MB leaves room for the rest.
-RUN_MB ?= 4000
+# The job count follows memory as well as cores. A macro run with the scan chain holds about
+# 4.3 GB, and RUN_MB leaves room for the rest.
+RUN_MB ?= 4600
 JOBS ?= $(shell n=$$(nproc); m=$$(free -m | awk 'NR == 2 {print int($$2/$(RUN_MB))}'); \
 	[ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 

@@ -32,8 +32,9 @@ GATE_PER_UM = 1.77  # two 1.15 fF access gates of 0.65 um
 SCA_GATES = 2 * 0.84 * GATE_PER_UM
 SCB_GATES = 2 * 0.65 * GATE_PER_UM
 SI_GATE = 0.84 * GATE_PER_UM
-WORD_WIRE = BITS * 1.7  # per cell as the wordlines, until the drawn cell gives its own
-GLOBAL_WIRE = 120 * 0.3  # down the array's side, 0.3 fF/um
+SCA_WIRE = BITS * 1.57  # per cell as extracted from the drawn cell
+SCB_WIRE = BITS * 1.94
+GLOBAL_WIRE = BITS * 9.05 * 0.3  # down the array's side at the 9.05 um cell pitch, 0.3 fF/um
 EDGE_WIRE = 30.0  # across the array
 SO_LOAD = 20.0
 OTHER_WORDS = 14
@@ -263,15 +264,15 @@ class Deck:
                   f"cload_so so 0 {fF(SO_LOAD)}",
                   "xload_so so 0 0 vbench vbench so_load sky130_fd_sc_hd__inv_2",
                   "",
-                  "* global scan clock lines down the array's side, 120 um of wire each",
+                  "* global scan clock lines down the array's side",
                   f"cwire_sca_g sca_g 0 {fF(GLOBAL_WIRE)}",
                   f"cwire_scb_g scb_g 0 {fF(GLOBAL_WIRE)}",
                   ""]
 
-        lines += ["* word under test, 1.7 fF of wire a cell on each scan clock line",
+        lines += ["* word under test with the wire of its scan clock lines",
                   "xdrv_word sca_g scb_g sca_w scb_w vdd 0 rf_scdrv",
-                  f"cwire_sca_w sca_w 0 {fF(WORD_WIRE)}",
-                  f"cwire_scb_w scb_w 0 {fF(WORD_WIRE)}"]
+                  f"cwire_sca_w sca_w 0 {fF(SCA_WIRE)}",
+                  f"cwire_scb_w scb_w 0 {fF(SCB_WIRE)}"]
         si, sib = "si0", "sib0"
         for bit in range(BITS):
             lines.append(cell(f"xbit{bit}", "sca_w", "scb_w", si, sib, f"so{bit}", f"sob{bit}"))
@@ -285,8 +286,8 @@ class Deck:
                   "xdrv_next sca_g scb_g sca_next scb_next vdd 0 rf_scdrv",
                   cell("xnext", "sca_next", "scb_next", "si_next", "sib_next", "so_next", "sob_next"),
                   "* the other 15 cells of the next word as gates and wire, its bit 1 as gates",
-                  f"cload_sca_next sca_next 0 {fF((BITS - 1) * SCA_GATES + WORD_WIRE)}",
-                  f"cload_scb_next scb_next 0 {fF((BITS - 1) * SCB_GATES + WORD_WIRE)}",
+                  f"cload_sca_next sca_next 0 {fF((BITS - 1) * SCA_GATES + SCA_WIRE)}",
+                  f"cload_scb_next scb_next 0 {fF((BITS - 1) * SCB_GATES + SCB_WIRE)}",
                   f"cload_so_next so_next 0 {fF(SI_GATE)}",
                   f"cload_sob_next sob_next 0 {fF(SI_GATE)}",
                   ""]
@@ -294,8 +295,8 @@ class Deck:
         lines.append(f"* drivers of the other {OTHER_WORDS} words, each line as 16 cells of gates and wire")
         for word in range(OTHER_WORDS):
             lines += [f"xdrv_other{word} sca_g scb_g sca_other{word} scb_other{word} vdd 0 rf_scdrv",
-                      f"cload_sca_other{word} sca_other{word} 0 {fF(BITS * SCA_GATES + WORD_WIRE)}",
-                      f"cload_scb_other{word} scb_other{word} 0 {fF(BITS * SCB_GATES + WORD_WIRE)}"]
+                      f"cload_sca_other{word} sca_other{word} 0 {fF(BITS * SCA_GATES + SCA_WIRE)}",
+                      f"cload_scb_other{word} scb_other{word} 0 {fF(BITS * SCB_GATES + SCB_WIRE)}"]
         lines.append("")
         return lines
 

@@ -15,14 +15,14 @@ xpin sca scb si so15 sca_g scb_g si0 sib0 so vdd 0 rf_scpin
 cload_so so 0 20.0f
 xload_so so 0 0 vbench vbench so_load sky130_fd_sc_hd__inv_2
 
-* global scan clock lines down the array's side, 120 um of wire each
-cwire_sca_g sca_g 0 36.0f
-cwire_scb_g scb_g 0 36.0f
+* global scan clock lines down the array's side
+cwire_sca_g sca_g 0 43.4f
+cwire_scb_g scb_g 0 43.4f
 
-* word under test, 1.7 fF of wire a cell on each scan clock line
+* word under test with the wire of its scan clock lines
 xdrv_word sca_g scb_g sca_w scb_w vdd 0 rf_scdrv
-cwire_sca_w sca_w 0 27.2f
-cwire_scb_w scb_w 0 27.2f
+cwire_sca_w sca_w 0 25.1f
+cwire_scb_w scb_w 0 31.0f
 xbit0 0 0 0 0 0 sca_w scb_w si0 sib0 so0 sob0 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
 xbit1 0 0 0 0 0 sca_w scb_w so0 sob0 so1 sob1 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
 xbit2 0 0 0 0 0 sca_w scb_w so1 sob1 so2 sob2 vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
@@ -47,54 +47,54 @@ cwire_sib_next sib_next 0 30.0f
 xdrv_next sca_g scb_g sca_next scb_next vdd 0 rf_scdrv
 xnext 0 0 0 0 0 sca_next scb_next si_next sib_next so_next sob_next vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_cell
 * the other 15 cells of the next word as gates and wire, its bit 1 as gates
-cload_sca_next sca_next 0 71.8f
-cload_scb_next scb_next 0 61.7f
+cload_sca_next sca_next 0 69.7f
+cload_scb_next scb_next 0 65.6f
 cload_so_next so_next 0 1.5f
 cload_sob_next sob_next 0 1.5f
 
 * drivers of the other 14 words, each line as 16 cells of gates and wire
 xdrv_other0 sca_g scb_g sca_other0 scb_other0 vdd 0 rf_scdrv
-cload_sca_other0 sca_other0 0 74.8f
-cload_scb_other0 scb_other0 0 64.0f
+cload_sca_other0 sca_other0 0 72.7f
+cload_scb_other0 scb_other0 0 67.9f
 xdrv_other1 sca_g scb_g sca_other1 scb_other1 vdd 0 rf_scdrv
-cload_sca_other1 sca_other1 0 74.8f
-cload_scb_other1 scb_other1 0 64.0f
+cload_sca_other1 sca_other1 0 72.7f
+cload_scb_other1 scb_other1 0 67.9f
 xdrv_other2 sca_g scb_g sca_other2 scb_other2 vdd 0 rf_scdrv
-cload_sca_other2 sca_other2 0 74.8f
-cload_scb_other2 scb_other2 0 64.0f
+cload_sca_other2 sca_other2 0 72.7f
+cload_scb_other2 scb_other2 0 67.9f
 xdrv_other3 sca_g scb_g sca_other3 scb_other3 vdd 0 rf_scdrv
-cload_sca_other3 sca_other3 0 74.8f
-cload_scb_other3 scb_other3 0 64.0f
+cload_sca_other3 sca_other3 0 72.7f
+cload_scb_other3 scb_other3 0 67.9f
 xdrv_other4 sca_g scb_g sca_other4 scb_other4 vdd 0 rf_scdrv
-cload_sca_other4 sca_other4 0 74.8f
-cload_scb_other4 scb_other4 0 64.0f
+cload_sca_other4 sca_other4 0 72.7f
+cload_scb_other4 scb_other4 0 67.9f
 xdrv_other5 sca_g scb_g sca_other5 scb_other5 vdd 0 rf_scdrv
-cload_sca_other5 sca_other5 0 74.8f
-cload_scb_other5 scb_other5 0 64.0f
+cload_sca_other5 sca_other5 0 72.7f
+cload_scb_other5 scb_other5 0 67.9f
 xdrv_other6 sca_g scb_g sca_other6 scb_other6 vdd 0 rf_scdrv
-cload_sca_other6 sca_other6 0 74.8f
-cload_scb_other6 scb_other6 0 64.0f
+cload_sca_other6 sca_other6 0 72.7f
+cload_scb_other6 scb_other6 0 67.9f
 xdrv_other7 sca_g scb_g sca_other7 scb_other7 vdd 0 rf_scdrv
-cload_sca_other7 sca_other7 0 74.8f
-cload_scb_other7 scb_other7 0 64.0f
+cload_sca_other7 sca_other7 0 72.7f
+cload_scb_other7 scb_other7 0 67.9f
 xdrv_other8 sca_g scb_g sca_other8 scb_other8 vdd 0 rf_scdrv
-cload_sca_other8 sca_other8 0 74.8f
-cload_scb_other8 scb_other8 0 64.0f
+cload_sca_other8 sca_other8 0 72.7f
+cload_scb_other8 scb_other8 0 67.9f
 xdrv_other9 sca_g scb_g sca_other9 scb_other9 vdd 0 rf_scdrv
-cload_sca_other9 sca_other9 0 74.8f
-cload_scb_other9 scb_other9 0 64.0f
+cload_sca_other9 sca_other9 0 72.7f
+cload_scb_other9 scb_other9 0 67.9f
 xdrv_other10 sca_g scb_g sca_other10 scb_other10 vdd 0 rf_scdrv
-cload_sca_other10 sca_other10 0 74.8f
-cload_scb_other10 scb_other10 0 64.0f
+cload_sca_other10 sca_other10 0 72.7f
+cload_scb_other10 scb_other10 0 67.9f
 xdrv_other11 sca_g scb_g sca_other11 scb_other11 vdd 0 rf_scdrv
-cload_sca_other11 sca_other11 0 74.8f
-cload_scb_other11 scb_other11 0 64.0f
+cload_sca_other11 sca_other11 0 72.7f
+cload_scb_other11 scb_other11 0 67.9f
 xdrv_other12 sca_g scb_g sca_other12 scb_other12 vdd 0 rf_scdrv
-cload_sca_other12 sca_other12 0 74.8f
-cload_scb_other12 scb_other12 0 64.0f
+cload_sca_other12 sca_other12 0 72.7f
+cload_scb_other12 scb_other12 0 67.9f
 xdrv_other13 sca_g scb_g sca_other13 scb_other13 vdd 0 rf_scdrv
-cload_sca_other13 sca_other13 0 74.8f
-cload_scb_other13 scb_other13 0 64.0f
+cload_sca_other13 sca_other13 0 72.7f
+cload_scb_other13 scb_other13 0 67.9f
 
 * scan pins through kit inverters, the sources carry the complement
 xdrv_sca src_sca 0 0 vbench vbench sca sky130_fd_sc_hd__inv_2

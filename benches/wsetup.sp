@@ -50,12 +50,12 @@ cwin_ctl win 0 16f
 * port 1 and every read port stay idle, read bitlines precharged
 xcell wl0 0 0 0 0 0 0 0 vdd so_xcell sob_xcell wbl wblb vdd 0 vdd vdd vdd vdd 0 rf_cell
 
-* load the selected wordline with 15 cells and the wire of 16, 1.70 fF a cell as extracted
+* load the selected wordline with 15 cells and the wire of 16, 1.72 fF a cell as extracted
 cwl0_gate wl0 0 34.5f
-cwl0_wire wl0 0 27.2f
+cwl0_wire wl0 0 27.6f
 
 * load the other wordlines as lumped capacitors
-* 27.2 fF of wire and 16 cells of two 1.15 fF access gates each
+* 27.6 fF of wire and 16 cells of two 1.15 fF access gates each
 cwl1  wl1  0 64f
 cwl2  wl2  0 64f
 cwl3  wl3  0 64f
@@ -73,14 +73,14 @@ cwl14 wl14 0 64f
 cwl15 wl15 0 64f
 
 * load the bitline pair with 15 access junctions and the wire of 16 cells
-* per-cell wire as in rf_sim.spice, 0.82 and 0.85 fF to ground and supply tracks
-* the other port's bitline beside each line is quiet, so its 0.45 fF a cell goes to ground
+* per-cell wire as in rf_sim.spice, 1.27 and 1.30 fF to ground and supply tracks
+* the other port's bitline beside each line is quiet, so its 0.77 fF a cell goes to ground
 xload_wbl  wbl  0 0 0 sky130_fd_pr__nfet_01v8 w=9.75 l=0.15 ad=2.8275 as=0.1885 pd=28.2 ps=1.88
 xload_wblb wblb 0 0 0 sky130_fd_pr__nfet_01v8 w=9.75 l=0.15 ad=2.8275 as=0.1885 pd=28.2 ps=1.88
-cg_wbl  wbl  0 13.2f
-cg_wblb wblb 0 13.6f
-cc_wbl1  wbl  0 7.2f
-cc_wblb1 wblb 0 7.2f
+cg_wbl  wbl  0 20.3f
+cg_wblb wblb 0 20.8f
+cc_wbl1  wbl  0 12.3f
+cc_wblb1 wblb 0 12.3f
 
 * fix the address to word 0 and hold kill low
 xdrv_a0 vbench 0 0 vbench vbench a0 sky130_fd_sc_hd__inv_1

@@ -9,17 +9,17 @@
 
 * per-cell wire of the bit cell, one cell's share of each line
 * From the extraction of the drawn rf_cell alone (signoff extract signoff/rf_col4.toml, cell
-* pitch 6.16 x 5.22 um). Couplings between write bitlines are kept, everything else goes to
+* pitch 6.16 x 9.05 um). Couplings between write bitlines are kept, everything else goes to
 * ground. tests/test_loads.py compares these with the current extraction.
 * The tracks run rbl0 vss wbl0 wbl1 vss rbl2 vss wblb1 wblb0 vss rbl1, so rbl0 and rbl1 see a
 * supply track on their inner side and the next column's rbl1 or rbl0 on their outer side, and
 * rbl2 has supply tracks on both sides. Each read bitline couples to the write
 * bitlines by under 0.011 fF a cell and to the other read bitlines of its column not at all.
-.param cell_rbl0=0.9817f cell_rbl1=0.9840f cell_rbl2=1.0457f
-+ cell_wbl0=0.8241f cell_wblb0=0.8476f cell_wbl1=0.9786f cell_wblb1=0.9827f
-+ cell_wbl0_wbl1=0.4476f cell_wblb0_wblb1=0.4476f cell_wbl1_wblb1=0.0193f
-+ cell_wwl0=1.7010f cell_wwl1=1.7964f cell_rwl0=2.0320f cell_rwl1=1.7099f cell_rwl2=1.6057f
-+ cell_sca=1.70f cell_scb=1.70f
+.param cell_rbl0=1.5552f cell_rbl1=1.5886f cell_rbl2=1.6473f
++ cell_wbl0=1.2719f cell_wblb0=1.3022f cell_wbl1=1.4477f cell_wblb1=1.4501f
++ cell_wbl0_wbl1=0.7667f cell_wblb0_wblb1=0.7667f cell_wbl1_wblb1=0.0193f
++ cell_wwl0=1.7229f cell_wwl1=1.7965f cell_rwl0=2.0320f cell_rwl1=1.7094f cell_rwl2=1.6675f
++ cell_sca=1.5703f cell_scb=1.9440f
 
 * wire capacitance factor, 1 in every sign-off run
 * The kit's cap corners move only its capacitor devices, so the crossed-corner sweep sets this
@@ -27,8 +27,8 @@
 .param wire_scale=1
 
 * coupling of a read bitline to the next column's, not drawn
-* estimated at 113 aF/um for a minimum-spaced metal2 neighbour over the 5.22 um cell height
-.param cell_next=0.59f
+* estimated at 113 aF/um for a minimum-spaced metal2 neighbour over the 9.05 um cell height
+.param cell_next=1.02f
 
 * bitline wire of a column, one cell's share times the cells not drawn
 .subckt rf_sim_colwire rbl0 wbl0 wblb0 rbl2 wblb1 wbl1 rbl1 vss cells=16
@@ -194,10 +194,10 @@ xrow14 wwl0_14 wwl1_14 rwl0_14 rwl1_14 rwl2_14 sca_14 scb_14 vss rf_sim_rowload 
 xrow15 wwl0_15 wwl1_15 rwl0_15 rwl1_15 rwl2_15 sca_15 scb_15 vss rf_sim_rowwire cells=15
 
 * scan pins, word drivers and word-to-word steps
-* The global clock lines run beside the decoders, about 120 um and 20 fF each.
+* The global clock lines run beside the decoders, 16 cells of 9.05 um at 0.3 fF/um.
 xscpin sca scb si so15_15 sca_g scb_g si0 sib0 so vdd vss rf_scpin
-cwire_sca_g sca_g vss {20e-15*wire_scale}
-cwire_scb_g scb_g vss {20e-15*wire_scale}
+cwire_sca_g sca_g vss {43e-15*wire_scale}
+cwire_scb_g scb_g vss {43e-15*wire_scale}
 xscdrv0 sca_g scb_g sca_0 scb_0 vdd vss rf_scdrv
 xscdrv1 sca_g scb_g sca_1 scb_1 vdd vss rf_scdrv
 xscdrv2 sca_g scb_g sca_2 scb_2 vdd vss rf_scdrv

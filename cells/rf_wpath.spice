@@ -1,9 +1,9 @@
 * rf_wpath write-path block
 
 * per-cell wire of the bit cell on the write lines, as in rf_sim
-.param cell_wbl0=0.8241f cell_wblb0=0.8476f cell_wbl1=0.9786f cell_wblb1=0.9827f
-+ cell_wbl0_wbl1=0.4476f cell_wblb0_wblb1=0.4476f cell_wbl1_wblb1=0.0193f
-+ cell_wwl0=1.7010f cell_wwl1=1.7964f
+.param cell_wbl0=1.2719f cell_wblb0=1.3022f cell_wbl1=1.4477f cell_wblb1=1.4501f
++ cell_wbl0_wbl1=0.7667f cell_wblb0_wblb1=0.7667f cell_wbl1_wblb1=0.0193f
++ cell_wwl0=1.7229f cell_wwl1=1.7965f
 
 * wire capacitance factor, 1 in every sign-off run
 .param wire_scale=1

@@ -162,8 +162,11 @@ proc settle {} {
 }
 
 # Set the bit cell pitch and rows
+# The storage part ends at the vdd rail yvdd, and the scan latch band above it ends at the
+# top vss rail, which the mirrored word above shares.
 set cellw 6.16
-set cellh 5.22
+set yvdd 5.22
+set cellh 9.05
 set half [expr {$cellw / 2}]
 set yrwl0 0.45
 set yrwl1 0.82
@@ -176,6 +179,13 @@ set ycross 4.00
 set yrwl2 4.40
 set ypull 4.535
 set ynwell 3.90
+set ytrack1 5.605
+set ytrack2 5.975
+set yrow1 6.25
+set ysca 7.365
+set yrow2 7.70
+set ysob 8.025
+set yscb 8.625
 
 # Order the column tracks on metal2
 # Port 2's stack shares the right pull-down's source, so rbl2 takes the centre
@@ -215,7 +225,7 @@ foreach s {-1 1} {
 
     # tie sources to the rails
     rect li [expr {$s * 1.815}] 0 [expr {$s * 1.985}] $yread
-    rect li [expr {$s * 0.795}] $ypull [expr {$s * 0.965}] $cellh
+    rect li [expr {$s * 0.795}] $ypull [expr {$s * 0.965}] $yvdd
 
     # bring bitline and pull-down source contacts up to metal2
     # The port 1 contact steps out on metal1, because the inner vss track
@@ -230,11 +240,11 @@ foreach s {-1 1} {
     # place well and substrate taps
     spot psd [expr {$s * 1.0}] 0 0.205
     spot psc [expr {$s * 1.0}] 0 0.085
-    spot nsd [expr {$s * 2.0}] $cellh 0.205
-    spot nsc [expr {$s * 2.0}] $cellh 0.085
 }
-spot nsd 0 $cellh 0.205
-spot nsc 0 $cellh 0.085
+foreach x {-2.0 0} {
+    spot nsd $x $yvdd 0.205
+    spot nsc $x $yvdd 0.085
+}
 
 # place port 2's stack beside the right pull-down
 device nfet 0.65 0.15 0.22 $ystore
@@ -271,15 +281,24 @@ spot mcon 2.04 $ybridge 0.085
 rect m1 -1.465 [expr {$ybridge - 0.115}] 2.185 [expr {$ybridge + 0.115}]
 
 # draw rails with their taps
+# The vdd rail is narrower than the vss rails, to leave room for the scan tracks above it,
+# and its li is cut where the storage and latch nodes rise into the scan band.
 rect li -$half -0.085 $half 0.085
-rect li -$half [expr {$cellh - 0.085}] $half [expr {$cellh + 0.085}]
 rect m1 -$half -0.17 $half 0.17
-rect m1 -$half [expr {$cellh - 0.17}] $half [expr {$cellh + 0.17}]
-foreach x {-2.5 -1.5 -0.5 0.5 1.5 2.5} {
-    spot mcon $x 0 0.085
-    spot mcon $x $cellh 0.085
+foreach x {-2.5 -1.5 -0.5 0.5 1.5 2.5} {spot mcon $x 0 0.085}
+foreach {x0 x1} {-3.08 -1.575 -1.065 -0.695 -0.185 1.065 2.235 2.605} {
+    rect li $x0 [expr {$yvdd - 0.085}] $x1 [expr {$yvdd + 0.085}]
 }
-rect nwell -$half $ynwell $half [expr {$cellh + 0.385}]
+rect m1 -$half [expr {$yvdd - 0.13}] $half [expr {$yvdd + 0.13}]
+foreach x {-2.5 -0.88 0.4 2.42} {spot mcon $x $yvdd 0.085}
+rect li -$half [expr {$cellh - 0.085}] $half [expr {$cellh + 0.085}]
+rect m1 -$half [expr {$cellh - 0.17}] $half [expr {$cellh + 0.17}]
+foreach x {-2.5 -1.5 -0.5 0.5 1.5 2.5} {spot mcon $x $cellh 0.085}
+foreach x {-2.5 0.2 2.5} {
+    spot psd $x $cellh 0.205
+    spot psc $x $cellh 0.085
+}
+rect nwell -$half $ynwell $half [expr {$yvdd + 0.385}]
 
 # draw word lines on metal1
 foreach y [list $yrwl0 $yrwl1 $ywwl1 $ywwl0 $yrwl2] {
@@ -289,8 +308,117 @@ foreach y [list $yrwl0 $yrwl1 $ywwl1 $ywwl0 $yrwl2] {
 # draw column tracks and tie the vss tracks to the rail
 foreach {name x} $tracks {
     rect m2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] $cellh
-    if {$name eq "vss"} {via12 $x 0}
+    if {$name eq "vss"} {
+        via12 $x 0
+        via12 $x $cellh
+    }
 }
+
+# Draw the scan latch band above the vdd rail
+# The L2 pull-ups sit in the pull-up row beside the storage pair, and their gates run up
+# across the rail into the L2 pull-downs of the first band row. The scan write stacks take
+# q and qb straight from the storage nodes, and the capture stacks of the second row take
+# them on poly, so no storage node is wired across the band.
+
+# place the L2 pull-ups and pull-downs, so at 1.98, the supplies at 2.42, sob at 2.86
+foreach x {2.20 2.64} {
+    device pfet 0.42 0.15 $x $ypull
+    device nfet 0.42 0.15 $x [expr {$yrow1 + 0.21}]
+    gate $x [expr {$ypull + 0.34}] [expr {$yrow1 - 0.13}]
+}
+
+# place the scan write stacks, q from 1.32 leftwards and qb from 0.44 rightwards
+foreach x {-1.98 -1.54 -0.22 0.22} {device nfet 0.84 0.15 $x [expr {$yrow1 + 0.42}]}
+
+# place the capture stacks, sob at -1.32 and so at 0.88
+# Their gates stay clear of the sca contacts below them.
+foreach x {-1.10 -0.66 1.10 1.54} {device nfet 0.65 0.15 $x [expr {$yrow2 + 0.325}]}
+
+# run so and sob up from the pull-ups into the band
+rect li 1.895 [expr {$ycross - 0.085}] 2.065 [expr {$yrow1 + 0.44}]
+rect li 2.775 [expr {$ypull - 0.23}] 2.945 [expr {$ysob + 0.085}]
+rect li 2.335 [expr {$ypull + 0.23}] 2.505 $yvdd
+
+# cross-couple the latch, sob to so's pull-up gate below it and so to sob's above it
+polycon 2.64 $ycross m
+gate 2.64 $ycross [expr {$ypull - 0.20}]
+rect li 1.895 [expr {$ycross - 0.085}] 2.805 [expr {$ycross + 0.085}]
+set yxc [expr {$yrow1 + 0.42 + 0.275}]
+polycon 2.20 $yxc m
+gate 2.20 [expr {$yrow1 + 0.55}] $yxc
+rect li 2.035 [expr {$yxc - 0.085}] 2.945 [expr {$yxc + 0.085}]
+
+# tie the pull-down sources to the vss track
+spot mcon 2.42 [expr {$yrow1 + 0.21}] 0.085
+rect m1 2.11 [expr {$yrow1 + 0.05}] 2.58 [expr {$yrow1 + 0.37}]
+via12 2.27 [expr {$yrow1 + 0.21}]
+
+# bring q up into its scan write stack and across to the capture gate on poly
+rect li -1.405 [expr {$ypull + 0.15}] -1.235 [expr {$yrow1 + 0.1}]
+rect li -1.405 [expr {$ytrack2 - 0.085}] -0.715 [expr {$ytrack2 + 0.085}]
+polycon -0.88 $ytrack2 h
+gate -0.88 $ytrack2 [expr {$ysca - 0.05}]
+rect poly -0.955 [expr {$ysca - 0.20}] -0.585 [expr {$ysca - 0.05}]
+gate -0.66 [expr {$ysca - 0.20}] [expr {$yrow2 - 0.12}]
+
+# bring qb up into its scan write stack from the cross-couple strap
+rect li -0.525 [expr {$ycross - 0.085}] -0.355 [expr {$yrow1 + 0.1}]
+
+# take qb from the storage node to the capture gate on poly
+rect li 1.235 [expr {$ypull + 0.15}] 1.405 [expr {$ytrack2 + 0.085}]
+rect li 1.235 [expr {$ytrack2 - 0.085}] 1.705 [expr {$ytrack2 + 0.085}]
+polycon 1.54 $ytrack2 h
+gate 1.54 $ytrack2 [expr {$yrow2 - 0.12}]
+
+# contact si and sib below the scan write stacks
+polycon 0.22 $ytrack2 m
+gate 0.22 $ytrack2 [expr {$yrow1 - 0.12}]
+rect li 0.135 [expr {$ytrack1 - 0.085}] 0.305 $ytrack2
+spot mcon 0.22 $ytrack1 0.085
+polycon -1.98 $ytrack2 m
+gate -1.98 $ytrack2 [expr {$yrow1 - 0.12}]
+spot mcon -1.98 $ytrack2 0.085
+
+# contact sca above the scan write stacks and scb above the capture stacks
+foreach x {-1.54 -0.22} {
+    gate $x [expr {$yrow1 + 0.84}] $ysca
+    polycon $x $ysca m
+    spot mcon $x $ysca 0.085
+}
+foreach x {-1.10 1.10} {
+    gate $x [expr {$yrow2 + 0.65}] $yscb
+    polycon $x $yscb m
+    spot mcon $x $yscb 0.085
+}
+
+# tie the scan write sources to the vss tracks
+foreach {x xt} {-2.20 -2.27 0.44 0.88} {
+    spot mcon $x [expr {$yrow1 + 0.42}] 0.085
+    rect m1 [expr {min($x, $xt) - 0.16}] [expr {$yrow1 + 0.29}] [expr {max($x, $xt) + 0.16}] [expr {$yrow1 + 0.55}]
+    via12 $xt [expr {$yrow1 + 0.42}]
+}
+
+# tie the capture sources to the top rail
+foreach x {-0.44 1.76} {rect li [expr {$x - 0.085}] [expr {$yrow2 + 0.3}] [expr {$x + 0.085}] $cellh}
+
+# join so from the latch to the capture stack
+rect li 0.795 [expr {$yrow1 + 0.115}] 2.065 [expr {$yrow1 + 0.285}]
+rect li 0.795 [expr {$yrow1 + 0.115}] 0.965 [expr {$yrow2 + 0.3}]
+
+# join sob from the latch to the capture stack over metal1
+spot mcon -1.32 $ysob 0.085
+spot mcon 2.86 $ysob 0.085
+rect m1 -1.48 [expr {$ysob - 0.115}] 3.02 [expr {$ysob + 0.115}]
+
+# draw the scan tracks, si and sib in from the left, so and sob out to the right
+rect m1 -$half [expr {$ytrack1 - 0.115}] 0.38 [expr {$ytrack1 + 0.115}]
+rect m1 -$half [expr {$ytrack2 - 0.115}] -1.82 [expr {$ytrack2 + 0.115}]
+spot mcon 1.98 $ytrack1 0.085
+rect m1 1.82 [expr {$ytrack1 - 0.115}] $half [expr {$ytrack1 + 0.115}]
+spot mcon 2.86 $ytrack2 0.085
+rect m1 2.70 [expr {$ytrack2 - 0.115}] $half [expr {$ytrack2 + 0.115}]
+rect m1 -$half [expr {$ysca - 0.115}] $half [expr {$ysca + 0.115}]
+rect m1 -$half [expr {$yscb - 0.115}] $half [expr {$yscb + 0.115}]
 
 # label ports
 set xpin [expr {0.2 - $half}]
@@ -299,10 +427,16 @@ pin wwl1 m1 $xpin $ywwl1
 pin rwl0 m1 $xpin $yrwl0
 pin rwl1 m1 $xpin $yrwl1
 pin rwl2 m1 $xpin $yrwl2
+pin sca m1 $xpin $ysca
+pin scb m1 $xpin $yscb
+pin si m1 $xpin $ytrack1
+pin sib m1 $xpin $ytrack2
+pin so m1 [expr {$half - 0.2}] $ytrack1
+pin sob m1 [expr {$half - 0.2}] $ytrack2
 foreach {name x} $tracks {
     if {$name ne "vss"} {pin $name m2 $x [expr {$cellh / 2}]}
 }
-pin vdd m1 0 $cellh
+pin vdd m1 -2.5 $yvdd
 pin vss m1 -0.6 0
 settle
 
@@ -324,19 +458,21 @@ foreach word {12 13 14 15} {
 }
 set top [expr {4 * $cellh}]
 
-# label word lines, mirrored in words 13 and 15
+# label word lines and scan lines, mirrored in words 13 and 15
+# The scan data enters each word on the left edge and leaves it on the right.
+set xout [expr {$half - 0.2}]
+set vddrails {}
 foreach word {12 13 14 15} {
     set k [expr {$word - 12}]
-    foreach {name y} [list wwl0 $ywwl0 wwl1 $ywwl1 rwl0 $yrwl0 rwl1 $yrwl1 rwl2 $yrwl2] {
+    foreach {name x y} [list wwl0 $xpin $ywwl0 wwl1 $xpin $ywwl1 rwl0 $xpin $yrwl0 rwl1 $xpin $yrwl1 \
+            rwl2 $xpin $yrwl2 sca $xpin $ysca scb $xpin $yscb si $xpin $ytrack1 sib $xpin $ytrack2 \
+            so $xout $ytrack1 sob $xout $ytrack2] {
         if {$k % 2 == 0} {set yy [expr {$k * $cellh + $y}]} else {set yy [expr {($k + 1) * $cellh - $y}]}
-        rect m1 [expr {$xpin - 0.15}] [expr {$yy - 0.1}] [expr {$xpin + 0.15}] [expr {$yy + 0.1}]
-        pin ${name}_$word m1 $xpin $yy
+        rect m1 [expr {$x - 0.15}] [expr {$yy - 0.1}] [expr {$x + 0.15}] [expr {$yy + 0.1}]
+        pin ${name}_$word m1 $x $yy
     }
+    if {$k % 2 == 0} {lappend vddrails [expr {$k * $cellh + $yvdd}]} else {lappend vddrails [expr {($k + 1) * $cellh - $yvdd}]}
 }
-
-# mark the vdd rails that the metal2 strap joins
-set yvdd [expr {$cellh}]
-set yvdd2 [expr {3 * $cellh}]
 
 # Start the read port strip, a cell of its own below the cell rail at y = 0
 # Every read port of the macro is this strip, so the macro simulates its extraction too.
@@ -661,10 +797,10 @@ getcell rf_read child 0 0 parent [format %.3fum $shift] 0
 # join the vdd rails of the cells to the strip's
 # The strap steps in below the cells, because the cell's inner vss track
 # lies over the strip's vdd jumper.
-jumper 0.44 $yvdd2 $yvdd
+jumper 0.44 {*}$vddrails
 rect m2 0.77 $yvddv 0.91 -0.32
 rect m2 0.37 -0.58 0.91 -0.32
-rect m2 0.37 -0.58 0.51 $yvdd
+rect m2 0.37 -0.58 0.51 [lindex $vddrails 0]
 
 # carry the other column tracks through the strip on metal3
 # Tracks closer than the metal3 pitch step out on metal3 above the strip,

@@ -8,7 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "rf_cell.spice"
 MACRO = ROOT / "cells" / "rf_sim.spice"
 LINES = ["rbl0", "rbl1", "rbl2", "wbl0", "wblb0", "wbl1", "wblb1",
-         "wwl0", "wwl1", "rwl0", "rwl1", "rwl2"]
+         "wwl0", "wwl1", "rwl0", "rwl1", "rwl2", "sca", "scb"]
 PAIRS = [("wbl0", "wbl1"), ("wblb0", "wblb1"), ("wbl1", "wblb1")]
 TOLERANCE = 0.10
 SCALE = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
