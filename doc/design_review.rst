@@ -456,9 +456,9 @@ The findings below apply to the third read port, the sign-off's cost and the sca
        outside the five corners.
      - margin
      - Both stacks are sized over 30 mismatch samples (scan write 0.84 um, capture 0.65 um,
-       L2 pull-ups 0.42/0.30 um). The margin is how far below ``vdd`` the scan clock may
-       stay and still flip the latch. It is lowest at ``fs`` 1.62 V 100 C rather than at
-       -40 C, where the first sizing (capture 0.42 um, scan write 0.65 um) left 184 and
-       218 mV (``doc/notes/scan-margin-fs-hot.md``), so the rows hold ``ss`` and ``fs`` at
-       both ends of the temperature range.
+       L2 of minimum devices). The margin is how far below ``vdd`` the scan clock may stay
+       and still flip the latch. It is lowest at ``fs`` 1.62 V 100 C rather than at -40 C,
+       where the first sizing (capture 0.42 um, scan write 0.65 um) left 184 and 218 mV
+       (``doc/notes/scan-margin-fs-hot.md``), so the rows hold ``ss`` and ``fs`` at both
+       ends of the temperature range.
      - project rows ``scan_write_margin`` and ``scan_capture_margin`` (``smargin``)

@@ -23,7 +23,7 @@ module rf16x16 #(
   parameter real T_WE_MAX       = 3.0,
 
   // scan rules, T_SCAN_OUT from the scan word block at tt
-  parameter real T_SCAN_OUT      = 0.657,
+  parameter real T_SCAN_OUT      = 0.567,
   parameter real T_SCAN_HIGH_MIN = 1.0,
   parameter real T_SCAN_GAP_MIN  = 0.5
 ) (

@@ -13,7 +13,7 @@ Stage `16 * word + bit` follows stage `16 * word + bit - 1`, so the chain runs f
 
 | parameter | default | meaning |
 |---|---|---|
-| `T_SCAN_OUT` | 0.657 ns | From the rise of `scb` to `so`, the `t_so_ns` of the scan word block bench at `tt`. The datasheet gives it at every corner. |
+| `T_SCAN_OUT` | 0.567 ns | From the rise of `scb` to `so`, the `t_so_ns` of the scan word block bench at `tt`. The datasheet gives it at every corner. |
 | `T_SCAN_HIGH_MIN` | 1.0 ns | Shortest high time of `sca` or `scb`. |
 | `T_SCAN_GAP_MIN` | 0.5 ns | Shortest time from the fall of one scan clock to the rise of the other. |
 

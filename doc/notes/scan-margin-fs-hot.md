@@ -9,7 +9,9 @@ PMOS, the stacks lose more than the pull-ups when the die is hot, and the captur
 small devices carried a sigma of 51.5 mV.
 
 The capture stacks are now 0.65 um and the scan write stacks 0.84 um. At `fs` 1.62 V 100 C
-the same 30 samples then gave 441.4 mV and 373.7 mV. The margin rows run `ss` and `fs` at both
+the same 30 samples then gave 441.4 mV and 373.7 mV with L2 pull-ups of 0.42/0.30 um. The
+drawn cell has room for L2 pull-ups of minimum length only (`doc/notes/scan-cell-area.md`),
+and with them the capture margin there is 252.6 mV. The margin rows run `ss` and `fs` at both
 -40 and 100 C.
 
 The figures are from `signoff sim signoff/regfile.toml smargin --samples 30` at `fs` with
