@@ -20,9 +20,9 @@ xc14 vss vss rwl14 vss vss vss vss vss vdd so_xc14 sob_xc14 vdd vdd vdd vdd rbl 
 xc15 vss vss rwl15 vss vss vss vss vss vdd so_xc15 sob_xc15 vdd vdd vdd vdd rbl vdd vdd vdd vss rf_cell
 
 * bitline wire of 16 cells, from the macro's per-cell loads
-* ground and supply tracks 16 x 1.56 fF, the next column's read bitline on agg 16 x 1.02 fF
+* ground and supply tracks 16 x 1.56 fF, the next column's read bitline on agg 16 x 0.66 fF
 cwire rbl vss 24.9f
-ccouple rbl agg 16.3f
+ccouple rbl agg 10.6f
 
 * data-out route inside the macro
 croute dout vss 10f

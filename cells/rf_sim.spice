@@ -26,9 +26,10 @@
 * to 0.8 and 1.2 to put wire against transistors. It leaves the extracted core and strips alone.
 .param wire_scale=1
 
-* coupling of a read bitline to the next column's, not drawn
-* estimated at 113 aF/um for a minimum-spaced metal2 neighbour over the 9.05 um cell height
-.param cell_next=1.02f
+* coupling of a read bitline to the next column's
+* From a Magic extraction of two abutted rf_cell with coupling: rbl1 of one cell and rbl0 of
+* the next lie 0.46 um apart and couple by 0.66 fF over the 9.05 um cell height.
+.param cell_next=0.66f
 
 * bitline wire of a column, one cell's share times the cells not drawn
 .subckt rf_sim_colwire rbl0 wbl0 wblb0 rbl2 wblb1 wbl1 rbl1 vss cells=16

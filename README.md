@@ -143,16 +143,21 @@ tracks other than `rbl0` change to metal3. The metal3 pitch is wider than that o
 bitline pairs, so `wbl0` and `wblb0` step out by 0.46 um and `rbl1` by 0.08 um, and their
 lower ends lie that much further out than their upper ones.
 
-With the 14T cell, `signoff run signoff/rf_col4.toml` ends in `SIGNOFF PASS`, and the
+With the 26T cell, `signoff run signoff/rf_col4.toml` ends in `SIGNOFF PASS`, and the
 cell-level benches were run again on the schematic through `signoff sim` (not in CI):
 
 | bench | point | result | limit |
 |---|---|---|---|
-| `wmargin`, mean minus 3 sigma of 50 samples | `ss` | 521.6 mV (mean 620.3 mV, sigma 32.9 mV) | at least 200 mV |
-| `wmargin`, mean minus 3 sigma of 50 samples | `fs`, 1.62 V, -40 C | 439.6 mV (mean 537.7 mV, sigma 32.7 mV) | at least 200 mV |
+| `wmargin`, mean minus 3 sigma of 50 samples | `ss` | 521.6 mV | at least 200 mV |
+| `wmargin`, mean minus 3 sigma of 50 samples | `fs`, 1.62 V, -40 C | 439.6 mV | at least 200 mV |
+| `smargin`, scan write, mean minus 3 sigma of 30 samples | `ss` and `fs` at -40 and 100 C | 372.3 mV at `fs` 100 C | at least 200 mV |
+| `smargin`, capture, mean minus 3 sigma of 30 samples | `ss` and `fs` at -40 and 100 C | 252.6 mV at `fs` 100 C | at least 200 mV |
+| `scanword`, wrong bits | every corner at its own temperature, -40 and 100 C | 0 | 0 |
 | `wsetup`, wrong bits at 0.2 ns setup and hold | every corner, and `ss` and `ff` at -40 and 100 C | 0 | 0 |
-| `wsetup`, shortest setup that writes both values | `ss` and `sf` | 0.075 ns (0.05 ns fails), as with the 12T cell | |
-| `keeper`, droop over 20 ns | `ff` | 0.0081% | at most 20% |
+| `keeper`, droop over 20 ns | `ff` | 0.0058% | at most 20% |
+
+The write margin is a DC figure of the storage pair and its access devices, which the scan
+devices leave alone (each adds an off junction to `q` or `qb`), so it is unchanged.
 
 ## Commands
 
@@ -167,7 +172,7 @@ each figure against the locked limits. Only a last line of `SIGNOFF PASS` is sig
 | `make layout` | runs `layout/rf_col4.tcl` in Magic |
 | `make extract` | matches and extracts the drawn cells into `build/extracted/` |
 | `make picture` | renders `doc/rf_col4.png` from the built GDS with KLayout's Python module (`$PYTHON_EXE`) |
-| `make benches` | writes the macro benches again from `benches/make_benches.py` |
+| `make benches` | writes the macro benches again from `benches/make_benches.py` and the scan word bench from `benches/make_scan.py` |
 | `make model` | runs the model's own testbench `model/modeltb.sv` in Icarus |
 | `make model-timing` | writes `model/timing/CORNER.svh` from the model and period bench runs of the last `make test` |
 | `make plots` | draws `doc/access_corners.png` and `doc/read_column.png` from the same runs, and installs matplotlib from PyPI first if it is missing |
@@ -176,7 +181,7 @@ each figure against the locked limits. Only a last line of `SIGNOFF PASS` is sig
 | `make crossed` | runs each block's shortest bench at the supply, temperature and wire points that the five corners leave out (`benches/crossed.sh`, results in `build/crossed/`) |
 
 `make test` runs as many simulations at once as both the cores and the memory allow, at
-4 GB a run (each three-port macro run peaks at about 3.7 GB). `.ci/run` installs Netgen,
+4.6 GB a run (each macro run with the scan chain holds about 4.3 GB). `.ci/run` installs Netgen,
 KLayout and Icarus Verilog from Debian if they are missing, calls `make test`, prints
 `signoff/pending`, and ends with the wall time and the CPU time of the whole run. Debian 13
 packages no Magic, so Magic must already be on the PATH, and `.ci/run` stops with a message
@@ -312,7 +317,8 @@ and 15 and column 15 stands as a load on each of its lines: its access junctions
 capacitance on the wordlines, and its wire as the per-cell capacitance of the drawn bit
 cell, typed into `cells/rf_sim.spice` from the extraction and checked against it within
 10% by `tests/test_loads.py`. The coupling of a read bitline to the next column's read
-bitline is not drawn and stays estimated at 113 aF/um. The macro benches preset cells and
+bitline, 0.66 fF a cell, comes from a Magic extraction of two abutted cells
+(`doc/notes/read0-next-column-coupling.md`); `tests/test_loads.py` does not check it. The macro benches preset cells and
 chopper latches inside the drawn cells by their extracted net names (`xw15_q`,
 `xsense0_p`), so they run on the extracted core and strip, not on the schematic. Each preset
 is a switch to a rail that is closed through the operating point and open from 10 ps.

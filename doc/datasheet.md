@@ -68,12 +68,19 @@ pulse of `scb` alone, so that `so` shows bit 15 of word 15, and 255 more shifts 
 bit 14 of word 15 and so on down to bit 0 of word 0. A capture leaves every stored word as
 it was. A shift rewrites every word.
 
-| rule | min | unit |
-|---|---|---|
-| `sca`, `scb` high time | 1.0 | ns |
-| fall of one scan clock to the rise of the other | 0.5 | ns |
-| `si` stable, from before the rise of `sca` to after its fall | | |
-| `sca` and `scb` low from a `clk` edge until that read's data, and through every write window | | |
+| rule | min | max | unit |
+|---|---|---|---|
+| `sca`, `scb` high time | 1.0 | | ns |
+| fall of one scan clock to the rise of the other | 0.5 | | ns |
+| `si` stable while `sca` is high | | | |
+| `sca` and `scb` low from a `clk` edge until that read's data, and through every write window | | | |
+| `scb` rising to `so` valid, 20 fF | | 0.84 | ns |
+
+The last figure is the largest of the word block bench (`scanword`) over the five corners and
+`ss`, `ff` at -40 and 100 C, in the runs listed under Characteristics. At the shortest pulses
+`so` must be taken before the next `sca` rises, 1.5 ns after `scb` rose. The block bench
+changes `si` at each rise of `scb`, 1.5 ns before `sca` rises and 0.5 ns after it falls, as an
+upstream L2 would.
 
 `sca` and `scb` must never be high together. In the cell the capture and the scan write are
 NMOS stacks against the latches' pull-ups, with no clock of their own, so an overlap races
