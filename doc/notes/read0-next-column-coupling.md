@@ -12,3 +12,9 @@ reached the bitline.
 extraction of two abutted cells with coupling (the cell GDS read twice, 6.16 um apart,
 flattened, `extract do coupling`) gives 0.66 fF a cell between them, 73 aF/um. `cells/rf_sim.spice`
 and the column slice of `keeper` now take that figure.
+
+With that figure `b2b` at `sf` gave 83.19% at 5 ns and 83.20% at 3.333 ns
+(`signoff sim signoff/regfile.toml b2b --corner sf`, extracted core and strips). The same
+change brought the model's largest error against the transistors from 13.58% to 9.98% at
+`tt` (10.39% at `ss`), because the column block of the model bench holds the neighbour quiet
+while the `access` deck lets it fall with the bitline.
