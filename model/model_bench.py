@@ -13,6 +13,7 @@ MODEL = ROOT / "model"
 BENCH = "model bench"
 READ_PORTS = (0, 1, 2)
 ACCESS_CYCLES = (1, 2)
+WRONG_READ_ERROR = 100.0
 
 
 def fail(message):
@@ -184,22 +185,28 @@ def path_access(log):
     access.sp reads word 15 twice and prints each cycle's ports in order, port 0 first.
     """
     errors = printed_values(log, "errors")
-    if errors != [0.0]:
-        fail(f"the transistor read path read wrong data (errors {errors})")
+    if len(errors) != 1:
+        fail(f"the transistor read path printed {errors} as its count of wrong bits")
     times = printed_values(log, "t_access_ns")
     count = len(READ_PORTS) * len(ACCESS_CYCLES)
     if len(times) != count:
         fail(f"the transistor read path printed {len(times)} of {count} access times")
     keys = [(p, c) for c in ACCESS_CYCLES for p in READ_PORTS]
-    return dict(zip(keys, times))
+    return dict(zip(keys, times)), errors[0]
 
 
 def transistor_path(env):
     return path_access(run_spice(write_deck(ROOT / "benches" / "access.sp", env, "access")))
 
 
-def access_errors(model, path):
-    """Error of the model's access against the transistors, in %, per port and cycle."""
+def access_errors(model, path, wrong=0):
+    """Error of the model's access against the transistors, in %, per port and cycle.
+
+    A transistor read path that read wrong data disagrees with the model, which reads every bit
+    right, so each read then counts as an error of WRONG_READ_ERROR and the row fails.
+    """
+    if wrong:
+        return {key: WRONG_READ_ERROR for key in sorted(path)}
     return {key: 100.0 * abs(model[key] - path[key]) / path[key] for key in sorted(path)}
 
 
@@ -212,13 +219,16 @@ def main():
     for name, value in delays.items():
         print(f"{BENCH}: model {name} {value:.4f} ns")
 
-    path = transistor_path(env)
+    path, wrong = transistor_path(env)
     for (port, cycle), value in sorted(path.items()):
         print(f"{BENCH}: transistors port {port} cycle {cycle} {value:.4f} ns")
+    if wrong:
+        print(f"{BENCH}: the transistor read path read {wrong:g} wrong bits, so every read counts "
+              f"as a {WRONG_READ_ERROR:g}% error")
     model = run_model(env, delays)
 
     # Compare read by read, then print the figure once per read
-    errors = access_errors(model, path)
+    errors = access_errors(model, path, wrong)
     for (port, cycle), error in errors.items():
         print(f"{BENCH}: port {port} cycle {cycle} model {model[(port, cycle)]:.4f} ns "
               f"transistors {path[(port, cycle)]:.4f} ns, {error:.3f}%")

@@ -571,18 +571,30 @@ class AccessComparison(unittest.TestCase):
         return "".join(f"t_access_ns = {value}\n" for value in times) + f"errors = {errors}\n"
 
     def test_path_order(self):
-        path = mbench.path_access(self.printout([1.0, 1.1, 1.2, 2.0, 2.1, 2.2]))
+        path, wrong = mbench.path_access(self.printout([1.0, 1.1, 1.2, 2.0, 2.1, 2.2]))
         self.assertEqual(path, {(0, 1): 1.0, (1, 1): 1.1, (2, 1): 1.2,
                                 (0, 2): 2.0, (1, 2): 2.1, (2, 2): 2.2})
+        self.assertEqual(wrong, 0)
 
-    def test_path_missing_or_wrong_fails(self):
+    def test_path_missing_or_garbled_fails(self):
         for text in (self.printout([1.0, 1.1, 1.2, 2.0, 2.1]),
                      self.printout([1.0, 1.1, 1.2, 2.0, 2.1, 2.2, 2.3]),
-                     self.printout([1.0, 1.1, 1.2, 2.0, 2.1, 2.2], errors="1"),
                      self.printout([1.0, 1.1, 1.2, 2.0, 2.1, "x"]),
-                     self.printout([1.0, 1.1, 1.2, 2.0, 2.1, 2.2]).replace("errors = 0\n", "")):
+                     self.printout([1.0, 1.1, 1.2, 2.0, 2.1, 2.2]).replace("errors = 0\n", ""),
+                     self.printout([1.0, 1.1, 1.2, 2.0, 2.1, 2.2]) + "errors = 0\n"):
             with self.assertRaises(SystemExit):
                 mbench.path_access(text)
+
+    def test_wrong_data_fails_every_read(self):
+        path, wrong = mbench.path_access(self.printout([1.0, 1.1, 1.2, 2.0, 2.1, 2.2], errors="3"))
+        self.assertEqual(wrong, 3)
+        model = dict(path)
+        errors = mbench.access_errors(model, path, wrong)
+        print(f"errors with 3 wrong bits and a model equal to the transistors: {errors}")
+        self.assertEqual(len(errors), 6)
+        for value in errors.values():
+            self.assertGreater(value, 15.0)
+        self.assertEqual(mbench.access_errors(model, path), {key: 0.0 for key in path})
 
     def test_model_printout_missing_or_garbled_fails(self):
         lines = [f"model_access_ns port={p} cycle={c} value=1.2000" for c in (1, 2) for p in (0, 1, 2)]

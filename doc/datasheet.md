@@ -194,6 +194,8 @@ rf16x16 #(.T_ACCESS0(`RF_T_ACCESS0), .T_ACCESS1(`RF_T_ACCESS1), .T_ACCESS2(`RF_T
 | `T_WPERIOD0`, `T_WPERIOD1` | shortest period of one port's `we`: a second write then closes its window, and raises port 1's `go1`, within 2% of the delays of the first |
 | `T_SETUP`, `T_HOLD` | 0.3 ns setup and hold of the static inputs |
 | `T_CLK_HIGH_MIN`, `T_CLK_HIGH_MAX`, `T_WE_MIN`, `T_WE_MAX` | the pulse rules above |
+| `T_SCAN_OUT` | `scb` rising to `so`, 0.567 ns from the word block bench at `tt` (the table under Characteristics gives every corner) |
+| `T_SCAN_HIGH_MIN`, `T_SCAN_GAP_MIN` | the scan clock rules above, 1.0 and 0.5 ns |
 
 Every `clk` edge starts all three read ports (`ra0` to `ra2`, `dout0` to `dout2`), and each
 port keeps every read rule on its own. A read drives each `dout` bit that reads 1 high at
@@ -210,6 +212,12 @@ defined:
 | `wd` inside the setup or hold window | the written word X |
 | `wa` inside the setup or hold window, or unknown | every word it may have selected X |
 | `we` high below 0.4 or above 3.0 ns | the written word X |
+| `sca` and `scb` high together, or less than `T_SCAN_GAP_MIN` apart | every L1 and L2 X |
+| `sca` or `scb` high below `T_SCAN_HIGH_MIN` | every L1 (`sca`) or every L2 (`scb`) X |
+| `si` changing while `sca` is high | L1 of the first stage X |
+| a scan clock high between a `clk` edge and that port's data | that read's data X |
+| `sca` high in a write window | every L1 X |
+| `scb` high in a write window | L1 and L2 of the written word X |
 
 Port 1's write to a word is dropped, and port 0's data kept, when port 0 starts a write of
 the same word less than `T_WRITE0` before port 1 or less than `T_WRITE1` after it. The
@@ -257,4 +265,6 @@ written word back (row `model_periods`).
 The README lists every sign-off row with its result and the run that made it. The model's
 own testbench (`make model`) writes and reads checkerboard, inverse checkerboard and
 walking one over all 256 bits through every write and read port, checks port priority and
-every rule above, and checks the access and pulse times to 1 ps.
+every rule above, and checks the access and pulse times to 1 ps. It also shifts 256 bits
+through the whole scan chain and reads them back on every port, captures written words and
+checks all 256 bits on `so`, and runs each scan rule on both sides of its bound.
