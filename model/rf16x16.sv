@@ -4,15 +4,15 @@
 
 module rf16x16 #(
   // typical corner as characterised, model/timing/ holds every corner
-  parameter real T_ACCESS0      = 1.1590,
-  parameter real T_ACCESS1      = 1.1633,
-  parameter real T_ACCESS2      = 1.1066,
-  parameter real T_PULSE        = 0.8514,
-  parameter real T_CYCLE        = 1.9332,
-  parameter real T_WRITE0       = 1.5758,
-  parameter real T_WRITE1       = 2.2764,
-  parameter real T_WPERIOD0     = 1.6555,
-  parameter real T_WPERIOD1     = 2.6805,
+  parameter real T_ACCESS0      = 1.2320,
+  parameter real T_ACCESS1      = 1.2384,
+  parameter real T_ACCESS2      = 1.1807,
+  parameter real T_PULSE        = 0.8497,
+  parameter real T_CYCLE        = 2.0057,
+  parameter real T_WRITE0       = 1.5756,
+  parameter real T_WRITE1       = 2.2761,
+  parameter real T_WPERIOD0     = 1.6552,
+  parameter real T_WPERIOD1     = 2.6802,
 
   // interface rules
   parameter real T_SETUP        = 0.3,
