@@ -114,6 +114,7 @@ class Bench:
         """Yield (cycle, port, word, expected value) and check the schedule."""
         memory = dict(self.preload) if self.preload else {}
         for index, cycle in enumerate(self.cycles):
+            self.before_cycle(index, memory)
             written = [p.addr for p in cycle.write if p is not None and p.enable]
             for port, word in enumerate(cycle.read):
                 if word is None or not cycle.clock:
@@ -126,6 +127,9 @@ class Bench:
                 op = cycle.write[port]
                 if op is not None and op.enable:
                     memory[op.addr] = op.data
+
+    def before_cycle(self, index, memory):
+        """Change the expected contents ahead of a cycle, for benches that do more than read and write."""
 
     # stimulus
 
@@ -865,23 +869,10 @@ class ScanBench(Bench):
         word15 = ((memory[14] >> REAL_COLUMN) & 1) << (BITS - 1)
         return {0: word0, 15: word15}
 
-    def reads(self):
-        memory = dict(self.preload) if self.preload else {}
-        for index, cycle in enumerate(self.cycles):
-            if index == self.scan_start:
-                self.captured = memory[15]
-                memory.update(self.scan_contents(memory))
-            written = [p.addr for p in cycle.write if p is not None and p.enable]
-            for port, word in enumerate(cycle.read):
-                if word is None or not cycle.clock:
-                    continue
-                if word in written:
-                    sys.exit(f"{self.name}: cycle {index} reads word {word} while writing it")
-                yield index, port, word, memory.get(word)
-            for port in (1, 0):
-                op = cycle.write[port]
-                if op is not None and op.enable:
-                    memory[op.addr] = op.data
+    def before_cycle(self, index, memory):
+        if index == self.scan_start:
+            self.captured = memory[15]
+            memory.update(self.scan_contents(memory))
 
     def extra(self):
         lines = ["* so before each scan clock A, bit 15 of word 15 first"]

@@ -39,56 +39,59 @@ Every rising edge of `clk` starts all three read ports, since there is no read e
 
 ## Results
 
-The figures below were made by the CI run of commit b9a34bc (`.ci/run` on a clean clone with
-an empty HOME, which runs `make test`, so `signoff run` on `signoff/rf_col4.toml` and
-`signoff/regfile.toml`). The later commits of this revision change only documents, a comment
-in the bench writer, `.gitignore` and `signoff/pending`. In the macro benches the drawn core
-`rf_col4` in column 15 and the read port strip `rf_read` on every other read port are their
-extracted netlists (capacitance only), and every other block is its schematic with the
-extracted per-cell loads of the 14T bit cell. signoff labels these rows "met on the schematic"
-because the decoders, write control and cells outside the core stay schematic. The range
-covers every corner, every value of the row's sweep and all three read ports.
+The figures below were made by the CI run of commit CIRUN (`.ci/run` on a clean clone with an
+empty HOME, which runs `make test`, so `signoff run` on `signoff/rf_col4.toml` and
+`signoff/regfile.toml`). In the macro benches the drawn core `rf_col4` in column 15 and the
+read port strip `rf_read` on every other read port are their extracted netlists (capacitance
+only), and every other block is its schematic with the extracted per-cell loads of the 26T
+bit cell. signoff labels these rows "met on the schematic" because the decoders, write
+control and cells outside the core stay schematic. The range covers every corner, every value
+of the row's sweep and all three read ports.
 
 | figure | limit | result | worst point | netlist | bench |
 |---|---|---|---|---|---|
-| read access, clk to `dout` at 50%, ports 0, 1 and 2 | at most 3.0 ns | 0.829 to 1.682 ns | `ss`, port 1 | extracted core and strips | `access` |
-| port 2's access as a share of the slower of ports 0 and 1 (project row) | at most 105% | 94.7 to 96.0% | `tt` | extracted core and strips | `access` |
+| read access, clk to `dout` at 50%, ports 0, 1 and 2 | at most 3.0 ns | 0.879 to 1.791 ns | `ss`, port 1 | extracted core and strips | `access` |
+| port 2's access as a share of the slower of ports 0 and 1 (project row) | at most 105% | 94.5 to 95.7% | `ff` | extracted core and strips | `access` |
 | back-to-back reads at 200 MHz on all three ports, ones from the same bits in consecutive cycles, wrong bits | 0 | 0 | | extracted core and strips | `b2b` |
-| lowest read bitline at an edge, 200 MHz | at least 90% | 97.3 to 99.6% | `ss` | extracted core and strips | `b2b` |
-| lowest read bitline during a read of 0, 200 MHz (project row) | at least 75% | 81.1 to 84.4% | `sf` | extracted core and strips | `b2b` |
-| `dout` pulse width, `tckh` 0.4, 1.2 and 2.5 ns | 0.5 to 1.4 ns | 0.668 to 1.139 ns | `ff` | extracted core and strips | `pulse` |
-| `dout` pulse width at `ss`, 100 C (project row) | 0.5 to 1.4 ns | 1.267 to 1.308 ns | `tckh` 2.5 ns | extracted core and strips | `pulse` |
-| `dout` pulse width at `ff`, -40 C (project row) | 0.5 to 1.4 ns | 0.564 to 0.579 ns | `tckh` 2.5 ns | extracted core and strips | `pulse` |
+| lowest read bitline at an edge, 200 MHz | at least 90% | 97.8 to 99.6% | `sf` | extracted core and strips | `b2b` |
+| lowest read bitline during a read of 0, 200 MHz (project row) | at least 75% | 83.2 to 87.2% | `sf` | extracted core and strips | `b2b` |
+| `dout` pulse width, `tckh` 0.4, 1.2 and 2.5 ns | 0.5 to 1.4 ns | 0.664 to 1.144 ns | `ff` | extracted core and strips | `pulse` |
+| `dout` pulse width at `ss`, 100 C (project row) | 0.5 to 1.4 ns | 1.272 to 1.309 ns | `tckh` 2.5 ns | extracted core and strips | `pulse` |
+| `dout` pulse width at `ff`, -40 C (project row) | 0.5 to 1.4 ns | 0.571 to 0.581 ns | `tckh` 0.4 ns | extracted core and strips | `pulse` |
 | extra wordline or `dout` pulses after an edge | 0 | 0 | | extracted core and strips | `pulse` |
 | writes with `twe` of 0.4 and 3 ns, wrong cells after each cycle | 0 | 0 | | extracted core, write-path block | `write` |
-| same-word collision, cells where port 0 lost | 0 | 0 (`wwl1` peak at most 0.56% of `vdd`) | | extracted core, write-path block | `collide` |
+| same-word collision, cells where port 0 lost | 0 | 0 | | extracted core, write-path block | `collide` |
 | writes with 0.2 ns data setup and hold, wrong bits (project row) | 0 | 0 | | schematic | `wsetup` |
-| keeper droop over 20 ns, `ff` only | at most 20% | 0.0081% | `ff` | schematic | `keeper` |
+| keeper droop over 20 ns, `ff` only | at most 20% | 0.0064% | `ff` | schematic | `keeper` |
 | write margin, mean minus 3 sigma of 50 samples, `ss` only | at least 200 mV | 521.6 mV | `ss` | schematic | `wmargin` |
-| power at 200 MHz, two reads and one write, port 2 on a word of zeros, `tt` only | at most 5 mW | 4.43 mW | `tt` | extracted core and strips | `power` |
-| stretch: power with three reads of changing data and one write, `tt` only | at most 5 mW | 5.45 mW (missed) | `tt` | extracted core and strips | `power` |
+| power at 200 MHz, two reads and one write, port 2 on a word of zeros, `tt` only | at most 5 mW | 4.72 mW | `tt` | extracted core and strips | `power` |
+| stretch: power with three reads of changing data and one write, `tt` only | at most 5 mW | 5.81 mW (missed) | `tt` | extracted core and strips | `power` |
 | checkerboard, inverse and walking one through both write and all three read ports, wrong bits | 0 | 0 | | extracted core and strips | `pattern` |
 | start-up, idle levels, wordlines before the first edge, first write and read | 0 | 0 | | extracted core and strips | `startup` |
-| stretch: reads at 300 MHz at `tt`, wrong bits and lowest bitline | 0, at least 90% | 0, 99.6% | | extracted core and strips | `b2b` |
-| core alone: `dout` pulse width over 20 supply, temperature and process points | 0.5 to 1.4 ns | 0.576 to 1.287 ns | `ff`, 1.98 V, -40 C | extracted core | `col4` |
-| core alone: five reads of a stored 1 back to back at 5 ns over the 20 points, each pulse (project row) | 0.5 to 1.4 ns, 5 pulses | 0.577 to 1.287 ns, 5 pulses | `ff`, 1.98 V, -40 C | extracted core | `rearm` |
-| core alone: largest deviation of a re-armed pulse from the first, 5 ns, 20 points (project row) | at most 10% | 0.09% | | extracted core | `rearm` |
-| core alone: five reads back to back at 3.333 ns at every corner (project row) | 0.5 to 1.4 ns, 5 pulses | 0.682 to 1.146 ns, 5 pulses | `ff` | extracted core | `rearm` |
-| core alone: first pulse after idle, 30 mismatch samples at `ss` 1.62 V 100 C, every sample and mean plus 3 sigma (project rows) | 0.5 to 1.4 ns | 1.259 to 1.316 ns, 1.333 ns | | extracted core | `first` |
-| core alone: first pulse after idle, 30 mismatch samples at `ff` 1.98 V -40 C, every sample and mean minus 3 sigma (project rows) | 0.5 to 1.4 ns | 0.569 to 0.597 ns, 0.562 ns | | extracted core | `first` |
-| model's read access against the transistor read path, every port | within 15% | 1.05 to 10.9% | `ss`, port 0 | model, extracted core and strips | `model` |
+| stretch: reads at 300 MHz at `tt`, wrong bits and lowest bitline | 0, at least 90% | 0, 99.7% | | extracted core and strips | `b2b` |
+| scan: checkerboard and walking one through a word and `so`, and a capture alone, at the rules' bounds, every corner, `ss` 100 C and `ff` -40 C, wrong L1, L2 and `so` bits (project rows) | 0 | 0 | | schematic | `scanword` |
+| scan on the macro: a written word captured and shifted out on `so` while another is shifted in and read on all three ports, `tt` (project row) | 0 | 0 | | extracted core and strips | `scan` |
+| scan write margin, mean minus 3 sigma of 30 samples, `ss` and `fs` at -40 and 100 C (project row) | at least 200 mV | 372.3 to 627.6 mV | `fs` 100 C | schematic | `smargin` |
+| capture margin, mean minus 3 sigma of 30 samples, `ss` and `fs` at -40 and 100 C (project row) | at least 200 mV | 252.6 to 602.2 mV | `fs` 100 C | schematic | `smargin` |
+| core alone: `dout` pulse width over 20 supply, temperature and process points | 0.5 to 1.4 ns | 0.587 to 1.286 ns | `ff`, 1.98 V, -40 C | extracted core | `col4` |
+| core alone: five reads of a stored 1 back to back at 5 ns over the 20 points, each pulse (project row) | 0.5 to 1.4 ns, 5 pulses | 0.594 to 1.291 ns, 5 pulses | `ff`, 1.98 V, -40 C | extracted core | `rearm` |
+| core alone: largest deviation of a re-armed pulse from the first, 5 ns, 20 points (project row) | at most 10% | 0.074% | | extracted core | `rearm` |
+| core alone: five reads back to back at 3.333 ns at every corner (project row) | 0.5 to 1.4 ns, 5 pulses | 0.679 to 1.147 ns, 5 pulses | `ff` | extracted core | `rearm` |
+| core alone: first pulse after idle, 30 mismatch samples at `ss` 1.62 V 100 C, every sample and mean plus 3 sigma (project rows) | 0.5 to 1.4 ns | 1.271 to 1.311 ns, 1.324 ns | | extracted core | `first` |
+| core alone: first pulse after idle, 30 mismatch samples at `ff` 1.98 V -40 C, every sample and mean minus 3 sigma (project rows) | 0.5 to 1.4 ns | 0.570 to 0.599 ns, 0.564 ns | | extracted core | `first` |
+| model's read access against the transistor read path, every port | within 15% | 0.99 to 10.84% | `sf`, port 0 | model, extracted core and strips | `model` |
 | reads of a 1 on every read port at the model's `T_CYCLE` and port 1 writes at its `T_WPERIOD1`, wrong bits (project row) | 0 | 0 | | extracted core and strips | `periods` |
-| model over the whole array, failed checks | 0 | 0 | | model | `modeltb` |
+| model over the whole array, scan chain included, failed checks | 0 | 0 | | model | `modeltb` |
 
 The model is slower than the transistors at every corner, most on port 0, because its column
 delay is taken with the next column's read bitline quiet while the `access` bench reads all
-ones (see the datasheet). Port 2 is the fastest port on transistors, 4.0 to 5.3% ahead of the
+ones (see the datasheet). Port 2 is the fastest port on transistors, 4.3 to 5.5% ahead of the
 slower of ports 0 and 1, because `rbl1` of column 15 has a grounded guard track on its outer
 side while `rbl2` runs between two supply tracks (`doc/notes/access-port2-share.md`).
 
 The core's configuration `signoff/rf_col4.toml` ends in `SIGNOFF PASS`: `rf_cell`, `rf_read`
 and `rf_col4` have no DRC error in KLayout's and Magic's rules, match their schematics and
-give the netlists above with the 14T cell. The chopper's timing node recharges from the end of each pulse, and
+give the netlists above with the 26T cell. The chopper's timing node recharges from the end of each pulse, and
 an arm node keeps the pulse latch from setting again until the read bitline has been
 precharged, so reads of a stored 1 in consecutive cycles give equal pulses
 (`doc/notes/sense-rearm-edge.md`). Over the 20 points the extracted core stays inside the
@@ -96,8 +99,10 @@ design target of 0.53 to 1.33 ns. The schematic of the strip was not run over th
 points.
 
 The write margin stays far above its limit. The planted pull-up slip of
-`tests/faults/fault_circuit.patch` moved it to 171.4 mV in a `signoff sim` run of a patched
-copy at `ss` (50 samples), and CI's fault check finds the row failing. The keeper is far
+`tests/faults/fault_circuit.patch` moved it to 171.4 mV in CI's fault run at `ss` (50
+samples), which finds the row failing. The planted capture slip of
+`tests/faults/fault_scan.patch` (the capture stack of `sob` gated by `qb`) made `scanword`
+count 87 to 103 wrong bits over the five corners in CI's fault run. The keeper is far
 from its limit because 15 off stacks at `ff` leak only nanoamps.
 
 ## Layout
@@ -191,20 +196,20 @@ if it is not.
 
 In that CI run both `signoff/rf_col4.toml` and `signoff/regfile.toml` end in `SIGNOFF PASS`.
 Every row of the specification holds on all three read ports at every corner, with the
-redrawn core extracted, and every planted fault is caught. Three items stay open in
-`signoff/pending`, which CI prints: the sign-off's cost (below), the scan latch and the whole
-macro's layout, which are not built yet. The stretch row for three reads of
-changing data misses 5 mW, because every `clk` edge starts all three ports and a third read of
-changing data costs about 5 pJ a cycle (`doc/notes/power-three-reads.md`). It stays a stretch
-row until the read energy is cut.
+redrawn core extracted, the scan chain in every real cell and `sca` and `scb` low, and every
+planted fault is caught. Every cell is a stage of the scan chain, and the scan rows hold at
+their corners. Three items stay open in `signoff/pending`, which CI prints: the sign-off's cost
+(below), the area of the drawn scan cell (55.7 um2 against 45 um2,
+`doc/notes/scan-cell-area.md`) and the whole macro's layout, which is not built yet. The
+stretch row for three reads of changing data misses 5 mW, because every `clk` edge starts all
+three ports and a third read of changing data costs about 5 pJ a cycle
+(`doc/notes/power-three-reads.md`). It stays a stretch row until the read energy is cut.
 
-Three faults are planted: a missing bitline via in the bit cell's layout (`lvs` of
-`signoff/rf_col4.toml`), the pull-up width slip in `rf_cell` (`write_margin`), and wordline
-driver PMOS typed 0.42 um instead of 6 um in `rf_rowdec` (`tests/faults/fault_model.patch`,
-`model_access`). With that slip the model misses the cost of the slow wordline edge. In CI's
-fault runs the pull-up slip moved the write margin to 171.4 mV, and with the wordline slip
-`model_access` missed at four corners, worst 19.13% on port 2 at `ss` (model 2.514 ns,
-transistors 3.109 ns), while the `access` deck read every bit right.
+Four faults are planted: a missing bitline via in the bit cell's layout (`lvs` of
+`signoff/rf_col4.toml`), the pull-up width slip in `rf_cell` (`write_margin`), the capture
+stack gated by the wrong storage node (`scan_word`), and wordline driver PMOS typed 0.42 um
+instead of 6 um in `rf_rowdec` (`tests/faults/fault_model.patch`, `model_access`). With that
+slip the model misses the cost of the slow wordline edge. WORDLINEFAULT
 
 The model's shortest read period `T_CYCLE`, write times `T_WRITE0` and `T_WRITE1` and shortest
 write periods `T_WPERIOD0` and `T_WPERIOD1` come from block simulations at each corner in the
@@ -228,9 +233,9 @@ Each block's shortest bench and the model bench were run outside CI at the suppl
 temperature points that the five corners leave out, and the wire-dependent macro benches
 with the wire capacitance 20% light at `ss` and 20% heavy at `ff` (`make crossed`), on the
 two-port revision before the chopper's re-arm was changed. That sweep has not been repeated
-with the present chopper or the third port. The pulse over the whole box is held in CI by
+with the present chopper, the third port or the scan cell. The pulse over the whole box is held in CI by
 `col4` and `rearm` on the core and by the project rows at `ss` 100 C and `ff` -40 C on the
-macro, and the write margin of the 14T cell at `fs` 1.62 V -40 C is under Layout.
+macro, and the write margin at `fs` 1.62 V -40 C is under Layout with the cell's other benches.
 `doc/design_review.rst` lists the points and the worst result of each bench.
 
 ## Sign-off cost

@@ -35,10 +35,9 @@ below) gives the same pulse.
 ![one read of port 0 in the column block at tt](read_column.png)
 
 The figure shows a read of a stored 1 on port 0 of the extracted core at `tt`, from the
-column block of the model bench (`signoff sim -j 1 signoff/regfile.toml model --corner tt`,
-the same deck and figures as in CI).
+column block of the model bench in the CI run of CIRUN.
 The window `win0` turns the precharge off, the wordline `rwl0` rises, the read bitline
-`rbl0` falls, and the sense stage fires a 0.86 ns pulse on `dout0` while the wordline is
+`rbl0` falls, and the sense stage fires a 0.85 ns pulse on `dout0` while the wordline is
 still high. In this block the wordline is held for 2 ns, longer than in the macro, to show
 that the chopper and not the wordline ends the pulse. The bitline returns to `vdd` once
 the window closes.
@@ -77,7 +76,7 @@ it was. A shift rewrites every word.
 | `scb` rising to `so` valid, 20 fF | | 0.84 | ns |
 
 The last figure is the largest of the word block bench (`scanword`) over the five corners and
-`ss`, `ff` at -40 and 100 C, in the runs listed under Characteristics. At the shortest pulses
+`ss` 100 C and `ff` -40 C, in the CI run listed under Characteristics. At the shortest pulses
 `so` must be taken before the next `sca` rises, 1.5 ns after `scb` rose. The block bench
 changes `si` at each rise of `scb`, 1.5 ns before `sca` rises and 0.5 ns after it falls, as an
 upstream L2 would.
@@ -119,7 +118,7 @@ leaves time for the collision check, and that delay must also recover before the
 ## Characteristics
 
 The figures per corner below are from the model and period benches of the CI run of commit
-b9a34bc (`.ci/run` on a clean clone). Their transistor read path is the `access` deck with the
+CIRUN (`.ci/run` on a clean clone). Their transistor read path is the `access` deck with the
 extracted core in column 15 and the extracted read strip on every other read port, and the
 other blocks are schematics. The model figures are the block characterisation that the model
 uses. The last column counts the wrong bits of the macro run at the model's shortest periods
@@ -128,44 +127,53 @@ word read back).
 
 | corner | process | supply | temperature | read access, transistors, port 0 / 1 / 2 | read access, model, port 0 / 1 / 2 | `dout` pulse, model | shortest read period `T_CYCLE`, model | write complete `T_WRITE0` / `T_WRITE1`, model | shortest write period `T_WPERIOD0` / `T_WPERIOD1`, model | wrong bits at those periods, transistors |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `tt` | tt | 1.80 V | 27 C | 1.059 / 1.131 / 1.086 ns | 1.159 / 1.163 / 1.107 ns | 0.851 ns | 1.933 ns | 1.576 / 2.276 ns | 1.655 / 2.680 ns | 0 |
-| `ss` | ss | 1.62 V | -40 C | 1.549 / 1.682 / 1.597 ns | 1.708 / 1.713 / 1.624 ns | 1.122 ns | 2.835 ns | 2.303 / 3.315 ns | 2.406 / 3.886 ns | 0 |
-| `ff` | ff | 1.98 V | 100 C | 0.836 / 0.894 / 0.853 ns | 0.909 / 0.911 / 0.869 ns | 0.673 ns | 1.528 ns | 1.236 / 1.801 ns | 1.858 / 2.110 ns | 0 |
-| `sf` | sf | 1.62 V | -40 C | 1.288 / 1.379 / 1.315 ns | 1.411 / 1.412 / 1.344 ns | 0.962 ns | 2.536 ns | 1.998 / 2.957 ns | 2.091 / 3.526 ns | 0 |
-| `fs` | fs | 1.62 V | 100 C | 1.385 / 1.488 / 1.417 ns | 1.498 / 1.504 / 1.432 ns | 1.069 ns | 2.297 ns | 1.935 / 2.842 ns | 2.026 / 3.282 ns | 0 |
+| `tt` | tt | 1.80 V | 27 C | 1.121 / 1.210 / 1.150 ns | 1.232 / 1.238 / 1.181 ns | 0.850 ns | 2.006 ns | 1.576 / 2.276 ns | 1.655 / 2.680 ns | 0 |
+| `ss` | ss | 1.62 V | -40 C | 1.653 / 1.791 / 1.705 ns | 1.821 / 1.830 / 1.739 ns | 1.121 ns | 2.945 ns | 2.303 / 3.316 ns | 2.406 / 3.886 ns | 0 |
+| `ff` | ff | 1.98 V | 100 C | 0.887 / 0.947 / 0.907 ns | 0.962 / 0.966 / 0.923 ns | 0.674 ns | 1.586 ns | 1.236 / 1.801 ns | 1.305 / 2.110 ns | 0 |
+| `sf` | sf | 1.62 V | -40 C | 1.365 / 1.463 / 1.396 ns | 1.497 / 1.498 / 1.428 ns | 0.963 ns | 2.644 ns | 1.998 / 2.955 ns | 2.092 / 3.525 ns | 0 |
+| `fs` | fs | 1.62 V | 100 C | 1.474 / 1.584 / 1.512 ns | 1.592 / 1.600 / 1.527 ns | 1.068 ns | 2.364 ns | 1.935 / 2.842 ns | 2.026 / 3.282 ns | 0 |
 
 At the shortest read period a `dout` pulse can still be falling just after the next `clk`
 edge, since the model places it from `T_ACCESS` to `T_ACCESS + T_PULSE` after its own edge
-(at `fs` up to 0.27 ns past the next edge). The period run therefore looks for each read's
+(at `fs` up to 0.30 ns past the next edge). The period run therefore looks for each read's
 data from half the model's read access after its edge to the same point after the next edge.
 You should catch each read's pulse in a window like this one, and never take the falling end
 of the last read's pulse just after an edge as new data.
 
 The read periods were searched with a resolution of 0.047 ns and the write periods with
 0.05 to 0.10 ns, and each figure is the shortest period of its search that passed.
-At `ff` port 0's figure is set by the 2% allowed on its window close rather than by a lost
-edge. The periods hold at each corner's own supply and temperature, and no run has shown them
+The periods hold at each corner's own supply and temperature, and no run has shown them
 at the other points of the range.
 
 ![read access per corner](access_corners.png)
 
 | item | limit | result | source |
 |---|---|---|---|
-| read access, `clk` to `dout` at 50%, ports 0, 1 and 2 | at most 3.0 ns | 0.829 to 1.682 ns | CI, extracted core and strips |
-| port 2's access as a share of the slower of ports 0 and 1 | at most 105% | 94.7 to 96.0% | CI, extracted core and strips |
-| `dout` pulse width, `clk` high 0.4 to 2.5 ns | 0.5 to 1.4 ns | 0.668 to 1.139 ns | CI, extracted core and strips |
-| `dout` pulse width at `ss` 100 C and `ff` -40 C | 0.5 to 1.4 ns | 0.564 to 1.308 ns | CI, extracted core and strips |
-| `dout` pulse width of the core alone, every process corner at 1.62 and 1.98 V and -40 and 100 C | 0.5 to 1.4 ns | 0.576 to 1.287 ns | CI, extracted core |
-| five reads of a stored 1 back to back at 5 ns, core alone, the same 20 points | 0.5 to 1.4 ns, within 10% of the first | 0.577 to 1.287 ns, within 0.09% | CI, extracted core |
-| first pulse after idle, 30 mismatch samples at `ss` 100 C and at `ff` -40 C | 0.5 to 1.4 ns | 0.569 to 1.316 ns | CI, extracted core |
-| reads at 300 MHz at `tt`, wrong bits and read bitline at the next edge | 0, at least 90% | 0, 99.6% | CI, extracted core and strips (stretch, not signed off) |
-| power at 200 MHz, two reads and one write a cycle, port 2 on a word of zeros, `tt` | at most 5 mW | 4.43 mW | CI, extracted core and strips |
-| power at 200 MHz, three reads of changing data and one write a cycle, `tt` | at most 5 mW | 5.45 mW | CI, extracted core and strips (stretch, missed) |
+| read access, `clk` to `dout` at 50%, ports 0, 1 and 2 | at most 3.0 ns | 0.879 to 1.791 ns | CI, extracted core and strips |
+| port 2's access as a share of the slower of ports 0 and 1 | at most 105% | 94.5 to 95.7% | CI, extracted core and strips |
+| `dout` pulse width, `clk` high 0.4 to 2.5 ns | 0.5 to 1.4 ns | 0.664 to 1.144 ns | CI, extracted core and strips |
+| `dout` pulse width at `ss` 100 C and `ff` -40 C | 0.5 to 1.4 ns | 0.571 to 1.309 ns | CI, extracted core and strips |
+| `dout` pulse width of the core alone, every process corner at 1.62 and 1.98 V and -40 and 100 C | 0.5 to 1.4 ns | 0.587 to 1.286 ns | CI, extracted core |
+| five reads of a stored 1 back to back at 5 ns, core alone, the same 20 points | 0.5 to 1.4 ns, within 10% of the first | 0.594 to 1.291 ns, within 0.08% | CI, extracted core |
+| first pulse after idle, 30 mismatch samples at `ss` 100 C and at `ff` -40 C | 0.5 to 1.4 ns | 0.570 to 1.311 ns | CI, extracted core |
+| reads at 300 MHz at `tt`, wrong bits and read bitline at the next edge | 0, at least 90% | 0, 99.7% | CI, extracted core and strips (stretch, not signed off) |
+| power at 200 MHz, two reads and one write a cycle, port 2 on a word of zeros, `tt` | at most 5 mW | 4.72 mW | CI, extracted core and strips |
+| power at 200 MHz, three reads of changing data and one write a cycle, `tt` | at most 5 mW | 5.81 mW | CI, extracted core and strips (stretch, missed) |
 | write margin, mean minus 3 sigma, `ss` | at least 200 mV | 521.6 mV | CI, schematic |
-| keeper droop over 20 ns, `ff` | at most 20% | 0.0081% | CI, schematic |
-| read bitline at the next edge, 200 MHz | at least 90% of `vdd` | 97.3% | CI, extracted core and strips |
-| drawn core `rf_col4`, words 12 to 15 of one column with one read port | | 292.2 um2 | layout |
-| bit cell pitch, 14T cell | | 6.16 by 5.22 um | layout |
+| keeper droop over 20 ns, `ff` | at most 20% | 0.0064% | CI, schematic |
+| read bitline at the next edge, 200 MHz | at least 90% of `vdd` | 97.8% | CI, extracted core and strips |
+| scan word: shifts and a capture at the rules' bounds, every corner and `ss` 100 C, `ff` -40 C, wrong L1, L2 and `so` bits | 0 | 0 | CI, schematic |
+| scan on the macro at `tt`: a word shifted in and read on all three ports, a written word captured and shifted out, wrong bits | 0 | 0 | CI, extracted core and strips |
+| scan write margin, mean minus 3 sigma of 30 samples, `ss` and `fs` at -40 and 100 C | at least 200 mV | 372.3 mV (`fs` 100 C) | CI, schematic |
+| capture margin, mean minus 3 sigma of 30 samples, `ss` and `fs` at -40 and 100 C | at least 200 mV | 252.6 mV (`fs` 100 C) | CI, schematic |
+| drawn core `rf_col4`, words 12 to 15 of one column with one read port | | 393.1 um2 | layout |
+| bit cell pitch, 26T cell with its scan latch | at most 45 um2 | 6.16 by 9.05 um, 55.7 um2 (missed) | layout |
+
+`scb` to `so` in the scan word block (`scanword`, 20 fF on `so`, CI run of CIRUN):
+
+| corner | `tt` | `ss` | `ff` | `sf` | `fs` | `ss` 100 C | `ff` -40 C |
+|---|---|---|---|---|---|---|---|
+| `scb` rising to `so` at 50% | 0.567 ns | 0.835 ns | 0.446 ns | 0.772 ns | 0.713 ns | 0.828 ns | 0.403 ns |
 
 Only the core `rf_col4` is drawn, so the macro's area is not known yet.
 
@@ -238,13 +246,13 @@ column. The `access` bench reads all ones, so there the neighbour falls together
 
 | port | model against transistors, `tt` | model against transistors, `ss` |
 |---|---|---|
-| 0 | 9.5 to 9.6% slower | 10.3 to 10.9% slower |
-| 1 | 2.8% slower | 1.9 to 2.8% slower |
-| 2 | 1.9 to 2.5% slower | 1.7 to 2.8% slower |
+| 0 | 9.9 to 10.0% slower | 10.2 to 10.4% slower |
+| 1 | 2.3% slower | 2.2 to 2.8% slower |
+| 2 | 2.7 to 3.3% slower | 2.0 to 3.0% slower |
 
 The specification allows 15%. These figures are from the model bench in the CI run of
-b9a34bc, which gave the same values as that of 077cc52. At `ff`, `sf` and `fs` the largest error was 9.6, 10.7 and 8.2% on
-port 0, 2.7, 3.6 and 1.1% on port 1 and 2.6, 3.9 and 1.6% on port 2.
+CIRUN. At `ff`, `sf` and `fs` the largest error was 9.4, 10.8 and 8.1% on port 0, 2.6, 3.4
+and 1.1% on port 1 and 2.8, 3.6 and 1.5% on port 2.
 
 The periods come from the period bench (`model/period_bench.py`), which runs the row and
 column blocks again for itself. `T_CYCLE` comes from the same column with five reads of a
