@@ -421,8 +421,9 @@ The findings below apply to the third read port, the sign-off's cost and the sca
        model fault reruns only the characterisation and access runs. ``make test`` takes
        its job count from a run's measured peak memory.
      - CPU and wall time printed by ``.ci/run``; the README's cost table per bench. Not
-       met yet: the CI run of b9a34bc took 2,841 s and 14,765 CPU-s (077cc52: 5,196 s
-       and 27,566 CPU-s). A three-port run costs about 1.3 times a two-port run for the
+       met yet: the CI run of c15bd9f, with the scan chain, took 4,955 s and 21,569 CPU-s,
+       and the run of 5894354 with the same netlists 3,564 s and 14,965 CPU-s (b9a34bc
+       before the scan chain: 2,841 s and 14,765 CPU-s). A three-port run costs about 1.3 times a two-port run for the
        same steps, and six runs of 3.6 GB slow each other down
        (``doc/notes/macro-run-cost.md``; ``ci_wall_time`` in ``signoff/pending``)
    * - F2
@@ -432,7 +433,7 @@ The findings below apply to the third read port, the sign-off's cost and the sca
      - serious
      - Both budgets are held, CPU time for a machine of 2 cores and wall time on 8 cores.
        ``ci_wall_time`` stays pending until both are met.
-     - ``.ci/run`` prints both; both missed in the CI run of b9a34bc
+     - ``.ci/run`` prints both; both missed in the CI run of c15bd9f
    * - F3
      - With no read enable every ``clk`` edge starts all three ports. The locked power row
        measured 3.97 mW for two reads and one write, and port 2 reading changing data adds
@@ -440,16 +441,16 @@ The findings below apply to the third read port, the sign-off's cost and the sca
      - serious
      - The locked row keeps its workload of two reads and one write, with port 2 reading a
        word of zeros. Three reads of changing data are a stretch row.
-     - ``power`` (``p_mw``, 4.43 mW in the CI run of b9a34bc) and the stretch row
-       ``power_three_reads`` (5.45 mW, missed)
+     - ``power`` (``p_mw``, 4.72 mW in the CI run of c15bd9f) and the stretch row
+       ``power_three_reads`` (5.81 mW, missed)
    * - F4
      - Port 2 within 5% of port 0 cannot hold, because port 1 is already 6.6 to 8.7% behind
        port 0 in ``access``, whose all-ones read lets the next column's falling ``rbl1``
        help ``rbl0``, and ``rbl2`` has supply tracks on both sides.
      - margin
      - Port 2 is held within 5% of the slower of ports 0 and 1.
-     - project row ``read_access_port2`` at every corner (94.7 to 96.0% in the CI run of
-       b9a34bc)
+     - project row ``read_access_port2`` at every corner (94.5 to 95.7% in the CI run of
+       c15bd9f)
    * - F5
      - The scan write and the L2 capture fight a PMOS as a write does, and the write margin
        is lowest at ``fs`` 1.62 V -40 C (439.6 mV against 521.6 mV at ``ss``), a point
@@ -461,4 +462,5 @@ The findings below apply to the third read port, the sign-off's cost and the sca
        where the first sizing (capture 0.42 um, scan write 0.65 um) left 184 and 218 mV
        (``doc/notes/scan-margin-fs-hot.md``), so the rows hold ``ss`` and ``fs`` at both
        ends of the temperature range.
-     - project rows ``scan_write_margin`` and ``scan_capture_margin`` (``smargin``)
+     - project rows ``scan_write_margin`` and ``scan_capture_margin`` (``smargin``), 372.3
+       and 252.6 mV at ``fs`` 100 C in the CI run of c15bd9f

@@ -7,6 +7,9 @@ and -40 to 100 C. Reads use self-resetting CMOS, so every read pulse ends by its
 output chopper sets the width of each data-out pulse. Writes use input isolation, so a
 write does not depend on the width of its enable pulse. When both write ports address one
 word, a static comparator suppresses port 1's wordline and port 0 wins.
+Every cell also holds a scan latch, so that a tester can shift any pattern into the array
+through `si` and read the whole array out through `so`, with the two scan clocks `sca` and
+`scb` of a level-sensitive scan design.
 
 Every block is a transistor netlist. The far end of the critical read path, words 12 to 15
 of column 15 with read port 0's precharge, keeper and sense stage, is drawn in Magic as the
@@ -39,7 +42,7 @@ Every rising edge of `clk` starts all three read ports, since there is no read e
 
 ## Results
 
-The figures below were made by the CI run of commit CIRUN (`.ci/run` on a clean clone with an
+The figures below were made by the CI run of commit c15bd9f (`.ci/run` on a clean clone with an
 empty HOME, which runs `make test`, so `signoff run` on `signoff/rf_col4.toml` and
 `signoff/regfile.toml`). In the macro benches the drawn core `rf_col4` in column 15 and the
 read port strip `rf_read` on every other read port are their extracted netlists (capacitance
@@ -101,8 +104,7 @@ points.
 The write margin stays far above its limit. The planted pull-up slip of
 `tests/faults/fault_circuit.patch` moved it to 171.4 mV in CI's fault run at `ss` (50
 samples), which finds the row failing. The planted capture slip of
-`tests/faults/fault_scan.patch` (the capture stack of `sob` gated by `qb`) made `scanword`
-count 87 to 103 wrong bits over the five corners in CI's fault run. The keeper is far
+`tests/faults/fault_scan.patch` gates the capture stack of `sob` with `qb`. The keeper is far
 from its limit because 15 off stacks at `ff` leak only nanoamps.
 
 ## Layout
@@ -209,7 +211,12 @@ Four faults are planted: a missing bitline via in the bit cell's layout (`lvs` o
 `signoff/rf_col4.toml`), the pull-up width slip in `rf_cell` (`write_margin`), the capture
 stack gated by the wrong storage node (`scan_word`), and wordline driver PMOS typed 0.42 um
 instead of 6 um in `rf_rowdec` (`tests/faults/fault_model.patch`, `model_access`). With that
-slip the model misses the cost of the slow wordline edge. WORDLINEFAULT
+slip the model misses the cost of the slow wordline edge. In CI's fault run `model_access`
+missed at four corners: by 15.1, 19.1 and 15.8% at `tt`, `ss` and `fs`, and at `sf` the
+`access` deck inside the model bench read 3 bits wrong, which the bench counts as a 100% error
+for every read (`doc/notes/model-fault-wrong-read.md`). At `ff` it stayed at 11.2%. In the CI
+run of c15bd9f the capture slip made `scanword` count 87 to 103 wrong bits over the five
+corners.
 
 The model's shortest read period `T_CYCLE`, write times `T_WRITE0` and `T_WRITE1` and shortest
 write periods `T_WPERIOD0` and `T_WPERIOD1` come from block simulations at each corner in the
@@ -241,35 +248,45 @@ macro, and the write margin at `fs` 1.62 V -40 C is under Layout with the cell's
 ## Sign-off cost
 
 CI must finish within 30 minutes on 8 cores, and within its two hours on a machine of 2 cores,
-where the CPU time bounds the run, so the budget is 12,000 CPU-s. The CI run of b9a34bc took
-2,841 s of wall time and 14,765 CPU-s (user) on 8 cores with 6 simulations at once, against
-5,196 s and 27,566 CPU-s for 077cc52. A second CI run, on 0b608cd with the same netlists and
-decks, took 3,210 s and 16,129 CPU-s, so the time of a whole run varies by about a tenth from one
-run to the next. Both budgets are still missed (`ci_wall_time` in `signoff/pending`). On a machine of 2 cores the same run would take about 2.1 hours. The
-table below is `make cost` on that run. Each simulation is one thread, so its time from deck
-to last log line is its CPU time.
+where the CPU time bounds the run, so the budget is 12,000 CPU-s. The CI run of c15bd9f took
+4,955 s of wall time and 21,569 CPU-s (user) on 8 cores with 5 simulations at once. The run of
+5894354 just before it ran the same netlists and decks (it differs in the model bench's
+handling of a wrong transistor read and in the model's defaults) and took 3,564 s and 14,965
+CPU-s. Every bench took 40 to 50% longer in the later run, so this machine's speed varies by
+that much from one run to the next. The last CI run without the scan chain, b9a34bc, took
+2,841 s and 14,765 CPU-s. Both budgets are still missed (`ci_wall_time` in `signoff/pending`).
+The table below is `make cost` on the run of c15bd9f. Each simulation is one thread, so its
+time from deck to last log line is its CPU time.
 
-| configuration | bench | runs | CPU-s |
+| configuration | bench | runs | seconds |
 |---|---|---|---|
-| regfile | pattern | 5 | 5,267 |
-| regfile | periods | 80 | 1,880 |
-| regfile | pulse | 19 | 1,514 |
-| regfile | b2b | 6 | 1,512 |
-| regfile | write | 10 | 1,006 |
-| regfile | collide | 10 | 840 |
-| regfile | startup | 5 | 827 |
-| regfile | model | 15 | 507 |
-| regfile | access | 5 | 441 |
-| regfile | fault wordline_driver_slip | 15 | 403 |
-| regfile | power | 1 | 324 |
-| regfile | wsetup | 5 | 112 |
-| regfile | fault pullup_width_slip | 50 | 56 |
-| regfile | wmargin | 50 | 50 |
-| rf_col4 | first | 60 | 38 |
-| rf_col4 | rearm | 25 | 28 |
-| rf_col4 | col4 | 20 | 22 |
-| regfile | keeper | 1 | 1 |
-| all | | 382 | 14,827 |
+| regfile | pattern | 5 | 6,799 |
+| regfile | periods | 80 | 2,970 |
+| regfile | pulse | 19 | 2,185 |
+| regfile | b2b | 6 | 1,933 |
+| regfile | write | 10 | 1,402 |
+| regfile | startup | 5 | 1,131 |
+| regfile | collide | 10 | 1,112 |
+| regfile | model | 15 | 737 |
+| regfile | fault wordline_driver_slip | 15 | 635 |
+| regfile | fault capture_gate_slip | 5 | 501 |
+| regfile | access | 5 | 488 |
+| regfile | power | 1 | 468 |
+| regfile | scanword | 7 | 461 |
+| regfile | scan | 1 | 350 |
+| regfile | fault pullup_width_slip | 50 | 308 |
+| regfile | smargin | 120 | 154 |
+| regfile | wsetup | 5 | 153 |
+| regfile | wmargin | 50 | 117 |
+| rf_col4 | first | 60 | 58 |
+| rf_col4 | rearm | 25 | 46 |
+| rf_col4 | col4 | 20 | 34 |
+| regfile | keeper | 1 | 2 |
+| all | | 515 | 22,042 |
+
+The scan chain adds the `scan` run on the macro (350 CPU-s), `scanword` at seven points with its
+fault (969 CPU-s) and `smargin` (154 CPU-s), and about 800 MOSFETs and 0.6 GB to every macro
+run, which now holds about 4.3 GB, so `make test` runs five simulations at once.
 
 The cuts so far, each compared in its note with the figures before it:
 
@@ -285,11 +302,10 @@ The cuts so far, each compared in its note with the figures before it:
   fault reruns only the characterisation and `access` runs.
 
 A three-port macro run costs about 1.3 times a two-port run for the same steps, in line with
-its devices, but each holds about 3.6 GB and its device evaluation is bound by memory traffic,
+its devices, but each held about 3.6 GB and its device evaluation is bound by memory traffic,
 so six runs at once slow each other down (`doc/notes/macro-run-cost.md`). Gear integration
 and a largest step of 300 ps did not help. `pattern` is now the largest item, 48 cycles on
-the full macro at five corners, and its slowest run (19 minutes) also sets a floor under the
-wall time. The cuts still open are a smaller memory footprint a run and the pulse and
+the full macro at five corners, and its slowest run also sets a floor under the wall time. The cuts still open are a smaller memory footprint a run and the pulse and
 start-up checks on a read-path block.
 
 ## Interface

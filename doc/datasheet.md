@@ -7,6 +7,8 @@ read ports, for the integer core of a SKY130 microcontroller. It uses only
 ends by itself, and each data-out line carries a 1 as one pulse of fixed width. Writes are
 input-isolated: the rising edge of `we0` or `we1` starts a write that completes whatever
 the width of the enable pulse.
+Every cell is also a stage of a level-sensitive scan chain with its own pins (`sca`, `scb`,
+`si`, `so`), described under Scan.
 
 ## Pins
 
@@ -35,7 +37,7 @@ below) gives the same pulse.
 ![one read of port 0 in the column block at tt](read_column.png)
 
 The figure shows a read of a stored 1 on port 0 of the extracted core at `tt`, from the
-column block of the model bench in the CI run of CIRUN.
+column block of the model bench in the CI run of c15bd9f.
 The window `win0` turns the precharge off, the wordline `rwl0` rises, the read bitline
 `rbl0` falls, and the sense stage fires a 0.85 ns pulse on `dout0` while the wordline is
 still high. In this block the wordline is held for 2 ns, longer than in the macro, to show
@@ -118,7 +120,7 @@ leaves time for the collision check, and that delay must also recover before the
 ## Characteristics
 
 The figures per corner below are from the model and period benches of the CI run of commit
-CIRUN (`.ci/run` on a clean clone). Their transistor read path is the `access` deck with the
+c15bd9f (`.ci/run` on a clean clone). Their transistor read path is the `access` deck with the
 extracted core in column 15 and the extracted read strip on every other read port, and the
 other blocks are schematics. The model figures are the block characterisation that the model
 uses. The last column counts the wrong bits of the macro run at the model's shortest periods
@@ -169,7 +171,7 @@ at the other points of the range.
 | drawn core `rf_col4`, words 12 to 15 of one column with one read port | | 393.1 um2 | layout |
 | bit cell pitch, 26T cell with its scan latch | at most 45 um2 | 6.16 by 9.05 um, 55.7 um2 (missed) | layout |
 
-`scb` to `so` in the scan word block (`scanword`, 20 fF on `so`, CI run of CIRUN):
+`scb` to `so` in the scan word block (`scanword`, 20 fF on `so`, CI run of c15bd9f):
 
 | corner | `tt` | `ss` | `ff` | `sf` | `fs` | `ss` 100 C | `ff` -40 C |
 |---|---|---|---|---|---|---|---|
@@ -251,7 +253,7 @@ column. The `access` bench reads all ones, so there the neighbour falls together
 | 2 | 2.7 to 3.3% slower | 2.0 to 3.0% slower |
 
 The specification allows 15%. These figures are from the model bench in the CI run of
-CIRUN. At `ff`, `sf` and `fs` the largest error was 9.4, 10.8 and 8.1% on port 0, 2.6, 3.4
+c15bd9f. At `ff`, `sf` and `fs` the largest error was 9.4, 10.8 and 8.1% on port 0, 2.6, 3.4
 and 1.1% on port 1 and 2.8, 3.6 and 1.5% on port 2.
 
 The periods come from the period bench (`model/period_bench.py`), which runs the row and
