@@ -51,9 +51,7 @@ def sense_net(column, port, net):
 
 def scan_out_net(word, bit):
     """The L2 node so of a real cell, named by the net it drives in the macro."""
-    if bit < REAL_COLUMN:
-        return f"xrf.so{word}_{bit}"
-    if word in REAL_WORDS:
+    if bit < REAL_COLUMN or word in REAL_WORDS:
         return f"xrf.so{word}_{bit}"
     return f"xrf.sol_{word}"
 

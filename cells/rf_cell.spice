@@ -46,7 +46,8 @@ xpd_sob sob so  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 * capture of L1 into L2 while scb is high
 * L1 drives only the lower gates, so a capture never disturbs the stored bit or a read.
-* 0.65 um stacks hold the capture margin over 250 mV at fs 1.62 V 100 C, where 0.42 um gave 184 mV.
+* 0.65 um stacks hold the capture margin over 250 mV at fs 1.62 V 100 C. 0.42 um stacks gave
+* 184 mV there even against longer L2 pull-ups.
 xcb_sob sob scb cb_sob vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xcd_sob cb_sob q vss   vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xcb_so  so  scb cb_so  vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88

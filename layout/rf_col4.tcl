@@ -327,7 +327,7 @@ foreach x {2.20 2.64} {
     gate $x [expr {$ypull + 0.34}] [expr {$yrow1 - 0.13}]
 }
 
-# place the scan write stacks, q from 1.32 leftwards and qb from 0.44 rightwards
+# place the scan write stacks, q from -1.32 leftwards and qb from -0.44 rightwards
 foreach x {-1.98 -1.54 -0.22 0.22} {device nfet 0.84 0.15 $x [expr {$yrow1 + 0.42}]}
 
 # place the capture stacks, sob at -1.32 and so at 0.88
